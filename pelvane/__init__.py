@@ -1,0 +1,5 @@
+# Pelvane measurement package
+
+from pelvane.measure import MeasurementError
+
+__all__ = ["MeasurementError"]

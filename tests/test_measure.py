@@ -1,0 +1,341 @@
+# Measurement functions
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.integrate import quad
+from scipy.optimize import brentq
+
+from pelvane import measure
+from pelvane.measure import MeasurementError
+
+CASES = Path(__file__).parent / "cases"
+BOLTZMANN = 1.380649e-23
+
+
+# wrdata
+
+def test_wrdata_reads_real_run():
+    data = measure.read_wrdata(CASES / "sp_real.txt")
+    assert list(data) == ["frequency", "S_1_1", "S_2_1"]
+    assert data["frequency"].dtype == float
+    assert data["frequency"][0] == pytest.approx(1e9)
+    assert np.iscomplexobj(data["S_1_1"])
+    assert data["S_1_1"][0] == pytest.approx(0.323076923)
+    assert data["S_2_1"][0] == pytest.approx(0.0307692308)
+
+
+def test_wrdata_complex_keeps_imaginary_sign(tmp_path):
+    path = tmp_path / "v.txt"
+    path.write_text(" time v(outp) v(outn) v(outn)\n 0 1.5 2.0 -3.0\n 1e-9 1.0 -2.0 4.0\n")
+    data = measure.read_wrdata(path)
+    np.testing.assert_allclose(data["v(outp)"], [1.5, 1.0])
+    np.testing.assert_allclose(data["v(outn)"], [2 - 3j, -2 + 4j])
+
+
+@pytest.mark.parametrize("case, message", [
+    ("ragged.txt", "ragged"),
+    ("nonnumeric.txt", "non-numeric"),
+    ("absent.txt", "no such"),
+])
+def test_wrdata_kept_faults(case, message):
+    with pytest.raises(MeasurementError, match=message):
+        measure.read_wrdata(CASES / case)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "empty"),
+    (" frequency S_1_1 S_1_1\n", "no data"),
+    (" frequency S_1_1 S_1_1\n 1e9 0.5\n 2e9 0.4\n", "header names 3"),
+    (" frequency S_1_1 S_1_1\n 1e9 0.5 nan\n", "nan"),
+    (" frequency a a a\n 1e9 1 2 3\n", "more than two"),
+    (" frequency a b a\n 1e9 1 2 3\n", "repeated"),
+])
+def test_wrdata_faults(tmp_path, text, message):
+    path = tmp_path / "bad.txt"
+    path.write_text(text)
+    with pytest.raises(MeasurementError, match=message):
+        measure.read_wrdata(path)
+
+
+def test_s_from_wrdata(tmp_path):
+    freq = np.array([1e9, 2e9])
+    s = np.arange(32).reshape(2, 4, 4) * (0.01 + 0.02j)
+    names = ["frequency"]
+    columns = [freq]
+    for i in range(4):
+        for j in range(4):
+            names += [f"S_{i + 1}_{j + 1}"] * 2
+            columns += [s[:, i, j].real, s[:, i, j].imag]
+    path = tmp_path / "sp.txt"
+    rows = [" ".join(f"{value:.8e}" for value in row) for row in np.array(columns).T]
+    path.write_text(" ".join(names) + "\n" + "\n".join(rows) + "\n")
+
+    freq_read, s_read = measure.s_from_wrdata(measure.read_wrdata(path))
+    np.testing.assert_allclose(freq_read, freq)
+    np.testing.assert_allclose(s_read, s, atol=1e-9)
+
+    # drop one vector
+    del_data = measure.read_wrdata(path)
+    del del_data["S_3_2"]
+    with pytest.raises(MeasurementError, match="S_3_2"):
+        measure.s_from_wrdata(del_data)
+
+
+# Touchstone
+
+def test_touchstone_round_trip(tmp_path):
+    freq = np.array([2.0e9, 2.5e9])
+    s = np.random.default_rng(7).normal(size=(2, 4, 4)) * (0.3 + 0.1j)
+    path = measure.write_touchstone(tmp_path / "pair.s4p", freq, s)
+    network = measure.read_touchstone(path, ports=4)
+    np.testing.assert_allclose(network.f, freq)
+    np.testing.assert_allclose(network.s, s, atol=1e-12)
+
+
+def test_touchstone_faults(tmp_path):
+    good = tmp_path / "good.s4p"
+    measure.write_touchstone(good, [1e9, 2e9], np.zeros((2, 4, 4)))
+    lines = good.read_text().splitlines()
+
+    with pytest.raises(MeasurementError, match="garbled.s4p: not a readable Touchstone"):
+        measure.read_touchstone(CASES / "garbled.s4p")
+    with pytest.raises(MeasurementError, match="no such Touchstone"):
+        measure.read_touchstone(tmp_path / "absent.s4p")
+
+    # cut the last line
+    truncated = tmp_path / "truncated.s4p"
+    truncated.write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(MeasurementError, match="not a readable"):
+        measure.read_touchstone(truncated)
+
+    # keep the option line only
+    header = tmp_path / "header.s4p"
+    header.write_text("# Hz S RI R 50\n")
+    with pytest.raises(MeasurementError, match="no frequency points"):
+        measure.read_touchstone(header)
+
+    # put a NaN in
+    s = np.zeros((2, 4, 4))
+    s[1, 2, 0] = np.nan
+    nan = measure.write_touchstone(tmp_path / "nan.s4p", [1e9, 2e9], s)
+    with pytest.raises(MeasurementError, match="NaN"):
+        measure.read_touchstone(nan)
+
+    # ask for the wrong port count
+    two = tmp_path / "two.s2p"
+    measure.write_touchstone(two, [1e9], np.zeros((1, 2, 2)))
+    with pytest.raises(MeasurementError, match="expected 4"):
+        measure.read_touchstone(two, ports=4)
+
+
+# mixed mode
+
+def test_mixed_mode_through_and_crossover():
+    through = np.zeros((4, 4))
+    through[0, 2] = through[2, 0] = through[1, 3] = through[3, 1] = 1
+    sdd, scc = measure.mixed_mode(through)
+    np.testing.assert_allclose(sdd, [[0, 1], [1, 0]], atol=1e-15)
+    np.testing.assert_allclose(scc, [[0, 1], [1, 0]], atol=1e-15)
+
+    crossover = np.zeros((4, 4))
+    crossover[0, 3] = crossover[3, 0] = crossover[1, 2] = crossover[2, 1] = 1
+    sdd, scc = measure.mixed_mode(crossover)
+    np.testing.assert_allclose(sdd, [[0, -1], [-1, 0]], atol=1e-15)
+    np.testing.assert_allclose(scc, [[0, 1], [1, 0]], atol=1e-15)
+
+
+def test_mixed_mode_reference_impedances():
+    # a floating 300 ohm across ports 1 and 2, ports 3 and 4 open
+    r = 300.0
+    s = np.zeros((4, 4))
+    s[0, 0] = s[1, 1] = r / (r + 100)
+    s[0, 1] = s[1, 0] = 100 / (r + 100)
+    s[2, 2] = s[3, 3] = 1
+    sdd, scc = measure.mixed_mode(s)
+    assert sdd[0, 0] == pytest.approx((r - 100) / (r + 100))
+    assert scc[0, 0] == pytest.approx(1.0)
+
+    # ports 1 and 2 tied, 50 ohm to ground
+    s = np.zeros((4, 4))
+    s[0, 0] = s[1, 1] = (25 - 50) / (25 + 50)
+    s[0, 1] = s[1, 0] = 2 * 25 / (25 + 50)
+    s[2, 2] = s[3, 3] = 1
+    sdd, scc = measure.mixed_mode(s)
+    assert sdd[0, 0] == pytest.approx(-1.0)
+    assert scc[0, 0] == pytest.approx((50 - 25) / (50 + 25))
+
+
+def test_mixed_mode_agrees_with_skrf():
+    import skrf
+    s = np.random.default_rng(3).normal(size=(3, 4, 4)) * (0.2 - 0.4j)
+    network = skrf.Network(frequency=skrf.Frequency.from_f([1e9, 2e9, 3e9], unit="hz"),
+                           s=s.copy(), z0=50)
+    network.se2gmm(p=2)
+    sdd, scc = measure.mixed_mode(s)
+    np.testing.assert_allclose(sdd, network.s[:, :2, :2], atol=1e-14)
+    np.testing.assert_allclose(scc, network.s[:, 2:, 2:], atol=1e-14)
+    np.testing.assert_allclose(network.z0[0], [100, 100, 25, 25])
+
+
+# stability and gain
+
+def test_rollett_hand_case():
+    s = np.array([[0.5, 0.1j], [2.0, 0.3]])
+    k, abs_delta = measure.rollett(s)
+    assert abs_delta == pytest.approx(0.25)
+    assert k == pytest.approx(0.7225 / 0.4)
+
+    # K above 1 gives MAG, below 1 gives MSG
+    assert measure.gmax_db(s) == pytest.approx(
+        10 * math.log10(20 * (1.80625 - math.sqrt(1.80625 ** 2 - 1))))
+    unstable = np.array([[0.9, 0.2], [3.0, 0.8]])
+    assert measure.rollett(unstable)[0] < 1
+    assert measure.gmax_db(unstable) == pytest.approx(10 * math.log10(15))
+
+
+def test_gmax_unilateral_limit():
+    s = np.array([[0.6, 0.0], [2.0, 0.5]])
+    expected = 4 / ((1 - 0.36) * (1 - 0.25))
+    assert measure.gmax_db(s) == pytest.approx(10 * math.log10(expected))
+
+
+# noise
+
+def pi_pad_noise(loss_db, z0=100.0, t=290.0):
+    """Input-referred noise of a matched pi pad between z0 source and noiseless z0 load."""
+    ratio = 10 ** (loss_db / 20)
+    shunt = z0 * (ratio + 1) / (ratio - 1)
+    series = z0 * (ratio ** 2 - 1) / (2 * ratio)
+
+    # nodal analysis, nodes pad input and pad output
+    g_source, g_shunt, g_series, g_load = 1 / z0, 1 / shunt, 1 / series, 1 / z0
+    conductance = np.array([[g_source + g_shunt + g_series, -g_series],
+                            [-g_series, g_series + g_shunt + g_load]])
+    impedance = np.linalg.inv(conductance)
+    gain = impedance[1, 0] * g_source
+
+    # noise currents of the source and the pad resistors
+    sources = [(0, g_source), (0, g_shunt), (1, g_shunt)]
+    output = sum(4 * BOLTZMANN * t * g * impedance[1, node] ** 2 for node, g in sources)
+    series_transfer = impedance[1, 0] - impedance[1, 1]
+    output += 4 * BOLTZMANN * t * g_series * series_transfer ** 2
+    return math.sqrt(output) / abs(gain)
+
+
+def test_noise_figure_of_matched_attenuator():
+    inoise = pi_pad_noise(10 * math.log10(2))
+    assert measure.noise_figure_db(inoise) == pytest.approx(3.0103, abs=1e-3)
+    assert measure.noise_figure_db(pi_pad_noise(6.0)) == pytest.approx(6.0, abs=1e-3)
+
+
+def test_noise_figure_of_source_alone():
+    inoise = math.sqrt(4 * BOLTZMANN * 290 * 100)
+    assert measure.noise_figure_db(inoise) == pytest.approx(0.0, abs=1e-9)
+    with pytest.raises(MeasurementError):
+        measure.noise_figure_db([1e-9, float("nan")])
+
+
+# power
+
+def test_available_power():
+    assert measure.source_voltage_peak(-40) == pytest.approx(8.944e-3, abs=1e-6)
+    assert measure.available_power_dbm(8.944e-3) == pytest.approx(-40, abs=1e-3)
+    assert measure.source_voltage_peak(-22) / 2 == pytest.approx(35.5e-3, abs=0.1e-3)
+    assert measure.voltage_gain_db(1.0, 2.0) == pytest.approx(0.0)
+
+
+# fundamental
+
+def nonuniform_time(f0, cycles, points_per_cycle, seed):
+    rng = np.random.default_rng(seed)
+    steps = rng.uniform(0.3, 1.7, size=int(cycles * points_per_cycle))
+    t = np.concatenate([[0.0], np.cumsum(steps)])
+    return t * cycles / f0 / t[-1]
+
+
+def test_fundamental_of_sine():
+    f0 = 2.44e9
+    t = nonuniform_time(f0, 10.37, 40, seed=1)
+    v = 0.3 + 0.25 * np.cos(2 * np.pi * f0 * t + 0.7)
+    phasor = measure.fundamental(t, v, f0, cycles=8)
+    assert abs(phasor) == pytest.approx(0.25, rel=1e-4)
+    assert np.angle(phasor) == pytest.approx(0.7, abs=1e-4)
+
+
+def test_fundamental_with_harmonic_and_repeats():
+    f0 = 2.44e9
+    t = nonuniform_time(f0, 6.2, 60, seed=2)
+    t = np.sort(np.concatenate([t, t[100:105]]))
+    v = 0.1 * np.sin(2 * np.pi * f0 * t) + 0.08 * np.cos(3 * 2 * np.pi * f0 * t - 1.1)
+    phasor = measure.fundamental(t, v, f0, cycles=5)
+    assert abs(phasor) == pytest.approx(0.1, rel=1e-3)
+    assert np.angle(phasor) == pytest.approx(-np.pi / 2, abs=1e-3)
+
+
+def test_fundamental_short_record():
+    f0 = 2.44e9
+    t = nonuniform_time(f0, 3.5, 40, seed=3)
+    with pytest.raises(MeasurementError, match="shorter than 4"):
+        measure.fundamental(t, np.sin(2 * np.pi * f0 * t), f0, cycles=4)
+
+
+# compression
+
+def tanh_fundamental(u):
+    """Fundamental amplitude of tanh(u sin theta)."""
+    value, _ = quad(lambda theta: math.tanh(u * math.sin(theta)) * math.sin(theta), 0, math.pi)
+    return 2 / math.pi * value
+
+
+def test_input_p1db_of_tanh_stage():
+    amplitude, knee = 2.0, 0.05
+    f0 = 2.44e9
+
+    # reference from the fundamental of tanh
+    u = brentq(lambda u: tanh_fundamental(u) / u - 10 ** (-1 / 20), 0.1, 5)
+    reference = float(measure.available_power_dbm(2 * u * knee))
+
+    # sweep the stage in transient
+    pin = np.arange(-45.0, -5.0, 0.5)
+    gain = []
+    for index, power in enumerate(pin):
+        port = measure.source_voltage_peak(power) / 2
+        t = nonuniform_time(f0, 4.3, 80, seed=index)
+        v = amplitude * np.tanh(port * np.sin(2 * np.pi * f0 * t) / knee)
+        output = measure.fundamental(t, v, f0, cycles=4)
+        gain.append(20 * math.log10(abs(output) / port))
+    gain = np.array(gain)
+    assert gain[0] == pytest.approx(20 * math.log10(amplitude / knee), abs=0.01)
+
+    p1db = measure.input_p1db(pin, gain)
+    print(f"tanh stage: P1dB {p1db:.3f} dBm, reference {reference:.3f} dBm")
+    assert p1db == pytest.approx(reference, abs=0.05)
+
+
+def test_input_p1db_faults():
+    pin = np.array([-30.0, -25.0, -20.0])
+    with pytest.raises(MeasurementError, match="extend the sweep"):
+        measure.input_p1db(pin, [20.0, 19.8, 19.5])
+    with pytest.raises(MeasurementError, match="not strictly increasing"):
+        measure.input_p1db([-30.0, -20.0, -25.0], [20.0, 19.0, 18.0])
+    assert measure.input_p1db(pin, [20.0, 19.5, 18.5]) == pytest.approx(-22.5)
+
+
+# worst case
+
+@pytest.mark.parametrize("values", [{"tt": 1.02, "ss": 1.16}, {"ss": 1.16, "tt": 1.02}])
+def test_pick_worst(values):
+    assert measure.pick_worst(values, "max") == ("ss", 1.16)
+    assert measure.pick_worst(values, "min") == ("tt", 1.02)
+
+
+def test_pick_worst_faults():
+    with pytest.raises(MeasurementError, match="no values"):
+        measure.pick_worst({}, "max")
+    with pytest.raises(MeasurementError, match="ff"):
+        measure.pick_worst({"tt": 1.0, "ff": float("nan")}, "min")
+    with pytest.raises(MeasurementError, match="sense"):
+        measure.pick_worst({"tt": 1.0}, "worst")
