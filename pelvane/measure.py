@@ -206,6 +206,15 @@ def noise_figure_db(inoise_v_per_rthz, r_source=100.0, t0=T0):
     return 10 * np.log10(inoise ** 2 / (4 * BOLTZMANN * t0 * r_source))
 
 
+def added_noise_figure_db(inoise_added_v_per_rthz, r_source=100.0, t0=T0):
+    """IEEE noise figure from the amplifier's own noise referred to the source voltage,
+    the source resistance being noiseless in the simulation and taken at t0 here."""
+    added = np.asarray(inoise_added_v_per_rthz, dtype=float)
+    if not np.all(np.isfinite(added)) or np.any(added < 0):
+        raise MeasurementError("input-referred noise must be finite and not negative")
+    return 10 * np.log10(1 + added ** 2 / (4 * BOLTZMANN * t0 * r_source))
+
+
 def available_power_dbm(v_source_peak, r_source=100.0):
     """Available power of a sine of peak source voltage into a matched load."""
     v = np.asarray(v_source_peak, dtype=float)

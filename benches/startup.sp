@@ -1,0 +1,42 @@
+Pelvane start-up from the zero state
+.include cells/pelvane.spice
+
+* supply ramp from 0 V, power-down off
+VDD VDD 0 pwl(0 0 10u {vdd} 20u {vdd})
+VPD PD 0 0
+
+* 100-ohm differential source, no signal
+RSP RFINP 0 50
+RSN RFINN 0 50
+
+* amplifier and mixer-input model
+Xdut RFINP RFINN OUTP OUTN PD VDD 0 pelvane
+RMP OUTP 0 2k
+CMP OUTP 0 100f
+RMN OUTN 0 2k
+CMN OUTN 0 100f
+
+.control
+save v(outp) v(outn) i(VDD) v(VDD)
+
+* all nodes at zero, no operating point
+tran 10n 20u 0 20n uic
+
+* The followers conduct through Ld whether or not the bias loop runs, so their
+* load current is taken out: the figure is what the bias loop switches on.
+let iload = (v(outp) + v(outn))/2k
+let icore = -i(VDD) - iload
+meas tran supply_avg avg i(VDD) from=19u to=20u
+meas tran load_avg avg iload from=19u to=20u
+meas tran core_avg avg icore from=19u to=20u
+let idd_total_ma = -supply_avg*1e3
+let iload_ma = load_avg*1e3
+let idd_ma = core_avg*1e3
+echo "idd_total_ma = $&idd_total_ma"
+echo "iload_ma = $&iload_ma"
+echo "idd_ma = $&idd_ma"
+meas tran core_on when icore=1m rise=1
+let t_on_us = core_on*1e6
+echo "t_on_us = $&t_on_us"
+.endc
+.end

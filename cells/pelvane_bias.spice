@@ -1,0 +1,56 @@
+* Pelvane bias
+.subckt pelvane_bias PD IB1 IB2 IB3 VDD VSS
+
+* beta multiplier
+XMN1 drain1 nbias VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit of M1 and M2, 25 uA at 17 uA/um
+XMN2A drain2 nbias rtop VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ K = 4 units
+XMN2B drain2 nbias rtop VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMN2C drain2 nbias rtop VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMN2D drain2 nbias rtop VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XRBM rtop VSS VSS sky130_fd_pr__res_high_po w=1.41 l=12.5 $ Rbm, 3.2 kohm at tt, sets 25 uA
+
+* Hold both drains near 0.23 V with self-biased cascodes. Without them the drain of MN2
+* follows VDD, and at L = 0.15 um its DIBL moves the current 9% per 100 mV of supply.
+XMC1 nbias nbias drain1 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ low Vgs, leaves MN1 saturated
+XMC2 pbias nbias drain2 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches XMC1
+XMP1 nbias pbias VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 1.6 uA/um, Vsg 1.3 V at ss cold leaves XMC2 0.18 V
+XMP2 pbias pbias VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCC pbias VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, holds pbias to VDD through supply steps
+Cbp_cc VDD VSS 15f $ bottom plate of XCC
+
+* output mirrors, two 25 uA units each
+XMO1A IB1 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMO1B IB1 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMO2A IB2 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMO2B IB2 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMO3A IB3 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMO3B IB3 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* start-up
+XMSU pullup PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ opens the pull-up under PD
+XMSW start nbias pullup VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, near cut-off once nbias is up
+XMSN start nbias VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sinks ten times what XMSW gives, once on
+XMSI pbias start VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ kick of 8 to 17 uA on pbias
+
+* power-down
+XMIP pdb PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMIN pdb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPU pbias pdb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ charges about 2 pF on pbias in a few ns
+XMND nbias PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSD start PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* wire load estimates
+Cw_pd PD VSS 5f
+Cw_ib1 IB1 VSS 10f
+Cw_ib2 IB2 VSS 10f
+Cw_ib3 IB3 VSS 10f
+Cw_vdd VDD VSS 20f
+Cw_nbias nbias VSS 5f
+Cw_pbias pbias VSS 15f
+Cw_rtop rtop VSS 3f
+Cw_drain1 drain1 VSS 2f
+Cw_drain2 drain2 VSS 3f
+Cw_start start VSS 2f
+Cw_pullup pullup VSS 1f
+Cw_pdb pdb VSS 2f
+.ends pelvane_bias
