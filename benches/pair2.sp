@@ -42,7 +42,7 @@ XRqa VDD D2P 0 sky130_fd_pr__res_high_po w=2.85 l=2.57
 XRqb VDD D2N 0 sky130_fd_pr__res_high_po w=2.85 l=2.57
 
 * Cn plate of the core alone, for its value at this corner
-XCnref CNREF 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCnref CNREF 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4.25
 VCnref CNREF 0 0
 
 * ports through bias tees

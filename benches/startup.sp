@@ -35,8 +35,6 @@ let idd_ma = core_avg*1e3
 echo "idd_total_ma = $&idd_total_ma"
 echo "iload_ma = $&iload_ma"
 echo "idd_ma = $&idd_ma"
-meas tran core_on when icore=1m rise=1
-let t_on_us = core_on*1e6
-echo "t_on_us = $&t_on_us"
+meas tran t_on when icore=1m rise=1
 .endc
 .end

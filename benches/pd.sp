@@ -1,0 +1,34 @@
+Pelvane supply current in power-down
+.include cells/pelvane.spice
+
+* supply up, then power-down asserted
+* Floating nodes charge through leakage for tens of microseconds after PD rises,
+* so the current is taken at 200 us.
+VDD VDD 0 {vdd}
+VPD PD 0 pwl(0 0 2u 0 2.1u {vdd} 200u {vdd})
+
+* 100-ohm differential source, no signal
+RSP RFINP 0 50
+RSN RFINN 0 50
+
+* amplifier and mixer-input model
+Xdut RFINP RFINN OUTP OUTN PD VDD 0 pelvane
+RMP OUTP 0 2k
+CMP OUTP 0 100f
+RMN OUTN 0 2k
+CMN OUTN 0 100f
+
+.control
+save i(VDD) v(outp) v(outn)
+tran 10n 200u 0 500n
+meas tran supply_on avg i(VDD) from=1.5u to=2u
+meas tran supply_off avg i(VDD) from=190u to=200u
+meas tran out_off max v(outp) from=190u to=200u
+let idd_on_ma = -supply_on*1e3
+let idd_pd_ua = -supply_off*1e6
+echo "idd_on_ma = $&idd_on_ma"
+echo "idd_pd_ua = $&idd_pd_ua"
+let vout_pd_mv = out_off*1e3
+echo "vout_pd_mv = $&vout_pd_mv"
+.endc
+.end
