@@ -3,9 +3,9 @@ Pelvane supply current in power-down
 
 * supply up, then power-down asserted
 * Floating nodes charge through leakage for tens of microseconds after PD rises,
-* so the current is taken at 200 us.
+* so the current is taken over the last 50 us of a millisecond.
 VDD VDD 0 {vdd}
-VPD PD 0 pwl(0 0 2u 0 2.1u {vdd} 200u {vdd})
+VPD PD 0 pwl(0 0 2u 0 2.1u {vdd} 1m {vdd})
 
 * 100-ohm differential source, no signal
 RSP RFINP 0 50
@@ -20,10 +20,10 @@ CMN OUTN 0 100f
 
 .control
 save i(VDD) v(outp) v(outn)
-tran 10n 200u 0 500n
+tran 10n 1m 0 2u
 meas tran supply_on avg i(VDD) from=1.5u to=2u
-meas tran supply_off avg i(VDD) from=190u to=200u
-meas tran out_off max v(outp) from=190u to=200u
+meas tran supply_off avg i(VDD) from=0.95m to=1m
+meas tran out_off max v(outp) from=0.95m to=1m
 let idd_on_ma = -supply_on*1e3
 let idd_pd_ua = -supply_off*1e6
 echo "idd_on_ma = $&idd_on_ma"

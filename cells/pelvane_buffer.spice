@@ -2,7 +2,8 @@
 .subckt pelvane_buffer D2P D2N OUTP OUTN IB3 PD VDD VSS
 
 * follower supply switch, off with PD high
-XM5 VDDF PD VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=20 ad=11.6 as=12.8 pd=85.8 ps=94.38
+* High-Vt so that it leaks under 0.1 uA at ff, 85 C; the 80 um plain pfet leaked 2 uA there.
+XM5 VDDF PD VDD VDD sky130_fd_pr__pfet_01v8_hvt w=240 l=0.15 nf=60 ad=34.8 as=36 pd=257.4 ps=266
 XCdf VDDF VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * source followers

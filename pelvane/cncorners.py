@@ -1,0 +1,54 @@
+# Cn of a pair over the locked corners
+
+import argparse
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from pelvane import neutralize
+
+CONFIG = "signoff/pelvane.toml"
+CORNERS = ["tt_027C_1v80", "ss_085C_1v71", "ss_n40C_1v71", "ff_n40C_1v89", "ff_085C_1v71"]
+BOTTOM = ["--bottom-fraction", "0.03", "--bottom-side", "drain"]
+
+
+def simulate(bench, corner, store):
+    """Run the pair bench at one corner and keep its Touchstone file and plate value."""
+    print(f"simulating {bench} at {corner}", flush=True)
+    result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner],
+                            capture_output=True, text=True)
+    print(result.stdout.splitlines()[0] if result.stdout else result.stderr, flush=True)
+    folder = Path("build/signoff") / f"pelvane.sim.{bench}" / "spec" / bench / corner
+    touchstone = folder / "pair.s4p"
+    found = re.search(r"cn_plate_ff=([-\d.e+]+)", result.stdout)
+    if result.returncode != 0 or not touchstone.is_file() or not found:
+        sys.exit(f"cncorners: {bench} gave no S-parameters or plate value at {corner}")
+    kept = store / f"{bench}_{corner}.s4p"
+    shutil.copy(touchstone, kept)
+    return kept, float(found.group(1))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m pelvane.cncorners")
+    parser.add_argument("bench", choices=["pair1", "pair2"])
+    parser.add_argument("--plot", required=True)
+    args = parser.parse_args(argv)
+
+    store = Path("build/cn")
+    store.mkdir(parents=True, exist_ok=True)
+    runs = {corner: simulate(args.bench, corner, store) for corner in CORNERS}
+
+    # the design plate at tt, spread at each corner as the kit's MIM model gives it
+    plate_tt = runs[CORNERS[0]][1]
+    command = [f"{corner}={path}" for corner, (path, _) in runs.items()]
+    command += ["--cn", f"{plate_tt}f", "--plot", args.plot] + BOTTOM
+    for corner, (_, plate) in runs.items():
+        command += ["--cap-factor", f"{corner}={plate / plate_tt:.5f}"]
+    print("python3 -m pelvane.neutralize " + " ".join(command), flush=True)
+    return neutralize.run(command)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
