@@ -4,19 +4,19 @@
 .param lg=10n ls=1.5n ld=20n
 
 * gate coils, bond wire and trace
-Lga RFINP LGXP {lg}
+Lga RFINP LGXP {lg} $ tunes the gate loop and Cpad to 2.44 GHz
 Rlga LGXP PADP {w0*lg/q_gate}
 Lgb RFINN LGXN {lg}
 Rlgb LGXN PADN {w0*lg/q_gate}
 
 * degeneration coils
-Lsa S1P LSXP {ls}
+Lsa S1P LSXP {ls} $ input real part; more costs gain and noise
 Rlsa LSXP VSS {w0*ls/q_coil}
 Lsb S1N LSXN {ls}
 Rlsb LSXN VSS {w0*ls/q_coil}
 
 * stage 2 load coils
-Lda D2P LDXP {ld}
+Lda D2P LDXP {ld} $ loaded Q near 1.3 with Rq; the band sits on the broad peak (2.85 GHz)
 Rlda LDXP VDD {w0*ld/q_coil}
 Ldb D2N LDXN {ld}
 Rldb LDXN VDD {w0*ld/q_coil}

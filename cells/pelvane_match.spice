@@ -5,15 +5,14 @@
 Cpada PADP VSS 150f
 Cpadb PADN VSS 150f
 
-* DC block, 5 pF, bottom plate at the pad
-XCba GXP PADP sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* DC block, bottom plate at the pad
+XCba GXP PADP sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, under 13 ohm at 2.44 GHz
 XCbb GXN PADN sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-* bottom-plate estimate, met3 area and fringe of the plate
-Cbpa PADP VSS 40f
+Cbpa PADP VSS 40f $ bottom-plate estimate, 12.4 aF/um2 and 41 aF/um of met3
 Cbpb PADN VSS 40f
 
-* gate resistance of M1, 44 fingers of 4 um contacted at both ends, poly 48 ohm/sq
-Rga GXP GP 3
+* gate resistance of M1
+Rga GXP GP 3 $ estimate, 44 fingers of 4 um contacted at both ends, poly 48 ohm/sq
 Rgb GXN GN 3
 
 * wire estimates
