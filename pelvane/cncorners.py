@@ -8,10 +8,11 @@ import sys
 from pathlib import Path
 
 from pelvane import neutralize
+from pelvane.post import BOTTOM_FRACTION, BOTTOM_SIDE
 
 CONFIG = "signoff/pelvane.toml"
 CORNERS = ["tt_027C_1v80", "ss_085C_1v71", "ss_n40C_1v71", "ff_n40C_1v89", "ff_085C_1v71"]
-BOTTOM = ["--bottom-fraction", "0.03", "--bottom-side", "drain"]
+BOTTOM = ["--bottom-fraction", str(BOTTOM_FRACTION), "--bottom-side", BOTTOM_SIDE]
 
 
 def simulate(bench, corner, store):

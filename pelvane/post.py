@@ -16,6 +16,10 @@ BAND = (2.400e9, 2.4835e9)
 WIDE = (0.1e9, 10e9)
 CYCLES = 20
 
+# each Cn's bottom-plate estimate in the core, as a share of the plate
+BOTTOM_FRACTION = 0.03
+BOTTOM_SIDE = "drain"
+
 # output noise of each group of devices, by instance path below the amplifier
 NOISE_GROUPS = [
     ("lg", r"xcoils\.rlg"),
@@ -74,7 +78,7 @@ def post_pair(folder, out):
     plate = logged_figure(folder, "cn_plate_ff") * 1e-15
     corner = neutralize.analyze_corner(
         os.environ.get("SIGNOFF_CORNER", "pair"), touchstone, F0, plate, 1.0,
-        bottom_fraction=0.03, bottom_side="drain")
+        bottom_fraction=BOTTOM_FRACTION, bottom_side=BOTTOM_SIDE)
     emit("cgd_ff", corner.cgd * 1e15, out)
     emit("cn_cancel_ff", corner.cn_cancel * 1e15, out)
     emit("cn_over_cgd", corner.ratio, out)
