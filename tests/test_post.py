@@ -79,8 +79,9 @@ def test_sp_worst_point_is_taken(tmp_path):
     print("the worst S11 in the band, wherever it lies")
     band = np.linspace(2.39e9, 2.4935e9, 11)
     for worst in (2, 8):
-        s = np.repeat(single_ended(np.diag([0.1, 0.1]), np.diag([0.1, 0.1]))[None], len(band), 0)
-        s[worst] = single_ended(np.diag([0.5, 0.1]), np.diag([0.1, 0.1]))
+        amplifier = np.array([[0.1, 0.01], [5.0, 0.1]])
+        s = np.repeat(single_ended(amplifier, np.diag([0.1, 0.1]))[None], len(band), 0)
+        s[worst] = single_ended(amplifier + np.diag([0.4, 0.0]), np.diag([0.1, 0.1]))
         write_wrdata(tmp_path / "sp_band.txt", sp_columns(band, s))
         write_wrdata(tmp_path / "sp_wide.txt", sp_columns(np.geomspace(0.1e9, 10e9, 5), s[:5]))
         result = run_post(post.post_sp, tmp_path)
