@@ -1,18 +1,30 @@
-# Cn of a pair over the locked corners
+# Cn of a pair over the sign-off corners
 
 import argparse
 import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 from pelvane import neutralize
 from pelvane.post import BOTTOM_FRACTION, BOTTOM_SIDE
 
 CONFIG = "signoff/pelvane.toml"
-CORNERS = ["tt_027C_1v80", "ss_085C_1v71", "ss_n40C_1v71", "ff_n40C_1v89", "ff_085C_1v71"]
 BOTTOM = ["--bottom-fraction", str(BOTTOM_FRACTION), "--bottom-side", BOTTOM_SIDE]
+
+
+def corners(config=CONFIG):
+    """Corner names of a configuration and the files it includes, typical first."""
+    names = []
+    with open(config, "rb") as handle:
+        settings = tomllib.load(handle)
+    includes = settings.get("include", [])
+    for included in [includes] if isinstance(includes, str) else includes:
+        names += corners(included)
+    names += [corner["name"] for corner in settings.get("corner", [])]
+    return names
 
 
 def simulate(bench, corner, store):
@@ -39,10 +51,13 @@ def main(argv=None):
 
     store = Path("build/cn")
     store.mkdir(parents=True, exist_ok=True)
-    runs = {corner: simulate(args.bench, corner, store) for corner in CORNERS}
+    names = corners()
+    if not names or not names[0].startswith("tt"):
+        sys.exit(f"cncorners: {CONFIG} should list the typical corner first, got {names}")
+    runs = {corner: simulate(args.bench, corner, store) for corner in names}
 
     # the design plate at tt, spread at each corner as the kit's MIM model gives it
-    plate_tt = runs[CORNERS[0]][1]
+    plate_tt = runs[names[0]][1]
     command = [f"{corner}={path}" for corner, (path, _) in runs.items()]
     command += ["--cn", f"{plate_tt}f", "--plot", args.plot] + BOTTOM
     for corner, (_, plate) in runs.items():
