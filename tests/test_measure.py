@@ -339,3 +339,18 @@ def test_pick_worst_faults():
         measure.pick_worst({"tt": 1.0, "ff": float("nan")}, "min")
     with pytest.raises(MeasurementError, match="sense"):
         measure.pick_worst({"tt": 1.0}, "worst")
+
+
+def test_added_noise_figure_known_answer():
+    print("amplifier noise equal to the 290 K source's gives 3.01 dB; a noiseless one 0 dB")
+    source = math.sqrt(4 * measure.BOLTZMANN * 290.0 * 100.0)
+    assert measure.added_noise_figure_db(source) == pytest.approx(3.0103, abs=1e-4)
+    assert measure.added_noise_figure_db(source * math.sqrt(3)) == pytest.approx(6.0206, abs=1e-4)
+    assert measure.added_noise_figure_db(0.0) == 0.0
+
+
+@pytest.mark.parametrize("bad", [-1e-9, math.nan, math.inf])
+def test_added_noise_figure_rejects_bad_input(bad):
+    print(f"added noise of {bad}")
+    with pytest.raises(MeasurementError):
+        measure.added_noise_figure_db(bad)
