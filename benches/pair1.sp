@@ -19,9 +19,11 @@ XR1a1 VDD D1P 0 sky130_fd_pr__res_high_po w=5.73 l=4.0
 XR1a2 VDD D1P 0 sky130_fd_pr__res_high_po w=5.73 l=4.0
 XR1b1 VDD D1N 0 sky130_fd_pr__res_high_po w=5.73 l=4.0
 XR1b2 VDD D1N 0 sky130_fd_pr__res_high_po w=5.73 l=4.0
-XM1r IB1 IB1 0 0 sky130_fd_pr__nfet_01v8 w=10.5 l=0.15 nf=3 ad=2.03 as=2.03 pd=15.16 ps=15.16
-XRba IB1 GP 0 sky130_fd_pr__res_high_po w=0.35 l=40
-XRbb IB1 GN 0 sky130_fd_pr__res_high_po w=0.35 l=40
+XM1r IB1 G1R 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XM1f VDD IB1 G1R 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XM1s G1R G1R 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRba G1R GP 0 sky130_fd_pr__res_high_po w=0.35 l=40
+XRbb G1R GN 0 sky130_fd_pr__res_high_po w=0.35 l=40
 XCb1 IB1 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * Cn plate of the core alone, for its value at this corner

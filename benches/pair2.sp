@@ -19,9 +19,11 @@ XR1a1 VDD D1P 0 sky130_fd_pr__res_high_po w=5.73 l=4.0
 XR1a2 VDD D1P 0 sky130_fd_pr__res_high_po w=5.73 l=4.0
 XR1b1 VDD D1N 0 sky130_fd_pr__res_high_po w=5.73 l=4.0
 XR1b2 VDD D1N 0 sky130_fd_pr__res_high_po w=5.73 l=4.0
-XM1r IB1 IB1 0 0 sky130_fd_pr__nfet_01v8 w=10.5 l=0.15 nf=3 ad=2.03 as=2.03 pd=15.16 ps=15.16
-XRba IB1 GP 0 sky130_fd_pr__res_high_po w=0.35 l=40
-XRbb IB1 GN 0 sky130_fd_pr__res_high_po w=0.35 l=40
+XM1r IB1 G1R 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XM1f VDD IB1 G1R 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XM1s G1R G1R 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRba G1R GP 0 sky130_fd_pr__res_high_po w=0.35 l=40
+XRbb G1R GN 0 sky130_fd_pr__res_high_po w=0.35 l=40
 XCb1 IB1 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 CGP GP 0 1n
 CGN GN 0 1n
@@ -29,7 +31,7 @@ CGN GN 0 1n
 * pair with tails, degeneration and Q spoiling
 XM2a D2P D1P S2P 0 sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=40 ad=23.2 as=24.4 pd=171.6 ps=180.2
 XM2b D2N D1N S2N 0 sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=40 ad=23.2 as=24.4 pd=171.6 ps=180.2
-XRdeg S2P S2N 0 sky130_fd_pr__res_high_po w=2.85 l=0.5
+XRdeg S2P S2N 0 sky130_fd_pr__res_high_po w=5.73 l=1.6
 XM2ta S2P B2 T2P 0 sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=30 ad=17.4 as=18.6 pd=128.7 ps=137.3
 XM2tb S2N B2 T2N 0 sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=30 ad=17.4 as=18.6 pd=128.7 ps=137.3
 XRtsa T2P 0 0 sky130_fd_pr__res_high_po w=5.73 l=2.24
@@ -38,8 +40,8 @@ XM2r IB2 IB2 T2R 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.5
 XRtr T2R 0 0 sky130_fd_pr__res_high_po w=1.41 l=24.1
 XRt IB2 B2 0 sky130_fd_pr__res_high_po w=0.35 l=10
 XCt B2 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-XRqa VDD D2P 0 sky130_fd_pr__res_high_po w=2.85 l=2.57
-XRqb VDD D2N 0 sky130_fd_pr__res_high_po w=2.85 l=2.57
+XRqa VDD D2P 0 sky130_fd_pr__res_high_po w=2.85 l=2.2
+XRqb VDD D2N 0 sky130_fd_pr__res_high_po w=2.85 l=2.2
 
 * Cn plate of the core alone, for its value at this corner
 XCnref CNREF 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4.25

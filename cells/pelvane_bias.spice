@@ -2,12 +2,12 @@
 .subckt pelvane_bias PD IB1 IB2 IB3 VDD VSS
 
 * beta multiplier
-XMN1 drain1 nbias VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit of M1 and M2, 25 uA at 17 uA/um
-XMN2A drain2 nbias rtop VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ K = 4 units
-XMN2B drain2 nbias rtop VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMN2C drain2 nbias rtop VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMN2D drain2 nbias rtop VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XRBM rtop VSS VSS sky130_fd_pr__res_high_po w=1.41 l=12.5 $ Rbm, 3.2 kohm at tt, sets 25 uA
+XMN1 drain1 nbias VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one M1 finger at M1's current density
+XMN2A drain2 nbias rtop VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ K = 4 units
+XMN2B drain2 nbias rtop VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN2C drain2 nbias rtop VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN2D drain2 nbias rtop VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRBM rtop VSS VSS sky130_fd_pr__res_high_po w=1.41 l=9.0 $ Rbm, 2.35 kohm at tt, sets 25 uA
 
 * Hold both drains near 0.23 V with self-biased cascodes. Without them the drain of MN2
 * follows VDD, and at L = 0.15 um its DIBL moves the current 9% per 100 mV of supply.
@@ -18,9 +18,9 @@ XMP2 pbias pbias VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 p
 XCC pbias VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, holds pbias to VDD through supply steps
 Cbp_cc VDD VSS 15f $ bottom plate of XCC
 
-* output mirrors, two 25 uA units each
-XMO1A IB1 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMO1B IB1 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* output mirrors, two 25 uA units each; IB1 is 6% up for M1's current
+XMO1A IB1 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=17 l=1 nf=1 ad=4.93 as=4.93 pd=34.58 ps=34.58
+XMO1B IB1 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=17 l=1 nf=1 ad=4.93 as=4.93 pd=34.58 ps=34.58
 XMO2A IB2 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMO2B IB2 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMO3A IB3 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -38,6 +38,10 @@ XMIN pdb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.12
 XMPU pbias pdb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ charges about 2 pF on pbias in a few ns
 XMND nbias PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMSD start PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* The stage-1 replica drain is a high-impedance node, so leakage of the off mirror would
+* lift it and turn M1 on through the follower. Hold it at VSS under PD.
+XMIB1 IB1 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * wire load estimates
 Cw_pd PD VSS 5f

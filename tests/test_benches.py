@@ -20,8 +20,8 @@ def instances(path, ground):
 
 
 @pytest.mark.parametrize("bench, names", [
-    ("benches/pair1.sp", ["XM1a", "XM1b", "XR1a1", "XR1a2", "XR1b1", "XR1b2", "XM1r", "XRba", "XRbb", "XCb1"]),
-    ("benches/pair2.sp", ["XM1a", "XM1b", "XR1a1", "XR1a2", "XR1b1", "XR1b2", "XM1r", "XRba", "XRbb",
+    ("benches/pair1.sp", ["XM1a", "XM1b", "XR1a1", "XR1a2", "XR1b1", "XR1b2", "XM1r", "XM1f", "XM1s", "XRba", "XRbb", "XCb1"]),
+    ("benches/pair2.sp", ["XM1a", "XM1b", "XR1a1", "XR1a2", "XR1b1", "XR1b2", "XM1r", "XM1f", "XM1s", "XRba", "XRbb",
                           "XCb1", "XM2a", "XM2b", "XRdeg", "XM2ta", "XM2tb", "XRtsa", "XRtsb", "XM2r",
                           "XRtr", "XRt", "XCt", "XRqa", "XRqb"]),
 ])
