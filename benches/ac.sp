@@ -1,5 +1,6 @@
 Pelvane gain and stage gains
 .include cells/pelvane.spice
+.options savecurrents
 
 * supply, power-down off
 VDD VDD 0 {vdd}
@@ -18,18 +19,38 @@ CMP OUTP 0 100f
 RMN OUTN 0 2k
 CMN OUTN 0 100f
 
+* probe currents for the device figures, zero but in the steps below
+IPGP 0 xdut.gp 0
+IPS1P 0 xdut.s1p 0
+IPD1P 0 xdut.xcore.d1p 0
+IPS2P 0 xdut.xcore.s2p 0
+IPD2P 0 xdut.d2p 0
+
 .control
+set filetype=ascii
+
+* operating point and steps of about 1 mV at each terminal of M1 and M2
+* The post finds the devices by their nets, since an extracted core renumbers them.
+option reltol=1e-7
 op
-let gm_m1_ms = @m.xdut.xcore.xm1a.msky130_fd_pr__nfet_01v8[gm]*1e3
-let gm_m2_ms = @m.xdut.xcore.xm2a.msky130_fd_pr__nfet_01v8[gm]*1e3
-let id_m1_ma = @m.xdut.xcore.xm1a.msky130_fd_pr__nfet_01v8[id]*1e3
-let id_m2_ma = @m.xdut.xcore.xm2a.msky130_fd_pr__nfet_01v8[id]*1e3
-let id_m3_ma = @m.xdut.xbuffer.xm3a.msky130_fd_pr__nfet_01v8[id]*1e3
-echo "gm_m1_ms = $&gm_m1_ms"
-echo "gm_m2_ms = $&gm_m2_ms"
-echo "id_m1_ma = $&id_m1_ma"
-echo "id_m2_ma = $&id_m2_ma"
-echo "id_m3_ma = $&id_m3_ma"
+write op.raw
+setplot const
+let ipgp = 25n
+let ips1p = 10u
+let ipd1p = 7u
+let ips2p = 20u
+let ipd2p = 40u
+foreach probe ipgp ips1p ipd1p ips2p ipd2p
+  foreach sign 1 -1
+    let step = const.{$probe}*$sign
+    alter $probe dc = $&step
+    op
+    write step_{$probe}_{$sign}.raw
+  end
+  alter $probe dc = 0
+end
+setplot op1
+option reltol=1e-3
 
 ac lin 61 2.30e9 2.60e9
 let vin = 0.5

@@ -84,6 +84,61 @@ def read_wrdata(path):
     return data
 
 
+def read_raw(path):
+    """Read one plot of an ngspice ASCII raw file into name -> array (complex where flagged)."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such raw file")
+    lines = path.read_text(errors="replace").splitlines()
+    header = {}
+    index = 0
+    while index < len(lines) and not lines[index].startswith("Variables:"):
+        key, separator, value = lines[index].partition(":")
+        if separator:
+            header[key.strip().lower()] = value.strip()
+        index += 1
+    try:
+        count = int(header["no. variables"])
+        points = int(header["no. points"])
+    except (KeyError, ValueError):
+        raise MeasurementError(f"{path}: not an ngspice ASCII raw file") from None
+    flags = header.get("flags", "").lower()
+    if "binary" in flags or index + count + 1 >= len(lines):
+        raise MeasurementError(f"{path}: truncated or binary raw file")
+
+    # variable names
+    names = []
+    for line in lines[index + 1:index + 1 + count]:
+        fields = line.split()
+        if len(fields) < 2:
+            raise MeasurementError(f"{path}: bad variable line {line!r}")
+        names.append(fields[1])
+    if not lines[index + 1 + count].startswith("Values:"):
+        raise MeasurementError(f"{path}: no Values section after {count} variables")
+
+    # values, point by point, each point led by its index
+    words = " ".join(lines[index + 2 + count:]).split()
+    if len(words) != points * (count + 1):
+        raise MeasurementError(
+            f"{path}: {len(words)} values, expected {points * (count + 1)} for {points} points")
+    complex_values = "complex" in flags
+    table = np.empty((points, count), dtype=complex if complex_values else float)
+    for point in range(points):
+        row = words[point * (count + 1) + 1:(point + 1) * (count + 1)]
+        for column, word in enumerate(row):
+            try:
+                if complex_values:
+                    real, _, imaginary = word.partition(",")
+                    table[point, column] = complex(float(real), float(imaginary))
+                else:
+                    table[point, column] = float(word)
+            except ValueError:
+                raise MeasurementError(f"{path}: non-numeric value {word!r}") from None
+    if not np.all(np.isfinite(table)):
+        raise MeasurementError(f"{path}: NaN or infinite value")
+    return {name: table[:, column] for column, name in enumerate(names)}
+
+
 def s_from_wrdata(data, ports=4, scale=None):
     """Frequency and S array (n, ports, ports) from the S_i_j vectors of read_wrdata."""
     if not data:

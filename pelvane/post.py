@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from pelvane import measure, neutralize
+from pelvane import measure, netlist, neutralize
 from pelvane.measure import MeasurementError
 
 F0 = 2.44e9
@@ -20,18 +20,13 @@ CYCLES = 20
 BOTTOM_FRACTION = 0.03
 BOTTOM_SIDE = "drain"
 
-# output noise of each group of devices, by instance path below the amplifier
-NOISE_GROUPS = [
-    ("lg", r"xcoils\.rlg"),
-    ("ls", r"xcoils\.rls"),
-    ("m1", r"xcore\.xm1[ab]\."),
-    ("gate_bias", r"xmatch\.rg|xcore\.xrb|xcore\.xm1r\."),
-    ("r1", r"xcore\.xr1"),
-    ("stage2", r"xcore\.(xm2|xrdeg|xrt)"),
-    ("load", r"xcore\.xrq|xcoils\.rld"),
-    ("buffer", r"xbuffer\."),
-    ("bias", r"xbias\."),
-]
+# noise groups of the core, by the nets a device touches
+GATE_BIAS_NETS = {"g1r", "ib1"}
+STAGE2_NETS = {"s2p", "s2n", "t2p", "t2n", "t2r", "b2", "ib2"}
+GROUPS = ["lg", "ls", "m1", "gate_bias", "r1", "stage2", "load", "buffer", "bias", "other"]
+
+# unplaced devices may hold this share of the output noise
+UNPLACED_LIMIT = 0.01
 NOISE_PARTS = re.compile(
     r"(\.(1overf|id|igs|igd|igb|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs|corl)|_1overf|_thermal)$")
 
@@ -67,6 +62,101 @@ def in_range(freq, span):
         raise MeasurementError(
             f"fewer than two points in {span[0] / 1e9:g} to {span[1] / 1e9:g} GHz")
     return mask
+
+
+# device figures
+
+# devices of the P half by cell and nets: drain (None for any), gate, source
+DEVICES = {
+    "m1": ("pelvane_core", "d1p", "gp", "s1p"),
+    "m2": ("pelvane_core", "d2p", "d1p", "s2p"),
+    "m3": ("pelvane_buffer", None, "d2p", "outp"),
+}
+FITTED = ("m1", "m2")
+PROBES = ["ipgp", "ips1p", "ipd1p", "ips2p", "ipd2p"]
+
+# least share of the largest step that a terminal must see to be fitted
+EXCITED = 1e-3
+
+# largest misfit of the linear device model, as a share of the largest current step
+MISFIT = 0.02
+
+
+def devices_by_nets(circuit, point, cell, drain, gate, source):
+    """Drain-current vectors of the MOS devices of a cell on the given nets, with their nets
+    and instance path. The devices are found by nets because extraction renumbers them."""
+    found = []
+    for vector in point:
+        if not (vector.startswith("i(@m.") and vector.endswith("[id])")):
+            continue
+        where_cell, element, where = circuit.resolve(netlist.device_path(vector))
+        d, g, s = element.nets[:3]
+        if where_cell == cell and g == gate and s == source and drain in (None, d):
+            found.append((vector, element.nets, where))
+    if not found:
+        raise MeasurementError(
+            f"no MOS device of {cell} with gate {gate.upper()} and source {source.upper()}")
+    return found
+
+
+def terminal_voltages(data, circuit, nets, where):
+    """Drain, gate, source and body voltages from a raw plot."""
+    voltages = []
+    for net in nets[:4]:
+        node = circuit.node(where, net)
+        if node == "0":
+            voltages.append(0.0)
+            continue
+        key = f"v({node})"
+        if key not in data:
+            raise MeasurementError(f"no voltage of node {node} in the operating point")
+        voltages.append(float(np.real(data[key][0])))
+    return voltages
+
+
+def small_signal(steps, vectors, nets, where, circuit):
+    """gm, gds and gmb of parallel devices from central-difference steps of the operating point."""
+    rows, currents = [], []
+    for up, down in steps:
+        drain_up, gate_up, source_up, body_up = terminal_voltages(up, circuit, nets, where)
+        drain_down, gate_down, source_down, body_down = terminal_voltages(down, circuit, nets, where)
+        rows.append([(gate_up - source_up) - (gate_down - source_down),
+                     (drain_up - source_up) - (drain_down - source_down),
+                     (body_up - source_up) - (body_down - source_down)])
+        currents.append(sum(float(np.real(up[vector][0]) - np.real(down[vector][0]))
+                            for vector in vectors))
+    rows, currents = np.array(rows), np.array(currents)
+
+    # fit only the terminal differences that the steps excite
+    scale = np.abs(rows).max(axis=0)
+    excited = scale > EXCITED * scale.max()
+    if not excited[0]:
+        raise MeasurementError("the steps do not move the gate-source voltage")
+    solution = np.zeros(3)
+    solution[excited], *_ = np.linalg.lstsq(rows[:, excited], currents, rcond=None)
+    misfit = np.abs(rows @ solution - currents).max()
+    if misfit > MISFIT * np.abs(currents).max():
+        raise MeasurementError(
+            f"the steps fit a linear device only to {misfit / np.abs(currents).max():.1%}")
+    return solution
+
+
+def post_ac(folder, out):
+    """Drain current of M1, M2 and M3, and gm of M1 and M2, with the devices found by nets."""
+    circuit = netlist.run_netlist(folder)
+    point = measure.read_raw(folder / "op.raw")
+    steps = [(measure.read_raw(folder / f"step_{probe}_1.raw"),
+              measure.read_raw(folder / f"step_{probe}_-1.raw")) for probe in PROBES]
+    for name, (cell, drain, gate, source) in DEVICES.items():
+        found = devices_by_nets(circuit, point, cell, drain, gate, source)
+        vectors = [vector for vector, _, _ in found]
+        emit(f"id_{name}_ma", sum(float(np.real(point[vector][0])) for vector in vectors) * 1e3, out)
+        if name in FITTED:
+            _, nets, where = found[0]
+            gm, gds, _ = small_signal(steps, vectors, nets, where, circuit)
+            emit(f"gm_{name}_ms", gm * 1e3, out)
+            emit(f"gds_{name}_ms", gds * 1e3, out)
+        emit(f"{name}_devices", len(found), out)
 
 
 # neutralized pairs
@@ -130,18 +220,57 @@ def noise_contributions(data):
     return devices, total
 
 
-def group_noise(devices):
-    groups = {name: 0.0 for name, _ in NOISE_GROUPS}
-    groups["other"] = 0.0
+def core_group(element):
+    """Noise group of a core device, found by its nets so that renumbered devices place too."""
+    nets = set(element.nets)
+    if netlist.is_mos(element):
+        drain, gate = element.nets[:2]
+        if gate in ("gp", "gn") and drain in ("d1p", "d1n"):
+            return "m1"
+        if gate in ("d1p", "d1n"):
+            return "stage2"
+    if nets & GATE_BIAS_NETS:
+        return "gate_bias"
+    if netlist.is_resistor(element) and "vdd" in nets and nets & {"d1p", "d1n"}:
+        return "r1"
+    if netlist.is_resistor(element) and "vdd" in nets and nets & {"d2p", "d2n"}:
+        return "load"
+    if nets & STAGE2_NETS:
+        return "stage2"
+    return None
+
+
+def device_group(cell, element):
+    """Noise group of any device of the amplifier, or None where it has no place."""
+    nets = set(element.nets)
+    if cell == "pelvane_core":
+        return core_group(element)
+    if cell == "pelvane_coils" and netlist.is_resistor(element):
+        if nets & {"padp", "padn"}:
+            return "lg"
+        if "vdd" in nets:
+            return "load"
+        if "vss" in nets:
+            return "ls"
+    if cell == "pelvane_match" and netlist.is_resistor(element) and nets & {"gp", "gn"}:
+        return "gate_bias"
+    if cell == "pelvane_buffer":
+        return "buffer"
+    if cell == "pelvane_bias":
+        return "bias"
+    return None
+
+
+def group_noise(devices, circuit):
+    """Output noise of each group; devices that place nowhere go to other."""
+    groups = {name: 0.0 for name in GROUPS}
     for device, power in devices.items():
-        path = re.sub(r"^[a-z]\.", "", device)
-        path = re.sub(r"^xdut\.", "", path)
-        for name, pattern in NOISE_GROUPS:
-            if re.search(pattern, path):
-                groups[name] += power
-                break
-        else:
-            groups["other"] += power
+        try:
+            cell, element = circuit.resolve(netlist.device_path(device))[:2]
+            group = device_group(cell, element)
+        except MeasurementError:
+            group = None
+        groups[group or "other"] += power
     return groups
 
 
@@ -152,6 +281,10 @@ def post_noise(folder, out):
     amplifier's own; the source's noise at 290 K is added here."""
     data = measure.read_wrdata(folder / "noise.txt")
     devices, total = noise_contributions(data)
+    groups = group_noise(devices, netlist.run_netlist(folder))
+    if groups["other"] > UNPLACED_LIMIT * total:
+        raise MeasurementError(
+            f"devices placed in no group hold {groups['other'] / total:.1%} of the output noise")
     inoise = float(np.real(data["inoise_spectrum"][0]))
     if inoise <= 0:
         raise MeasurementError("the amplifier makes no noise")
@@ -160,7 +293,7 @@ def post_noise(folder, out):
     # F - 1 of a group is its output noise over that of the source at 290 K
     transfer = total / inoise ** 2
     source = 4 * measure.BOLTZMANN * measure.T0 * 100.0 * transfer
-    for name, power in group_noise(devices).items():
+    for name, power in groups.items():
         emit(f"f1_{name}", power / source, out)
 
 
@@ -205,6 +338,7 @@ def post_p1db(folder, out):
 
 
 POSTS = {
+    "ac": post_ac,
     "pair1": post_pair,
     "pair2": post_pair,
     "sp": post_sp,

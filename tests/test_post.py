@@ -6,7 +6,7 @@ import math
 import numpy as np
 import pytest
 
-from pelvane import measure, post
+from pelvane import measure, netlist, post
 from pelvane.measure import MeasurementError
 
 K_T0 = measure.BOLTZMANN * measure.T0
@@ -94,6 +94,173 @@ def test_sp_missing_file_fails(tmp_path):
         post.post_sp(tmp_path, io.StringIO())
 
 
+# netlists of a run folder
+
+CELLS = """* cells of a small run
+.subckt pelvane_core GP GN S1P D2P IB1 VDD VSS
+XM1a D1P GP S1P VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15
+X7 D1P GP S1P VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15
+X9 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15
+XR1a1 VDD D1P VSS sky130_fd_pr__res_high_po w=5.73 l=4
+X3 D2P D1P S2P VSS sky130_fd_pr__nfet_01v8 w=4
++ l=0.15
+XRba G1R GP VSS sky130_fd_pr__res_high_po w=0.35 l=40
+.ends pelvane_core
+.subckt pelvane_coils PADP S1P VDD VSS
+Rlga LGXP PADP 1
+Rlsa S1P VSS 1
+.ends pelvane_coils
+.subckt pelvane_buffer D2P OUTP VSS
+XM3a VDDF D2P OUTP VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15
+.ends pelvane_buffer
+"""
+
+RUN = """* run of a small top level
+.subckt pelvane GP S1P D2P OUTP VDD VSS
+Xcore GP GN S1P D2P IB1 VDD VSS pelvane_core
+Xcoils PADP S1P VDD VSS pelvane_coils
+Xbuffer D2P OUTP VSS pelvane_buffer
+.ends pelvane
+Xdut G S D2 OUT VDD 0 pelvane
+.control
+meas ac gain_db find gain at=2.44e9
+.endc
+"""
+
+
+def write_netlist(folder):
+    (folder / "cells.spice").write_text(CELLS)
+    (folder / "run.sp").write_text(RUN)
+
+
+def test_device_paths_resolve_to_cells_and_nets(tmp_path):
+    print("device vectors resolve to their cell, nets and simulator node names")
+    write_netlist(tmp_path)
+    circuit = netlist.run_netlist(tmp_path)
+    cell, element, where = circuit.resolve(
+        netlist.device_path("i(@m.xdut.xcore.x3.msky130_fd_pr__nfet_01v8[id])"))
+    assert (cell, element.name, element.nets) == ("pelvane_core", "x3", ["d2p", "d1p", "s2p", "vss"])
+    assert [circuit.node(where, net) for net in element.nets] == [
+        "d2", "xdut.xcore.d1p", "xdut.xcore.s2p", "0"]
+    cell, element, _ = circuit.resolve(netlist.device_path("onoise.r.xdut.xcoils.rlga"))
+    assert (cell, element.nets) == ("pelvane_coils", ["lgxp", "padp"])
+
+
+def test_unknown_device_path_fails(tmp_path):
+    print("a device path that names no instance")
+    write_netlist(tmp_path)
+    circuit = netlist.run_netlist(tmp_path)
+    with pytest.raises(MeasurementError, match="no instance"):
+        circuit.resolve(netlist.device_path("onoise.r.xdut.xnew.rx"))
+    with pytest.raises(MeasurementError, match="not a device vector"):
+        netlist.device_path("frequency")
+
+
+def test_missing_netlist_fails(tmp_path):
+    print("a run folder without cells.spice")
+    (tmp_path / "run.sp").write_text(RUN)
+    with pytest.raises(MeasurementError, match="no such netlist"):
+        netlist.run_netlist(tmp_path)
+
+
+# device figures
+
+def write_raw(path, vectors):
+    """Write one operating point as an ngspice ASCII raw file."""
+    names = list(vectors)
+    lines = ["Title: test", "Plotname: Operating Point", "Flags: real",
+             f"No. Variables: {len(names)}", "No. Points: 1", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    lines += ["Values:", f" 0\t{vectors[names[0]]:.15e}"]
+    lines += [f"\t{vectors[name]:.15e}" for name in names[1:]]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def linear_devices(gm, gds, gmb):
+    """Node voltages and drain currents of a point and its probe steps, for devices
+    with the given small-signal parameters, all at 1 mA."""
+    base = {"xdut.xcore.d1p": 1.6, "g": 0.7, "s": 0.0, "xdut.xcore.s2p": 0.8, "d2": 1.75,
+            "out": 1.0, "xdut.xbuffer.vddf": 1.8}
+    moves = {"ipgp": {"g": 2e-3, "xdut.xcore.d1p": -5e-3, "xdut.xcore.s2p": -3e-3},
+             "ips1p": {"s": 4e-5, "xdut.xcore.d1p": 1e-4},
+             "ipd1p": {"xdut.xcore.d1p": 2e-3, "xdut.xcore.s2p": 1.4e-3, "d2": -1e-4},
+             "ips2p": {"xdut.xcore.s2p": 1.4e-3, "d2": 8e-4},
+             "ipd2p": {"d2": 2e-3, "xdut.xcore.s2p": 7e-5}}
+    devices = {"xm1a": ("xdut.xcore.d1p", "g", "s"), "x7": ("xdut.xcore.d1p", "g", "s"),
+               "x3": ("d2", "xdut.xcore.d1p", "xdut.xcore.s2p")}
+
+    def point(shift):
+        nodes = {node: value + shift.get(node, 0.0) for node, value in base.items()}
+        vectors = {f"v({node})": value for node, value in nodes.items()}
+        for name, (drain, gate, source) in devices.items():
+            vgs = nodes[gate] - nodes[source] - (base[gate] - base[source])
+            vds = nodes[drain] - nodes[source] - (base[drain] - base[source])
+            vbs = -nodes[source] + base[source]
+            vectors[f"i(@m.xdut.xcore.{name}.msky130_fd_pr__nfet_01v8[id])"] = (
+                1e-3 + gm * vgs + gds * vds + gmb * vbs)
+        vectors["i(@m.xdut.xcore.x9.msky130_fd_pr__nfet_01v8[id])"] = 0.0
+        vectors["i(@m.xdut.xbuffer.xm3a.msky130_fd_pr__nfet_01v8[id])"] = 0.8e-3
+        return vectors
+
+    steps = {"op.raw": point({})}
+    for probe, move in moves.items():
+        steps[f"step_{probe}_1.raw"] = point(move)
+        steps[f"step_{probe}_-1.raw"] = point({node: -value for node, value in move.items()})
+    return steps
+
+
+def write_ac_run(folder, gm=20e-3, gds=0.6e-3, gmb=4e-3):
+    write_netlist(folder)
+    for name, vectors in linear_devices(gm, gds, gmb).items():
+        write_raw(folder / name, vectors)
+
+
+def test_ac_device_figures_of_known_devices(tmp_path):
+    print("gm and current of devices found by nets, two of them renumbered")
+    write_ac_run(tmp_path)
+    result = run_post(post.post_ac, tmp_path)
+    assert result["m1_devices"] == 2
+    assert result["id_m1_ma"] == pytest.approx(2.0, rel=1e-9)
+    assert result["gm_m1_ms"] == pytest.approx(40.0, rel=1e-6)
+    assert result["gds_m1_ms"] == pytest.approx(1.2, rel=1e-5)
+    assert result["gm_m2_ms"] == pytest.approx(20.0, rel=1e-6)
+    assert result["gds_m2_ms"] == pytest.approx(0.6, rel=1e-5)
+    assert result["id_m3_ma"] == pytest.approx(0.8, rel=1e-9)
+
+
+def test_ac_gm_is_not_taken_from_gds(tmp_path):
+    print("gm and gds kept apart, and a negative gm kept negative")
+    write_ac_run(tmp_path, gm=-5e-3, gds=10e-3, gmb=0.0)
+    result = run_post(post.post_ac, tmp_path)
+    assert result["gm_m2_ms"] == pytest.approx(-5.0, rel=1e-6)
+    assert result["gds_m2_ms"] == pytest.approx(10.0, rel=1e-6)
+
+
+def test_ac_without_the_device_fails(tmp_path):
+    print("no device of the core on M1's nets")
+    write_ac_run(tmp_path)
+    (tmp_path / "cells.spice").write_text(CELLS.replace("D1P GP S1P", "D1P GN S1P"))
+    with pytest.raises(MeasurementError, match="no MOS device of pelvane_core with gate GP"):
+        post.post_ac(tmp_path, io.StringIO())
+
+
+def test_ac_missing_step_fails(tmp_path):
+    print("a missing probe step")
+    write_ac_run(tmp_path)
+    (tmp_path / "step_ipd1p_-1.raw").unlink()
+    with pytest.raises(MeasurementError, match="no such raw file"):
+        post.post_ac(tmp_path, io.StringIO())
+
+
+def test_raw_file_with_too_few_values_fails(tmp_path):
+    print("a raw file cut short")
+    write_raw(tmp_path / "op.raw", {"v(a)": 1.0, "v(b)": 2.0})
+    text = (tmp_path / "op.raw").read_text().splitlines()
+    (tmp_path / "op.raw").write_text("\n".join(text[:-1]) + "\n")
+    with pytest.raises(MeasurementError, match="1 values|2 values"):
+        measure.read_raw(tmp_path / "op.raw")
+
+
 # noise
 
 def noise_columns(inoise, devices):
@@ -108,9 +275,11 @@ def noise_columns(inoise, devices):
 
 def test_noise_figure_and_shares(tmp_path):
     print("amplifier noise equal to the source's gives 3.01 dB, shared 3:1")
+    write_netlist(tmp_path)
     transfer = 40.0
     source = 4 * K_T0 * 100 * transfer
-    devices = {"m.xdut.xcore.xm1a.msky130_fd_pr__nfet_01v8": 0.75 * source,
+    devices = {"m.xdut.xcore.xm1a.msky130_fd_pr__nfet_01v8": 0.5 * source,
+               "m.xdut.xcore.x7.msky130_fd_pr__nfet_01v8": 0.25 * source,
                "r.xdut.xcore.xr1a1.rbody": 0.25 * source}
     inoise = math.sqrt(sum(devices.values()) / transfer)
     write_wrdata(tmp_path / "noise.txt", noise_columns(inoise, devices))
@@ -121,19 +290,42 @@ def test_noise_figure_and_shares(tmp_path):
     assert result["f1_other"] == 0
 
 
-def test_noise_unknown_device_goes_to_other(tmp_path):
-    print("a device outside every group is counted as other")
+def test_noise_groups_by_nets(tmp_path):
+    print("renumbered devices placed by their nets: stage 2, gate bias, coils")
+    write_netlist(tmp_path)
     source = 4 * K_T0 * 100
-    devices = {"r.xdut.xnew.rx": 0.5 * source, "r.xdut.xcoils.rlga": 0.1 * source}
+    devices = {"m.xdut.xcore.x3.msky130_fd_pr__nfet_01v8": 0.3 * source,
+               "r.xdut.xcore.xrba.rbody": 0.2 * source,
+               "r.xdut.xcoils.rlga": 0.1 * source,
+               "r.xdut.xcoils.rlsa": 0.05 * source}
     write_wrdata(tmp_path / "noise.txt",
                  noise_columns(math.sqrt(sum(devices.values())), devices))
     result = run_post(post.post_noise, tmp_path)
-    assert result["f1_other"] == pytest.approx(0.5, rel=1e-5)
+    assert result["f1_stage2"] == pytest.approx(0.3, rel=1e-5)
+    assert result["f1_gate_bias"] == pytest.approx(0.2, rel=1e-5)
     assert result["f1_lg"] == pytest.approx(0.1, rel=1e-5)
+    assert result["f1_ls"] == pytest.approx(0.05, rel=1e-5)
+
+
+def test_noise_of_unplaced_devices(tmp_path):
+    print("unplaced devices: 0.5% of the noise goes to other, 2% fails")
+    write_netlist(tmp_path)
+    source = 4 * K_T0 * 100
+    for share, fails in ((0.005, False), (0.02, True)):
+        devices = {"m.xdut.xcore.x9.msky130_fd_pr__nfet_01v8": share * source,
+                   "r.xdut.xcoils.rlga": (1 - share) * source}
+        write_wrdata(tmp_path / "noise.txt",
+                     noise_columns(math.sqrt(sum(devices.values())), devices))
+        if fails:
+            with pytest.raises(MeasurementError, match="placed in no group hold 2.0%"):
+                post.post_noise(tmp_path, io.StringIO())
+        else:
+            assert run_post(post.post_noise, tmp_path)["f1_other"] == pytest.approx(share, rel=1e-5)
 
 
 def test_noise_that_does_not_add_up_fails(tmp_path):
     print("device noise that misses the total")
+    write_netlist(tmp_path)
     columns = noise_columns(1e-9, {"r.xdut.xcore.xr1a1.rbody": 1e-18})
     columns["onoise_spectrum"] = columns["onoise_spectrum"] * 2
     write_wrdata(tmp_path / "noise.txt", columns)
