@@ -8,17 +8,13 @@ from pathlib import Path
 
 import numpy as np
 
-from pelvane import measure, netlist, neutralize
+from pelvane import measure, netlist
 from pelvane.measure import MeasurementError
 
 F0 = 2.44e9
 BAND = (2.400e9, 2.4835e9)
 WIDE = (0.1e9, 10e9)
 CYCLES = 20
-
-# each Cn's bottom-plate estimate in the core, as a share of the plate
-BOTTOM_FRACTION = 0.03
-BOTTOM_SIDE = "drain"
 
 # noise groups of the core, by the nets a device touches
 GATE_BIAS_NETS = {"g1r", "ib1"}
@@ -40,20 +36,6 @@ def run_folder(folder):
     if not str(folder) or not folder.is_dir():
         raise MeasurementError(f"no run folder {str(folder)!r} (set SIGNOFF_DIR or --dir)")
     return folder
-
-
-def logged_figure(folder, name):
-    """A figure the deck echoed to its log as 'name = value'."""
-    log = folder / "run.log"
-    if not log.is_file():
-        raise MeasurementError(f"{log}: no deck log")
-    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", log.read_text(), re.M)
-    if not found:
-        raise MeasurementError(f"{log}: no line '{name} = ...'")
-    try:
-        return float(found[-1])
-    except ValueError:
-        raise MeasurementError(f"{log}: {name} is not a number: {found[-1]!r}") from None
 
 
 def in_range(freq, span):
@@ -157,24 +139,6 @@ def post_ac(folder, out):
             emit(f"gm_{name}_ms", gm * 1e3, out)
             emit(f"gds_{name}_ms", gds * 1e3, out)
         emit(f"{name}_devices", len(found), out)
-
-
-# neutralized pairs
-
-def post_pair(folder, out):
-    """Cgd and the cancelling Cn of a pair, and the core's plate against both."""
-    freq, s = measure.s_from_wrdata(measure.read_wrdata(folder / "pair.txt"))
-    touchstone = measure.write_touchstone(folder / "pair.s4p", freq, s)
-    plate = logged_figure(folder, "cn_plate_ff") * 1e-15
-    corner = neutralize.analyze_corner(
-        os.environ.get("SIGNOFF_CORNER", "pair"), touchstone, F0, plate, 1.0,
-        bottom_fraction=BOTTOM_FRACTION, bottom_side=BOTTOM_SIDE)
-    emit("cgd_ff", corner.cgd * 1e15, out)
-    emit("cn_cancel_ff", corner.cn_cancel * 1e15, out)
-    emit("cn_over_cgd", corner.ratio, out)
-    emit("cn_over_cancel", plate / corner.cn_cancel, out)
-    emit("k_dm_f0", corner.k, out)
-    emit("gmax_db", corner.gmax_db, out)
 
 
 # S-parameters
@@ -339,8 +303,6 @@ def post_p1db(folder, out):
 
 POSTS = {
     "ac": post_ac,
-    "pair1": post_pair,
-    "pair2": post_pair,
     "sp": post_sp,
     "noise": post_noise,
     "tran": post_tran,

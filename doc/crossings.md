@@ -45,5 +45,5 @@ most 0.023 uA with PD high at these corners.
 ## Fixed at the crossings
 
 At ff, 85 C and 1.71 V the supply current with PD high was 2.1 uA, through the follower supply
-switch. The switch is now a high-Vt pfet (see `docs/failures.md`), and the corner was added to
+switch. The switch is now a high-Vt pfet (see Design failures), and the corner was added to
 the sign-off configuration.
