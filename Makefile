@@ -5,9 +5,10 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/pelvane.toml
 CORNER ?= tt_027C_1v80
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all typical test deps unit signoff cn crossings clean
+.PHONY: all typical test deps layout unit signoff cn crossings clean
 
 all: typical
 
@@ -15,12 +16,18 @@ all: typical
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
+# draw the core from the kit's generators into build/layout
+layout:
+	mkdir -p build
+	$(MAGIC) layout/pelvane_core.tcl > build/layout.log 2>&1 || { cat build/layout.log; exit 1; }
+	grep "^core:" build/layout.log
+
 # whole amplifier at one corner, with the main figures
-typical: deps
+typical: deps layout
 	for bench in ac noise sp tran; do signoff sim $(CONFIG) $$bench --corner $(CORNER); done
 	$(PYTHON) -m pelvane.summary
 
-test: deps unit signoff
+test: deps layout unit signoff
 
 unit:
 	$(PYTHON) -m pytest tests
@@ -31,17 +38,20 @@ signoff:
 	  signoff run $$config; \
 	done
 
-# Cn of both pairs over the corners; rewrites the committed plots
-cn: deps
-	$(PYTHON) -m pelvane.cncorners pair1 --plot docs/cn_stage1.png
-	$(PYTHON) -m pelvane.cncorners pair2 --plot docs/cn_stage2.png
+# Cn of both drawn pairs over the corners; rewrites the committed plots
+cn: deps layout
+	$(PYTHON) -m pelvane.cncorners --plot doc/cn_stage1.png doc/cn_stage2.png
+
+# picture of the drawn core; rewrites the committed plot
+picture: layout
+	$${PYTHON_EXE:-python3} layout/picture.py build/layout/pelvane_core.gds doc/layout.png
 
 clean:
 	rm -rf build
 
-# crossings of the ranges, once outside CI; results are recorded in docs/crossings.md
+# crossings of the ranges, once outside CI; results are recorded in doc/crossings.md
 CROSSINGS := ss_n40C_1v71_rclow,ff_n40C_1v89_rchigh,ss_085C_1v71_rclow,ff_085C_1v71_rchigh
-crossings: deps
+crossings: deps layout
 	status=0; signoff sim crossings/pelvane.toml ac noise sp tran startup pd p1db bias \
 	  --corner $(CROSSINGS) --out build/crossings || status=$$?; \
 	cat build/crossings/spec/table.md; exit $$status

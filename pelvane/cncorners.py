@@ -1,18 +1,17 @@
-# Cn of a pair over the sign-off corners
+# Cn of the drawn pairs over the corners
 
 import argparse
 import re
-import shutil
 import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
 from pelvane import neutralize
-from pelvane.post import BOTTOM_FRACTION, BOTTOM_SIDE
 
-CONFIG = "signoff/pelvane.toml"
-BOTTOM = ["--bottom-fraction", str(BOTTOM_FRACTION), "--bottom-side", BOTTOM_SIDE]
+CONFIG = "signoff/pelvane_core.toml"
+BENCH = "corecn"
+OUT = Path("build/cn")
 
 
 def corners(config=CONFIG):
@@ -27,43 +26,44 @@ def corners(config=CONFIG):
     return names
 
 
-def simulate(bench, corner, store):
-    """Run the pair bench at one corner and keep its Touchstone file and plate value."""
-    print(f"simulating {bench} at {corner}", flush=True)
-    result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner],
-                            capture_output=True, text=True)
-    print(result.stdout.splitlines()[0] if result.stdout else result.stderr, flush=True)
-    folder = Path("build/signoff") / f"pelvane.sim.{bench}" / "spec" / bench / corner
-    touchstone = folder / "pair.s4p"
-    found = re.search(r"cn_plate_ff=([-\d.e+]+)", result.stdout)
-    if result.returncode != 0 or not touchstone.is_file() or not found:
-        sys.exit(f"cncorners: {bench} gave no S-parameters or plate value at {corner}")
-    kept = store / f"{bench}_{corner}.s4p"
-    shutil.copy(touchstone, kept)
-    return kept, float(found.group(1))
+def simulate(names):
+    """Run the core's Cn bench at every corner; the Cn of each pair by corner."""
+    print(f"simulating {BENCH} at {', '.join(names)}", flush=True)
+    result = subprocess.run(["signoff", "sim", CONFIG, BENCH, "--corner", ",".join(names),
+                             "--out", str(OUT)], capture_output=True, text=True)
+    print(result.stdout, result.stderr, flush=True)
+    plates = {}
+    for corner in names:
+        line = re.search(rf"^{BENCH} {re.escape(corner)}: (.*)$", result.stdout, re.M)
+        found = dict(re.findall(r"(\w+)=([-\d.e+]+)", line.group(1))) if line else {}
+        if result.returncode != 0 or "cn1_ff" not in found or "cn2_ff" not in found:
+            sys.exit(f"cncorners: {BENCH} gave no Cn at {corner}")
+        plates[corner] = {pair: float(found[f"cn{pair}_ff"]) for pair in ("1", "2")}
+    return plates
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m pelvane.cncorners")
-    parser.add_argument("bench", choices=["pair1", "pair2"])
-    parser.add_argument("--plot", required=True)
+    parser.add_argument("--plot", nargs=2, required=True, metavar=("STAGE1_PNG", "STAGE2_PNG"))
     args = parser.parse_args(argv)
 
-    store = Path("build/cn")
-    store.mkdir(parents=True, exist_ok=True)
     names = corners()
     if not names or not names[0].startswith("tt"):
         sys.exit(f"cncorners: {CONFIG} should list the typical corner first, got {names}")
-    runs = {corner: simulate(args.bench, corner, store) for corner in names}
+    plates = simulate(names)
+    status = 0
+    for pair, png in zip(("1", "2"), args.plot):
 
-    # the design plate at tt, spread at each corner as the kit's MIM model gives it
-    plate_tt = runs[names[0]][1]
-    command = [f"{corner}={path}" for corner, (path, _) in runs.items()]
-    command += ["--cn", f"{plate_tt}f", "--plot", args.plot] + BOTTOM
-    for corner, (_, plate) in runs.items():
-        command += ["--cap-factor", f"{corner}={plate / plate_tt:.5f}"]
-    print("python3 -m pelvane.neutralize " + " ".join(command), flush=True)
-    return neutralize.run(command)
+        # the drawn plate at tt, spread at each corner as the kit's MIM model gives it
+        typical = plates[names[0]][pair]
+        command = [f"{corner}={OUT / 'spec' / BENCH / corner / f'pair{pair}.s4p'}" for corner in names]
+        command += ["--cn", f"{typical}f", "--plot", png, "--bottom-fraction", "0",
+                    "--bottom-side", "drain"]
+        for corner in names:
+            command += ["--cap-factor", f"{corner}={plates[corner][pair] / typical:.5f}"]
+        print(f"stage {pair}: python3 -m pelvane.neutralize " + " ".join(command), flush=True)
+        status |= neutralize.run(command)
+    return status
 
 
 if __name__ == "__main__":

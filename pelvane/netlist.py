@@ -128,6 +128,36 @@ class Netlist:
             cell = parent
         return ".".join([element.name for _, element in parents] + [net])
 
+    def chain_ends(self, cell, element):
+        """End nets of the series chain of resistors that holds element.
+
+        Extraction can split one resistor into pieces joined by nets that touch
+        nothing else but wiring capacitance; the chain stands for the schematic's
+        one resistor."""
+        touches = {}
+        for other in self.cells[cell].instances.values():
+            if other.model == "c":
+                continue
+            for index, net in enumerate(other.nets):
+                touches.setdefault(net, []).append((other, index))
+
+        def inner(net):
+            slots = touches.get(net, [])
+            return len(slots) == 2 and all(is_resistor(other) and index < 2 for other, index in slots)
+
+        ends, seen, todo = set(), {element.name}, [element]
+        while todo:
+            current = todo.pop()
+            for net in current.nets[:2]:
+                if not inner(net):
+                    ends.add(net)
+                    continue
+                for other, _ in touches[net]:
+                    if other.name not in seen:
+                        seen.add(other.name)
+                        todo.append(other)
+        return ends
+
     def find(self, cell, test):
         """Instances of a cell for which test(instance) holds."""
         if cell not in self.cells:

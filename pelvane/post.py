@@ -65,16 +65,23 @@ MISFIT = 0.02
 
 
 def devices_by_nets(circuit, point, cell, drain, gate, source):
-    """Drain-current vectors of the MOS devices of a cell on the given nets, with their nets
-    and instance path. The devices are found by nets because extraction renumbers them."""
+    """Drain-current vectors of the MOS devices of a cell on the given nets, with their nets in
+    drain, gate, source, body order and their instance path. The devices are found by nets
+    because extraction renumbers them."""
     found = []
     for vector in point:
         if not (vector.startswith("i(@m.") and vector.endswith("[id])")):
             continue
         where_cell, element, where = circuit.resolve(netlist.device_path(vector))
-        d, g, s = element.nets[:3]
-        if where_cell == cell and g == gate and s == source and drain in (None, d):
-            found.append((vector, element.nets, where))
+        if where_cell != cell or element.nets[1] != gate:
+            continue
+
+        # Extraction lists alternate fingers with drain and source swapped. The
+        # simulator's drain current is the channel's in either order.
+        for d, s in ((element.nets[0], element.nets[2]), (element.nets[2], element.nets[0])):
+            if s == source and drain in (None, d):
+                found.append((vector, [d, gate, s] + element.nets[3:], where))
+                break
     if not found:
         raise MeasurementError(
             f"no MOS device of {cell} with gate {gate.upper()} and source {source.upper()}")
@@ -184,15 +191,19 @@ def noise_contributions(data):
     return devices, total
 
 
-def core_group(element):
-    """Noise group of a core device, found by its nets so that renumbered devices place too."""
+def core_group(element, ends):
+    """Noise group of a core device, found by its nets so that renumbered devices place too.
+    Drain and source may come in either order, and a resistor is known by the ends of its chain."""
     nets = set(element.nets)
     if netlist.is_mos(element):
-        drain, gate = element.nets[:2]
-        if gate in ("gp", "gn") and drain in ("d1p", "d1n"):
+        channel = {element.nets[0], element.nets[2]}
+        gate = element.nets[1]
+        if gate in ("gp", "gn") and channel & {"d1p", "d1n"}:
             return "m1"
         if gate in ("d1p", "d1n"):
             return "stage2"
+    if netlist.is_resistor(element):
+        nets = ends | set(element.nets[2:])
     if nets & GATE_BIAS_NETS:
         return "gate_bias"
     if netlist.is_resistor(element) and "vdd" in nets and nets & {"d1p", "d1n"}:
@@ -204,11 +215,12 @@ def core_group(element):
     return None
 
 
-def device_group(cell, element):
+def device_group(circuit, cell, element):
     """Noise group of any device of the amplifier, or None where it has no place."""
     nets = set(element.nets)
     if cell == "pelvane_core":
-        return core_group(element)
+        ends = circuit.chain_ends(cell, element) if netlist.is_resistor(element) else set()
+        return core_group(element, ends)
     if cell == "pelvane_coils" and netlist.is_resistor(element):
         if nets & {"padp", "padn"}:
             return "lg"
@@ -231,7 +243,7 @@ def group_noise(devices, circuit):
     for device, power in devices.items():
         try:
             cell, element = circuit.resolve(netlist.device_path(device))[:2]
-            group = device_group(cell, element)
+            group = device_group(circuit, cell, element)
         except MeasurementError:
             group = None
         groups[group or "other"] += power

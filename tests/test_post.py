@@ -100,11 +100,16 @@ CELLS = """* cells of a small run
 .subckt pelvane_core GP GN S1P D2P IB1 VDD VSS
 XM1a D1P GP S1P VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15
 X7 D1P GP S1P VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15
+X8 S1P GP D1P VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15
 X9 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15
 XR1a1 VDD D1P VSS sky130_fd_pr__res_high_po w=5.73 l=4
 X3 D2P D1P S2P VSS sky130_fd_pr__nfet_01v8 w=4
 + l=0.15
+XM1r IB1 G1R VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15
 XRba G1R GP VSS sky130_fd_pr__res_high_po w=0.35 l=40
+X20 GN NET_A VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=20
+X21 NET_A G1R VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=20
+C5 NET_A VSS 0.1f
 .ends pelvane_core
 .subckt pelvane_coils PADP S1P VDD VSS
 Rlga LGXP PADP 1
@@ -187,7 +192,7 @@ def linear_devices(gm, gds, gmb):
              "ips2p": {"xdut.xcore.s2p": 1.4e-3, "d2": 8e-4},
              "ipd2p": {"d2": 2e-3, "xdut.xcore.s2p": 7e-5}}
     devices = {"xm1a": ("xdut.xcore.d1p", "g", "s"), "x7": ("xdut.xcore.d1p", "g", "s"),
-               "x3": ("d2", "xdut.xcore.d1p", "xdut.xcore.s2p")}
+               "x8": ("xdut.xcore.d1p", "g", "s"), "x3": ("d2", "xdut.xcore.d1p", "xdut.xcore.s2p")}
 
     def point(shift):
         nodes = {node: value + shift.get(node, 0.0) for node, value in base.items()}
@@ -216,13 +221,13 @@ def write_ac_run(folder, gm=20e-3, gds=0.6e-3, gmb=4e-3):
 
 
 def test_ac_device_figures_of_known_devices(tmp_path):
-    print("gm and current of devices found by nets, two of them renumbered")
+    print("gm and current of devices found by nets, renumbered and listed source first")
     write_ac_run(tmp_path)
     result = run_post(post.post_ac, tmp_path)
-    assert result["m1_devices"] == 2
-    assert result["id_m1_ma"] == pytest.approx(2.0, rel=1e-9)
-    assert result["gm_m1_ms"] == pytest.approx(40.0, rel=1e-6)
-    assert result["gds_m1_ms"] == pytest.approx(1.2, rel=1e-5)
+    assert result["m1_devices"] == 3
+    assert result["id_m1_ma"] == pytest.approx(3.0, rel=1e-9)
+    assert result["gm_m1_ms"] == pytest.approx(60.0, rel=1e-6)
+    assert result["gds_m1_ms"] == pytest.approx(1.8, rel=1e-5)
     assert result["gm_m2_ms"] == pytest.approx(20.0, rel=1e-6)
     assert result["gds_m2_ms"] == pytest.approx(0.6, rel=1e-5)
     assert result["id_m3_ma"] == pytest.approx(0.8, rel=1e-9)
@@ -239,7 +244,8 @@ def test_ac_gm_is_not_taken_from_gds(tmp_path):
 def test_ac_without_the_device_fails(tmp_path):
     print("no device of the core on M1's nets")
     write_ac_run(tmp_path)
-    (tmp_path / "cells.spice").write_text(CELLS.replace("D1P GP S1P", "D1P GN S1P"))
+    (tmp_path / "cells.spice").write_text(
+        CELLS.replace("D1P GP S1P", "D1P GN S1P").replace("S1P GP D1P", "S1P GN D1P"))
     with pytest.raises(MeasurementError, match="no MOS device of pelvane_core with gate GP"):
         post.post_ac(tmp_path, io.StringIO())
 
@@ -291,17 +297,21 @@ def test_noise_figure_and_shares(tmp_path):
 
 
 def test_noise_groups_by_nets(tmp_path):
-    print("renumbered devices placed by their nets: stage 2, gate bias, coils")
+    print("renumbered devices placed by their nets: M1 source first, stage 2, gate bias in pieces")
     write_netlist(tmp_path)
     source = 4 * K_T0 * 100
     devices = {"m.xdut.xcore.x3.msky130_fd_pr__nfet_01v8": 0.3 * source,
-               "r.xdut.xcore.xrba.rbody": 0.2 * source,
+               "m.xdut.xcore.x8.msky130_fd_pr__nfet_01v8": 0.15 * source,
+               "r.xdut.xcore.xrba.rbody": 0.1 * source,
+               "r.xdut.xcore.x20.x0.rbody": 0.05 * source,
+               "r.xdut.xcore.x21.x0.rbody": 0.05 * source,
                "r.xdut.xcoils.rlga": 0.1 * source,
                "r.xdut.xcoils.rlsa": 0.05 * source}
     write_wrdata(tmp_path / "noise.txt",
                  noise_columns(math.sqrt(sum(devices.values())), devices))
     result = run_post(post.post_noise, tmp_path)
     assert result["f1_stage2"] == pytest.approx(0.3, rel=1e-5)
+    assert result["f1_m1"] == pytest.approx(0.15, rel=1e-5)
     assert result["f1_gate_bias"] == pytest.approx(0.2, rel=1e-5)
     assert result["f1_lg"] == pytest.approx(0.1, rel=1e-5)
     assert result["f1_ls"] == pytest.approx(0.05, rel=1e-5)

@@ -85,3 +85,44 @@ loop comes on within 8.4 us of the start of the ramp.
 A 0.42/20 um pfet_01v8 stopped the slow-corner runs with a model error (Pclm negative), and
 there is no model bin at L = 50 um. The weak start-up pull-up is 0.42/4 um with nbias on its
 gate.
+
+## Bias tracking and the noise margin
+
+The first circuit's bias held gm times R of the loop's own unit, but gm of M1 still spanned
+15.7 mS (ss_085C_1v71) to 39.1 mS (ff_n40C_1v89), and gm1 R1 spanned 2.74 to 4.91. The loop's
+unit ran at twice M1's current density, and the diode replica M1r sat 0.9 V below M1's drain,
+so DIBL set its 1:16.8 width ratio to 1:28 in current. The unit is now one 4 um finger of M1
+at M1's density, and M1r is two such fingers whose drain an lvt source follower lifts to
+1.2 to 1.5 V. The figures below are from `signoff sim` of the ac bench on the schematic.
+
+| corner | gm1 before | id1 before | gm1 after | id1 after | gm1 R1 before | gm1 R1 after |
+|---|---|---|---|---|---|---|
+| tt_027C_1v80 | 21.9 mS | 1.41 mA | 20.3 mS | 1.27 mA | 3.28 | 3.03 |
+| ss_085C_1v71 | 15.7 mS | 1.13 mA | 15.8 mS | 1.14 mA | 2.74 | 2.75 |
+| ss_n40C_1v71 | 18.8 mS | 0.99 mA | 17.0 mS | 0.87 mA | 3.11 | 2.82 |
+| ff_n40C_1v89 | 39.1 mS | 2.07 mA | 29.4 mS | 1.42 mA | 4.91 | 3.69 |
+| ff_085C_1v71 | 26.3 mS | 2.00 mA | 23.0 mS | 1.69 mA | 3.46 | 3.04 |
+
+What remains is mostly at fast and cold with the high supply, where M1's drain is 0.5 V above
+the replica's and its gm per ampere is 20% above the unit's. A replica drain that tracks D1
+would need an amplifier in the loop, and was not tried.
+
+The follower made the replica's gate a node that only its load discharges. With a 0.5 um load
+device the 10 pF of DC blocks on the gates held them at 0.36 V for a millisecond after PD
+rose, and M1 drew 4.8 uA at ss_085C_1v71. The load is now one 4 um finger (0.41 uA at
+ff_085C_1v71), and the bias block holds IB1 at VSS under PD.
+
+Each attempt at the noise margin is listed with its figures on the schematic. The binding
+corners are ss_085C_1v71 for NF, ss_n40C_1v71 for P1dB, tt_027C_1v80 for power, and the
+crossing ff_n40C_1v89_rchigh, where P1dB was -21.89 dBm before.
+
+| attempt | change | NF, ss_085C_1v71 | P1dB, ss_n40C_1v71 | P1dB, crossing | power, tt |
+|---|---|---|---|---|---|
+| 1 | bias tracking alone | 4.04 dB | -18.90 dBm | -20.02 dBm | 13.18 mW |
+| 2 | Rdeg 130 ohm, Rq 336 ohm | 3.67 dB | -20.75 dBm | -22.36 dBm | 13.18 mW |
+| 3 | Rdeg 162 ohm, Rq 380 ohm | 3.85 dB | -19.71 dBm | -21.24 dBm | 13.18 mW |
+| 4 | as 3, IB1 6% up, follower load of 4 um | 3.80 dB | -19.81 dBm | -21.30 dBm | 13.33 mW |
+
+Attempt 2 failed at the crossing. Stage 2 compresses first there, because its tails follow the
+loop's current, which falls as 1/(mu R^2) with fast devices and high resistors, while its
+input swing is held by gm1 R1. Attempt 4 is the circuit.
