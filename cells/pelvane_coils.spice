@@ -1,7 +1,7 @@
 * Pelvane off-core coils
 .subckt pelvane_coils RFINP RFINN PADP PADN S1P S1N D2P D2N VDD VSS
 .param w0={6.283185307*2.44e9} q_gate=20 q_coil=12
-.param lg=9.4n ls=1.5n ld=20n
+.param lg=9.4n ls=1.6n ld=20n
 
 * gate coils, bond wire and trace
 Lga RFINP LGXP {lg} $ tunes the gate loop and Cpad to 2.44 GHz

@@ -107,7 +107,7 @@ namespace eval stage1 {
 
     # drain loads, two strips per side
     variable load_width 5.73
-    variable load_length 5.1
+    variable load_length 5.8
 
     # neutralization plates
     variable cn_width 4.0
@@ -736,7 +736,7 @@ proc stage1::draw {ax by} {
 # device sizes
 set s2(pair_w) 4
 set s2(pair_l) 0.15
-set s2(pair_nf) 40
+set s2(pair_nf) 36
 set s2(pair_pattern) {A B B A}
 set s2(dummy_nf) 1
 set s2(tail_w) 4
@@ -755,7 +755,7 @@ set s2(rt_l) 10
 set s2(ct_w) 20
 set s2(ct_l) 20
 set s2(cn_w) 4
-set s2(cn_l) 4.45
+set s2(cn_l) 4.0
 set s2(rq_w) 2.85
 set s2(rq_l) 2.2
 
