@@ -8,8 +8,12 @@ and matched through a series gate coil, the second pair has an LC load spoiled b
 resistors, and source followers drive the mixer input (100 fF in parallel with 2 kohm per
 side). A beta-multiplier bias with start-up and power-down feeds the whole amplifier.
 
+The core, which holds both pairs, their Cn, the loads, the tails and the stage-1 bias mirror,
+is drawn in Magic and simulated as extracted. The coils are lumped and lie outside it, and the
+match, buffer and bias blocks stay schematics with wire estimates.
+
 ```
-           off-core coils                     pelvane_core                        pelvane_buffer
+           off-core coils              pelvane_core (drawn, extracted)              pelvane_buffer
  RFINP --[Lg]--+--[Cb]--[Rg]-- GP   D1P                  D2P --[Ld || Rq]-- VDD
                Cpad             M1a ==Cn1 x== M1b   M2a ==Cn2 x== M2b     M3a/b followers --> OUTP/OUTN
  RFINN --[Lg]--+--[Cb]--[Rg]-- GN    |R1 loads|     Rdeg, split tails    M4a/b sinks, PD switch
@@ -17,57 +21,65 @@ side). A beta-multiplier bias with start-up and power-down feeds the whole ampli
  PD --> pelvane_bias: beta multiplier, start-up, PD --> IB1 IB2 IB3 (PMOS current outputs)
 ```
 
+![Layout of pelvane_core](doc/layout.png)
+
 ## Results
 
-Every figure below comes from `signoff run signoff/pelvane.toml` on the schematic netlists of
-`cells/`, with junction areas, wire-capacitance estimates and the MIM bottom-plate estimates. The
-core is not drawn yet, so no figure is from an extracted layout. Worst means worst over the five
-corners of the run (the four locked corners and ff_085C_1v71).
+Every figure below comes from `signoff run signoff/pelvane.toml`, with pelvane_core drawn and
+extracted (capacitance only) and the other four blocks as schematics with junction areas and
+wire estimates. Worst means worst over the five corners of the run (the four locked corners and
+ff_085C_1v71). The sign-off command labels these rows "met on the schematic", since four of the
+five blocks are not drawn; the core in every run is the extracted one.
 
-| row | limit | worst | corner | netlist |
+| row | limit | worst | corner | core |
 |---|---|---|---|---|
-| gain, 2.400 to 2.4835 GHz | at least 16 dB | 22.77 dB | ff_085C_1v71 | schematic |
-| noise figure, 2.44 GHz | at most 4.5 dB | 4.00 dB | ss_085C_1v71 | schematic |
-| noise figure at typical (stretch) | at most 3.5 dB | 2.90 dB | tt_027C_1v80 | schematic |
-| S11 in the band | at most -7 dB | -8.37 dB | ss_085C_1v71 | schematic |
-| S12 in the band | at most -30 dB | -75.97 dB | ff_085C_1v71 | schematic |
-| S12, 20 mismatch samples | at most -25 dB | -84.93 dB | tt_027C_1v80 | schematic |
-| Rollett K, differential, 0.1 to 10 GHz | above 1 | 371 | ff_n40C_1v89 | schematic |
-| abs(delta), differential | below 1 | 0.477 | ss_085C_1v71 | schematic |
-| Rollett K, common mode | above 1 | 108 | ss_085C_1v71 | schematic |
-| abs(delta), common mode | below 1 | 0.470 | ss_085C_1v71 | schematic |
-| input P1dB, 2.44 GHz | at least -22 dBm | -19.78 dBm | ss_n40C_1v71 | schematic |
-| supply power | at most 14 mW | 13.70 mW | tt_027C_1v80 | schematic |
-| gain of a -40 dBm tone in transient | at least 16 dB | 22.87 dB | ff_085C_1v71 | schematic |
-| start-up current from the zero state | at least 1 mA | 4.85 mA | ss_n40C_1v71 | schematic |
-| supply current with PD high | at most 1 uA | 0.21 uA | ff_085C_1v71 | schematic |
+| gain, 2.400 to 2.4835 GHz | at least 16 dB | 22.73 dB | ff_085C_1v71 | extracted |
+| noise figure, 2.44 GHz | at most 4.5 dB | 4.00 dB | ss_085C_1v71 | extracted |
+| noise figure at typical (stretch) | at most 3.5 dB | 2.90 dB | tt_027C_1v80 | extracted |
+| S11 in the band | at most -7 dB | -7.94 dB | ss_085C_1v71 | extracted |
+| S12 in the band | at most -30 dB | -76.66 dB | ff_085C_1v71 | extracted |
+| S12, 20 mismatch samples | at most -25 dB | -86.24 dB | tt_027C_1v80 | extracted |
+| Rollett K, differential, 0.1 to 10 GHz | above 1 | 460 | ff_n40C_1v89 | extracted |
+| abs(delta), differential | below 1 | 0.473 | ss_085C_1v71 | extracted |
+| Rollett K, common mode | above 1 | 76 | ss_085C_1v71 | extracted |
+| abs(delta), common mode | below 1 | 0.473 | ss_085C_1v71 | extracted |
+| input P1dB, 2.44 GHz | at least -22 dBm | -19.55 dBm | ss_n40C_1v71 | extracted |
+| supply power | at most 14 mW | 13.18 mW | tt_027C_1v80 | extracted |
+| gain of a -40 dBm tone in transient | at least 16 dB | 22.88 dB | ff_085C_1v71 | extracted |
+| start-up current from the zero state | at least 1 mA | 4.60 mA | ss_n40C_1v71 | extracted |
+| supply current with PD high | at most 1 uA | 0.44 uA | ff_085C_1v71 | extracted |
+| stage 1's Cn over Cgd (pelvane_core.toml) | 0.5 to 1.2 | 0.64 to 0.96 | ff_n40C_1v89, ss_085C_1v71 | extracted |
 | IIP3 (stretch) | at least -12 dBm | not measured | | |
 | Verilog-A model against the transistors | within 1 dB | not built | | |
 
-The neutralization capacitors were set with the Cn tool from the pair benches at typical (see
-[Neutralization](#neutralization)). Cn1 is 0.78 and Cn2 0.87 of the cancelling value there.
+Against the core's own schematic at ss_085C_1v71, the extraction costs 0.68 dB of NF (3.32 to
+4.00 dB) and 1.85 dB of gain (24.86 to 23.01 dB), and moves S11 from -6.67 to -7.94 dB. Lg and Ls
+are tuned to the extracted gate capacitance, so the bare schematic misses S11 there. These
+figures are from `signoff sim ... --schematic` and the run above.
 
 ## Getting started
 
-You need the `signoff` command of this machine, ngspice 45 and the SKY130 PDK under
-`$PDK_ROOT`. Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. Until every
-open item is done, the run ends with SIGNOFF OPEN, and the open items are listed in
-`signoff/pending`.
+You need the `signoff` command of this machine, ngspice 45, Magic with the SKY130 PDK under
+`$PDK_ROOT`, and KLayout for the layout picture. Only the last line of `signoff run`, SIGNOFF
+PASS, is a sign-off. Until every open item is done, the amplifier's run ends with SIGNOFF OPEN,
+and the open items are listed in `signoff/pending`.
 
 The two commands below install the Python packages that the project imports (numpy, scipy,
-scikit-rf, matplotlib, pytest) and do the rest.
+scikit-rf, matplotlib, pytest), draw the core and do the rest.
 
 | command | what it does |
 |---|---|
-| `make` | runs the ac, noise, sp and tran benches on the whole amplifier at tt_027C_1v80 and prints gain, NF, S11, S12, K and power |
-| `make test` | runs the pytest tests, then `signoff run` on every configuration in `signoff/` |
+| `make` | draws the core, then runs the ac, noise, sp and tran benches on the whole amplifier at tt_027C_1v80 and prints gain, NF, S11, S12, K and power |
+| `make test` | draws the core, runs the pytest tests, then `signoff run` on every configuration in `signoff/` |
 
 Further targets:
 
 | target | what it does |
 |---|---|
-| `make cn` | simulates both pairs at every corner, runs the Cn tool and rewrites `docs/cn_stage1.png` and `docs/cn_stage2.png` |
-| `make crossings` | runs the short benches at the crossings of the ranges (results in `docs/crossings.md`) |
+| `make layout` | draws pelvane_core from `layout/pelvane_core.tcl` into `build/layout/` (.mag and GDS) |
+| `make cn` | runs the Cn bench on the extracted core at every corner and rewrites `doc/cn_stage1.png` and `doc/cn_stage2.png` |
+| `make picture` | rewrites `doc/layout.png` from the GDS |
+| `make crossings` | runs the short benches at the crossings of the ranges (results in `doc/crossings.md`) |
 | `make CORNER=ss_085C_1v71` | the main job at another corner |
 
 CI runs `.ci/run`, which calls `make test` and prints `signoff/pending`.
@@ -76,15 +88,45 @@ CI runs `.ci/run`, which calls `make test` and prints `signoff/pending`.
 
 | cell | ports | contents |
 |---|---|---|
-| pelvane_coils | RFINP RFINN PADP PADN S1P S1N D2P D2N VDD VSS | Lg 10 nH (Q 20), Ls 1.5 nH and Ld 20 nH (Q 12), each with its series loss |
+| pelvane_coils | RFINP RFINN PADP PADN S1P S1N D2P D2N VDD VSS | Lg 9.4 nH (Q 20), Ls 1.6 nH and Ld 20 nH (Q 12), each with its series loss |
 | pelvane_match | PADP PADN GP GN VSS | pad estimate, 5 pF DC block, gate-resistance estimate |
-| pelvane_core | GP GN S1P S1N D2P D2N IB1 IB2 VDD VSS | both pairs, Cn1 and Cn2, loads, gate bias, tails, Q spoiling |
+| pelvane_core | GP GN S1P S1N D2P D2N IB1 IB2 VDD VSS | both pairs, Cn1 and Cn2, loads, gate bias, tails, Q spoiling, decoupling |
 | pelvane_buffer | D2P D2N OUTP OUTN IB3 PD VDD VSS | source followers, sinks and their supply switch |
 | pelvane_bias | PD IB1 IB2 IB3 VDD VSS | beta multiplier, start-up, PD inverter and output mirrors |
 | pelvane | RFINP RFINN OUTP OUTN PD VDD VSS | wiring of the five cells |
 
 The buffer has a PD port of its own, because the followers conduct through Ld whether or not
 the bias runs. A high-Vt PMOS switch in their drain supply turns them off under PD.
+
+The bias loop's unit is one 4 um finger of M1 at M1's current density. The stage-1 replica M1r
+is two such fingers, and an lvt source follower lifts its drain to 1.2 to 1.5 V, near M1's
+drain, so that DIBL no longer sets the mirror ratio. Under PD the bias block holds IB1 at VSS.
+
+## Layout of the core
+
+The core is drawn by `layout/pelvane_core.tcl` from the kit's device generators, with the
+wires painted by the script. It is 117.8 by 88.2 um. Stage 1 sits at the bottom with GP, GN,
+S1P, S1N and VSS on its lower edge, stage 2 above it with D2P, D2N and VDD on the top edge, and
+IB1 and IB2 enter on the left. The four decoupling MIMs stand in a column on the right.
+
+| group | how it is drawn |
+|---|---|
+| M1a/M1b | 2 rows of 22-finger groups, M1a at bottom left and top right, with 2 dummy fingers at the outer ends of each row, in a p-tap ring |
+| Cn1a/Cn1b | equal 4 by 4.4 um plates either side of the axis, top plates dropped in metal 4 to the other gate |
+| R1 | strips ordered P N P N, VDD on a metal-1 strap |
+| M1r, M1f, M1s, Rb, Cb1 | bias row at the bottom left, Rb in three equal series pieces |
+| M2a/M2b | 4 groups in the order A B B A with one dummy finger at each end, in a p-tap ring |
+| Cn2a/Cn2b | equal 4 by 4 um plates over the inner groups, top plates dropped to the other gate bus |
+| tails, Rdeg, Rts | tails below the pair, Rdeg on the axis between them |
+| Rq | two strips side by side on the axis |
+| D1P/D1N | mirror-image routes of 21.47 um from stage 1 to stage 2 |
+
+Each part passes DRC (the kit's KLayout deck and Magic's rules) and LVS in
+`signoff run signoff/pelvane_core.toml`, which also extracts the core and runs the Cn bench on
+it. Some matching of the plan is not reached yet: M1r sits about 6.5 um outside the pair's ring,
+the stage-2 tails are one block per side rather than common-centroid, M2r has no dummy opposite,
+Rq is not interdigitated, and the P and N halves of stage 2 differ in track order, so D1P and
+D1N differ by about 3 fF.
 
 ## Benches
 
@@ -93,15 +135,22 @@ the amplifier from a 100-ohm differential source. The post-processing is `pelvan
 
 | bench | analysis | figures |
 |---|---|---|
-| ac | AC, 2.30 to 2.60 GHz | gain_min_db, gain_db, stage gains, gm and current of M1 and M2 |
+| ac | AC, 2.30 to 2.60 GHz, and steps of the operating point | gain_min_db, gain_db, stage gains, gm and current of M1 and M2, current of M3 |
 | noise | .noise at 2.44 GHz | nf_db, and F - 1 of each group of devices |
 | sp | .sp with four 50-ohm ports through bias tees | s11_max_db, s12_max_db, k_min_dm, delta_max_dm, k_min_cm, delta_max_cm |
 | tran | -40 dBm tone, 18 ns | gain_db, pdc_mw |
 | p1db | tone stepped from -40 to -8 dBm | ip1db_dbm |
 | startup | VDD ramp from 0 V in 10 us from all-zero nodes | idd_ma |
 | pd | PD raised on a running amplifier | idd_pd_ua |
-| pair1, pair2 | 4-port S-parameters of one pair without Cn | Cgd, cancelling Cn, Cn/Cgd |
 | bias | the bias block alone on diode loads | output currents, gm times Rbm, PD current |
+| corecn | command bench on the extracted core (`signoff/pelvane_core.toml`) | Cn, Cgd, Cn/Cgd, K and Gmax of both pairs |
+
+An extracted core renumbers its devices, lists alternate fingers with drain and source
+swapped, and splits folded resistors into series pieces. The ac and noise posts therefore find
+each device by its nets in the run folder's netlist. The ac bench writes its operating point
+with every device current and central steps of about 1 mV at each terminal of M1 and M2, and
+its post fits gm and gds of each pair to them. A figure whose device is not found fails, and
+the noise post fails when devices that it cannot place hold more than 1% of the output noise.
 
 The noise bench keeps the source resistors noiseless and the post adds their noise at 290 K,
 because ngspice gave a resistor with an instance temperature of 16.85 C the noise of 317 K.
@@ -113,43 +162,52 @@ pass 1 mA with the loop in its zero state.
 
 ## Neutralization
 
-The Cn tool reads a pair's 4-port Touchstone file (ports gate P, gate N, drain P, drain N,
-without Cn), forms the differential two-port and returns the Cn that brings Im(Y12) to zero
-at 2.44 GHz. The bottom plate of each MIM is a shunt on the drain side and drops out of Y12.
+The corecn bench reads the extracted core, takes out the four Cn MIMs by their nets (top
+plate on one gate, bottom plate on the opposite drain) while keeping their wiring, and brings
+D1P and D1N out as ports. It simulates the core with its bias and coils as a 6-port (both gates,
+both stage-1 drains, both stage-2 drains) and hands the Y-matrix block of each pair to the Cn
+tool with the drawn plate's value at that corner as the design Cn. The extracted bottom plate
+is a shunt on the drain and drops out of Y12. The Cn tool can also be run on any pair's 4-port
+Touchstone file (ports gate P, gate N, drain P, drain N, without Cn):
 
 ```
-python3 -m pelvane.neutralize tt=pair_tt.s4p ss=pair_ss.s4p --cn 34.4f --cap-factor ss=1.167 --plot cn.png
+python3 -m pelvane.neutralize tt=pair_tt.s4p ss=pair_ss.s4p --cn 37.8f --cap-factor ss=1.167 --plot cn.png
 ```
-
-`make cn` runs it on both pairs over the corners. The plots show K and Gmax against Cn, with
-the design value marked (run `make cn`, schematic pairs).
 
 | pair | corner | Cgd | Cn | Cn/Cgd |
 |---|---|---|---|---|
-| stage 1 | tt_027C_1v80 | 44.0 fF | 34.4 fF | 0.78 |
-| stage 1 | ss_085C_1v71 | 42.0 fF | 40.2 fF | 0.96 |
-| stage 1 | ff_n40C_1v89 | 46.4 fF | 29.3 fF | 0.63 |
-| stage 2 | tt_027C_1v80 | 42.2 fF | 36.5 fF | 0.87 |
-| stage 2 | ss_085C_1v71 | 40.0 fF | 42.6 fF | 1.06 |
-| stage 2 | ff_n40C_1v89 | 44.0 fF | 31.1 fF | 0.71 |
+| stage 1 | tt_027C_1v80 | 47.9 fF | 37.8 fF | 0.79 |
+| stage 1 | ss_085C_1v71 | 45.7 fF | 44.0 fF | 0.96 |
+| stage 1 | ff_n40C_1v89 | 50.1 fF | 32.2 fF | 0.64 |
+| stage 2 | tt_027C_1v80 | 39.4 fF | 34.5 fF | 0.87 |
+| stage 2 | ss_085C_1v71 | 37.5 fF | 40.2 fF | 1.07 |
+| stage 2 | ff_n40C_1v89 | 41.1 fF | 29.3 fF | 0.71 |
 
 The slow corners are the over-neutralized ones, as the MIM plates spread up while Cgd falls.
+The plots show K and Gmax of each extracted pair against Cn, with the drawn Cn marked (`make cn`).
 
-![Cn of stage 1](docs/cn_stage1.png)
+![Cn of stage 1](doc/cn_stage1.png)
 
 ## Tests
 
 `make unit` runs the pytest tests in `tests/`: the Cn tool on an analytic FET pair, the
 worst-case picker in both orders, broken and missing input files, known answers for every
-measurement, and a check that the pair benches hold the core's own device lines. One case is a
-listed miss (an expected failure that does not fail CI): `test_bottom_plate_changes_k`
-expected an ideal bottom plate to move K, which a lossless shunt capacitor cannot do.
+measurement, the netlist lookup on extracted-style netlists (renumbered, reversed and split
+devices), the device fit against a linear device with a negative gm, and the Cn MIMs taken out
+of an extracted-style core by their nets. One case is a listed miss (an expected failure that
+does not fail CI): `test_bottom_plate_changes_k` expected an ideal bottom plate to move K,
+which a lossless shunt capacitor cannot do.
+
+Two planted faults run in `signoff run signoff/pelvane.toml`. `startup_kick_on_pd` gates the
+bias loop's start-up kick by PD, and the startup row catches it. `rq_in_series_pieces` draws
+Rqa and Rqb in four series pieces each, which LVS merges and passes, while the extra contact
+heads make Rq 2.2 times its value; the ip1db row catches it at -22.53 dBm at ss_n40C_1v71.
 
 ## Documents
 
 | document | contents |
 |---|---|
 | `doc/design_review.rst` | findings of the design review and the run that covers each |
-| `docs/failures.md` | design failures met on the way, with cause and fix |
-| `docs/crossings.md` | the short benches at the crossings of the ranges |
+| `doc/failures.md` | design failures met on the way, with cause and fix, and the attempts at the noise margin |
+| `doc/crossings.md` | the short benches at the crossings of the ranges |
 | `signoff/pending` | every open item with its reason |

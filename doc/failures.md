@@ -1,7 +1,8 @@
 # Design failures
 
-Each entry is a failure met while the first circuit was brought up, with its cause and the fix.
-Figures are from schematic runs with `signoff sim` at the corner named.
+Each entry is a failure met while the amplifier was brought up and drawn, with its cause and the
+fix. Figures are from `signoff sim` at the corner named, on the schematic up to the bias-tracking
+entry and with the extracted core after it.
 
 ## Noise figure of 7.6 dB in the first chain
 
@@ -126,3 +127,64 @@ crossing ff_n40C_1v89_rchigh, where P1dB was -21.89 dBm before.
 Attempt 2 failed at the crossing. Stage 2 compresses first there, because its tails follow the
 loop's current, which falls as 1/(mu R^2) with fast devices and high resistors, while its
 input swing is held by gm1 R1. Attempt 4 is the circuit.
+
+## Drawing the core
+
+The two stages were first drawn as separate cells, each clean in DRC and LVS on its own, and then
+joined. These failures came up on the way.
+
+| failure | cause | fix |
+|---|---|---|
+| "Can't place a cell on an exact copy of itself" | two identical generated cells at the same spot | each device is generated at its own staging spot, then moved |
+| gencell picks up an old device | stale .mag files in the output folder | the script deletes build/layout/*.mag and *.gds first |
+| Magic's own `port` and `snap` commands stop working | procs of the script with the same names | renamed to `pin` and `on_grid` |
+| floating gate fingers at l = 0.15 um | the generator contacts alternate fingers at top and bottom | gate straps at both ends, joined by frame verticals |
+| via1 on a diffusion stripe fails | the generator's metal-1 stripes are 0.23 um, via1 needs 0.26 um | metal 1 widened under each via |
+| P+poly.1a in Magic only, on Rdeg | the generator draws 0.16 um less body than l, 0.34 um at l = 0.5 | Rdeg is now 1.6 um long |
+| capm.11 on the Cn plates | metal 3 of the plate's own net within 1.34 um of the MIM layer | bottom plates leave on their outer side, Cn gaps of 1.4 um |
+| a folded Rb extracts 36.23 um for 40 um | the snake generator measures its legs differently | three equal series pieces, which LVS merges |
+| 46 fF from D1 to S1 per side | full-length metal-2 fingers on both stripe nets | drains take vias on the upper 45% of each stripe and sources on the lower, 31 fF |
+| a Tcl error still exits Magic with 0 | Magic's batch mode | the whole drawing runs in `catch`, which prints the error and exits 1 |
+
+## NF lost to extraction
+
+The first amplifier run with the extracted core gave 4.49 dB of NF and -7.09 dB of S11 at
+ss_085C_1v71, where the schematic with wire estimates had given 3.80 dB. Stage-1 gain there fell
+from 17.7 to 16.0 dB. Adding the extracted couplings to the schematic one group at a time showed
+the causes: the wiring on the gates (10 fF to the source and 7.7 fF to the drain per side) cost
+0.35 dB, the 90 fF of wiring on each D1 node 0.27 dB, and the rest 0.16 dB. The cancelling Cn
+of both pairs rose with the gate-drain wiring (44.0 to 48.0 fF and 42.0 to 43.9 fF at tt).
+
+| step | change | NF, ss_085C_1v71 | S11, ss_085C_1v71 | P1dB, ss_n40C_1v71 |
+|---|---|---|---|---|
+| 1 | first extracted run, Cn1 4 by 4.4 um and Cn2 4 by 4.45 um (0.79 and 0.87 of the extracted cancelling Cn) | 4.49 dB | -7.09 dB | -18.48 dBm |
+| 2 | R1 180 ohm, Lg 9.4 nH | 4.12 dB | -7.66 dB | -19.34 dBm |
+| 3 | R1 200 ohm | 4.02 dB | -7.66 dB | -19.59 dBm |
+| 4 | M2 of 32 fingers, Cn2 4 by 3.55 um | 3.90 dB | -7.64 dB | -19.59 dBm |
+| 5 | M2 of 36 fingers, Cn2 4 by 4 um | 3.96 dB | -7.65 dB | -19.60 dBm |
+| 6 | Ls 1.6 nH | 4.00 dB | -7.94 dB | -19.55 dBm |
+
+Step 4 broke the rule of Cn plates of at least 4 um a side, so step 5 went back to the smallest
+M2 that a 4 um plate neutralizes at 0.87. Step 6 trades 0.05 dB of NF for 0.3 dB of S11,
+because the input's real part (42 ohm differential at ss_085C_1v71) and not its reactance limits
+S11 there. Power at tt stayed at 13.18 to 13.24 mW through all steps.
+
+## Noise shares lost on the extracted core
+
+The first noise run on the extracted core failed its own check: devices placed in no group held
+11.5% of the output noise. Extraction lists alternate fingers of a pair with drain and source
+swapped, and Rb comes out as three series pieces joined by nets that only wiring capacitance
+touches. The post now takes drain and source in either order and places a resistor by the ends
+of its series chain.
+
+## A layout fault that the Cn row could not see
+
+The plan named a gate feed run over its own drain as the layout slip for the Cn row. By the
+kit's extraction tables (86 aF/um2 between metals 3 and 4, plus fringe), a feed run in metal 4
+over the 35 um drain trunk adds about 10 fF per side, which would move stage 1's Cn/Cgd at
+ff_n40C_1v89 from 0.64 to about 0.55, inside the row's range. This is an estimate: the one such
+feed that was drawn shorted the gates through the source crossings and was not run further.
+Metal couplings here are a few fF against pair capacitances of tens of fF, so no routing slip
+short of a large plate reaches the row. The planted layout fault is therefore Rq drawn in series pieces: LVS
+merges series pieces by their total length, but each piece brings its own contact heads, and the
+extracted Rq is 2.2 times the schematic's. The ip1db row catches it.
