@@ -7,8 +7,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from pelvane import measure, netlist, neutralize
 from pelvane.measure import MeasurementError
 
@@ -183,7 +181,7 @@ def pair_files(folder):
     return files
 
 
-def report(folder, plates, files, out):
+def report(plates, files, out):
     for pair in PAIRS:
         side_a, side_b = plates[f"cn{pair}a"], plates[f"cn{pair}b"]
         if abs(side_a - side_b) > PLATE_MISMATCH * max(side_a, side_b):
@@ -222,7 +220,7 @@ def main(argv=None, out=None):
         deck = write_deck(folder, os.environ["SIGNOFF_HEADER"], core, found,
                           float(os.environ["SIGNOFF_VDD"]))
         log = simulate(folder, deck)
-        report(folder, plate_values(log, found), pair_files(folder), out)
+        report(plate_values(log, found), pair_files(folder), out)
     except MeasurementError as error:
         print(f"corecn: error: {error}", file=sys.stderr)
         return 1

@@ -65,6 +65,7 @@ class Netlist:
 
     def __init__(self, paths):
         self.cells = {TOP: Cell(TOP, [])}
+        self.terminals = {}
         for path in paths:
             path = Path(path)
             if not path.is_file():
@@ -128,18 +129,25 @@ class Netlist:
             cell = parent
         return ".".join([element.name for _, element in parents] + [net])
 
+    def touches(self, cell):
+        """Element terminals on each net of a cell, wiring capacitors left out, built once."""
+        if cell not in self.terminals:
+            touches = {}
+            for other in self.cells[cell].instances.values():
+                if other.model == "c":
+                    continue
+                for index, net in enumerate(other.nets):
+                    touches.setdefault(net, []).append((other, index))
+            self.terminals[cell] = touches
+        return self.terminals[cell]
+
     def chain_ends(self, cell, element):
         """End nets of the series chain of resistors that holds element.
 
         Extraction can split one resistor into pieces joined by nets that touch
         nothing else but wiring capacitance; the chain stands for the schematic's
         one resistor."""
-        touches = {}
-        for other in self.cells[cell].instances.values():
-            if other.model == "c":
-                continue
-            for index, net in enumerate(other.nets):
-                touches.setdefault(net, []).append((other, index))
+        touches = self.touches(cell)
 
         def inner(net):
             slots = touches.get(net, [])
@@ -157,12 +165,6 @@ class Netlist:
                         seen.add(other.name)
                         todo.append(other)
         return ends
-
-    def find(self, cell, test):
-        """Instances of a cell for which test(instance) holds."""
-        if cell not in self.cells:
-            raise MeasurementError(f"no cell {cell!r} in the netlist")
-        return [element for element in self.cells[cell].instances.values() if test(element)]
 
 
 def device_path(vector):

@@ -72,7 +72,7 @@ def test_unequal_plates_fail(tmp_path):
     print("Cn plates of one pair 5% apart")
     plates = {"cn1a": 35e-15, "cn1b": 36.75e-15, "cn2a": 36e-15, "cn2b": 36e-15}
     with pytest.raises(MeasurementError, match="Cn1 plates differ"):
-        corecn.report(tmp_path, plates, {}, io.StringIO())
+        corecn.report(plates, {}, io.StringIO())
 
 
 def test_ratio_of_an_analytic_pair(tmp_path):
@@ -90,7 +90,7 @@ def test_ratio_of_an_analytic_pair(tmp_path):
                                     measure.y_to_s(np.repeat(y[None], 3, 0)))
     out = io.StringIO()
     plates = {"cn1a": cn, "cn1b": cn, "cn2a": 2 * cn, "cn2b": 2 * cn}
-    corecn.report(tmp_path, plates, {"1": path, "2": path}, out)
+    corecn.report(plates, {"1": path, "2": path}, out)
     figures = {line.split("=")[0].strip(): float(line.split("=")[1])
                for line in out.getvalue().splitlines()}
     assert figures["cgd1_ff"] == pytest.approx(40.0, rel=1e-3)
