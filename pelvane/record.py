@@ -1,0 +1,53 @@
+# Sections of the sweep record
+
+import re
+import sys
+from pathlib import Path
+
+from pelvane.measure import MeasurementError
+
+RECORD = Path(__file__).resolve().parent.parent / "doc" / "sweeps.md"
+TITLE = """# Pelvane sweeps
+
+The sections below are written by the make targets named in each, from the runs they
+name. Each target rewrites its own section and leaves the others as they are.
+"""
+
+
+def section_pattern(name):
+    return re.compile(rf"<!-- begin {re.escape(name)} -->\n.*?<!-- end {re.escape(name)} -->\n",
+                      re.S)
+
+
+def record(name, text, path=RECORD):
+    """Put text into the record as section name, in place of an older copy of it."""
+    if not re.fullmatch(r"[a-z0-9_]+", name):
+        raise MeasurementError(f"section name {name!r}: use lower case, digits and _")
+    path = Path(path)
+    body = path.read_text() if path.is_file() else TITLE
+    block = f"<!-- begin {name} -->\n{text.rstrip()}\n<!-- end {name} -->\n"
+    pattern = section_pattern(name)
+    if pattern.search(body):
+        body = pattern.sub(lambda match: block, body, count=1)
+    else:
+        body = body.rstrip("\n") + "\n\n" + block
+    path.write_text(body)
+    print(f"recorded section {name} in {path}")
+    return path
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 2:
+        print("usage: python3 -m pelvane.record SECTION FILE", file=sys.stderr)
+        return 2
+    try:
+        record(argv[0], Path(argv[1]).read_text())
+    except (MeasurementError, OSError) as error:
+        print(f"record: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
