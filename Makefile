@@ -8,7 +8,7 @@ CORNER ?= tt_027C_1v80
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all typical test deps layout unit signoff cn crossings clean
+.PHONY: all typical test deps layout model unit signoff cn crossings clean
 
 all: typical
 
@@ -22,12 +22,19 @@ layout:
 	$(MAGIC) layout/pelvane_core.tcl > build/layout.log 2>&1 || { cat build/layout.log; exit 1; }
 	grep "^core:" build/layout.log
 
+# compile the Verilog-A model for decks run by hand; the model bench compiles its own copy
+model: build/model/pelvane.osdi
+
+build/model/pelvane.osdi: model/pelvane.va
+	mkdir -p build/model
+	NO_COLOR=1 openvaf $< -o $@
+
 # whole amplifier at one corner, with the main figures
 typical: deps layout
 	for bench in ac noise sp tran; do signoff sim $(CONFIG) $$bench --corner $(CORNER); done
 	$(PYTHON) -m pelvane.summary
 
-test: deps layout unit signoff
+test: deps layout model unit signoff
 
 unit:
 	$(PYTHON) -m pytest tests
