@@ -546,7 +546,7 @@ def run(folder, header, netlist_path, vdd, drop=(), linearity=True, out=sys.stdo
     densities, ranges = device_runs(folder, header, schematic, point)
     wires, lumped = wiring(simulated)
     values = parameters(point, densities, ranges, wires)
-    for name in drop:
+    for name in [term for name in drop for term in (WIRING if name == "wiring" else [name])]:
         if name not in values:
             raise MeasurementError(f"the model has no term {name}")
         values[name] = 0.0
@@ -575,7 +575,7 @@ def main(argv=None, out=None):
         prog="python3 -m pelvane.model",
         description="Fit the Verilog-A model at a corner and compare it with the transistors.")
     parser.add_argument("--drop", action="append", default=[],
-                        help="run the model with this term at zero (for example cn2)")
+                        help="run the model with this term at zero (cn2, or wiring for all the wiring)")
     parser.add_argument("--no-linearity", action="store_true",
                         help="leave out the compression runs")
     args = parser.parse_args(argv)

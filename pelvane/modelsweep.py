@@ -1,0 +1,113 @@
+# Model records over the corners
+
+import argparse
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+from pelvane import model
+from pelvane.measure import MeasurementError
+from pelvane.record import record
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "sweeps/model.toml"
+OUT = ROOT / "build" / "sweeps" / "model"
+LIMIT_DB = 1.0
+
+# benches of the record: the model as it is, then with one term left out
+TERMS = {
+    "model": "in place",
+    "model_no_cn2": "without Cn2",
+    "model_no_cn2_wiring": "without Cn2 and its wiring across",
+    "model_no_cn1": "without Cn1",
+    "model_no_wiring": "without the extracted wiring",
+}
+
+
+def corners():
+    """Corner names of the amplifier's configuration, locked ones first."""
+    names = []
+    for path in ("signoff/pelvane.limits.toml", "signoff/pelvane.toml"):
+        with open(ROOT / path, "rb") as handle:
+            names += [corner["name"] for corner in tomllib.load(handle).get("corner", [])]
+    if not names:
+        raise MeasurementError("no corners in signoff/pelvane.toml")
+    return names
+
+
+def bench_figures(out, bench, corner):
+    log = Path(out) / "spec" / bench / corner / "command.log"
+    if not log.is_file():
+        raise MeasurementError(f"{log}: no run of {bench} at {corner}")
+    values = model.figures(log.read_text())
+    model.need(values, ["gain_err_db", "gain_model_db", "gain_transistors_db"], f"{bench} at {corner}")
+    return values
+
+
+def terms_table(results, names):
+    head = "| corner | " + " | ".join(TERMS.values()) + " |"
+    lines = [head, "|---" * (len(TERMS) + 1) + "|"]
+    for corner in names:
+        cells = []
+        for bench in TERMS:
+            error = results[bench][corner]["gain_err_db"]
+            cells.append(f"{error:.2f}" + (" (fails)" if error > LIMIT_DB else ""))
+        lines.append(f"| {corner} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+def agreement_table(results, names):
+    lines = ["| corner | gain, model | gain, transistors | NF, model | NF, transistors "
+             "| input P1dB, model | input P1dB, transistors |", "|---" * 7 + "|"]
+    for corner in names:
+        values = results["model"][corner]
+        model.need(values, ["nf_model_db", "nf_transistors_db", "ip1db_model_dbm",
+                            "ip1db_transistors_dbm"], f"model at {corner}")
+        lines.append(
+            f"| {corner} | {values['gain_model_db']:.2f} dB | {values['gain_transistors_db']:.2f} dB "
+            f"| {values['nf_model_db']:.2f} dB | {values['nf_transistors_db']:.2f} dB "
+            f"| {values['ip1db_model_dbm']:.1f} dBm | {values['ip1db_transistors_dbm']:.1f} dBm |")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m pelvane.modelsweep",
+                                     description="Run and record the model at every corner.")
+    parser.add_argument("--reuse", action="store_true",
+                        help="record the runs already in build/sweeps/model")
+    args = parser.parse_args(argv)
+    try:
+        names = corners()
+        if not args.reuse:
+            command = ["signoff", "sim", CONFIG, *TERMS, "--corner", ",".join(names),
+                       "--out", str(OUT)]
+            print("running", " ".join(command), flush=True)
+            subprocess.run(command, cwd=ROOT, check=False)
+        results = {bench: {corner: bench_figures(OUT, bench, corner) for corner in names}
+                   for bench in TERMS}
+        run = f"`make sweep-model` ({' '.join(['signoff sim', CONFIG, '...'])})"
+        record("model_terms", f"""## Model terms left out
+
+Made by {run}: the model bench of `signoff/pelvane.toml` and the same bench with one term of
+the model set to zero, each at every corner, against the transistors with the extracted core.
+The figure is the row model_gain's, |model gain - transistor gain| at 2.44 GHz in dB, with a
+limit of {LIMIT_DB:g} dB.
+
+{terms_table(results, names)}
+""")
+        record("linearity_model", f"""## The model against the transistors
+
+Made by {run}. Gain and NF at 2.44 GHz and input P1dB of the model and of the transistors
+(extracted core), each at every corner, from the model bench.
+
+{agreement_table(results, names)}
+""")
+    except MeasurementError as error:
+        print(f"modelsweep: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
