@@ -27,6 +27,7 @@ IPS2P 0 xdut.xcore.s2p 0
 IPD2P 0 xdut.d2p 0
 
 .control
+set num_threads=1
 set filetype=ascii
 
 * operating point and steps of about 1 mV at each terminal of M1 and M2

@@ -21,6 +21,7 @@ RMN OUTN 0 2k noisy=0
 CMN OUTN 0 100f
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 noise v(outp,outn) VS lin 1 2.44e9 2.44e9 1

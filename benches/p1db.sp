@@ -21,6 +21,7 @@ RMN OUTN 0 2k
 CMN OUTN 0 100f
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(sp) v(sn) i(VDD) v(VDD)

@@ -19,6 +19,7 @@ RMN OUTN 0 2k
 CMN OUTN 0 100f
 
 .control
+set num_threads=1
 save i(VDD) v(outp) v(outn)
 tran 10n 1m 0 2u
 meas tran supply_on avg i(VDD) from=1.5u to=2u

@@ -25,6 +25,7 @@ LT1 RFINP 0 10u
 LT2 RFINN 0 10u
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 sp lin 21 2.39e9 2.4935e9

@@ -17,6 +17,7 @@ RMN OUTN 0 2k
 CMN OUTN 0 100f
 
 .control
+set num_threads=1
 save v(outp) v(outn) i(VDD) v(VDD)
 
 * all nodes at zero, no operating point
