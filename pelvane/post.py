@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from pelvane import measure, netlist
+from pelvane import measure, netlist, wideband
 from pelvane.measure import MeasurementError
 
 F0 = 2.44e9
@@ -313,12 +313,45 @@ def post_p1db(folder, out):
     emit("ip1db_dbm", measure.input_p1db(pin, gain), out)
 
 
+# 1 to 4 GHz
+
+def post_ac_wide(folder, out):
+    """Gain at the spot frequencies, least in the band, and the peak of the gain."""
+    freq, gain = wideband.gain_curve(measure.read_wrdata(folder / "ac_wide.txt"))
+    for spot in wideband.SPOTS:
+        emit(f"gain_{wideband.spot_name(spot)}_db", wideband.at(freq, gain, spot), out)
+    emit("gain_min_db", wideband.band_least(freq, gain), out)
+    peak_freq, peak_gain = wideband.peak(freq, gain)
+    emit("peak_ghz", peak_freq / 1e9, out)
+    emit("peak_db", peak_gain, out)
+
+
+def post_noise_wide(folder, out):
+    """Noise figure at the spot frequencies."""
+    freq, nf = wideband.noise_curve(measure.read_wrdata(folder / "noise_wide.txt"))
+    for spot in wideband.SPOTS:
+        emit(f"nf_{wideband.spot_name(spot)}_db", wideband.at(freq, nf, spot), out)
+
+
+def post_sp_wide(folder, out):
+    """S11 at the spot frequencies; greatest S12 and least K over the sweep."""
+    freq, s = measure.s_from_wrdata(measure.read_wrdata(folder / "sp_span.txt"))
+    freq, curves = wideband.sp_curves(freq, s)
+    for spot in wideband.SPOTS:
+        emit(f"s11_{wideband.spot_name(spot)}_db", wideband.at(freq, curves["s11_db"], spot), out)
+    emit("s12_max_db", curves["s12_db"].max(), out)
+    emit("k_min_dm", curves["k"].min(), out)
+
+
 POSTS = {
     "ac": post_ac,
     "sp": post_sp,
     "noise": post_noise,
     "tran": post_tran,
     "p1db": post_p1db,
+    "ac_wide": post_ac_wide,
+    "noise_wide": post_noise_wide,
+    "sp_wide": post_sp_wide,
 }
 
 

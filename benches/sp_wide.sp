@@ -1,0 +1,34 @@
+Pelvane mixed-mode S-parameters from 1 to 4 GHz
+.include cells/pelvane.spice
+
+* supply, power-down off
+VDD VDD 0 {vdd}
+VPD PD 0 0
+
+* amplifier and mixer-input model
+Xdut RFINP RFINN OUTP OUTN PD VDD 0 pelvane
+RMP OUTP 0 2k
+CMP OUTP 0 100f
+RMN OUTN 0 2k
+CMN OUTN 0 100f
+
+* 50-ohm ports through bias tees; the input tees hold RFINP/N at 0 V
+VP1 P1 0 dc 0 ac 1 portnum 1 z0 50
+VP2 P2 0 dc 0 ac 0 portnum 2 z0 50
+VP3 P3 0 dc 0 ac 0 portnum 3 z0 50
+VP4 P4 0 dc 0 ac 0 portnum 4 z0 50
+CT1 P1 RFINP 1n
+CT2 P2 RFINN 1n
+CT3 P3 OUTP 1n
+CT4 P4 OUTN 1n
+LT1 RFINP 0 10u
+LT2 RFINN 0 10u
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+sp lin 601 1e9 4e9
+wrdata sp_span.txt S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
+.endc
+.end
