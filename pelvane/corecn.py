@@ -78,9 +78,9 @@ def mim_lines(text):
     return lines, numbers
 
 
-def take_out_cn(text, cell=CORE):
-    """The netlist without its Cn MIMs, with D1P and D1N as two more ports of the cell,
-    and the size of each Cn plate found, by its nets."""
+def take_out_cn(text, cell=CORE, drains=True):
+    """The netlist without its Cn MIMs, with D1P and D1N as two more ports of the cell
+    where drains is set, and the size of each Cn plate found, by its nets."""
     lines, numbers = mim_lines(text)
     physical = text.splitlines()
     found = {name: [] for name in PLATES}
@@ -120,8 +120,9 @@ def take_out_cn(text, cell=CORE):
     # add the stage-1 drains to the ports
     first = numbers[header][-1]
     kept = [line for number, line in enumerate(physical) if number not in drop]
-    shift = sum(1 for number in drop if number < first)
-    kept[first - shift] += " D1P D1N"
+    if drains:
+        shift = sum(1 for number in drop if number < first)
+        kept[first - shift] += " D1P D1N"
     return "\n".join(kept) + "\n", found
 
 

@@ -36,6 +36,16 @@ def test_cn_mims_taken_out_by_nets():
     assert "C1 GN D1P 0.3f" in lines and "C0 D1P VSS 2.5f" in lines
 
 
+def test_cn_taken_out_with_the_ports_kept():
+    print("the core without Cn for the whole amplifier keeps its ten ports")
+    text, found = corecn.take_out_cn(EXTRACTED, drains=False)
+    lines = text.splitlines()
+    assert ".subckt pelvane_core GP GN S1P S1N D2P D2N IB1 IB2 VDD VSS" in lines
+    assert not any(line.startswith(("X1 ", "X2 ", "+ w=4", "X3 ", "X4 ")) for line in lines)
+    assert "X5 IB1 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30" in lines
+    assert len(found) == 4
+
+
 def test_cn_with_its_plates_swapped_is_not_found():
     print("a Cn with its top plate on the drain is no Cn")
     swapped = EXTRACTED.replace("X1 GN D1P", "X1 D1P GN")

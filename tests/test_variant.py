@@ -1,0 +1,127 @@
+# Variant circuits
+
+import io
+import re
+
+import pytest
+
+from pelvane import variant
+from pelvane.measure import MeasurementError
+
+COILS = variant.schematic("pelvane_coils")
+
+
+def parameter_line(text):
+    return next(line for line in text.splitlines() if "q_gate=" in line)
+
+
+def test_coil_parameters_of_the_cell():
+    print("the cell's own Q values")
+    assert variant.coil_parameters(COILS) == {"q_gate": 20.0, "q_coil": 12.0}
+
+
+def test_q_values_replaced():
+    print("q_gate and q_coil set apart, each leaving the other")
+    gate = variant.coils_variant(COILS, q_gate=14)
+    assert re.search(r"\bq_gate=14\s+q_coil=12\b", parameter_line(gate))
+    coil = variant.coils_variant(COILS, q_coil=15.6)
+    assert re.search(r"\bq_gate=20\s+q_coil=15.6\b", parameter_line(coil))
+    assert "Ccda" not in gate and "Ccda" not in coil
+    assert variant.coil_parameters(coil) == {"q_gate": 20.0, "q_coil": 15.6}
+
+
+def test_coil_capacitance_across_each_ld():
+    print("a capacitor from each Ld's drain end to VDD, inside the cell")
+    text = variant.coils_variant(COILS, c_coil=40e-15)
+    lines = text.splitlines()
+    assert "Ccda D2P VDD 4e-14" in lines and "Ccdb D2N VDD 4e-14" in lines
+    assert lines.index("Ccdb D2N VDD 4e-14") < next(
+        index for index, line in enumerate(lines) if line.startswith(".ends"))
+    assert [line for line in lines if line.startswith(("Lda", "Rlda"))] == [
+        line for line in COILS.splitlines() if line.startswith(("Lda", "Rlda"))]
+
+
+@pytest.mark.parametrize("text, arguments, message", [
+    (COILS, {"c_coil": -1e-15}, "not be negative"),
+    (COILS, {"q_gate": 0}, "positive"),
+    (COILS.replace("q_gate=20", "q_g=20"), {}, "q_gate 0 times"),
+    (COILS.replace("Rldb LDXN VDD", "Rldb LDXN VSS"), {"c_coil": 1e-15}, "RLDB on VDD"),
+    (COILS.replace(".ends pelvane_coils", ""), {"c_coil": 1e-15}, "0 .ends"),
+])
+def test_bad_coil_cells_fail(text, arguments, message):
+    with pytest.raises(MeasurementError, match=message):
+        variant.coils_variant(text, **arguments)
+
+
+def test_coil_conditions():
+    print("nominal first, each Q 30% low and high, three capacitances, then all low")
+    conditions = variant.coil_conditions(COILS)
+    table = {condition.name: (condition.q_gate, condition.q_coil, condition.c_coil)
+             for condition in conditions}
+    assert conditions[0].name == "nominal"
+    assert table["nominal"] == (20, 12, 0)
+    assert table["q_gate_low"] == pytest.approx((14, 12, 0))
+    assert table["q_gate_high"] == pytest.approx((26, 12, 0))
+    assert table["q_coil_low"] == pytest.approx((20, 8.4, 0))
+    assert table["q_coil_high"] == pytest.approx((20, 15.6, 0))
+    assert table["c_coil_60f"] == pytest.approx((20, 12, 60e-15))
+    assert table["all_low"] == pytest.approx((14, 8.4, 60e-15))
+    assert len(conditions) == 9
+
+
+def test_bench_laid_out_as_signoff_does(tmp_path):
+    print("run.sp with the header, cells.spice with the top level and the cells")
+    deck = variant.prepare(tmp_path, "noise", ["* core\n", "* coils\n"], "/corner/header.spice")
+    lines = deck.read_text().splitlines()
+    assert lines[0] == "Pelvane noise figure"
+    assert lines[1] == ".include /corner/header.spice"
+    assert ".include cells.spice" in lines and ".include cells/pelvane.spice" not in lines
+    assert lines[lines.index(".control") + 1] == "set num_threads=1"
+    cells = (tmp_path / "cells.spice").read_text()
+    assert cells.index(".subckt pelvane ") < cells.index("* core") < cells.index("* coils")
+
+
+def test_every_bench_runs_on_one_thread(tmp_path):
+    print("each deck in benches/ sets one thread, so prepare takes them all")
+    for deck in sorted((variant.ROOT / "benches").glob("*.sp")):
+        if ".include cells/pelvane.spice" in deck.read_text():
+            variant.prepare(tmp_path / deck.stem, deck.stem, [], "header.spice")
+
+
+def test_bench_on_more_threads_fails(monkeypatch, tmp_path):
+    print("a deck without the one-thread setting")
+    benches = tmp_path / "benches"
+    benches.mkdir()
+    (benches / "loose.sp").write_text("Loose\n.include cells/pelvane.spice\n.control\nop\n.endc\n.end\n")
+    monkeypatch.setattr(variant, "ROOT", tmp_path)
+    with pytest.raises(MeasurementError, match="num_threads"):
+        variant.prepare(tmp_path / "run", "loose", [], "header.spice")
+
+
+def test_unknown_bench_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="no such bench"):
+        variant.prepare(tmp_path, "absent", [], "header.spice")
+
+
+def test_bench_without_post_fails(tmp_path):
+    print("figures come from a bench's post, so a bench without one fails")
+    with pytest.raises(MeasurementError, match="has no post"):
+        variant.run_variant(tmp_path, ["startup"], [], "header.spice")
+
+
+def test_printed_figures():
+    print("name = number lines, other lines ignored")
+    found = variant.figures("gain_min_db = 23.34\nsimulating\nnf_db = 2.9\n")
+    assert found == {"gain_min_db": 23.34, "nf_db": 2.9}
+    with pytest.raises(MeasurementError, match="twice"):
+        variant.figures("nf_db = 2.9\nnf_db = 3.0\n")
+    with pytest.raises(MeasurementError, match="not a number"):
+        variant.figures("nf_db = 2.9?\n")
+    with pytest.raises(MeasurementError, match="nf_db is nan"):
+        variant.figures("nf_db = nan\n")
+
+
+def test_command_without_signoff_fails(monkeypatch):
+    print("the command outside a signoff run")
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert variant.main(["coils"], io.StringIO()) == 1
