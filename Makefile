@@ -8,7 +8,8 @@ CORNER ?= tt_027C_1v80
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all typical test deps layout unit signoff cn crossings clean
+.PHONY: all typical test deps layout unit signoff cn crossings clean \
+	sweep-frequency sweep-mismatch sweep-coils sweep-neutralization
 
 all: typical
 
@@ -55,3 +56,16 @@ crossings: deps layout
 	status=0; signoff sim crossings/pelvane.toml ac noise sp tran startup pd p1db bias \
 	  --corner $(CROSSINGS) --out build/crossings || status=$$?; \
 	cat build/crossings/spec/table.md; exit $$status
+
+# long sweeps, once outside CI; each records its section of doc/sweeps.md, failures too
+sweep-frequency: deps layout
+	$(PYTHON) -m pelvane.sweeps frequency
+
+sweep-mismatch: deps layout
+	$(PYTHON) -m pelvane.sweeps mismatch
+
+sweep-coils: deps layout
+	$(PYTHON) -m pelvane.sweeps coils
+
+sweep-neutralization: deps layout
+	$(PYTHON) -m pelvane.sweeps neutralization

@@ -360,3 +360,28 @@ def pick_worst(values, sense):
     choose = min if sense == "min" else max
     name = choose(values, key=lambda key: values[key])
     return name, values[name]
+
+
+def sample_statistics(values, sense):
+    """Mean, sigma (n - 1) and worst of named samples, worst by pick_worst's sense."""
+    if len(values) < 2:
+        raise MeasurementError(f"{len(values)} samples, at least 2 are needed for a sigma")
+    at, worst = pick_worst(values, sense)
+    drawn = np.array(list(values.values()), dtype=float)
+    return {"mean": float(drawn.mean()), "sigma": float(drawn.std(ddof=1)), "worst": worst, "at": at}
+
+
+def last_holding(walk):
+    """Last point of a walk away from the nominal at which a check still holds: the walk is
+    (point, verdict) pairs, nominal first, and stops at the first verdict that is not True.
+    None where the nominal itself does not hold; a missing verdict (None) fails."""
+    if not walk:
+        raise MeasurementError("an empty walk")
+    last = None
+    for point, verdict in walk:
+        if verdict is None:
+            raise MeasurementError(f"no verdict at {point}")
+        if not verdict:
+            break
+        last = point
+    return last

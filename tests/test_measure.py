@@ -354,3 +354,47 @@ def test_added_noise_figure_rejects_bad_input(bad):
     print(f"added noise of {bad}")
     with pytest.raises(MeasurementError):
         measure.added_noise_figure_db(bad)
+
+
+# sample statistics and walks
+
+def test_sample_statistics_known_answer():
+    print("mean, sigma (n - 1) and worst of four samples")
+    values = {"sample_1": 1.0, "sample_2": 2.0, "sample_3": 3.0, "sample_4": 4.0}
+    result = measure.sample_statistics(values, "min")
+    assert result["mean"] == pytest.approx(2.5)
+    assert result["sigma"] == pytest.approx(math.sqrt(5 / 3))
+    assert (result["at"], result["worst"]) == ("sample_1", 1.0)
+    assert measure.sample_statistics(values, "max")["at"] == "sample_4"
+
+
+def test_sample_statistics_worst_in_either_order():
+    print("the worst sample found first or last")
+    for values in ({"a": 21.85, "b": 23.4}, {"b": 23.4, "a": 21.85}):
+        assert measure.sample_statistics(values, "min")["at"] == "a"
+        assert measure.sample_statistics(values, "max")["at"] == "b"
+
+
+@pytest.mark.parametrize("values, message", [
+    ({"a": 1.0}, "at least 2"),
+    ({"a": 1.0, "b": None}, "no value"),
+    ({"a": 1.0, "b": float("nan")}, "no value"),
+])
+def test_sample_statistics_bad_input(values, message):
+    with pytest.raises(MeasurementError, match=message):
+        measure.sample_statistics(values, "min")
+
+
+def test_last_holding_walks():
+    print("a walk stops at its first miss, whatever follows")
+    assert measure.last_holding([(0, True), (20, True), (40, False), (60, True)]) == 20
+    assert measure.last_holding([(0, True), (20, True), (40, True), (60, True)]) == 60
+    assert measure.last_holding([(20, True), (14, False)]) == 20
+    assert measure.last_holding([(20, False), (14, True)]) is None
+
+
+def test_last_holding_bad_walks():
+    with pytest.raises(MeasurementError, match="no verdict"):
+        measure.last_holding([(0, True), (20, None)])
+    with pytest.raises(MeasurementError, match="empty"):
+        measure.last_holding([])
