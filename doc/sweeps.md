@@ -1,0 +1,180 @@
+# Pelvane sweeps
+
+The sections below are written by the make targets named in each, from the runs they
+name. Each target rewrites its own section and leaves the others as they are.
+
+<!-- begin frequency -->
+## Frequency
+
+Made by `make sweep-frequency` on commit 685810e, from the run
+
+```
+signoff sim sweeps/pelvane.toml ac_wide noise_wide sp_wide --corner tt_027C_1v80,ss_085C_1v71,ss_n40C_1v71,ff_n40C_1v89,ff_085C_1v71 --samples 0 -j 2 --out build/sweeps/frequency
+```
+
+with its folders in `build/sweeps/frequency`. The core is drawn and extracted (capacitance only), and the other four blocks are schematics with their wire estimates.
+
+Gain is the differential voltage at the mixer input over half the source voltage. NF is from .noise with the source at 290 K, and S11, S12 and K are differential, with 100-ohm ports. Each bench sweeps 601 points from 1 to 4 GHz, and a figure between two points is interpolated linearly. The corners are those of the sign-off configuration.
+
+### Gain (dB)
+
+| corner | 1 | 2 | 2.4 | 2.44 | 2.4835 | 3 | 4 | least in band | peak (GHz) | peak |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt_027C_1v80 | 14.37 | 23.05 | 23.66 | 23.52 | 23.34 | 18.77 | 7.35 | 23.34 | 2.277 | 23.83 |
+| ss_085C_1v71 | 12.35 | 22.27 | 23.35 | 23.20 | 22.98 | 17.45 | 4.68 | 22.98 | 2.302 | 23.50 |
+| ss_n40C_1v71 | 12.88 | 22.51 | 23.43 | 23.28 | 23.06 | 17.64 | 5.10 | 23.06 | 2.292 | 23.61 |
+| ff_n40C_1v89 | 17.46 | 24.53 | 24.72 | 24.60 | 24.45 | 20.78 | 10.55 | 24.45 | 2.237 | 24.92 |
+| ff_085C_1v71 | 14.86 | 22.72 | 23.01 | 22.88 | 22.71 | 18.71 | 8.38 | 22.71 | 2.247 | 23.23 |
+
+### Noise figure (dB)
+
+| corner | 1 | 2 | 2.4 | 2.44 | 2.4835 | 3 | 4 |
+|---|---|---|---|---|---|---|---|
+| tt_027C_1v80 | 5.46 | 2.96 | 2.84 | 2.90 | 2.99 | 5.33 | 12.58 |
+| ss_085C_1v71 | 7.25 | 4.03 | 3.90 | 4.00 | 4.13 | 7.38 | 15.68 |
+| ss_n40C_1v71 | 5.34 | 2.75 | 2.67 | 2.75 | 2.85 | 5.49 | 13.24 |
+| ff_n40C_1v89 | 3.54 | 1.90 | 1.81 | 1.84 | 1.88 | 3.26 | 8.94 |
+| ff_085C_1v71 | 5.70 | 3.20 | 3.05 | 3.11 | 3.18 | 5.34 | 12.15 |
+
+### S11 (dB)
+
+| corner | 1 | 2 | 2.4 | 2.44 | 2.4835 | 3 | 4 |
+|---|---|---|---|---|---|---|---|
+| tt_027C_1v80 | -0.39 | -4.49 | -11.30 | -11.44 | -11.19 | -3.90 | -0.91 |
+| ss_085C_1v71 | -0.26 | -3.36 | -8.06 | -8.10 | -7.93 | -2.99 | -0.76 |
+| ss_n40C_1v71 | -0.27 | -3.50 | -8.38 | -8.42 | -8.23 | -3.07 | -0.77 |
+| ff_n40C_1v89 | -0.58 | -5.76 | -16.61 | -17.66 | -17.65 | -5.29 | -1.11 |
+| ff_085C_1v71 | -0.47 | -5.32 | -14.28 | -14.54 | -14.14 | -4.57 | -1.04 |
+
+### S12 and K from 1 to 4 GHz
+
+| corner | greatest S12 (dB) | least K | at (GHz) |
+|---|---|---|---|
+| tt_027C_1v80 | -85.8 | 1555 | 2.62 |
+| ss_085C_1v71 | -99.5 | 7562 | 2.54 |
+| ss_n40C_1v71 | -100.9 | 8627 | 2.56 |
+| ff_n40C_1v89 | -76.4 | 459 | 2.90 |
+| ff_085C_1v71 | -75.5 | 532 | 2.81 |
+
+![Gain and noise figure](gain_nf.png)
+
+![S11](s11.png)
+
+![K and S12](k.png)
+<!-- end frequency -->
+
+<!-- begin mismatch -->
+## Mismatch
+
+Made by `make sweep-mismatch` on commit 685810e, from the run
+
+```
+signoff sim sweeps/pelvane.toml ac noise sp --corner tt_027C_1v80 --samples 20 -j 2 --out build/sweeps/mismatch
+```
+
+with its folders in `build/sweeps/mismatch`. The core is drawn and extracted (capacitance only), and the other four blocks are schematics with their wire estimates.
+
+Each of the 20 samples is one fixed-seed draw of the kit's mismatch models at tt_027C_1v80, with the seed that its deck sets, and the nominal run has mismatch off. Gain is the least over 2.400 to 2.4835 GHz from the ac bench, NF is at 2.44 GHz from the noise bench, and S11 is the greatest in the band from the sp bench. The drain currents of M1 and M2 are those of one side, from the ac bench's operating point. Sigma is that of the samples (n - 1), and worst is the least gain and the greatest NF and S11.
+
+| run | seed | gain (dB) | NF (dB) | S11 (dB) | M1 current (mA) | M2 current (mA) |
+|---|---|---|---|---|---|---|
+| nominal | mismatch off | 23.35 | 2.90 | -11.19 | 1.237 | 1.453 |
+| sample 1 | 1 | 23.97 | 2.75 | -11.76 | 1.351 | 1.669 |
+| sample 2 | 2 | 23.57 | 2.90 | -11.06 | 1.224 | 1.642 |
+| sample 3 | 3 | 22.44 | 3.16 | -10.29 | 1.075 | 1.287 |
+| sample 4 | 4 | 22.99 | 3.01 | -10.86 | 1.175 | 1.398 |
+| sample 5 | 5 | 23.18 | 2.91 | -11.22 | 1.236 | 1.398 |
+| sample 6 | 6 | 24.19 | 2.69 | -11.97 | 1.397 | 1.741 |
+| sample 7 | 7 | 23.05 | 2.98 | -10.96 | 1.176 | 1.315 |
+| sample 8 | 8 | 23.36 | 2.90 | -11.15 | 1.244 | 1.369 |
+| sample 9 | 9 | 24.52 | 2.60 | -12.42 | 1.496 | 1.776 |
+| sample 10 | 10 | 22.12 | 3.29 | -9.90 | 0.998 | 1.294 |
+| sample 11 | 11 | 23.10 | 2.93 | -11.23 | 1.248 | 1.327 |
+| sample 12 | 12 | 21.85 | 3.35 | -9.72 | 0.963 | 1.248 |
+| sample 13 | 13 | 23.44 | 2.89 | -11.16 | 1.220 | 1.499 |
+| sample 14 | 14 | 23.61 | 2.79 | -11.76 | 1.352 | 1.456 |
+| sample 15 | 15 | 23.21 | 2.92 | -11.13 | 1.237 | 1.393 |
+| sample 16 | 16 | 23.81 | 2.77 | -11.78 | 1.368 | 1.509 |
+| sample 17 | 17 | 23.77 | 2.78 | -11.67 | 1.304 | 1.643 |
+| sample 18 | 18 | 22.93 | 3.02 | -10.78 | 1.147 | 1.490 |
+| sample 19 | 19 | 22.85 | 3.02 | -10.79 | 1.164 | 1.302 |
+| sample 20 | 20 | 24.81 | 2.56 | -12.64 | 1.554 | 1.798 |
+| mean |  | 23.34 | 2.91 | -11.21 | 1.246 | 1.478 |
+| sigma |  | 0.741 | 0.203 | 0.746 | 0.1484 | 0.1760 |
+| worst |  | 21.85 (sample 12) | 3.35 (sample 12) | -9.72 (sample 12) |  |  |
+
+Against the binding rows:
+
+- gain at least 16 dB: 20 of 20 samples hold
+- NF at most 4.5 dB: 20 of 20 samples hold
+- S11 at most -7 dB: 20 of 20 samples hold
+<!-- end mismatch -->
+
+<!-- begin coils -->
+## Coils
+
+Made by `make sweep-coils` on commit 685810e, from the run
+
+```
+signoff sim sweeps/pelvane.toml coils --corner tt_027C_1v80,ss_085C_1v71 --samples 0 -j 2 --out build/sweeps/coils
+```
+
+with its folders in `build/sweeps/coils`. The core is drawn and extracted (capacitance only), and the other four blocks are schematics with their wire estimates.
+
+Each condition is a variant of pelvane_coils made at run time in the run folder, with q_gate (the Q of Lg), q_coil (the Q of Ls and Ld together, which share it) or a capacitor from D2P and from D2N to VDD, across each Ld and its series loss. The Q values are 30% below and above the cell's. Gain is the least over 2.400 to 2.4835 GHz from the ac_wide bench, NF is at 2.44 GHz from the noise bench, and peak is the frequency of the greatest gain. ss_085C_1v71 is the noise corner. The rows are gain at least 16 dB and NF at most 4.5 dB, at both corners.
+
+### tt_027C_1v80
+
+| condition | Q of Lg | Q of Ls and Ld | C across each Ld (fF) | gain (dB) | NF (dB) | peak (GHz) | rows hold |
+|---|---|---|---|---|---|---|---|
+| nominal | 20 | 12 | 0 | 23.34 | 2.90 | 2.277 | yes |
+| q gate low | 14 | 12 | 0 | 23.00 | 3.19 | 2.267 | yes |
+| q gate high | 26 | 12 | 0 | 23.52 | 2.74 | 2.283 | yes |
+| q coil low | 20 | 8.4 | 0 | 22.88 | 2.97 | 2.285 | yes |
+| q coil high | 20 | 15.6 | 0 | 23.59 | 2.86 | 2.273 | yes |
+| c coil 20f | 20 | 12 | 20 | 23.31 | 2.90 | 2.252 | yes |
+| c coil 40f | 20 | 12 | 40 | 23.20 | 2.91 | 2.224 | yes |
+| c coil 60f | 20 | 12 | 60 | 23.00 | 2.92 | 2.193 | yes |
+| all low | 14 | 8.4 | 60 | 22.21 | 3.28 | 2.193 | yes |
+
+### ss_085C_1v71
+
+| condition | Q of Lg | Q of Ls and Ld | C across each Ld (fF) | gain (dB) | NF (dB) | peak (GHz) | rows hold |
+|---|---|---|---|---|---|---|---|
+| nominal | 20 | 12 | 0 | 22.98 | 4.00 | 2.302 | yes |
+| q gate low | 14 | 12 | 0 | 22.62 | 4.33 | 2.295 | yes |
+| q gate high | 26 | 12 | 0 | 23.19 | 3.82 | 2.307 | yes |
+| q coil low | 20 | 8.4 | 0 | 22.46 | 4.09 | 2.306 | yes |
+| q coil high | 20 | 15.6 | 0 | 23.28 | 3.95 | 2.300 | yes |
+| c coil 20f | 20 | 12 | 20 | 22.91 | 4.01 | 2.273 | yes |
+| c coil 40f | 20 | 12 | 40 | 22.70 | 4.02 | 2.241 | yes |
+| c coil 60f | 20 | 12 | 60 | 22.38 | 4.04 | 2.206 | yes |
+| all low | 14 | 8.4 | 60 | 21.51 | 4.46 | 2.205 | yes |
+
+The rows hold at every coil capacitance swept, up to 60 fF across each Ld, so the largest allowed lies beyond the sweep. The rows hold at every Q of Lg swept, down to 14, so the lowest allowed lies beyond the sweep. The rows hold at every Q of Ls and Ld swept, down to 8.4, so the lowest allowed lies beyond the sweep. With both Q values 30% low and the largest capacitance across each Ld at once (all low), the rows still hold. The least margin is 0.04 dB of NF, at ss_085C_1v71 in the condition all low.
+<!-- end coils -->
+
+<!-- begin neutralization -->
+## Neutralization
+
+Made by `make sweep-neutralization` on commit 685810e, from the run
+
+```
+signoff sim sweeps/pelvane.toml neutralization --corner tt_027C_1v80,ss_085C_1v71,ss_n40C_1v71 --samples 0 -j 2 --out build/sweeps/neutralization
+```
+
+with its folders in `build/sweeps/neutralization`. The core is drawn and extracted (capacitance only), and the other four blocks are schematics with their wire estimates.
+
+The four Cn MIMs are taken out of the extracted core by their nets (top plate on one gate, bottom plate on the opposite drain), and their wiring and its extracted capacitance stay. The same benches then run on the core as extracted and on the core without Cn: gain from the ac_wide bench, S11, S12 and K (differential) from the sp bench and NF from the noise bench.
+
+| corner | Cn | gain, least in band (dB) | S11, greatest in band (dB) | S12, greatest in band (dB) | K, least over 0.1 to 10 GHz | at (GHz) | NF at 2.44 GHz (dB) |
+|---|---|---|---|---|---|---|---|
+| tt_027C_1v80 | in place | 23.34 | -11.19 | -86.5 | 1558 | 2.66 | 2.90 |
+| tt_027C_1v80 | removed | 21.06 | -20.63 | -57.6 | 70.1 | 2.99 | 3.23 |
+| ss_085C_1v71 | in place | 22.98 | -7.94 | -100.1 | 7570 | 2.51 | 4.00 |
+| ss_085C_1v71 | removed | 20.58 | -23.81 | -55.4 | 64.4 | 2.82 | 4.34 |
+| ss_n40C_1v71 | in place | 23.06 | -8.23 | -101.6 | 8646 | 2.51 | 2.75 |
+| ss_n40C_1v71 | removed | 20.61 | -22.72 | -56.1 | 66.1 | 2.82 | 3.04 |
+
+Over the three corners, taking Cn out changes the least gain by -2.45 to -2.28 dB, the NF by +0.29 to +0.34 dB and the greatest S12 by +28.9 to +45.5 dB.
+<!-- end neutralization -->
