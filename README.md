@@ -80,7 +80,15 @@ Further targets:
 | `make cn` | runs the Cn bench on the extracted core at every corner and rewrites `doc/cn_stage1.png` and `doc/cn_stage2.png` |
 | `make picture` | rewrites `doc/layout.png` from the GDS |
 | `make crossings` | runs the short benches at the crossings of the ranges (results in `doc/crossings.md`) |
+| `make sweep-frequency` | gain, NF, S11, S12 and K from 1 to 4 GHz at every corner, with the plots `doc/gain_nf.png`, `doc/s11.png` and `doc/k.png` |
+| `make sweep-mismatch` | gain, NF and S11 of 20 mismatch samples at tt_027C_1v80, with mean, sigma and worst |
+| `make sweep-coils` | gain and NF with the Q of the coils 30% low and high and 0 to 60 fF across each Ld, at tt_027C_1v80 and ss_085C_1v71 |
+| `make sweep-neutralization` | gain, S12, K and NF with the Cn MIMs taken out of the extracted core, against Cn in place, at tt_027C_1v80 and both slow corners |
 | `make CORNER=ss_085C_1v71` | the main job at another corner |
+
+The sweep targets run outside CI from `sweeps/pelvane.toml`, which includes the sign-off
+configuration, and each rewrites its own section of `doc/sweeps.md`, failures included. They
+take from a quarter of a minute to a minute each on two cores.
 
 CI runs `.ci/run`, which calls `make test` and prints `signoff/pending`.
 
@@ -144,6 +152,14 @@ the amplifier from a 100-ohm differential source. The post-processing is `pelvan
 | pd | PD raised on a running amplifier | idd_pd_ua |
 | bias | the bias block alone on diode loads | output currents, gm times Rbm, PD current |
 | corecn | command bench on the extracted core (`signoff/pelvane_core.toml`) | Cn, Cgd, Cn/Cgd, K and Gmax of both pairs |
+| ac_wide, noise_wide, sp_wide | AC, .noise and .sp from 1 to 4 GHz, 601 points | gain, NF and S11 at spot frequencies, the gain's peak, greatest S12, least K |
+| coils, neutralization | command benches (`sweeps/pelvane.toml`) that run the benches above on variant circuits | the figures of each variant |
+
+The coils and neutralization benches lay out each variant as the sign-off does, with the
+extracted core and the cells from `cells/`, and run the ac_wide, noise and sp decks on it.
+The coils bench makes variants of pelvane_coils with other q_gate and q_coil and a capacitor
+across each Ld. The neutralization bench takes the four Cn MIMs out of the extracted core by
+their nets, as the corecn bench does, and keeps the core's ten ports.
 
 An extracted core renumbers its devices, lists alternate fingers with drain and source
 swapped, and splits folded resistors into series pieces. The ac and noise posts therefore find
@@ -186,6 +202,11 @@ python3 -m pelvane.neutralize tt=pair_tt.s4p ss=pair_ss.s4p --cn 37.8f --cap-fac
 The slow corners are the over-neutralized ones, as the MIM plates spread up while Cgd falls.
 The plots show K and Gmax of each extracted pair against Cn, with the drawn Cn marked (`make cn`).
 
+With the four Cn MIMs taken out of the extracted core, the whole amplifier loses 2.3 to 2.5 dB
+of gain and gains 0.29 to 0.34 dB of NF at tt_027C_1v80 and both slow corners, and its S12
+rises from -86 to -102 dB to -55 to -58 dB. K stays above 64, and S11 in the band moves from
+-8 to -11 dB to -21 to -24 dB (`make sweep-neutralization`).
+
 ![Cn of stage 1](doc/cn_stage1.png)
 
 ## Tests
@@ -194,9 +215,12 @@ The plots show K and Gmax of each extracted pair against Cn, with the drawn Cn m
 worst-case picker in both orders, broken and missing input files, known answers for every
 measurement, the netlist lookup on extracted-style netlists (renumbered, reversed and split
 devices), the device fit against a linear device with a negative gm, and the Cn MIMs taken out
-of an extracted-style core by their nets. One case is a listed miss (an expected failure that
-does not fail CI): `test_bottom_plate_changes_k` expected an ideal bottom plate to move K,
-which a lossless shunt capacitor cannot do.
+of an extracted-style core by their nets. The sweep code is tested on the wide-band figures
+(spot values, band edges and the gain's peak between grid points), on the coil variants and
+their run folders, and on each sweep target with made-up runs in which a corner or a variant
+fails. One case is a listed miss (an expected failure that does not fail CI):
+`test_bottom_plate_changes_k` expected an ideal bottom plate to move K, which a lossless shunt
+capacitor cannot do.
 
 Two planted faults run in `signoff run signoff/pelvane.toml`. `startup_kick_on_pd` gates the
 bias loop's start-up kick by PD, and the startup row catches it. `rq_in_series_pieces` draws
@@ -210,4 +234,5 @@ heads make Rq 2.2 times its value; the ip1db row catches it at -22.53 dBm at ss_
 | `doc/design_review.rst` | findings of the design review and the run that covers each |
 | `doc/failures.md` | design failures met on the way, with cause and fix, and the attempts at the noise margin |
 | `doc/crossings.md` | the short benches at the crossings of the ranges |
+| `doc/sweeps.md` | the long sweeps: frequency, mismatch, coil conditions and neutralization |
 | `signoff/pending` | every open item with its reason |
