@@ -73,11 +73,8 @@ CIRCUIT = """{title}
 VDD VDD 0 {vdd:g}
 VPD PD 0 0
 
-* 100-ohm differential source, noiseless; the source's noise at 290 K is added after
-VS SP SN dc 0 ac 1 {tones}
-RSP SP RFINP 50 noisy=0
-RSN SN RFINN 50 noisy=0
-RREF SN 0 1g noisy=0
+* 100-ohm differential source
+{source}
 
 * amplifier and mixer-input model
 {dut} RFINP RFINN OUTP OUTN PD VDD 0 {cell}
@@ -122,8 +119,19 @@ foreach pin {powers}
 end
 """
 
-TONES = ("sin(0 {vpeak} 2.44e9)\n.param pin_dbm=-40\n"
-         ".param vpeak={sqrt(8*100*1e-3*pow(10, pin_dbm/10))}")
+# sources as the noise bench has them: noiseless, the source's noise at 290 K added after
+NOISELESS_SOURCE = """VS SP SN dc 0 ac 1
+RSP SP RFINP 50 noisy=0
+RSN SN RFINN 50 noisy=0
+RREF SN 0 1g noisy=0"""
+
+# sources as the p1db bench has them: one to ground a side, so that the common mode is held
+TONE_SOURCE = """.param pin_dbm=-40
+.param vpeak={sqrt(8*100*1e-3*pow(10, pin_dbm/10))}
+VSP SP 0 dc 0 sin(0 {vpeak/2} 2.44e9)
+VSN SN 0 dc 0 sin(0 {-vpeak/2} 2.44e9)
+RSP SP RFINP 50
+RSN SN RFINN 50"""
 
 DEVICE_DECK = """{name} drain noise at its operating point
 .include {header}
@@ -321,7 +329,7 @@ def operating_point_deck(header, body, vdd, nodes=None):
             lines.append(echo(f"end_{net}.{index}", f"@c.{path}.c0[capacitance]"))
     analyses = "op\n" + "\n".join(lines)
     return CIRCUIT.format(title="Pelvane operating point of the schematic", header=header,
-                          body=body, vdd=vdd, tones="", dut="Xdut", cell="pelvane", load="",
+                          body=body, vdd=vdd, source=NOISELESS_SOURCE, dut="Xdut", cell="pelvane", load="",
                           analyses=analyses)
 
 
@@ -500,7 +508,7 @@ def amplifier_runs(folder, header, body, vdd, dut, cell, load, linearity):
     """Gain and NF at 2.44 GHz, and input P1dB, of one form of the amplifier."""
     folder.mkdir(parents=True, exist_ok=True)
     small = CIRCUIT.format(title=f"Pelvane {cell} at 2.44 GHz", header=header, body=body,
-                           vdd=vdd, tones="", dut=dut, cell=cell, load=load,
+                           vdd=vdd, source=NOISELESS_SOURCE, dut=dut, cell=cell, load=load,
                            analyses=SMALL_SIGNAL)
     gain, inoise = need(simulate(folder, small, "small_signal"), ["gain_db", "inoise"],
                         f"the {cell} small-signal run")
@@ -509,7 +517,7 @@ def amplifier_runs(folder, header, body, vdd, dut, cell, load, linearity):
     result = {"gain_db": gain, "nf_db": float(measure.added_noise_figure_db(inoise))}
     if linearity:
         large = CIRCUIT.format(title=f"Pelvane {cell} compression", header=header, body=body,
-                               vdd=vdd, tones=TONES, dut=dut, cell=cell, load=load,
+                               vdd=vdd, source=TONE_SOURCE, dut=dut, cell=cell, load=load,
                                analyses=LARGE_SIGNAL.format(powers=" ".join(map(str, POWERS))))
         simulate(folder, large, "compression")
         captured = _Capture()

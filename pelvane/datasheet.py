@@ -1,0 +1,111 @@
+# Datasheet results table
+
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+from pelvane.measure import MeasurementError
+from pelvane.record import record
+
+ROOT = Path(__file__).resolve().parent.parent
+DATASHEET = ROOT / "doc" / "datasheet.md"
+RUNS = {"pelvane": ROOT / "build" / "signoff" / "pelvane" / "spec" / "values.csv",
+        "pelvane_core": ROOT / "build" / "signoff" / "pelvane_core" / "spec" / "values.csv"}
+
+# rows of the table: configuration, row, label, digits
+ROWS = [
+    ("pelvane", "gain", "Gain, least in 2.400 to 2.4835 GHz", 2),
+    ("pelvane", "nf", "Noise figure at 2.44 GHz", 2),
+    ("pelvane", "s11", "S11, greatest in the band", 2),
+    ("pelvane", "s12", "S12, greatest in the band", 1),
+    ("pelvane", "s12_mismatch", "S12 over 20 mismatch samples", 1),
+    ("pelvane", "k_dm", "K, differential, least over 0.1 to 10 GHz", 0),
+    ("pelvane", "delta_dm", "abs(delta), differential, greatest", 3),
+    ("pelvane", "k_cm", "K, common mode, least", 0),
+    ("pelvane", "delta_cm", "abs(delta), common mode, greatest", 3),
+    ("pelvane", "ip1db", "Input P1dB at 2.44 GHz", 2),
+    ("pelvane", "iip3", "Input IP3, two tones at 2.44 and 2.45 GHz", 2),
+    ("pelvane", "power", "Supply power", 2),
+    ("pelvane", "function", "Gain of a -40 dBm tone in transient", 2),
+    ("pelvane", "startup", "Supply current after a 0 to VDD ramp", 2),
+    ("pelvane", "pd_current", "Supply current with PD high", 2),
+    ("pelvane", "model_gain", "Model gain against the transistors", 2),
+    ("pelvane_core", "cn_ratio", "Stage 1's Cn over its Cgd", 2),
+]
+
+
+def read_values(path):
+    """Row -> corner -> (value, unit) from a sign-off values.csv."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no figures; run signoff run on its configuration first")
+    values = {}
+    with path.open() as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value", "unit"} <= set(reader.fieldnames):
+            raise MeasurementError(f"{path}: not a values table")
+        for line in reader:
+            try:
+                value = float(line["value"])
+            except (TypeError, ValueError):
+                raise MeasurementError(f"{path}: row {line['row']} has no number: {line['value']!r}")
+            values.setdefault(line["row"], {})[line["where"]] = (value, line["unit"])
+    if not values:
+        raise MeasurementError(f"{path}: no rows")
+    return values
+
+
+def limits():
+    """Row -> limit text, from the locked limits and the configuration."""
+    found = {}
+    for path in ("signoff/pelvane.limits.toml", "signoff/pelvane.toml", "signoff/pelvane_core.toml"):
+        with open(ROOT / path, "rb") as handle:
+            for spec in tomllib.load(handle).get("spec", []):
+                bounds = []
+                if "min" in spec:
+                    bounds.append(f"at least {spec['min']:g}")
+                if "max" in spec:
+                    bounds.append(f"at most {spec['max']:g}")
+                text = " and ".join(bounds) + f" {spec.get('unit', '')}".rstrip()
+                found[spec["name"]] = text + (" (stretch)" if spec.get("stretch") else "")
+    return found
+
+
+def corner_names():
+    names = []
+    for path in ("signoff/pelvane.limits.toml", "signoff/pelvane.toml"):
+        with open(ROOT / path, "rb") as handle:
+            names += [corner["name"] for corner in tomllib.load(handle).get("corner", [])]
+    return names
+
+
+def table(runs, bounds, corners):
+    lines = ["| figure | limit | " + " | ".join(corners) + " |", "|---" * (len(corners) + 2) + "|"]
+    for config, row, label, digits in ROWS:
+        found = runs[config].get(row)
+        if found is None:
+            raise MeasurementError(f"the {config} run has no row {row}")
+        cells = []
+        for corner in corners:
+            if corner in found:
+                cells.append(f"{found[corner][0]:.{digits}f}")
+            else:
+                cells.append("")
+        unit = next(iter(found.values()))[1]
+        lines.append(f"| {label} ({unit}) | {bounds.get(row, '')} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    try:
+        runs = {config: read_values(path) for config, path in RUNS.items()}
+        record("results", table(runs, limits(), corner_names()), DATASHEET)
+    except (MeasurementError, OSError) as error:
+        print(f"datasheet: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -178,3 +178,35 @@ The four Cn MIMs are taken out of the extracted core by their nets (top plate on
 
 Over the three corners, taking Cn out changes the least gain by -2.45 to -2.28 dB, the NF by +0.29 to +0.34 dB and the greatest S12 by +28.9 to +45.5 dB.
 <!-- end neutralization -->
+
+<!-- begin model_terms -->
+## Model terms left out
+
+Made by `make sweep-model` (signoff sim sweeps/model.toml ...): the model bench of `signoff/pelvane.toml` and the same bench with one term of
+the model set to zero, each at every corner, against the transistors with the extracted core.
+The figure is the row model_gain's, |model gain - transistor gain| at 2.44 GHz in dB, with a
+limit of 1 dB.
+
+| corner | in place | without Cn2 | without Cn2 and its wiring across | without Cn1 | without the extracted wiring |
+|---|---|---|---|---|---|
+| tt_027C_1v80 | 0.09 | 0.45 | 0.50 | 1.80 (fails) | 1.58 (fails) |
+| ss_085C_1v71 | 0.02 | 0.81 | 0.87 | 1.87 (fails) | 1.70 (fails) |
+| ss_n40C_1v71 | 0.37 | 0.42 | 0.48 | 1.63 (fails) | 2.12 (fails) |
+| ff_n40C_1v89 | 0.17 | 0.20 | 0.23 | 1.77 (fails) | 1.41 (fails) |
+| ff_085C_1v71 | 0.17 | 0.51 | 0.54 | 1.75 (fails) | 1.11 (fails) |
+<!-- end model_terms -->
+
+<!-- begin linearity_model -->
+## The model against the transistors
+
+Made by `make sweep-model` (signoff sim sweeps/model.toml ...). Gain and NF at 2.44 GHz and input P1dB of the model and of the transistors
+(extracted core), each at every corner, from the model bench.
+
+| corner | gain, model | gain, transistors | NF, model | NF, transistors | input P1dB, model | input P1dB, transistors |
+|---|---|---|---|---|---|---|
+| tt_027C_1v80 | 23.61 dB | 23.52 dB | 2.86 dB | 2.90 dB | -21.9 dBm | -19.0 dBm |
+| ss_085C_1v71 | 23.19 dB | 23.20 dB | 3.92 dB | 4.00 dB | -21.0 dBm | -19.1 dBm |
+| ss_n40C_1v71 | 23.65 dB | 23.28 dB | 2.65 dB | 2.75 dB | -23.4 dBm | -20.8 dBm |
+| ff_n40C_1v89 | 24.77 dB | 24.60 dB | 1.82 dB | 1.84 dB | -24.2 dBm | -20.0 dBm |
+| ff_085C_1v71 | 22.71 dB | 22.88 dB | 3.11 dB | 3.11 dB | -20.9 dBm | -17.4 dBm |
+<!-- end linearity_model -->
