@@ -119,6 +119,34 @@ foreach pin {powers}
 end
 """
 
+# two tones of equal available power a side, as the iip3 bench has them
+TWO_TONE_SOURCE = """.param pin_dbm=-40
+.param vtone={sqrt(8*100*1e-3*pow(10, pin_dbm/10))}
+VSP1 SP1 0 dc 0 sin(0 {vtone/2} 2.44e9)
+VSP2 SP SP1 dc 0 sin(0 {vtone/2} 2.45e9)
+VSN1 SN1 0 dc 0 sin(0 {-vtone/2} 2.44e9)
+VSN2 SN SN1 dc 0 sin(0 {-vtone/2} 2.45e9)
+RSP SP RFINP 50
+RSN SN RFINN 50"""
+
+TWO_TONES = """save v(outp) v(outn) v(sp) v(sn)
+let index = 0
+foreach pin {powers}
+  alterparam pin_dbm = $pin
+  reset
+  tran 2p 120n 19n 5p
+  let vout = v(outp) - v(outn)
+  let vsrc = v(sp) - v(sn)
+  set file = iip3_{{$&index}}.txt
+  wrdata $file vout vsrc
+  let index = index + 1
+  destroy
+end
+"""
+
+# powers of one tone for the intercept, on the slopes of 1 and 3 as in the iip3 bench
+TONE_POWERS = [-40, -34]
+
 # sources as the noise bench has them: noiseless, the source's noise at 290 K added after
 NOISELESS_SOURCE = """VS SP SN dc 0 ac 1
 RSP SP RFINP 50 noisy=0
@@ -504,8 +532,9 @@ def compile_model(folder):
     return target
 
 
-def amplifier_runs(folder, header, body, vdd, dut, cell, load, linearity):
-    """Gain and NF at 2.44 GHz, and input P1dB, of one form of the amplifier."""
+def amplifier_runs(folder, header, body, vdd, dut, cell, load, linearity, intercept=False):
+    """Gain and NF at 2.44 GHz, input P1dB and, if asked, input IP3 of one form of the
+    amplifier."""
     folder.mkdir(parents=True, exist_ok=True)
     small = CIRCUIT.format(title=f"Pelvane {cell} at 2.44 GHz", header=header, body=body,
                            vdd=vdd, source=NOISELESS_SOURCE, dut=dut, cell=cell, load=load,
@@ -523,6 +552,14 @@ def amplifier_runs(folder, header, body, vdd, dut, cell, load, linearity):
         captured = _Capture()
         post.post_p1db(folder, captured)
         result["ip1db_dbm"], = need(captured.values, ["ip1db_dbm"], f"the {cell} compression run")
+    if intercept:
+        tones = CIRCUIT.format(title=f"Pelvane {cell} two tones", header=header, body=body,
+                               vdd=vdd, source=TWO_TONE_SOURCE, dut=dut, cell=cell, load=load,
+                               analyses=TWO_TONES.format(powers=" ".join(map(str, TONE_POWERS))))
+        simulate(folder, tones, "two_tones")
+        captured = _Capture()
+        post.post_iip3(folder, captured)
+        result["iip3_dbm"], = need(captured.values, ["iip3_dbm"], f"the {cell} two-tone run")
     return result
 
 
@@ -539,7 +576,8 @@ class _Capture:
         pass
 
 
-def run(folder, header, netlist_path, vdd, drop=(), linearity=True, out=sys.stdout):
+def run(folder, header, netlist_path, vdd, drop=(), linearity=True, intercept=False,
+        out=sys.stdout):
     folder = Path(folder)
     simulated = Path(netlist_path).read_text()
     schematic = replace_cell(simulated, "pelvane_core",
@@ -564,7 +602,7 @@ def run(folder, header, netlist_path, vdd, drop=(), linearity=True, out=sys.stdo
     # run the model and the transistors
     osdi = compile_model(folder)
     model = amplifier_runs(folder / "model", header, model_card(values), vdd, "Ndut",
-                           "pelvane_model", f"pre_osdi {osdi}", linearity)
+                           "pelvane_model", f"pre_osdi {osdi}", linearity, intercept)
     (folder / "amplifier.spice").write_text(simulated + "\n" + top)
     transistors = amplifier_runs(folder / "transistors", header, ".include ../amplifier.spice",
                                  vdd, "Xdut", "pelvane", "", linearity)
@@ -586,6 +624,8 @@ def main(argv=None, out=None):
                         help="run the model with this term at zero (cn2, or wiring for all the wiring)")
     parser.add_argument("--no-linearity", action="store_true",
                         help="leave out the compression runs")
+    parser.add_argument("--iip3", action="store_true",
+                        help="add a two-tone run of the model for its input IP3")
     args = parser.parse_args(argv)
     try:
         for variable in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
@@ -595,7 +635,7 @@ def main(argv=None, out=None):
         if not source.is_file():
             raise MeasurementError(f"{source}: no netlist")
         run(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], source,
-            float(os.environ["SIGNOFF_VDD"]), args.drop, not args.no_linearity, out)
+            float(os.environ["SIGNOFF_VDD"]), args.drop, not args.no_linearity, args.iip3, out)
     except (MeasurementError, OSError) as error:
         print(f"model: error: {error}", file=sys.stderr)
         return 1

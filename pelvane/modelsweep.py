@@ -17,7 +17,7 @@ LIMIT_DB = 1.0
 
 # benches of the record: the model as it is, then with one term left out
 TERMS = {
-    "model": "in place",
+    "model_linearity": "in place",
     "model_no_cn2": "without Cn2",
     "model_no_cn2_wiring": "without Cn2 and its wiring across",
     "model_no_cn1": "without Cn1",
@@ -59,15 +59,16 @@ def terms_table(results, names):
 
 def agreement_table(results, names):
     lines = ["| corner | gain, model | gain, transistors | NF, model | NF, transistors "
-             "| input P1dB, model | input P1dB, transistors |", "|---" * 7 + "|"]
+             "| input P1dB, model | input P1dB, transistors | IIP3, model |", "|---" * 8 + "|"]
     for corner in names:
-        values = results["model"][corner]
+        values = results["model_linearity"][corner]
         model.need(values, ["nf_model_db", "nf_transistors_db", "ip1db_model_dbm",
-                            "ip1db_transistors_dbm"], f"model at {corner}")
+                            "ip1db_transistors_dbm", "iip3_model_dbm"], f"model at {corner}")
         lines.append(
             f"| {corner} | {values['gain_model_db']:.2f} dB | {values['gain_transistors_db']:.2f} dB "
             f"| {values['nf_model_db']:.2f} dB | {values['nf_transistors_db']:.2f} dB "
-            f"| {values['ip1db_model_dbm']:.1f} dBm | {values['ip1db_transistors_dbm']:.1f} dBm |")
+            f"| {values['ip1db_model_dbm']:.1f} dBm | {values['ip1db_transistors_dbm']:.1f} dBm "
+            f"| {values['iip3_model_dbm']:.1f} dBm |")
     return "\n".join(lines)
 
 
@@ -99,7 +100,10 @@ limit of {LIMIT_DB:g} dB.
         record("linearity_model", f"""## The model against the transistors
 
 Made by {run}. Gain and NF at 2.44 GHz and input P1dB of the model and of the transistors
-(extracted core), each at every corner, from the model bench.
+(extracted core), each at every corner, from the model bench, and the model's input IP3 from
+two tones at 2.44 and 2.45 GHz of -40 and -34 dBm each, as the iip3 bench drives the
+transistors. The transistors' IIP3 at tt_027C_1v80 is in the section Linearity on the
+transistors.
 
 {agreement_table(results, names)}
 """)
