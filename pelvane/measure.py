@@ -286,24 +286,29 @@ def voltage_gain_db(v_out, v_source):
     return 20 * np.log10(np.abs(v_out) / (np.abs(v_source) / 2))
 
 
-def fundamental(t, v, f0, cycles, points_per_cycle=None):
-    """Peak phasor of f0 over the last whole cycles of a transient, cos reference at t = 0."""
+def checked_record(t, v):
+    """Checked time and value arrays of a transient, repeated time points dropped."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if t.shape != v.shape or t.ndim != 1 or len(t) < 4:
         raise MeasurementError("time and value must be 1-D of equal length, at least 4 points")
     if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
         raise MeasurementError("NaN or infinite sample in the record")
-    if cycles < 1 or int(cycles) != cycles:
-        raise MeasurementError(f"cycles must be a positive whole number, got {cycles}")
-    cycles = int(cycles)
     step = np.diff(t)
     if np.any(step < 0):
         raise MeasurementError("time goes backwards in the record")
 
     # drop repeated time points, keeping the later value
     keep = np.append(step > 0, True)
-    t, v = t[keep], v[keep]
+    return t[keep], v[keep]
+
+
+def fundamental(t, v, f0, cycles, points_per_cycle=None):
+    """Peak phasor of f0 over the last whole cycles of a transient, cos reference at t = 0."""
+    if cycles < 1 or int(cycles) != cycles:
+        raise MeasurementError(f"cycles must be a positive whole number, got {cycles}")
+    cycles = int(cycles)
+    t, v = checked_record(t, v)
 
     period = 1.0 / f0
     start = t[-1] - cycles * period
@@ -322,6 +327,46 @@ def fundamental(t, v, f0, cycles, points_per_cycle=None):
     resampled = CubicSpline(window_t, window_v)(grid)
 
     return 2.0 / samples * np.sum(resampled * np.exp(-2j * np.pi * f0 * grid))
+
+
+def tone_phasors(t, v, frequencies, window, windows=1):
+    """Peak phasors of several tones by single-bin DFT over each of the last whole windows of
+    a transient, one row a window with the oldest first, cos reference at t = 0.
+
+    Each tone must make a whole number of cycles in the window, so that no tone leaks into
+    another's bin."""
+    frequencies = np.atleast_1d(np.asarray(frequencies, dtype=float))
+    if not window > 0:
+        raise MeasurementError(f"window must be positive, got {window}")
+    if windows < 1 or int(windows) != windows:
+        raise MeasurementError(f"windows must be a positive whole number, got {windows}")
+    windows = int(windows)
+    cycles = frequencies * window
+    for frequency, count in zip(frequencies, cycles):
+        if frequency <= 0 or abs(count - round(count)) > 1e-6 * max(count, 1.0):
+            raise MeasurementError(
+                f"{frequency / 1e9:g} GHz makes {count:.4f} cycles in a window of "
+                f"{window * 1e9:g} ns, not a whole number")
+    t, v = checked_record(t, v)
+
+    start = t[-1] - windows * window
+    if start < t[0] - 1e-9 * window:
+        raise MeasurementError(
+            f"record of {(t[-1] - t[0]) * 1e9:.3f} ns is shorter than {windows} windows "
+            f"of {window * 1e9:g} ns")
+
+    # resample uniformly, at least 4 points a simulator step and 32 a cycle of the highest tone
+    first = max(np.searchsorted(t, start) - 2, 0)
+    spline = CubicSpline(t[first:], v[first:])
+    median = np.median(np.diff(t[first:]))
+    samples = int(max(np.ceil(4 * window / median), np.ceil(32 * cycles.max())))
+    phasors = np.empty((windows, len(frequencies)), dtype=complex)
+    for index in range(windows):
+        grid = start + index * window + np.arange(samples) * (window / samples)
+        resampled = spline(grid)
+        phasors[index] = 2.0 / samples * np.exp(
+            -2j * np.pi * np.outer(frequencies, grid)) @ resampled
+    return phasors
 
 
 def input_p1db(pin_dbm, gain_db, drop_db=1.0):
@@ -344,6 +389,31 @@ def input_p1db(pin_dbm, gain_db, drop_db=1.0):
     i = below[0]
     fraction = (target - gain[i - 1]) / (gain[i] - gain[i - 1])
     return float(pin[i - 1] + fraction * (pin[i] - pin[i - 1]))
+
+
+def slope_db_per_db(pin_dbm, amplitude):
+    """Least-squares slope of an amplitude in dB against input power in dBm."""
+    pin = np.asarray(pin_dbm, dtype=float)
+    amplitude = np.abs(np.asarray(amplitude))
+    if pin.shape != amplitude.shape or pin.ndim != 1 or len(pin) < 2:
+        raise MeasurementError("power and amplitude must be 1-D of equal length, at least 2 points")
+    if not (np.all(np.isfinite(pin)) and np.all(np.isfinite(amplitude))) or np.any(amplitude <= 0):
+        raise MeasurementError("powers must be finite and amplitudes finite and positive")
+    if np.ptp(pin) <= 0:
+        raise MeasurementError("the powers are all the same")
+    return float(np.polyfit(pin, 20 * np.log10(amplitude), 1)[0])
+
+
+def input_intercept_dbm(pin_dbm, fundamental, product, order=3):
+    """Input intercept of an intermodulation product from one input power: the products of
+    order n rise n - 1 dB a dB faster than the fundamental, so the intercept lies the ratio
+    of the two in dB, over n - 1, above the input power."""
+    fundamental, product = abs(fundamental), abs(product)
+    if not (np.isfinite(pin_dbm) and np.isfinite(fundamental) and np.isfinite(product)):
+        raise MeasurementError("NaN or infinite value in the intercept")
+    if fundamental <= 0 or product <= 0:
+        raise MeasurementError("the fundamental and the product must both be above zero")
+    return float(pin_dbm + 20 * np.log10(fundamental / product) / (order - 1))
 
 
 # corners

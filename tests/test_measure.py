@@ -324,6 +324,68 @@ def test_input_p1db_faults():
     assert measure.input_p1db(pin, [20.0, 19.5, 18.5]) == pytest.approx(-22.5)
 
 
+# two tones
+
+def test_tone_phasors_of_two_tones_and_a_small_product():
+    print("two unit tones 10 MHz apart and a product 80 dB down, each in its own bin")
+    t = nonuniform_time(2.44e9, 293, 40, seed=4)
+    v = (np.cos(2 * np.pi * 2.44e9 * t + 0.4) + np.cos(2 * np.pi * 2.45e9 * t - 1.2)
+         + 1e-4 * np.cos(2 * np.pi * 2.43e9 * t + 2.0))
+    phasors = measure.tone_phasors(t, v, [2.44e9, 2.45e9, 2.43e9, 2.46e9], 100e-9)
+    assert phasors.shape == (1, 4)
+    assert abs(phasors[0, 0]) == pytest.approx(1.0, rel=1e-5)
+    assert np.angle(phasors[0, 0]) == pytest.approx(0.4, abs=1e-5)
+    assert np.angle(phasors[0, 1]) == pytest.approx(-1.2, abs=1e-5)
+    assert abs(phasors[0, 2]) == pytest.approx(1e-4, rel=1e-3)
+    assert np.angle(phasors[0, 2]) == pytest.approx(2.0, abs=1e-3)
+    assert abs(phasors[0, 3]) < 1e-6
+
+
+def test_tone_phasors_window_by_window():
+    print("a tone that steps from 0.2 to 0.5 between two windows, oldest first")
+    t = nonuniform_time(2.44e9, 488, 30, seed=5)
+    amplitude = np.where(t < 100e-9, 0.2, 0.5)
+    phasors = measure.tone_phasors(t, amplitude * np.sin(2 * np.pi * 2.44e9 * t), [2.44e9],
+                                   100e-9, windows=2)
+    assert abs(phasors[0, 0]) == pytest.approx(0.2, abs=2e-3)
+    assert abs(phasors[1, 0]) == pytest.approx(0.5, abs=2e-3)
+    assert np.angle(phasors[1, 0]) == pytest.approx(-np.pi / 2, abs=1e-3)
+
+
+def test_tone_phasors_faults():
+    t = nonuniform_time(2.44e9, 250, 30, seed=6)
+    v = np.cos(2 * np.pi * 2.44e9 * t)
+    print("a window that holds no whole number of cycles")
+    with pytest.raises(MeasurementError, match="not a whole number"):
+        measure.tone_phasors(t, v, [2.44e9, 2.45e9], 100.5e-9)
+    print("a record shorter than the windows asked for")
+    with pytest.raises(MeasurementError, match="shorter than 2 windows"):
+        measure.tone_phasors(t, v, [2.44e9], 100e-9, windows=2)
+    with pytest.raises(MeasurementError, match="positive"):
+        measure.tone_phasors(t, v, [2.44e9], 0.0)
+    with pytest.raises(MeasurementError, match="NaN"):
+        measure.tone_phasors(t, np.where(t > 50e-9, np.nan, v), [2.44e9], 100e-9)
+
+
+def test_input_intercept_known_answers():
+    print("a product 60 dB under the fundamental at -40 dBm: IP3 -10 dBm, IP2 +20 dBm")
+    assert measure.input_intercept_dbm(-40.0, 1.0, 1e-3) == pytest.approx(-10.0)
+    assert measure.input_intercept_dbm(-40.0, 2.0, -2e-3) == pytest.approx(-10.0)
+    assert measure.input_intercept_dbm(-40.0, 1.0, 1e-3, order=2) == pytest.approx(20.0)
+    with pytest.raises(MeasurementError, match="above zero"):
+        measure.input_intercept_dbm(-40.0, 1.0, 0.0)
+
+
+def test_slope_of_a_cubic_product():
+    pin = np.array([-40.0, -34.0])
+    assert measure.slope_db_per_db(pin, 1e-3 * 10 ** (3 * pin / 20)) == pytest.approx(3.0)
+    assert measure.slope_db_per_db(pin[::-1], 10 ** (pin[::-1] / 20)) == pytest.approx(1.0)
+    with pytest.raises(MeasurementError, match="all the same"):
+        measure.slope_db_per_db([-40.0, -40.0], [1.0, 2.0])
+    with pytest.raises(MeasurementError, match="positive"):
+        measure.slope_db_per_db(pin, [1.0, 0.0])
+
+
 # worst case
 
 @pytest.mark.parametrize("values", [{"tt": 1.02, "ss": 1.16}, {"ss": 1.16, "tt": 1.02}])
