@@ -16,6 +16,15 @@ BAND = (2.400e9, 2.4835e9)
 WIDE = (0.1e9, 10e9)
 CYCLES = 20
 
+# two tones, their third-order products and the beat period that holds all four whole
+TONE_LOW, TONE_HIGH = 2.44e9, 2.45e9
+PRODUCT_LOW, PRODUCT_HIGH = 2 * TONE_LOW - TONE_HIGH, 2 * TONE_HIGH - TONE_LOW
+BEAT = 1 / (TONE_HIGH - TONE_LOW)
+
+# slopes in dB a dB that show both powers on the small-signal part of the curves
+SLOPE_FUNDAMENTAL = (0.9, 1.1)
+SLOPE_PRODUCT = (2.8, 3.2)
+
 # noise groups of the core, by the nets a device touches
 GATE_BIAS_NETS = {"g1r", "ib1"}
 STAGE2_NETS = {"s2p", "s2n", "t2p", "t2n", "t2r", "b2", "ib2"}
@@ -313,12 +322,75 @@ def post_p1db(folder, out):
     emit("ip1db_dbm", measure.input_p1db(pin, gain), out)
 
 
+def two_tone(folder, name):
+    """Available power of one tone, and the output phasors of the low and high tones and of
+    the low and high third-order products, over the last period of the beat."""
+    data = measure.read_wrdata(folder / name)
+    for vector in ("time", "vout", "vsrc"):
+        if vector not in data:
+            raise MeasurementError(f"{folder / name}: no vector {vector!r}")
+    t = np.real(data["time"])
+    source = measure.tone_phasors(t, np.real(data["vsrc"]), [TONE_LOW, TONE_HIGH], BEAT)[-1]
+    output = measure.tone_phasors(t, np.real(data["vout"]),
+                                  [TONE_LOW, TONE_HIGH, PRODUCT_LOW, PRODUCT_HIGH], BEAT)[-1]
+    powers = measure.available_power_dbm(np.abs(source))
+    if abs(powers[0] - powers[1]) > 0.05:
+        raise MeasurementError(
+            f"{folder / name}: tones of {powers[0]:.2f} and {powers[1]:.2f} dBm, not equal")
+    return float(powers[0]), abs(source[0]), np.abs(output)
+
+
+def post_iip3(folder, out):
+    """Input IP3 from two-tone runs at two powers, with the slopes and gains that show the
+    powers lie where the fundamental rises 1 dB a dB and the products 3 dB a dB.
+
+    The input power is the available power of one tone from the 100-ohm source, and each
+    product is referred to the tone beside it. The lower of the two sides at either power
+    is taken."""
+    files = sorted(folder.glob("iip3_*.txt"))
+    if len(files) != 2:
+        raise MeasurementError(f"{folder}: {len(files)} two-tone files, expected 2")
+    points = sorted((two_tone(folder, path.name) for path in files), key=lambda point: point[0])
+    pin = np.array([point[0] for point in points])
+    output = np.array([point[2] for point in points])
+    if pin[1] - pin[0] < 3:
+        raise MeasurementError(f"powers of {pin[0]:.2f} and {pin[1]:.2f} dBm lie under 3 dB apart")
+
+    # fundamental and products at each power
+    for index, (power, source, tones) in enumerate(points, 1):
+        emit(f"pin_{index}_dbm", power, out)
+        emit(f"gain_{index}_db", float(measure.voltage_gain_db(tones[0], source)), out)
+        emit(f"im3_{index}_dbc", 20 * np.log10(max(tones[2] / tones[0], tones[3] / tones[1])), out)
+
+    # slopes between the powers
+    slopes = {name: measure.slope_db_per_db(pin, output[:, column])
+              for name, column in (("fundamental", 0), ("im3_low", 2), ("im3_high", 3))}
+    for name, slope in slopes.items():
+        emit(f"slope_{name}", slope, out)
+    for name, slope in slopes.items():
+        low, high = SLOPE_FUNDAMENTAL if name == "fundamental" else SLOPE_PRODUCT
+        if not low <= slope <= high:
+            raise MeasurementError(
+                f"{name} rises {slope:.3f} dB a dB, outside {low:g} to {high:g}: "
+                f"move the powers onto the small-signal slopes")
+
+    # intercept of each side at each power
+    sides = {"low": (0, 2), "high": (1, 3)}
+    intercepts = {}
+    for side, (tone, product) in sides.items():
+        intercepts[side] = min(measure.input_intercept_dbm(power, tones[tone], tones[product])
+                               for power, _, tones in points)
+        emit(f"iip3_{side}_dbm", intercepts[side], out)
+    emit("iip3_dbm", min(intercepts.values()), out)
+
+
 POSTS = {
     "ac": post_ac,
     "sp": post_sp,
     "noise": post_noise,
     "tran": post_tran,
     "p1db": post_p1db,
+    "iip3": post_iip3,
 }
 
 

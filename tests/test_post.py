@@ -398,3 +398,99 @@ def test_missing_run_folder_fails(monkeypatch):
     print("no run folder")
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert post.main(["tran"]) == 1
+
+
+# two tones
+
+def two_tone_record(path, p_dbm, stage, extra_low=0.0, extra_high=0.0, floor=0.0):
+    """A two-tone run through a memoryless stage of the port voltage, written as the bench does,
+    with extra third-order products that scale as the cube of the tone, and a floor of fixed
+    products."""
+    t = np.arange(20e-9, 120e-9 + 1e-15, 5e-12)
+    tone = measure.source_voltage_peak(p_dbm)
+    vsrc = tone * (np.cos(2 * np.pi * post.TONE_LOW * t) + np.cos(2 * np.pi * post.TONE_HIGH * t))
+    cube = (tone / 2) ** 3
+    vout = (stage(vsrc / 2) + extra_low * cube * np.cos(2 * np.pi * post.PRODUCT_LOW * t)
+            + extra_high * cube * np.cos(2 * np.pi * post.PRODUCT_HIGH * t)
+            + floor * (np.cos(2 * np.pi * post.PRODUCT_LOW * t)
+                       + np.cos(2 * np.pi * post.PRODUCT_HIGH * t)))
+    write_wrdata(path, {"time": t, "vout": vout, "vsrc": vsrc})
+
+
+def cubic_intercept(a1, a3, powers):
+    """Lowest input IP3 that the bench's arithmetic gives on y = a1 x + a3 x^3 at these powers,
+    from the closed form of the tone and the product, and the asymptotic IP3."""
+    found = []
+    for p_dbm in powers:
+        amplitude = measure.source_voltage_peak(p_dbm) / 2
+        fundamental = abs(a1 * amplitude + 9 / 4 * a3 * amplitude ** 3)
+        product = 3 / 4 * abs(a3) * amplitude ** 3
+        found.append(p_dbm + 10 * math.log10(fundamental / product))
+    return min(found), float(measure.available_power_dbm(2 * math.sqrt(4 / 3 * abs(a1 / a3))))
+
+
+@pytest.mark.parametrize("sign", [-1.0, 1.0])
+def test_iip3_of_a_cubic_stage(tmp_path, sign):
+    print(f"IP3 of y = a1 x + a3 x^3, a3 of sign {sign:+g}, against the closed form")
+    a1 = 10.0
+    intercept = measure.source_voltage_peak(-10.0) / 2
+    a3 = sign * 4 / 3 * a1 / intercept ** 2
+    for index, p_dbm in enumerate((-40.0, -34.0)):
+        two_tone_record(tmp_path / f"iip3_{index}.txt", p_dbm, lambda x: a1 * x + a3 * x ** 3)
+    result = run_post(post.post_iip3, tmp_path)
+    expected, asymptote = cubic_intercept(a1, a3, (-40.0, -34.0))
+    assert asymptote == pytest.approx(-10.0, abs=1e-9)
+    assert result["iip3_dbm"] == pytest.approx(expected, abs=0.01)
+    assert result["iip3_dbm"] == pytest.approx(-10.0, abs=0.1)
+    assert result["pin_1_dbm"] == pytest.approx(-40.0, abs=0.01)
+    assert result["pin_2_dbm"] == pytest.approx(-34.0, abs=0.01)
+    assert result["gain_1_db"] == pytest.approx(20.0, abs=0.05)
+    assert result["slope_im3_low"] == pytest.approx(3.0, abs=0.01)
+    assert result["slope_fundamental"] == pytest.approx(1.0, abs=0.02)
+    assert result["im3_1_dbc"] == pytest.approx(-60.0, abs=0.1)
+
+
+@pytest.mark.parametrize("side", ["low", "high"])
+def test_iip3_takes_the_worse_side(tmp_path, side):
+    print(f"the {side} product 6 dB above the other sets the IP3")
+    a1, a3 = 10.0, -4 / 3 * 10.0 / (measure.source_voltage_peak(-10.0) / 2) ** 2
+    extra = {f"extra_{side}": 3 / 4 * a3}
+    for index, p_dbm in enumerate((-40.0, -34.0)):
+        two_tone_record(tmp_path / f"iip3_{index}.txt", p_dbm, lambda x: a1 * x + a3 * x ** 3,
+                        **extra)
+    result = run_post(post.post_iip3, tmp_path)
+    other = "high" if side == "low" else "low"
+    assert result[f"iip3_{other}_dbm"] == pytest.approx(-10.0, abs=0.1)
+    assert result[f"iip3_{side}_dbm"] == pytest.approx(-13.0, abs=0.1)
+    assert result["iip3_dbm"] == result[f"iip3_{side}_dbm"]
+    assert result["im3_1_dbc"] == pytest.approx(-54.0, abs=0.1)
+
+
+def test_iip3_off_the_slope_fails(tmp_path):
+    print("products held at a floor rise 0 dB a dB, and no IP3 is given")
+    for index, p_dbm in enumerate((-40.0, -34.0)):
+        two_tone_record(tmp_path / f"iip3_{index}.txt", p_dbm, lambda x: 10 * x, floor=1e-5)
+    out = io.StringIO()
+    with pytest.raises(MeasurementError, match="rises"):
+        post.post_iip3(tmp_path, out)
+    assert "iip3_dbm" not in out.getvalue()
+
+
+def test_iip3_needs_two_powers(tmp_path):
+    print("one two-tone file, then none")
+    two_tone_record(tmp_path / "iip3_0.txt", -40.0, lambda x: 10 * x)
+    with pytest.raises(MeasurementError, match="1 two-tone files"):
+        post.post_iip3(tmp_path, io.StringIO())
+    (tmp_path / "iip3_0.txt").unlink()
+    with pytest.raises(MeasurementError, match="0 two-tone files"):
+        post.post_iip3(tmp_path, io.StringIO())
+
+
+def test_iip3_garbled_file_fails(tmp_path):
+    print("a run cut short in the middle of a row")
+    for index, p_dbm in enumerate((-40.0, -34.0)):
+        two_tone_record(tmp_path / f"iip3_{index}.txt", p_dbm, lambda x: 10 * x - 1e3 * x ** 3)
+    path = tmp_path / "iip3_1.txt"
+    path.write_text(path.read_text()[:-20])
+    with pytest.raises(MeasurementError, match="ragged row"):
+        post.post_iip3(tmp_path, io.StringIO())
