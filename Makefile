@@ -8,7 +8,7 @@ CORNER ?= tt_027C_1v80
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all typical test deps layout unit signoff cn crossings clean
+.PHONY: all typical test deps layout unit signoff cn crossings clean sweep-linearity sweep-p1db-long
 
 all: typical
 
@@ -55,3 +55,12 @@ crossings: deps layout
 	status=0; signoff sim crossings/pelvane.toml ac noise sp tran startup pd p1db bias \
 	  --corner $(CROSSINGS) --out build/crossings || status=$$?; \
 	cat build/crossings/spec/table.md; exit $$status
+
+# linearity on the transistors at tt: section linearity_transistors, doc/p1db_transistors.csv
+# and doc/p1db.png. The Verilog-A model's figures at every corner join it as a section of their own.
+sweep-linearity: deps layout
+	$(PYTHON) -m pelvane.linearity transistors --curve doc/p1db_transistors.csv --plot doc/p1db.png
+
+# P1dB with 1 us at each power, and the bias nets, at tt and the compression corner: section p1db_long
+sweep-p1db-long: deps layout
+	$(PYTHON) -m pelvane.linearity long

@@ -329,6 +329,29 @@ def fundamental(t, v, f0, cycles, points_per_cycle=None):
     return 2.0 / samples * np.sum(resampled * np.exp(-2j * np.pi * f0 * grid))
 
 
+def window_means(t, v, edges):
+    """Mean of a transient between each pair of neighbouring edges, by the trapezoid rule on
+    the record's own points with the edges interpolated."""
+    t, v = checked_record(t, v)
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or len(edges) < 2 or np.any(np.diff(edges) <= 0):
+        raise MeasurementError("edges must be at least two increasing times")
+    tolerance = 1e-9 * (t[-1] - t[0])
+    if edges[0] < t[0] - tolerance or edges[-1] > t[-1] + tolerance:
+        raise MeasurementError(
+            f"windows from {edges[0] * 1e9:g} to {edges[-1] * 1e9:g} ns fall outside the record "
+            f"of {t[0] * 1e9:g} to {t[-1] * 1e9:g} ns")
+    integral = np.concatenate(([0.0], np.cumsum(np.diff(t) * (v[1:] + v[:-1]) / 2)))
+    edges = np.clip(edges, t[0], t[-1])
+
+    # integral up to each edge, with the part of its own step added
+    index = np.clip(np.searchsorted(t, edges, side="right") - 1, 0, len(t) - 2)
+    fraction = (edges - t[index]) / (t[index + 1] - t[index])
+    value = v[index] + fraction * (v[index + 1] - v[index])
+    at_edges = integral[index] + (edges - t[index]) * (v[index] + value) / 2
+    return np.diff(at_edges) / np.diff(edges)
+
+
 def tone_phasors(t, v, frequencies, window, windows=1):
     """Peak phasors of several tones by single-bin DFT over each of the last whole windows of
     a transient, one row a window with the oldest first, cos reference at t = 0.

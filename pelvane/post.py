@@ -21,6 +21,11 @@ TONE_LOW, TONE_HIGH = 2.44e9, 2.45e9
 PRODUCT_LOW, PRODUCT_HIGH = 2 * TONE_LOW - TONE_HIGH, 2 * TONE_HIGH - TONE_LOW
 BEAT = 1 / (TONE_HIGH - TONE_LOW)
 
+# long tones: the first cycles end where the p1db bench's record does
+LONG_CYCLES = 10
+FIRST_END = 10e-9
+BIAS_NETS = ("ib1", "ib2", "g1r", "b2")
+
 # slopes in dB a dB that show both powers on the small-signal part of the curves
 SLOPE_FUNDAMENTAL = (0.9, 1.1)
 SLOPE_PRODUCT = (2.8, 3.2)
@@ -384,6 +389,70 @@ def post_iip3(folder, out):
     emit("iip3_dbm", min(intercepts.values()), out)
 
 
+def long_tone(folder, name):
+    """Figures of one long tone: its available power, and over the first and the last whole
+    cycles the gain, the supply current and the mean of each bias net. Each net's largest
+    departure from its first cycles is taken over blocks of whole cycles across the record."""
+    data = measure.read_wrdata(folder / name)
+    for vector in ("time", "vout", "vsrc", "idd") + BIAS_NETS:
+        if vector not in data:
+            raise MeasurementError(f"{folder / name}: no vector {vector!r}")
+    t = np.real(data["time"])
+    span = LONG_CYCLES / F0
+    if t[-1] < FIRST_END + 2 * span:
+        raise MeasurementError(
+            f"{folder / name}: record of {t[-1] * 1e9:.1f} ns, too short for a long tone")
+    first = t <= FIRST_END * (1 + 1e-9)
+    figures = {"pin": float(measure.available_power_dbm(
+        abs(measure.fundamental(t[first], np.real(data["vsrc"])[first], F0, LONG_CYCLES))))}
+
+    # gain, current and bias over the first and the last cycles
+    for label, mask in (("first", first), ("last", np.ones_like(t, dtype=bool))):
+        vout = measure.fundamental(t[mask], np.real(data["vout"])[mask], F0, LONG_CYCLES)
+        vsrc = measure.fundamental(t[mask], np.real(data["vsrc"])[mask], F0, LONG_CYCLES)
+        figures[f"gain_{label}"] = float(measure.voltage_gain_db(vout, vsrc))
+        end = t[mask][-1]
+        for vector in ("idd",) + BIAS_NETS:
+            figures[f"{vector}_{label}"] = float(
+                measure.window_means(t, np.real(data[vector]), [end - span, end])[0])
+
+    # largest departure of block means from the first cycles
+    edges = np.arange(FIRST_END - span, t[-1] + span / 2, span)
+    edges = edges[edges <= t[-1]]
+    for vector in ("idd",) + BIAS_NETS:
+        means = measure.window_means(t, np.real(data[vector]), edges)
+        departure = means - figures[f"{vector}_first"]
+        figures[f"{vector}_excursion"] = float(departure[np.argmax(np.abs(departure))])
+    return figures
+
+
+def largest(values):
+    """The value of largest magnitude, with its sign."""
+    values = np.asarray(values, dtype=float)
+    return float(values[np.argmax(np.abs(values))])
+
+
+def post_p1db_long(folder, out):
+    """Input P1dB from the first and from the last whole cycles of a long tone at each power,
+    and the largest changes of gain, supply current and bias nets between them."""
+    files = sorted(folder.glob("long_*.txt"))
+    if len(files) < 3:
+        raise MeasurementError(f"{folder}: {len(files)} long-tone files, expected at least 3")
+    tones = sorted((long_tone(folder, path.name) for path in files), key=lambda tone: tone["pin"])
+    pin = np.array([tone["pin"] for tone in tones])
+    emit("gain_small_db", tones[0]["gain_first"], out)
+    emit("gain_shift_db", largest([tone["gain_last"] - tone["gain_first"] for tone in tones]), out)
+    emit("idd_shift_pct", largest([100 * (tone["idd_last"] / tone["idd_first"] - 1)
+                                   for tone in tones]), out)
+    for net in BIAS_NETS:
+        emit(f"{net}_shift_mv", largest([1e3 * (tone[f"{net}_last"] - tone[f"{net}_first"])
+                                         for tone in tones]), out)
+        emit(f"{net}_excursion_mv", largest([1e3 * tone[f"{net}_excursion"] for tone in tones]), out)
+    for label in ("first", "last"):
+        gain = np.array([tone[f"gain_{label}"] for tone in tones])
+        emit(f"ip1db_{label}_dbm", measure.input_p1db(pin, gain), out)
+
+
 POSTS = {
     "ac": post_ac,
     "sp": post_sp,
@@ -391,6 +460,7 @@ POSTS = {
     "tran": post_tran,
     "p1db": post_p1db,
     "iip3": post_iip3,
+    "p1db_long": post_p1db_long,
 }
 
 

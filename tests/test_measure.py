@@ -326,6 +326,26 @@ def test_input_p1db_faults():
 
 # two tones
 
+def test_window_means_of_a_ramp_under_a_tone():
+    print("means of whole cycles of a tone on a ramp, edges between the record's points")
+    t = nonuniform_time(2.44e9, 2440, 60, seed=7)
+    v = 0.7 + 1e5 * t + 0.3 * np.sin(2 * np.pi * 2.44e9 * t)
+    span = 10 / 2.44e9
+    edges = [1e-9, 1e-9 + span, 1e-6 - span, 1e-6]
+    means = measure.window_means(t, v, edges)
+    assert means[0] == pytest.approx(0.7 + 1e5 * (1e-9 + span / 2), abs=1e-5)
+    assert means[2] == pytest.approx(0.7 + 1e5 * (1e-6 - span / 2), abs=1e-5)
+    assert means[1] == pytest.approx(0.75, abs=1e-4)
+
+
+def test_window_means_faults():
+    t = np.linspace(0, 100e-9, 1001)
+    with pytest.raises(MeasurementError, match="outside the record"):
+        measure.window_means(t, np.ones_like(t), [50e-9, 120e-9])
+    with pytest.raises(MeasurementError, match="increasing"):
+        measure.window_means(t, np.ones_like(t), [50e-9, 40e-9])
+
+
 def test_tone_phasors_of_two_tones_and_a_small_product():
     print("two unit tones 10 MHz apart and a product 80 dB down, each in its own bin")
     t = nonuniform_time(2.44e9, 293, 40, seed=4)

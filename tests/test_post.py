@@ -494,3 +494,80 @@ def test_iip3_garbled_file_fails(tmp_path):
     path.write_text(path.read_text()[:-20])
     with pytest.raises(MeasurementError, match="ragged row"):
         post.post_iip3(tmp_path, io.StringIO())
+
+
+# long tones
+
+def long_record(path, p_dbm, late_gain=1.0, ib2_ramp=0.0, g1r_bump=0.0, b2_step=0.0, stop=200e-9):
+    """A long tone through a tanh stage whose gain takes late_gain times its value after 50 ns,
+    with bias nets that ramp, bump and return, or step."""
+    t = np.arange(0.0, stop + 1e-15, 5e-12)
+    vs = measure.source_voltage_peak(p_dbm)
+    vsrc = vs * np.sin(2 * np.pi * post.F0 * t)
+    scale = np.where(t < 50e-9, 1.0, late_gain)
+    vout = scale * 0.4 * np.tanh(10 * (vsrc / 2) / 0.4)
+    ramp = ib2_ramp * np.clip((t - 20e-9) / 100e-9, 0, 1)
+    bump = g1r_bump * np.exp(-(((t - 100e-9) / 10e-9) ** 2))
+    columns = {"time": t, "vout": vout, "vsrc": vsrc,
+               "idd": 7e-3 * scale + 1e-4 * np.sin(2 * np.pi * 2 * post.F0 * t),
+               "ib1": np.full_like(t, 0.9), "ib2": 0.7 + ramp,
+               "g1r": 0.6 + bump + 0.01 * np.sin(2 * np.pi * post.F0 * t),
+               "b2": 0.8 + b2_step * (t > 150e-9)}
+    write_wrdata(path, columns)
+
+
+def test_long_tone_finds_drift_of_gain_and_bias(tmp_path):
+    print("the gain falls 0.5 dB after 50 ns, IB2 ramps up 3 mV, G1R bumps 4 mV, B2 steps down 2 mV")
+    powers = (-40.0, -26.0, -20.0, -16.0, -12.0)
+    for index, p_dbm in enumerate(powers):
+        long_record(tmp_path / f"long_{index}.txt", p_dbm, late_gain=10 ** (-0.5 / 20),
+                    ib2_ramp=3e-3, g1r_bump=4e-3, b2_step=-2e-3)
+    result = run_post(post.post_p1db_long, tmp_path)
+
+    # tanh x over x falls by x^2 / 4 in the fundamental
+    x = 10 * measure.source_voltage_peak(-40.0) / 2 / 0.4
+    assert result["gain_small_db"] == pytest.approx(20 + 20 * math.log10(1 - x ** 2 / 4), abs=0.002)
+    assert result["gain_shift_db"] == pytest.approx(-0.5, abs=0.01)
+    assert result["idd_shift_pct"] == pytest.approx(100 * (10 ** (-0.5 / 20) - 1), abs=0.05)
+    assert result["ib1_shift_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert result["ib2_shift_mv"] == pytest.approx(3.0, abs=0.01)
+    assert result["g1r_shift_mv"] == pytest.approx(0.0, abs=0.01)
+    assert result["g1r_excursion_mv"] == pytest.approx(4.0, abs=0.3)
+    assert result["b2_shift_mv"] == pytest.approx(-2.0, abs=0.01)
+    assert result["b2_excursion_mv"] == pytest.approx(-2.0, abs=0.01)
+
+    # a gain that falls alike at every power leaves the 1 dB point where it was
+    assert result["ip1db_last_dbm"] == pytest.approx(result["ip1db_first_dbm"], abs=0.01)
+
+
+def test_long_tone_of_a_steady_stage(tmp_path):
+    print("nothing moves over the record")
+    for index, p_dbm in enumerate((-40.0, -20.0, -12.0)):
+        long_record(tmp_path / f"long_{index}.txt", p_dbm)
+    result = run_post(post.post_p1db_long, tmp_path)
+    assert result["gain_shift_db"] == pytest.approx(0.0, abs=1e-3)
+    for net in post.BIAS_NETS:
+        assert result[f"{net}_shift_mv"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_long_tone_faults(tmp_path):
+    print("two files, a short record, a missing bias net")
+    for index, p_dbm in enumerate((-40.0, -20.0)):
+        long_record(tmp_path / f"long_{index}.txt", p_dbm)
+    with pytest.raises(MeasurementError, match="2 long-tone files"):
+        post.post_p1db_long(tmp_path, io.StringIO())
+    long_record(tmp_path / "long_2.txt", -12.0, stop=15e-9)
+    with pytest.raises(MeasurementError, match="too short"):
+        post.post_p1db_long(tmp_path, io.StringIO())
+    long_record(tmp_path / "long_2.txt", -12.0)
+    data = measure.read_wrdata(tmp_path / "long_2.txt")
+    del data["g1r"]
+    write_wrdata(tmp_path / "long_2.txt", data)
+    with pytest.raises(MeasurementError, match="no vector 'g1r'"):
+        post.post_p1db_long(tmp_path, io.StringIO())
+
+
+@pytest.mark.parametrize("values", [[0.1, -0.3, 0.2], [0.2, -0.3, 0.1]])
+def test_largest_keeps_its_sign(values):
+    assert post.largest(values) == -0.3
+    assert post.largest([-value for value in values]) == 0.3

@@ -1,0 +1,48 @@
+Pelvane compression over a microsecond, with the bias nets
+.include cells/pelvane.spice
+.param pin_dbm=-40
+.param vpeak={sqrt(8*100*1e-3*pow(10, pin_dbm/10))}
+
+* supply, power-down off
+VDD VDD 0 {vdd}
+VPD PD 0 0
+
+* 100-ohm differential source
+VSP SP 0 dc 0 sin(0 {vpeak/2} 2.44e9)
+VSN SN 0 dc 0 sin(0 {-vpeak/2} 2.44e9)
+RSP SP RFINP 50
+RSN SN RFINN 50
+
+* amplifier and mixer-input model
+Xdut RFINP RFINN OUTP OUTN PD VDD 0 pelvane
+RMP OUTP 0 2k
+CMP OUTP 0 100f
+RMN OUTN 0 2k
+CMN OUTN 0 100f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outn) v(sp) v(sn) i(VDD) v(xdut.ib1) v(xdut.ib2) v(xdut.xcore.g1r) v(xdut.xcore.b2)
+
+* step the available power as the p1db bench does, 1 us at each
+let index = 0
+foreach pin -40 -26 -24 -22 -20 -18 -16 -14 -12 -10
+  alterparam pin_dbm = $pin
+  reset
+  tran 2p 1u 0 5p
+  let vout = v(outp) - v(outn)
+  let vsrc = v(sp) - v(sn)
+  let idd = -i(VDD)
+  let ib1 = v(xdut.ib1)
+  let ib2 = v(xdut.ib2)
+  let g1r = v(xdut.xcore.g1r)
+  let b2 = v(xdut.xcore.b2)
+  set file = long_{$&index}.txt
+  wrdata $file vout vsrc idd ib1 ib2 g1r b2
+  let index = index + 1
+  destroy
+end
+.endc
+.end
