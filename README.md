@@ -49,8 +49,14 @@ five blocks are not drawn; the core in every run is the extracted one.
 | start-up current from the zero state | at least 1 mA | 4.60 mA | ss_n40C_1v71 | extracted |
 | supply current with PD high | at most 1 uA | 0.44 uA | ff_085C_1v71 | extracted |
 | stage 1's Cn over Cgd (pelvane_core.toml) | 0.5 to 1.2 | 0.64 to 0.96 | ff_n40C_1v89, ss_085C_1v71 | extracted |
-| IIP3 (stretch) | at least -12 dBm | not measured | | |
+| IIP3 (stretch) | at least -12 dBm | -8.36 dBm | tt_027C_1v80 | extracted |
 | Verilog-A model against the transistors | within 1 dB | not built | | |
+
+The IIP3 row is from `signoff sim signoff/pelvane.toml iip3 --corner tt_027C_1v80`, the row's
+only corner, and has not been through a whole `signoff run` yet. With the core's schematic in
+place of the extracted core (`--schematic`), the same bench gives -9.72 dBm. The schematic
+has 1.37 dB more gain, and the intercept referred to the output (IIP3 plus gain) is the same
+in both within 0.02 dB.
 
 Against the core's own schematic at ss_085C_1v71, the extraction costs 0.68 dB of NF (3.32 to
 4.00 dB) and 1.85 dB of gain (24.86 to 23.01 dB), and moves S11 from -6.67 to -7.94 dB. Lg and Ls
@@ -81,6 +87,8 @@ Further targets:
 | `make picture` | rewrites `doc/layout.png` from the GDS |
 | `make crossings` | runs the short benches at the crossings of the ranges (results in `doc/crossings.md`) |
 | `make CORNER=ss_085C_1v71` | the main job at another corner |
+| `make sweep-linearity` | input P1dB and IIP3 on the transistors at tt_027C_1v80, with the compression curve in `doc/p1db_transistors.csv` and `doc/p1db.png` (section linearity_transistors of `doc/sweeps.md`) |
+| `make sweep-p1db-long` | P1dB with each power held for 1 us at tt_027C_1v80 and ss_n40C_1v71, with the gain, supply current and bias nets of the last cycles against the first (section p1db_long) |
 
 CI runs `.ci/run`, which calls `make test` and prints `signoff/pending`.
 
@@ -140,6 +148,9 @@ the amplifier from a 100-ohm differential source. The post-processing is `pelvan
 | sp | .sp with four 50-ohm ports through bias tees | s11_max_db, s12_max_db, k_min_dm, delta_max_dm, k_min_cm, delta_max_cm |
 | tran | -40 dBm tone, 18 ns | gain_db, pdc_mw |
 | p1db | tone stepped from -40 to -8 dBm | ip1db_dbm |
+| iip3 | tones of equal power at 2.44 and 2.45 GHz, -40 and -34 dBm each | iip3_dbm, the slopes of the fundamental and the products, gain |
+| p1db_curve | tone stepped from -40 to -6 dBm in 1 dB steps (`sweeps/linearity.toml`) | ip1db_dbm, and the curve for the sweep |
+| p1db_long | tone held 1 us at each of ten powers (`sweeps/linearity.toml`) | P1dB of the first and last cycles, shifts of gain, supply current and bias nets |
 | startup | VDD ramp from 0 V in 10 us from all-zero nodes | idd_ma |
 | pd | PD raised on a running amplifier | idd_pd_ua |
 | bias | the bias block alone on diode loads | output currents, gm times Rbm, PD current |
@@ -155,6 +166,13 @@ the noise post fails when devices that it cannot place hold more than 1% of the 
 The noise bench keeps the source resistors noiseless and the post adds their noise at 290 K,
 because ngspice gave a resistor with an instance temperature of 16.85 C the noise of 317 K.
 The mixer model's resistors are noiseless too, since their noise belongs to the mixer.
+
+The iip3 bench takes the tones and the third-order products at 2.43 and 2.46 GHz by
+single-bin DFT over one whole 100 ns period of the 10 MHz beat, after 20 ns to settle. Its
+input power is the available power of one tone from the 100-ohm source, and each product is
+referred to the tone beside it. The post fails unless the fundamental rises 0.9 to 1.1 dB a dB
+between the two powers and the products 2.8 to 3.2 dB a dB, and it gives the lowest of the
+intercepts of the two sides at the two powers.
 
 The start-up figure idd_ma is the supply current less the current of the mixer model. The
 followers carry that current from Ld even when the bias loop is dead, so the total would
@@ -193,10 +211,11 @@ The plots show K and Gmax of each extracted pair against Cn, with the drawn Cn m
 `make unit` runs the pytest tests in `tests/`: the Cn tool on an analytic FET pair, the
 worst-case picker in both orders, broken and missing input files, known answers for every
 measurement, the netlist lookup on extracted-style netlists (renumbered, reversed and split
-devices), the device fit against a linear device with a negative gm, and the Cn MIMs taken out
-of an extracted-style core by their nets. One case is a listed miss (an expected failure that
-does not fail CI): `test_bottom_plate_changes_k` expected an ideal bottom plate to move K,
-which a lossless shunt capacitor cannot do.
+devices), the device fit against a linear device with a negative gm, the Cn MIMs taken out
+of an extracted-style core by their nets, the two-tone DFT and the IIP3 of a cubic stage
+against its closed form, and the drift of gain and bias nets over a long tone. One case is a
+listed miss (an expected failure that does not fail CI): `test_bottom_plate_changes_k`
+expected an ideal bottom plate to move K, which a lossless shunt capacitor cannot do.
 
 Two planted faults run in `signoff run signoff/pelvane.toml`. `startup_kick_on_pd` gates the
 bias loop's start-up kick by PD, and the startup row catches it. `rq_in_series_pieces` draws
@@ -210,4 +229,5 @@ heads make Rq 2.2 times its value; the ip1db row catches it at -22.53 dBm at ss_
 | `doc/design_review.rst` | findings of the design review and the run that covers each |
 | `doc/failures.md` | design failures met on the way, with cause and fix, and the attempts at the noise margin |
 | `doc/crossings.md` | the short benches at the crossings of the ranges |
+| `doc/sweeps.md` | the long sweeps, one section for each make target, failures included |
 | `signoff/pending` | every open item with its reason |
