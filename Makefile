@@ -9,7 +9,8 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 export PYTHONDONTWRITEBYTECODE := 1
 
 .PHONY: all typical test deps layout model unit signoff cn crossings clean \
-	sweep-frequency sweep-mismatch sweep-coils sweep-neutralization sweep-model
+	sweep-frequency sweep-mismatch sweep-coils sweep-neutralization sweep-model \
+	sweep-linearity sweep-p1db-long
 
 all: typical
 
@@ -79,3 +80,12 @@ sweep-neutralization: deps layout
 
 sweep-model: deps layout
 	$(PYTHON) -m pelvane.modelsweep
+
+# linearity on the transistors at tt: section linearity_transistors, doc/p1db_transistors.csv
+# and doc/p1db.png. The Verilog-A model's figures at every corner join it as a section of their own.
+sweep-linearity: deps layout
+	$(PYTHON) -m pelvane.linearity transistors --curve doc/p1db_transistors.csv --plot doc/p1db.png
+
+# P1dB with 1 us at each power, and the bias nets, at tt and the compression corner: section p1db_long
+sweep-p1db-long: deps layout
+	$(PYTHON) -m pelvane.linearity long

@@ -398,3 +398,176 @@ def test_missing_run_folder_fails(monkeypatch):
     print("no run folder")
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert post.main(["tran"]) == 1
+
+
+# two tones
+
+def two_tone_record(path, p_dbm, stage, extra_low=0.0, extra_high=0.0, floor=0.0):
+    """A two-tone run through a memoryless stage of the port voltage, written as the bench does,
+    with extra third-order products that scale as the cube of the tone, and a floor of fixed
+    products."""
+    t = np.arange(20e-9, 120e-9 + 1e-15, 5e-12)
+    tone = measure.source_voltage_peak(p_dbm)
+    vsrc = tone * (np.cos(2 * np.pi * post.TONE_LOW * t) + np.cos(2 * np.pi * post.TONE_HIGH * t))
+    cube = (tone / 2) ** 3
+    vout = (stage(vsrc / 2) + extra_low * cube * np.cos(2 * np.pi * post.PRODUCT_LOW * t)
+            + extra_high * cube * np.cos(2 * np.pi * post.PRODUCT_HIGH * t)
+            + floor * (np.cos(2 * np.pi * post.PRODUCT_LOW * t)
+                       + np.cos(2 * np.pi * post.PRODUCT_HIGH * t)))
+    write_wrdata(path, {"time": t, "vout": vout, "vsrc": vsrc})
+
+
+def cubic_intercept(a1, a3, powers):
+    """Lowest input IP3 that the bench's arithmetic gives on y = a1 x + a3 x^3 at these powers,
+    from the closed form of the tone and the product, and the asymptotic IP3."""
+    found = []
+    for p_dbm in powers:
+        amplitude = measure.source_voltage_peak(p_dbm) / 2
+        fundamental = abs(a1 * amplitude + 9 / 4 * a3 * amplitude ** 3)
+        product = 3 / 4 * abs(a3) * amplitude ** 3
+        found.append(p_dbm + 10 * math.log10(fundamental / product))
+    return min(found), float(measure.available_power_dbm(2 * math.sqrt(4 / 3 * abs(a1 / a3))))
+
+
+@pytest.mark.parametrize("sign", [-1.0, 1.0])
+def test_iip3_of_a_cubic_stage(tmp_path, sign):
+    print(f"IP3 of y = a1 x + a3 x^3, a3 of sign {sign:+g}, against the closed form")
+    a1 = 10.0
+    intercept = measure.source_voltage_peak(-10.0) / 2
+    a3 = sign * 4 / 3 * a1 / intercept ** 2
+    for index, p_dbm in enumerate((-40.0, -34.0)):
+        two_tone_record(tmp_path / f"iip3_{index}.txt", p_dbm, lambda x: a1 * x + a3 * x ** 3)
+    result = run_post(post.post_iip3, tmp_path)
+    expected, asymptote = cubic_intercept(a1, a3, (-40.0, -34.0))
+    assert asymptote == pytest.approx(-10.0, abs=1e-9)
+    assert result["iip3_dbm"] == pytest.approx(expected, abs=0.01)
+    assert result["iip3_dbm"] == pytest.approx(-10.0, abs=0.1)
+    assert result["pin_1_dbm"] == pytest.approx(-40.0, abs=0.01)
+    assert result["pin_2_dbm"] == pytest.approx(-34.0, abs=0.01)
+    assert result["gain_1_db"] == pytest.approx(20.0, abs=0.05)
+    assert result["slope_im3_low"] == pytest.approx(3.0, abs=0.01)
+    assert result["slope_fundamental"] == pytest.approx(1.0, abs=0.02)
+    assert result["im3_1_dbc"] == pytest.approx(-60.0, abs=0.1)
+
+
+@pytest.mark.parametrize("side", ["low", "high"])
+def test_iip3_takes_the_worse_side(tmp_path, side):
+    print(f"the {side} product 6 dB above the other sets the IP3")
+    a1, a3 = 10.0, -4 / 3 * 10.0 / (measure.source_voltage_peak(-10.0) / 2) ** 2
+    extra = {f"extra_{side}": 3 / 4 * a3}
+    for index, p_dbm in enumerate((-40.0, -34.0)):
+        two_tone_record(tmp_path / f"iip3_{index}.txt", p_dbm, lambda x: a1 * x + a3 * x ** 3,
+                        **extra)
+    result = run_post(post.post_iip3, tmp_path)
+    other = "high" if side == "low" else "low"
+    assert result[f"iip3_{other}_dbm"] == pytest.approx(-10.0, abs=0.1)
+    assert result[f"iip3_{side}_dbm"] == pytest.approx(-13.0, abs=0.1)
+    assert result["iip3_dbm"] == result[f"iip3_{side}_dbm"]
+    assert result["im3_1_dbc"] == pytest.approx(-54.0, abs=0.1)
+
+
+def test_iip3_off_the_slope_fails(tmp_path):
+    print("products held at a floor rise 0 dB a dB, and no IP3 is given")
+    for index, p_dbm in enumerate((-40.0, -34.0)):
+        two_tone_record(tmp_path / f"iip3_{index}.txt", p_dbm, lambda x: 10 * x, floor=1e-5)
+    out = io.StringIO()
+    with pytest.raises(MeasurementError, match="rises"):
+        post.post_iip3(tmp_path, out)
+    assert "iip3_dbm" not in out.getvalue()
+
+
+def test_iip3_needs_two_powers(tmp_path):
+    print("one two-tone file, then none")
+    two_tone_record(tmp_path / "iip3_0.txt", -40.0, lambda x: 10 * x)
+    with pytest.raises(MeasurementError, match="1 two-tone files"):
+        post.post_iip3(tmp_path, io.StringIO())
+    (tmp_path / "iip3_0.txt").unlink()
+    with pytest.raises(MeasurementError, match="0 two-tone files"):
+        post.post_iip3(tmp_path, io.StringIO())
+
+
+def test_iip3_garbled_file_fails(tmp_path):
+    print("a run cut short in the middle of a row")
+    for index, p_dbm in enumerate((-40.0, -34.0)):
+        two_tone_record(tmp_path / f"iip3_{index}.txt", p_dbm, lambda x: 10 * x - 1e3 * x ** 3)
+    path = tmp_path / "iip3_1.txt"
+    path.write_text(path.read_text()[:-20])
+    with pytest.raises(MeasurementError, match="ragged row"):
+        post.post_iip3(tmp_path, io.StringIO())
+
+
+# long tones
+
+def long_record(path, p_dbm, late_gain=1.0, ib2_ramp=0.0, g1r_bump=0.0, b2_step=0.0, stop=200e-9):
+    """A long tone through a tanh stage whose gain takes late_gain times its value after 50 ns,
+    with bias nets that ramp, bump and return, or step."""
+    t = np.arange(0.0, stop + 1e-15, 5e-12)
+    vs = measure.source_voltage_peak(p_dbm)
+    vsrc = vs * np.sin(2 * np.pi * post.F0 * t)
+    scale = np.where(t < 50e-9, 1.0, late_gain)
+    vout = scale * 0.4 * np.tanh(10 * (vsrc / 2) / 0.4)
+    ramp = ib2_ramp * np.clip((t - 20e-9) / 100e-9, 0, 1)
+    bump = g1r_bump * np.exp(-(((t - 100e-9) / 10e-9) ** 2))
+    columns = {"time": t, "vout": vout, "vsrc": vsrc,
+               "idd": 7e-3 * scale + 1e-4 * np.sin(2 * np.pi * 2 * post.F0 * t),
+               "ib1": np.full_like(t, 0.9), "ib2": 0.7 + ramp,
+               "g1r": 0.6 + bump + 0.01 * np.sin(2 * np.pi * post.F0 * t),
+               "b2": 0.8 + b2_step * (t > 150e-9)}
+    write_wrdata(path, columns)
+
+
+def test_long_tone_finds_drift_of_gain_and_bias(tmp_path):
+    print("the gain falls 0.5 dB after 50 ns, IB2 ramps up 3 mV, G1R bumps 4 mV, B2 steps down 2 mV")
+    powers = (-40.0, -26.0, -20.0, -16.0, -12.0)
+    for index, p_dbm in enumerate(powers):
+        long_record(tmp_path / f"long_{index}.txt", p_dbm, late_gain=10 ** (-0.5 / 20),
+                    ib2_ramp=3e-3, g1r_bump=4e-3, b2_step=-2e-3)
+    result = run_post(post.post_p1db_long, tmp_path)
+
+    # tanh x over x falls by x^2 / 4 in the fundamental
+    x = 10 * measure.source_voltage_peak(-40.0) / 2 / 0.4
+    assert result["gain_small_db"] == pytest.approx(20 + 20 * math.log10(1 - x ** 2 / 4), abs=0.002)
+    assert result["gain_shift_db"] == pytest.approx(-0.5, abs=0.01)
+    assert result["idd_shift_pct"] == pytest.approx(100 * (10 ** (-0.5 / 20) - 1), abs=0.05)
+    assert result["ib1_shift_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert result["ib2_shift_mv"] == pytest.approx(3.0, abs=0.01)
+    assert result["g1r_shift_mv"] == pytest.approx(0.0, abs=0.01)
+    assert result["g1r_excursion_mv"] == pytest.approx(4.0, abs=0.3)
+    assert result["b2_shift_mv"] == pytest.approx(-2.0, abs=0.01)
+    assert result["b2_excursion_mv"] == pytest.approx(-2.0, abs=0.01)
+
+    # a gain that falls alike at every power leaves the 1 dB point where it was
+    assert result["ip1db_last_dbm"] == pytest.approx(result["ip1db_first_dbm"], abs=0.01)
+
+
+def test_long_tone_of_a_steady_stage(tmp_path):
+    print("nothing moves over the record")
+    for index, p_dbm in enumerate((-40.0, -20.0, -12.0)):
+        long_record(tmp_path / f"long_{index}.txt", p_dbm)
+    result = run_post(post.post_p1db_long, tmp_path)
+    assert result["gain_shift_db"] == pytest.approx(0.0, abs=1e-3)
+    for net in post.BIAS_NETS:
+        assert result[f"{net}_shift_mv"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_long_tone_faults(tmp_path):
+    print("two files, a short record, a missing bias net")
+    for index, p_dbm in enumerate((-40.0, -20.0)):
+        long_record(tmp_path / f"long_{index}.txt", p_dbm)
+    with pytest.raises(MeasurementError, match="2 long-tone files"):
+        post.post_p1db_long(tmp_path, io.StringIO())
+    long_record(tmp_path / "long_2.txt", -12.0, stop=15e-9)
+    with pytest.raises(MeasurementError, match="too short"):
+        post.post_p1db_long(tmp_path, io.StringIO())
+    long_record(tmp_path / "long_2.txt", -12.0)
+    data = measure.read_wrdata(tmp_path / "long_2.txt")
+    del data["g1r"]
+    write_wrdata(tmp_path / "long_2.txt", data)
+    with pytest.raises(MeasurementError, match="no vector 'g1r'"):
+        post.post_p1db_long(tmp_path, io.StringIO())
+
+
+@pytest.mark.parametrize("values", [[0.1, -0.3, 0.2], [0.2, -0.3, 0.1]])
+def test_largest_keeps_its_sign(values):
+    assert post.largest(values) == -0.3
+    assert post.largest([-value for value in values]) == 0.3
