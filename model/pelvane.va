@@ -3,9 +3,6 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-// channel current of a pair side, gm v for small v
-`define LIMITED(v, gm, vlin) ((gm)*(vlin)*tanh((v)/(vlin)))
-
 module pelvane(rfinp, rfinn, outp, outn, pd, vdd, vss);
     inout rfinp, rfinn, outp, outn, pd, vdd, vss;
     electrical rfinp, rfinn, outp, outn, pd, vdd, vss;
@@ -31,7 +28,7 @@ module pelvane(rfinp, rfinn, outp, outn, pd, vdd, vss);
     parameter real gm1 = 25e-3 from (0:inf);
     parameter real gds1 = 1e-3 from [0:inf);
     parameter real gmb1 = 4e-3 from [0:inf);
-    parameter real vlin1 = 0.2 from (0:inf);
+    parameter real id1 = 1.27e-3 from (0:inf);
     parameter real cgs1 = 150e-15 from [0:inf);
     parameter real cgd1 = 45e-15 from [0:inf);
     parameter real cgb1 = 0 from [0:inf);
@@ -45,7 +42,7 @@ module pelvane(rfinp, rfinn, outp, outn, pd, vdd, vss);
     parameter real gm2 = 20e-3 from (0:inf);
     parameter real gds2 = 1e-3 from [0:inf);
     parameter real gmb2 = 3e-3 from [0:inf);
-    parameter real vlin2 = 0.1 from (0:inf);
+    parameter real id2 = 1.5e-3 from (0:inf);
     parameter real cgs2 = 120e-15 from [0:inf);
     parameter real cgd2 = 40e-15 from [0:inf);
     parameter real cgb2 = 0 from [0:inf);
@@ -67,7 +64,7 @@ module pelvane(rfinp, rfinn, outp, outn, pd, vdd, vss);
     parameter real gm3 = 12e-3 from (0:inf);
     parameter real gds3 = 0.9e-3 from [0:inf);
     parameter real gmb3 = 0.9e-3 from [0:inf);
-    parameter real vlin3 = 0.1 from (0:inf);
+    parameter real id3 = 0.9e-3 from (0:inf);
     parameter real cgs3 = 40e-15 from [0:inf);
     parameter real cgd3 = 20e-15 from [0:inf);
     parameter real csb3 = 25e-15 from [0:inf);
@@ -103,6 +100,19 @@ module pelvane(rfinp, rfinn, outp, outn, pd, vdd, vss);
     parameter real c_d1_s2x = 0 from [0:inf);
     parameter real c_d1_d2x = 0 from [0:inf);
     parameter real c_s2_d2x = 0 from [0:inf);
+
+    // Channel current of a side about its bias id, with x = gm v / (2 id): gm v on the rising
+    // swing, 2 id tanh(x) on the falling one, where the side cuts off near its square-law
+    // overdrive 2 id / gm. The step between the two is smooth, since a conditional lost part
+    // of the small-signal gain in ngspice's AC analysis.
+    analog function real class_a;
+        input v, gm, id;
+        real v, gm, id, x;
+        begin
+            x = gm*v/(2*id);
+            class_a = 2*id*(x - (x - tanh(x))*0.5*(1 - tanh(4*x)));
+        end
+    endfunction
 
     branch (rfinp, lgp) coil_gp;
     branch (rfinn, lgn) coil_gn;
@@ -146,8 +156,8 @@ module pelvane(rfinp, rfinn, outp, outn, pd, vdd, vss);
         vgs1n = V(gn, s1n);
         vds1p = V(d1p, vdd) - V(s1p, vss);
         vds1n = V(d1n, vdd) - V(s1n, vss);
-        I(d1p, s1p) <+ on*(`LIMITED(vgs1p, gm1, vlin1) - gmb1*V(s1p, vss)) + gds1*vds1p;
-        I(d1n, s1n) <+ on*(`LIMITED(vgs1n, gm1, vlin1) - gmb1*V(s1n, vss)) + gds1*vds1n;
+        I(d1p, s1p) <+ on*(class_a(vgs1p, gm1, id1) - gmb1*V(s1p, vss)) + gds1*vds1p;
+        I(d1n, s1n) <+ on*(class_a(vgs1n, gm1, id1) - gmb1*V(s1n, vss)) + gds1*vds1n;
         I(d1p, s1p) <+ white_noise(on*sid1, "m1");
         I(d1n, s1n) <+ white_noise(on*sid1, "m1");
         I(gp, s1p) <+ cgs1*ddt(vgs1p);
@@ -170,8 +180,8 @@ module pelvane(rfinp, rfinn, outp, outn, pd, vdd, vss);
         vgs2n = V(d1n, vdd) - V(s2n, vss);
         vds2p = V(d2p, vdd) - V(s2p, vss);
         vds2n = V(d2n, vdd) - V(s2n, vss);
-        I(d2p, s2p) <+ on*(`LIMITED(vgs2p, gm2, vlin2) - gmb2*V(s2p, vss)) + gds2*vds2p;
-        I(d2n, s2n) <+ on*(`LIMITED(vgs2n, gm2, vlin2) - gmb2*V(s2n, vss)) + gds2*vds2n;
+        I(d2p, s2p) <+ on*(class_a(vgs2p, gm2, id2) - gmb2*V(s2p, vss)) + gds2*vds2p;
+        I(d2n, s2n) <+ on*(class_a(vgs2n, gm2, id2) - gmb2*V(s2n, vss)) + gds2*vds2n;
         I(d2p, s2p) <+ white_noise(on*sid2, "m2");
         I(d2n, s2n) <+ white_noise(on*sid2, "m2");
         I(d1p, s2p) <+ cgs2*ddt(V(d1p, s2p));
@@ -211,8 +221,8 @@ module pelvane(rfinp, rfinn, outp, outn, pd, vdd, vss);
         // buffer: followers with drains at AC ground, sinks
         vgs3p = V(d2p, vdd) - V(outp, vss);
         vgs3n = V(d2n, vdd) - V(outn, vss);
-        I(vdd, outp) <+ on*(`LIMITED(vgs3p, gm3, vlin3) - gmb3*V(outp, vss)) - gds3*V(outp, vss);
-        I(vdd, outn) <+ on*(`LIMITED(vgs3n, gm3, vlin3) - gmb3*V(outn, vss)) - gds3*V(outn, vss);
+        I(vdd, outp) <+ on*(class_a(vgs3p, gm3, id3) - gmb3*V(outp, vss)) - gds3*V(outp, vss);
+        I(vdd, outn) <+ on*(class_a(vgs3n, gm3, id3) - gmb3*V(outn, vss)) - gds3*V(outn, vss);
         I(vdd, outp) <+ white_noise(on*sid3, "m3");
         I(vdd, outn) <+ white_noise(on*sid3, "m3");
         I(d2p, outp) <+ cgs3*ddt(V(d2p, outp));

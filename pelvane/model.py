@@ -8,9 +8,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
-from scipy import optimize
-
 from pelvane import measure, netlist, neutralize, post
 from pelvane.measure import MeasurementError
 
@@ -172,8 +169,6 @@ HSENSE SENSE 0 VSENSE 1
 
 .control
 set num_threads=1
-set wr_singlescale
-set wr_vecnames
 op
 let id = @m.xm.m{model}[id]
 echo "id = $&id"
@@ -181,27 +176,10 @@ noise v(sense) VG lin 1 2.44e9 2.44e9 1
 setplot noise1
 let sid = onoise_spectrum^2
 echo "sid = $&sid"
-dc VG {low:.9g} {high:.9g} {step:g}
-let idrain = -i(vsense)
-wrdata transfer.txt idrain
 .endc
 .end
 """
 
-# gate sweep about the operating point for the linear range
-SWEEP = 0.6
-SWEEP_STEP = 0.005
-
-# opposite side's current, as a share of the bias, at which a pair is taken as cut off
-CUT_OFF = 0.02
-VLIN_MAX = 10.0
-
-# tanh(x) / x is 1 dB down at x = TANH_ONE_DB
-ONE_DB = 10 ** (-1 / 20)
-TANH_ONE_DB = float(optimize.brentq(lambda x: math.tanh(x) / x - ONE_DB, 0.1, 2.0))
-
-# tanh fits of the linear range: devices by how their pair shares the signal
-PAIRED = {"m1": "pseudo", "m2": "tail", "m3": "pseudo"}
 
 
 # netlists
@@ -373,59 +351,16 @@ def device_line(schematic, block, device):
     raise MeasurementError(f"no device {device} in {cell}")
 
 
-def linear_range(gate, current, bias_gate, bias_current, gm, pairing):
-    """vlin of gm vlin tanh(v / vlin) that is 1 dB down where a device's swept drain current is;
-    VLIN_MAX where the current keeps within 1 dB of gm v.
-
-    In a pseudo-differential pair or a class-A follower each side sees +v and -v, and the odd
-    part of the current is fitted up to the swing that cuts the other side off. In a pair fed
-    by split tails the currents of the sides are +i and -i about the bias, and v is half the
-    difference of the gate voltages that carry them."""
-    gate, current = np.asarray(gate, float), np.asarray(current, float)
-    if gate.size < 20 or gate.shape != current.shape:
-        raise MeasurementError("too few points in the gate sweep")
-    if not (np.all(np.diff(gate) > 0) and np.all(np.diff(current) > 0)):
-        raise MeasurementError("the drain current does not rise with the gate voltage")
-    if not current[0] < CUT_OFF * bias_current < bias_current < current[-1]:
-        raise MeasurementError("the gate sweep does not span the bias and the cut-off")
-    if pairing == "pseudo":
-        reach = min(bias_gate - np.interp(CUT_OFF * bias_current, current, gate),
-                    gate[-1] - bias_gate)
-        swing = np.linspace(reach / 50, reach, 50)
-        odd = (np.interp(bias_gate + swing, gate, current)
-               - np.interp(bias_gate - swing, gate, current)) / 2
-    elif pairing == "tail":
-        odd = np.linspace(bias_current / 50, (1 - CUT_OFF) * bias_current, 50)
-        swing = (np.interp(bias_current + odd, current, gate)
-                 - np.interp(bias_current - odd, current, gate)) / 2
-    else:
-        raise MeasurementError(f"no pairing {pairing!r}")
-
-    # match the swing at which the transfer falls 1 dB below gm v
-    ratio = odd / (gm * swing)
-    below = np.nonzero(ratio < ONE_DB)[0]
-    if below.size == 0:
-        return VLIN_MAX
-    first = below[0]
-    if first == 0:
-        raise MeasurementError("the transfer is 1 dB down at the smallest swing")
-    knee = np.interp(ONE_DB, ratio[first - 1:first + 1][::-1], swing[first - 1:first + 1][::-1])
-    return min(knee / TANH_ONE_DB, VLIN_MAX)
-
-
-def device_runs(folder, header, schematic, point):
-    """Drain noise density (A2/Hz) and linear range (V) of each device alone at its
-    operating point."""
-    densities, ranges = {}, {}
+def device_noise(folder, header, schematic, point):
+    """Drain noise current density of each device alone at its operating point, A2/Hz."""
+    densities = {}
     for name, (block, device) in DEVICES.items():
         drain, gate, source, body, current = need(
             point, [f"{name}.{figure}" for figure in ("vd", "vg", "vs", "vb", "id")],
             "the operating point")
-        vgs = gate - source
         deck = DEVICE_DECK.format(name=name, header=header, model=NMOS,
                                   sizes=device_line(schematic, block, device),
-                                  vgs=vgs, vds=drain - source, vbs=body - source,
-                                  low=vgs - SWEEP, high=vgs + SWEEP, step=SWEEP_STEP)
+                                  vgs=gate - source, vds=drain - source, vbs=body - source)
         (folder / name).mkdir(exist_ok=True)
         result = simulate(folder / name, deck, "device")
         alone, density = need(result, ["id", "sid"], f"the {name} noise run")
@@ -435,14 +370,7 @@ def device_runs(folder, header, schematic, point):
         if not density > 0:
             raise MeasurementError(f"{name} alone makes no noise")
         densities[name] = density
-        if name in PAIRED:
-            sweep = measure.read_wrdata(folder / name / "transfer.txt")
-            if set(sweep) != {"v-sweep", "idrain"}:
-                raise MeasurementError(f"the {name} gate sweep has vectors {sorted(sweep)}")
-            gm, = need(point, [f"{name}.gm"], "the operating point")
-            ranges[name] = linear_range(np.real(sweep["v-sweep"]), np.real(sweep["idrain"]),
-                                        vgs, current, gm, PAIRED[name])
-    return densities, ranges
+    return densities
 
 
 # parameters
@@ -467,13 +395,11 @@ def mos_parameters(point, name, suffix):
     return values
 
 
-def parameters(point, densities, ranges, wires):
+def parameters(point, densities, wires):
     """Model parameters at one corner."""
     values = {}
     for name, suffix in (("m1", "1"), ("m2", "2"), ("m3", "3")):
         values.update(mos_parameters(point, name, suffix))
-        values.pop(f"id{suffix}")
-        values[f"vlin{suffix}"] = ranges[name]
 
     # follower: drain at AC ground, so its gate-bulk capacitance joins Cgd
     values["cgd3"] += values.pop("cgb3")
@@ -589,9 +515,9 @@ def run(folder, header, netlist_path, vdd, drop=(), linearity=True, intercept=Fa
     nodes = terminal_nodes(schematic + "\n" + top, operating_point_deck(header, "", vdd))
     point = simulate(folder, operating_point_deck(header, ".include schematic.spice", vdd, nodes),
                      "operating_point")
-    densities, ranges = device_runs(folder, header, schematic, point)
+    densities = device_noise(folder, header, schematic, point)
     wires, lumped = wiring(simulated)
-    values = parameters(point, densities, ranges, wires)
+    values = parameters(point, densities, wires)
     for name in [term for name in drop for term in (WIRING if name == "wiring" else [name])]:
         if name not in values:
             raise MeasurementError(f"the model has no term {name}")

@@ -2,7 +2,6 @@
 
 import math
 
-import numpy as np
 import pytest
 
 from pelvane import model
@@ -47,45 +46,6 @@ def test_wiring_fails_on_a_missing_cell_or_a_garbled_value():
         model.wiring(CORE.replace("C3 GP d1p 4f", "C3 GP d1p four"))
     with pytest.raises(MeasurementError):
         model.wiring(CORE.replace("C3 GP d1p 4f", "C3 GP d1p"))
-
-
-def tanh_device(bias_gate=0.8, vlin=0.1, gm=20e-3):
-    """A device whose current is the bias plus gm vlin tanh of the gate step."""
-    gate = np.arange(bias_gate - 0.6, bias_gate + 0.6, 0.005)
-    bias = gm * vlin
-    return gate, bias + gm * vlin * np.tanh((gate - bias_gate) / vlin), bias
-
-
-@pytest.mark.parametrize("pairing", ["pseudo", "tail"])
-def test_linear_range_of_a_tanh_device(pairing):
-    print(f"fitting the linear range of a tanh device, {pairing} pair")
-    gate, current, bias = tanh_device()
-    vlin = model.linear_range(gate, current, 0.8, bias, 20e-3, pairing)
-    assert vlin == pytest.approx(0.1, rel=0.02)
-
-
-def test_linear_range_catches_a_factor_of_two_in_gm():
-    gate, current, bias = tanh_device()
-    vlin = model.linear_range(gate, current, 0.8, bias, 10e-3, "pseudo")
-    assert not vlin == pytest.approx(0.1, rel=0.3)
-
-
-def test_linear_range_of_an_expanding_device_is_unlimited():
-    print("an exponential device never falls 1 dB below gm v")
-    gate = np.arange(0.2, 1.4, 0.005)
-    current = 1e-6 * np.exp((gate - 0.8) / 0.05)
-    gm = 1e-6 / 0.05
-    assert model.linear_range(gate, current, 0.8, 1e-6, gm, "pseudo") == model.VLIN_MAX
-
-
-def test_linear_range_fails_on_a_falling_or_short_sweep():
-    gate, current, bias = tanh_device()
-    with pytest.raises(MeasurementError):
-        model.linear_range(gate, -current, 0.8, bias, 20e-3, "pseudo")
-    with pytest.raises(MeasurementError):
-        model.linear_range(gate[:10], current[:10], 0.8, bias, 20e-3, "pseudo")
-    with pytest.raises(MeasurementError):
-        model.linear_range(gate, current, 0.8, bias, 20e-3, "cascode")
 
 
 def operating_point(**changes):

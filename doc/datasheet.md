@@ -116,8 +116,10 @@ tuned with Cn1 in place.
 `model/pelvane.va` is a continuous-time Verilog-A model of the whole amplifier, with the top
 cell's ports. `make model` compiles it with OpenVAF into `build/model/pelvane.osdi`. It holds
 both halves of the circuit as equations: the gate coils and match as series R, L and C, each
-device as a transconductance gm vlin tanh(v / vlin) with its gds, gmb and terminal
-capacitances, the passives at their kit values, and each core net's extracted capacitance.
+device as a transconductance with its gds, gmb and terminal capacitances, the passives at their
+kit values, and each core net's extracted capacitance. A side's channel current follows gm v as
+its gate rises, and 2 Id tanh(gm v / 2 Id) as it falls, so that the side cuts off near its
+square-law overdrive 2 Id/gm as a class-A stage does.
 The loading between the blocks follows from these equations. Each device and resistor has a
 white-noise source, so that ngspice's .noise gives the model's NF. PD turns the
 transconductances off.
@@ -129,7 +131,7 @@ and checks the model against the transistors.
 |---|---|
 | gm, gds, gmb and terminal capacitances of M1, M2, the tails, M3 and M4 | operating point of the schematic at the corner (a capacitance-only extraction leaves DC unchanged) |
 | drain noise density of each device | .noise of the device alone at its operating point |
-| vlin of M1, M2 and M3 | the device alone, swept about its operating point: the swing where its drain current falls 1 dB below gm v |
+| bias current Id of M1, M2 and M3, which sets the swing where a side cuts off | operating point of the schematic |
 | coils, match, R1, Rb, Rdeg, Rts, Rq, Cb, Cn1 and Cn2 | the elements' values in the simulator at the corner |
 | capacitance of each core net, to AC ground and between nets | summed from the extracted core |
 
@@ -141,11 +143,9 @@ leaving out Cn1 or the extracted wiring fails it at every corner. Leaving out Cn
 model's gain by 0.2 to 0.8 dB and does not fail it, since Cn2's effect on the forward gain
 at 2.44 GHz is small.
 
-The model's NF agrees with the transistors' to within 0.1 dB. Its input P1dB is 2.6 to 4.2 dB
-lower than the transistors'. The only limit that the fit finds is the tail current of stage 2,
-taken from the device's DC transfer. The device sweeps of M1 and M3 never fall 1 dB below
-gm v, so the model gives them no limit, while in the transistors stage 1 compresses most.
-Use the model for gain, matching and noise, and the transistor benches for compression.
+The model's NF agrees with the transistors' to within 0.1 dB, and its input P1dB lies 0.1 dB
+below to 1.1 dB above theirs. Its IIP3 is in the section The model against the transistors of
+the sweep record.
 
 ## From the mm-wave form
 

@@ -188,3 +188,44 @@ Metal couplings here are a few fF against pair capacitances of tens of fF, so no
 short of a large plate reaches the row. The planted layout fault is therefore Rq drawn in series pieces: LVS
 merges series pieces by their total length, but each piece brings its own contact heads, and the
 extracted Rq is 2.2 times the schematic's. The ip1db row catches it.
+
+## Model current that did not match the device alone
+
+The first model bench rebuilt each device alone from the terminal voltages that BSIM4 reports,
+and M1 alone drew 1.226 mA against 1.237 mA in the amplifier. Those voltages are the intrinsic
+ones, inside the kit device's source and drain resistance. The bench now takes the terminal
+voltages from the nodes that the device's nets reach in the schematic, and a device alone must
+match its current in the amplifier within 0.1%.
+
+## Model compression
+
+The model's input P1dB came out pessimistic at first. Five forms of the devices' compression
+were tried at tt_027C_1v80 against the transistors' -17.97 dBm (-18.96 dBm in the first two,
+whose testbench drove the source floating, not one side to ground as the p1db bench does).
+
+| attempt | compression of each device | model P1dB |
+|---|---|---|
+| 1 | symmetric, gm vlin tanh(v / vlin) with vlin = Id / gm | -25.9 dBm |
+| 2 | symmetric, vlin from a least-squares fit to the device's DC transfer up to cut-off | -22.2 dBm |
+| 3 | symmetric, vlin where the DC transfer falls 1 dB below gm v | -21.9 dBm |
+| 4 | gm v rising, Id tanh(gm v / Id) falling, written as a conditional | -23.5 dBm |
+| 5 | gm v rising, 2 Id tanh(gm v / 2 Id) falling, with a smooth step between | -17.5 dBm |
+
+In attempts 2 and 3 the odd part of M1's and M3's current never fell below gm v, since both
+sit near moderate inversion, where a pseudo-differential transfer expands. The only limit left
+was stage 2's tail current, taken at DC, where it holds the sides' currents equal and opposite.
+At 2.44 GHz the capacitance of S2 carries part of that current, and a class-A side is limited
+only as it cuts off: a square-law side is linear until its gate falls by the overdrive 2 Id/gm.
+Attempt 5 bends the falling swing by tanh on that scale and leaves the rising swing linear. It
+was chosen after attempt 4 and after scale factors of 1, 2 and 3 on Id/gm were run at tt only
+(-23.5, -17.5 and -13.9 dBm). The factor 2 is the square-law overdrive, and it was then run at
+the other four corners with no change, where the model's P1dB lies 0.1 dB below to 1.1 dB above
+the transistors'. Attempt 4's conditional also cost 0.3 dB of small-signal gain in ngspice's AC
+analysis, although both branches have the slope gm at zero, so the step is now a smooth tanh.
+
+## The row without Cn2
+
+The plan held that a model run without its Cn2 term fails the row model_gain. It does not: at
+the five corners the error without Cn2 is 0.2 to 0.8 dB against 1 dB (`make sweep-model`,
+section Model terms left out of the sweep record), since Cn2 moves the forward gain at 2.44 GHz
+by less than 1 dB. A run without Cn1 or without the extracted wiring fails it at every corner.
