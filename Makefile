@@ -10,7 +10,7 @@ export PYTHONDONTWRITEBYTECODE := 1
 
 .PHONY: all typical test deps layout model unit signoff cn crossings clean \
 	sweep-frequency sweep-mismatch sweep-coils sweep-neutralization sweep-model \
-	sweep-linearity sweep-p1db-long
+	sweep-linearity sweep-p1db-long datasheet
 
 all: typical
 
@@ -89,3 +89,7 @@ sweep-linearity: deps layout
 # P1dB with 1 us at each power, and the bias nets, at tt and the compression corner: section p1db_long
 sweep-p1db-long: deps layout
 	$(PYTHON) -m pelvane.linearity long
+
+# results table of the datasheet from the last sign-off run of both configurations
+datasheet:
+	$(PYTHON) -m pelvane.datasheet

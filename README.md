@@ -90,12 +90,15 @@ Further targets:
 | `make sweep-mismatch` | gain, NF and S11 of 20 mismatch samples at tt_027C_1v80, with mean, sigma and worst |
 | `make sweep-coils` | gain and NF with the Q of the coils 30% low and high and 0 to 60 fF across each Ld, at tt_027C_1v80 and ss_085C_1v71 |
 | `make sweep-neutralization` | gain, S12, K and NF with the Cn MIMs taken out of the extracted core, against Cn in place, at tt_027C_1v80 and both slow corners |
-| `make CORNER=ss_085C_1v71` | the main job at another corner |
 | `make sweep-linearity` | input P1dB and IIP3 on the transistors at tt_027C_1v80, with the compression curve in `doc/p1db_transistors.csv` and `doc/p1db.png` (section linearity_transistors of `doc/sweeps.md`) |
 | `make sweep-p1db-long` | P1dB with each power held for 1 us at tt_027C_1v80 and ss_n40C_1v71, with the gain, supply current and bias nets of the last cycles against the first (section p1db_long) |
+| `make sweep-model` | the model bench at every corner with the model's IIP3, and the model with Cn1, Cn2 or the extracted wiring left out (sections model_terms and linearity_model) |
+| `make model` | compiles `model/pelvane.va` with OpenVAF into `build/model/pelvane.osdi` |
+| `make datasheet` | rewrites the results table of `doc/datasheet.md` from the last `signoff run` of both configurations |
+| `make CORNER=ss_085C_1v71` | the main job at another corner |
 
-The sweep targets run outside CI from `sweeps/pelvane.toml`, which includes the sign-off
-configuration, and each rewrites its own section of `doc/sweeps.md`, failures included. They
+The sweep targets run outside CI from `sweeps/pelvane.toml`, `sweeps/linearity.toml` and
+`sweeps/model.toml`, which include the sign-off configuration, and each rewrites its own section of `doc/sweeps.md`, failures included. They
 take from a quarter of a minute to a minute each on two cores.
 
 CI runs `.ci/run`, which calls `make test` and prints `signoff/pending`.
@@ -241,15 +244,25 @@ runs in which a corner or a variant fails. One case is a listed miss (an expecte
 does not fail CI): `test_bottom_plate_changes_k` expected an ideal bottom plate to move K,
 which a lossless shunt capacitor cannot do.
 
-Two planted faults run in `signoff run signoff/pelvane.toml`. `startup_kick_on_pd` gates the
+Three planted faults run in `signoff run signoff/pelvane.toml`. `startup_kick_on_pd` gates the
 bias loop's start-up kick by PD, and the startup row catches it. `rq_in_series_pieces` draws
 Rqa and Rqb in four series pieces each, which LVS merges and passes, while the extra contact
 heads make Rq 2.2 times its value; the ip1db row catches it at -22.53 dBm at ss_n40C_1v71.
+`ib1_mirror_width_slip` writes the second IB1 mirror unit of the bias block w=1.7 in place of
+w=17, which takes M1's current from 1.24 to 0.78 mA at tt_027C_1v80. The nf row catches it
+(5.26 dB at ss_085C_1v71), and the model follows it, since its parameters come from the
+circuit: its gain falls from 23.19 to 20.65 dB and its NF rises from 3.92 to 5.14 dB there
+(`signoff sim` with the patch applied, model bench and noise bench).
+
+The model bench's fitting code (`pelvane/model.py`) is tested on a core's wiring summed by
+class, device capacitances with the overlap added and a swapped sign caught, and a bench run
+with no environment or a netlist without the core, which must fail.
 
 ## Documents
 
 | document | contents |
 |---|---|
+| `doc/datasheet.md` | the datasheet: pins, operating conditions, coil conditions, results by corner, the model and what changed from the mm-wave form |
 | `doc/design_review.rst` | findings of the design review and the run that covers each |
 | `doc/failures.md` | design failures met on the way, with cause and fix, and the attempts at the noise margin |
 | `doc/crossings.md` | the short benches at the crossings of the ranges |

@@ -200,15 +200,18 @@ limit of 1 dB.
 ## The model against the transistors
 
 Made by `make sweep-model` (signoff sim sweeps/model.toml ...). Gain and NF at 2.44 GHz and input P1dB of the model and of the transistors
-(extracted core), each at every corner, from the model bench.
+(extracted core), each at every corner, from the model bench, and the model's input IP3 from
+two tones at 2.44 and 2.45 GHz of -40 and -34 dBm each, as the iip3 bench drives the
+transistors. The transistors' IIP3 at tt_027C_1v80 is in the section Linearity on the
+transistors.
 
-| corner | gain, model | gain, transistors | NF, model | NF, transistors | input P1dB, model | input P1dB, transistors |
-|---|---|---|---|---|---|---|
-| tt_027C_1v80 | 23.61 dB | 23.52 dB | 2.86 dB | 2.90 dB | -21.9 dBm | -19.0 dBm |
-| ss_085C_1v71 | 23.19 dB | 23.20 dB | 3.92 dB | 4.00 dB | -21.0 dBm | -19.1 dBm |
-| ss_n40C_1v71 | 23.65 dB | 23.28 dB | 2.65 dB | 2.75 dB | -23.4 dBm | -20.8 dBm |
-| ff_n40C_1v89 | 24.77 dB | 24.60 dB | 1.82 dB | 1.84 dB | -24.2 dBm | -20.0 dBm |
-| ff_085C_1v71 | 22.71 dB | 22.88 dB | 3.11 dB | 3.11 dB | -20.9 dBm | -17.4 dBm |
+| corner | gain, model | gain, transistors | NF, model | NF, transistors | input P1dB, model | input P1dB, transistors | IIP3, model |
+|---|---|---|---|---|---|---|---|
+| tt_027C_1v80 | 23.61 dB | 23.52 dB | 2.86 dB | 2.90 dB | -17.5 dBm | -18.0 dBm | -7.9 dBm |
+| ss_085C_1v71 | 23.19 dB | 23.20 dB | 3.92 dB | 4.00 dB | -17.3 dBm | -17.9 dBm | -7.8 dBm |
+| ss_n40C_1v71 | 23.65 dB | 23.28 dB | 2.65 dB | 2.75 dB | -19.6 dBm | -19.5 dBm | -10.2 dBm |
+| ff_n40C_1v89 | 24.77 dB | 24.60 dB | 1.82 dB | 1.84 dB | -18.8 dBm | -19.5 dBm | -8.8 dBm |
+| ff_085C_1v71 | 22.71 dB | 22.88 dB | 3.11 dB | 3.11 dB | -15.8 dBm | -16.9 dBm | -6.1 dBm |
 <!-- end linearity_model -->
 
 <!-- begin linearity_transistors -->
