@@ -5,6 +5,7 @@ import sys
 import tomllib
 from pathlib import Path
 
+from pelvane import measure
 from pelvane.measure import MeasurementError
 from pelvane.record import record
 
@@ -19,7 +20,7 @@ ROWS = [
     ("pelvane", "nf", "Noise figure at 2.44 GHz", 2),
     ("pelvane", "s11", "S11, greatest in the band", 2),
     ("pelvane", "s12", "S12, greatest in the band", 1),
-    ("pelvane", "s12_mismatch", "S12 over 20 mismatch samples", 1),
+    ("pelvane", "s12_mismatch", "S12, worst of 20 mismatch samples", 1),
     ("pelvane", "k_dm", "K, differential, least over 0.1 to 10 GHz", 0),
     ("pelvane", "delta_dm", "abs(delta), differential, greatest", 3),
     ("pelvane", "k_cm", "K, common mode, least", 0),
@@ -36,7 +37,8 @@ ROWS = [
 
 
 def read_values(path):
-    """Row -> corner -> (value, unit) from a sign-off values.csv."""
+    """Row -> corner -> list of (value, unit) from a sign-off values.csv, mismatch samples of a
+    corner ("tt_027C_1v80 sample 3") under their corner."""
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: no figures; run signoff run on its configuration first")
@@ -50,14 +52,16 @@ def read_values(path):
                 value = float(line["value"])
             except (TypeError, ValueError):
                 raise MeasurementError(f"{path}: row {line['row']} has no number: {line['value']!r}")
-            values.setdefault(line["row"], {})[line["where"]] = (value, line["unit"])
+            corner = line["where"].split(" sample ")[0]
+            values.setdefault(line["row"], {}).setdefault(corner, []).append((value, line["unit"]))
     if not values:
         raise MeasurementError(f"{path}: no rows")
     return values
 
 
 def limits():
-    """Row -> limit text, from the locked limits and the configuration."""
+    """Row -> limit text and the sense of its worst value, from the locked limits and the
+    configuration."""
     found = {}
     for path in ("signoff/pelvane.limits.toml", "signoff/pelvane.toml", "signoff/pelvane_core.toml"):
         with open(ROOT / path, "rb") as handle:
@@ -68,7 +72,8 @@ def limits():
                 if "max" in spec:
                     bounds.append(f"at most {spec['max']:g}")
                 text = " and ".join(bounds) + f" {spec.get('unit', '')}".rstrip()
-                found[spec["name"]] = text + (" (stretch)" if spec.get("stretch") else "")
+                sense = None if len(bounds) != 1 else ("min" if "min" in spec else "max")
+                found[spec["name"]] = (text + (" (stretch)" if spec.get("stretch") else ""), sense)
     return found
 
 
@@ -86,14 +91,22 @@ def table(runs, bounds, corners):
         found = runs[config].get(row)
         if found is None:
             raise MeasurementError(f"the {config} run has no row {row}")
+        limit, sense = bounds.get(row, ("", None))
         cells = []
         for corner in corners:
-            if corner in found:
-                cells.append(f"{found[corner][0]:.{digits}f}")
-            else:
+            if corner not in found:
                 cells.append("")
-        unit = next(iter(found.values()))[1]
-        lines.append(f"| {label} ({unit}) | {bounds.get(row, '')} | " + " | ".join(cells) + " |")
+                continue
+            entries = found[corner]
+            if len(entries) > 1 and sense is None:
+                raise MeasurementError(f"row {row} has {len(entries)} values at {corner} "
+                                       "and no single limit to pick the worst by")
+            _, worst = measure.pick_worst({index: value for index, (value, _) in
+                                           enumerate(entries)}, sense or "max")
+            cells.append(f"{worst:.{digits}f}")
+        unit = next(iter(found.values()))[0][1]
+        label = f"{label} ({unit})" if unit else label
+        lines.append(f"| {label} | {limit} | " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
 

@@ -17,8 +17,8 @@ def test_values_are_read_by_row_and_corner(tmp_path):
     path = tmp_path / "values.csv"
     path.write_text(VALUES)
     values = datasheet.read_values(path)
-    assert values["gain"]["ss_085C_1v71"] == (22.98, "dB")
-    assert values["power"] == {"tt_027C_1v80": (13.18, "mW")}
+    assert values["gain"]["ss_085C_1v71"] == [(22.98, "dB")]
+    assert values["power"] == {"tt_027C_1v80": [(13.18, "mW")]}
 
 
 def test_missing_or_garbled_values_fail(tmp_path):
@@ -40,10 +40,35 @@ def test_table_places_each_value_under_its_corner(monkeypatch, tmp_path):
     runs = {"pelvane": datasheet.read_values(path)}
     monkeypatch.setattr(datasheet, "ROWS", [("pelvane", "gain", "Gain", 2),
                                             ("pelvane", "power", "Power", 1)])
-    text = datasheet.table(runs, {"gain": "at least 16 dB"}, ["ss_085C_1v71", "tt_027C_1v80"])
+    text = datasheet.table(runs, {"gain": ("at least 16 dB", "min")},
+                           ["ss_085C_1v71", "tt_027C_1v80"])
     lines = text.splitlines()
     assert lines[2] == "| Gain (dB) | at least 16 dB | 22.98 | 23.35 |"
     assert lines[3] == "| Power (mW) |  |  | 13.2 |"
     monkeypatch.setattr(datasheet, "ROWS", [("pelvane", "nf", "NF", 2)])
     with pytest.raises(MeasurementError):
         datasheet.table(runs, {}, ["tt_027C_1v80"])
+
+
+SAMPLES = """row,where,value,unit,netlist
+s12_mismatch,tt_027C_1v80 sample 1,{first},dB,schematic
+s12_mismatch,tt_027C_1v80 sample 2,{second},dB,schematic
+k_dm,tt_027C_1v80,{first},,schematic
+k_dm,tt_027C_1v80 sample 1,{second},,schematic
+"""
+
+
+@pytest.mark.parametrize("first, second", [(-86.4, -80.2), (-80.2, -86.4)])
+def test_worst_sample_by_the_limit_in_both_orders(monkeypatch, tmp_path, first, second):
+    print(f"samples {first} and {second}: the greater S12 and the smaller K are worst")
+    path = tmp_path / "values.csv"
+    path.write_text(SAMPLES.format(first=first, second=second))
+    runs = {"pelvane": datasheet.read_values(path)}
+    monkeypatch.setattr(datasheet, "ROWS", [("pelvane", "s12_mismatch", "S12", 1),
+                                            ("pelvane", "k_dm", "K", 1)])
+    bounds = {"s12_mismatch": ("at most -25 dB", "max"), "k_dm": ("at least 1", "min")}
+    lines = datasheet.table(runs, bounds, ["tt_027C_1v80"]).splitlines()
+    assert lines[2] == "| S12 (dB) | at most -25 dB | -80.2 |"
+    assert lines[3] == "| K | at least 1 | -86.4 |"
+    with pytest.raises(MeasurementError):
+        datasheet.table(runs, {"s12_mismatch": ("-25 to 0 dB", None)}, ["tt_027C_1v80"])

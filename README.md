@@ -38,25 +38,24 @@ five blocks are not drawn; the core in every run is the extracted one.
 | noise figure at typical (stretch) | at most 3.5 dB | 2.90 dB | tt_027C_1v80 | extracted |
 | S11 in the band | at most -7 dB | -7.94 dB | ss_085C_1v71 | extracted |
 | S12 in the band | at most -30 dB | -76.66 dB | ff_085C_1v71 | extracted |
-| S12, 20 mismatch samples | at most -25 dB | -86.24 dB | tt_027C_1v80 | extracted |
+| S12, 20 mismatch samples | at most -25 dB | -86.24 dB | tt_027C_1v80, sample 20 | extracted |
 | Rollett K, differential, 0.1 to 10 GHz | above 1 | 460 | ff_n40C_1v89 | extracted |
 | abs(delta), differential | below 1 | 0.473 | ss_085C_1v71 | extracted |
 | Rollett K, common mode | above 1 | 76 | ss_085C_1v71 | extracted |
 | abs(delta), common mode | below 1 | 0.473 | ss_085C_1v71 | extracted |
-| input P1dB, 2.44 GHz | at least -22 dBm | -19.55 dBm | ss_n40C_1v71 | extracted |
+| input P1dB, 2.44 GHz | at least -22 dBm | -19.54 dBm | ss_n40C_1v71 | extracted |
 | supply power | at most 14 mW | 13.18 mW | tt_027C_1v80 | extracted |
 | gain of a -40 dBm tone in transient | at least 16 dB | 22.88 dB | ff_085C_1v71 | extracted |
 | start-up current from the zero state | at least 1 mA | 4.60 mA | ss_n40C_1v71 | extracted |
 | supply current with PD high | at most 1 uA | 0.44 uA | ff_085C_1v71 | extracted |
 | stage 1's Cn over Cgd (pelvane_core.toml) | 0.5 to 1.2 | 0.64 to 0.96 | ff_n40C_1v89, ss_085C_1v71 | extracted |
 | IIP3 (stretch) | at least -12 dBm | -8.36 dBm | tt_027C_1v80 | extracted |
-| Verilog-A model against the transistors | within 1 dB | not built | | |
+| Verilog-A model against the transistors | within 1 dB | 0.37 dB | ss_n40C_1v71 | extracted, against the model |
 
-The IIP3 row is from `signoff sim signoff/pelvane.toml iip3 --corner tt_027C_1v80`, the row's
-only corner, and has not been through a whole `signoff run` yet. With the core's schematic in
-place of the extracted core (`--schematic`), the same bench gives -9.72 dBm. The schematic
-has 1.37 dB more gain, and the intercept referred to the output (IIP3 plus gain) is the same
-in both within 0.02 dB.
+With the core's schematic in place of the extracted core (`signoff sim ... iip3 --schematic`),
+the IIP3 bench gives -9.72 dBm. The schematic has 1.37 dB more gain, and the intercept referred
+to the output (IIP3 plus gain) is the same in both within 0.02 dB. The results by corner, the
+model's agreement and the coil conditions are in the [datasheet](doc/datasheet.md).
 
 Against the core's own schematic at ss_085C_1v71, the extraction costs 0.68 dB of NF (3.32 to
 4.00 dB) and 1.85 dB of gain (24.86 to 23.01 dB), and moves S11 from -6.67 to -7.94 dB. Lg and Ls
@@ -65,10 +64,10 @@ figures are from `signoff sim ... --schematic` and the run above.
 
 ## Getting started
 
-You need the `signoff` command of this machine, ngspice 45, Magic with the SKY130 PDK under
-`$PDK_ROOT`, and KLayout for the layout picture. Only the last line of `signoff run`, SIGNOFF
-PASS, is a sign-off. Until every open item is done, the amplifier's run ends with SIGNOFF OPEN,
-and the open items are listed in `signoff/pending`.
+You need the `signoff` command of this machine, ngspice 45, OpenVAF for the Verilog-A model,
+Magic with the SKY130 PDK under `$PDK_ROOT`, and KLayout for the layout picture. Only the last
+line of `signoff run`, SIGNOFF PASS, is a sign-off. Items not yet done are listed in
+`signoff/pending`, which CI prints.
 
 The two commands below install the Python packages that the project imports (numpy, scipy,
 scikit-rf, matplotlib, pytest), draw the core and do the rest.
