@@ -47,6 +47,21 @@ The bias block on its own gave 38 to 71 uA per output, gm times Rbm of 0.88 to 0
 within 6.7 to 7.9 us of the start of the ramp, and at most 0.023 uA with PD high at these
 corners.
 
+## The model at the crossings
+
+The model bench was run once at the four crossings with `signoff sim crossings/pelvane.toml
+model --corner ss_n40C_1v71_rclow,ff_n40C_1v89_rchigh,ss_085C_1v71_rclow,ff_085C_1v71_rchigh`,
+the model fitted at each crossing against the transistors with the extracted core.
+
+| corner | gain error | NF, model | NF, transistors | input P1dB, model | input P1dB, transistors |
+|---|---|---|---|---|---|
+| ss_n40C_1v71_rclow | 0.37 dB | 2.40 dB | 2.48 dB | -17.7 dBm | -18.0 dBm |
+| ff_n40C_1v89_rchigh | 0.11 dB | 1.97 dB | 1.98 dB | -20.7 dBm | -21.2 dBm |
+| ss_085C_1v71_rclow | 0.05 dB | 3.49 dB | 3.54 dB | -15.6 dBm | -17.2 dBm |
+| ff_085C_1v71_rchigh | 0.19 dB | 3.42 dB | 3.42 dB | -17.6 dBm | -18.1 dBm |
+
+The row model_gain holds at every crossing, the worst being 0.37 dB at ss_n40C_1v71_rclow.
+
 ## Fixed at the crossings
 
 At ff, 85 C and 1.71 V the supply current with PD high was 2.1 uA in the first circuit, through

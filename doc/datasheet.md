@@ -99,6 +99,16 @@ extracted core.
 
 ![Compression at tt_027C_1v80](p1db.png)
 
+## Linearity
+
+The input P1dB row holds at the typical and slow corners, where the specification states it.
+The worst is at ss_n40C_1v71, the slow and cold corner at the low supply.
+At the crossing of fast devices with high-value resistors at -40 C and 1.89 V, outside the
+row's corners, it is -21.20 dBm (Crossings of the ranges). Two tones of equal power at 2.44
+and 2.45 GHz give an input IP3 of -8.36 dBm at tt_027C_1v80, 9.6 dB above the input P1dB there,
+with the third-order products rising 3.02 dB a dB between -40 and -34 dBm a tone (section
+Linearity on the transistors of the sweep record).
+
 ## Power-down and start-up
 
 With PD high, the bias block turns its mirrors off, holds IB1 at VSS, and a high-Vt switch
