@@ -11,10 +11,8 @@ from pathlib import Path
 from pelvane import measure, netlist, neutralize, post
 from pelvane.measure import MeasurementError
 
-F0 = 2.44e9
 ROOT = Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "model" / "pelvane.va"
-CELLS = ["pelvane_coils", "pelvane_match", "pelvane_core", "pelvane_buffer", "pelvane_bias"]
 NMOS = "sky130_fd_pr__nfet_01v8"
 
 # devices of the P half, by cell instance and name in the schematic
@@ -179,7 +177,6 @@ echo "sid = $&sid"
 .endc
 .end
 """
-
 
 
 # netlists
