@@ -1,7 +1,6 @@
 # Cn of the drawn pairs
 
 import argparse
-import os
 import re
 import subprocess
 import sys
@@ -206,20 +205,13 @@ def main(argv=None, out=None):
         description="Cn over Cgd of both pairs of the drawn core, Cn taken out by its nets.")
     parser.parse_args(argv)
     try:
-        for variable in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
-            if not os.environ.get(variable):
-                raise MeasurementError(f"{variable} is not set")
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        source = Path(os.environ["SIGNOFF_NETLIST"])
-        if not source.is_file():
-            raise MeasurementError(f"{source}: no netlist")
+        folder, header, source, vdd = netlist.command_run(supply=True)
 
         # take out the Cn MIMs and simulate the pairs
         text, found = take_out_cn(source.read_text())
         core = folder / "core_without_cn.spice"
         core.write_text(text)
-        deck = write_deck(folder, os.environ["SIGNOFF_HEADER"], core, found,
-                          float(os.environ["SIGNOFF_VDD"]))
+        deck = write_deck(folder, header, core, found, vdd)
         log = simulate(folder, deck)
         report(plate_values(log, found), pair_files(folder), out)
     except MeasurementError as error:

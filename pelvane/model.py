@@ -467,22 +467,20 @@ def amplifier_runs(folder, header, body, vdd, dut, cell, load, linearity, interc
     if not inoise > 0:
         raise MeasurementError(f"the {cell} run makes no noise")
     result = {"gain_db": gain, "nf_db": float(measure.added_noise_figure_db(inoise))}
+    runs = []
     if linearity:
-        large = CIRCUIT.format(title=f"Pelvane {cell} compression", header=header, body=body,
-                               vdd=vdd, source=TONE_SOURCE, dut=dut, cell=cell, load=load,
-                               analyses=LARGE_SIGNAL.format(powers=" ".join(map(str, POWERS))))
-        simulate(folder, large, "compression")
-        captured = _Capture()
-        post.post_p1db(folder, captured)
-        result["ip1db_dbm"], = need(captured.values, ["ip1db_dbm"], f"the {cell} compression run")
+        runs.append(("compression", TONE_SOURCE, LARGE_SIGNAL, POWERS, post.post_p1db, "ip1db_dbm"))
     if intercept:
-        tones = CIRCUIT.format(title=f"Pelvane {cell} two tones", header=header, body=body,
-                               vdd=vdd, source=TWO_TONE_SOURCE, dut=dut, cell=cell, load=load,
-                               analyses=TWO_TONES.format(powers=" ".join(map(str, TONE_POWERS))))
-        simulate(folder, tones, "two_tones")
+        runs.append(("two_tones", TWO_TONE_SOURCE, TWO_TONES, TONE_POWERS, post.post_iip3,
+                     "iip3_dbm"))
+    for name, source, analyses, powers, measure_run, figure in runs:
+        deck = CIRCUIT.format(title=f"Pelvane {cell} {name}", header=header, body=body, vdd=vdd,
+                              source=source, dut=dut, cell=cell, load=load,
+                              analyses=analyses.format(powers=" ".join(map(str, powers))))
+        simulate(folder, deck, name)
         captured = _Capture()
-        post.post_iip3(folder, captured)
-        result["iip3_dbm"], = need(captured.values, ["iip3_dbm"], f"the {cell} two-tone run")
+        measure_run(folder, captured)
+        result[figure], = need(captured.values, [figure], f"the {cell} {name} run")
     return result
 
 
@@ -551,14 +549,8 @@ def main(argv=None, out=None):
                         help="add a two-tone run of the model for its input IP3")
     args = parser.parse_args(argv)
     try:
-        for variable in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
-            if not os.environ.get(variable):
-                raise MeasurementError(f"{variable} is not set")
-        source = Path(os.environ["SIGNOFF_NETLIST"])
-        if not source.is_file():
-            raise MeasurementError(f"{source}: no netlist")
-        run(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], source,
-            float(os.environ["SIGNOFF_VDD"]), args.drop, not args.no_linearity, args.iip3, out)
+        folder, header, source, vdd = netlist.command_run(supply=True)
+        run(folder, header, source, vdd, args.drop, not args.no_linearity, args.iip3, out)
     except (MeasurementError, OSError) as error:
         print(f"model: error: {error}", file=sys.stderr)
         return 1

@@ -1,5 +1,6 @@
 # Pelvane netlist lookup
 
+import os
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -183,6 +184,25 @@ def run_netlist(folder):
     """The netlist of a signoff run folder: its leaf cells and the deck with the top level."""
     folder = Path(folder)
     return Netlist([folder / "cells.spice", folder / "run.sp"])
+
+
+def command_run(supply=False):
+    """Run folder, header and netlist of a signoff command bench, and the supply voltage when
+    asked for, from the environment that signoff sets; fails when one is missing."""
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"] + (["SIGNOFF_VDD"] if supply else [])
+    for variable in names:
+        if not os.environ.get(variable):
+            raise MeasurementError(f"{variable} is not set")
+    source = Path(os.environ["SIGNOFF_NETLIST"])
+    if not source.is_file():
+        raise MeasurementError(f"{source}: no netlist")
+    vdd = None
+    if supply:
+        try:
+            vdd = float(os.environ["SIGNOFF_VDD"])
+        except ValueError:
+            raise MeasurementError(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}")
+    return Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], source, vdd
 
 
 # device kinds

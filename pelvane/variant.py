@@ -4,14 +4,13 @@ import argparse
 import io
 import json
 import math
-import os
 import re
 import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from pelvane import corecn, post
+from pelvane import corecn, netlist, post
 from pelvane.measure import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -200,14 +199,8 @@ def main(argv=None, out=None):
     parser.add_argument("sweep", choices=["coils", "neutralization"])
     args = parser.parse_args(argv)
     try:
-        for variable in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-            if not os.environ.get(variable):
-                raise MeasurementError(f"{variable} is not set")
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        source = Path(os.environ["SIGNOFF_NETLIST"])
-        if not source.is_file():
-            raise MeasurementError(f"{source}: no netlist")
-        results = sweep(args.sweep, folder, os.environ["SIGNOFF_HEADER"], source.read_text())
+        folder, header, source, _ = netlist.command_run()
+        results = sweep(args.sweep, folder, header, source.read_text())
     except MeasurementError as error:
         print(f"variant: error: {error}", file=sys.stderr)
         return 1
