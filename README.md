@@ -165,6 +165,7 @@ the amplifier from a 100-ohm differential source. The post-processing is `pelvan
 | pd | PD raised on a running amplifier | idd_pd_ua |
 | bias | the bias block alone on diode loads | output currents, gm times Rbm, PD current |
 | corecn | command bench on the extracted core (`signoff/pelvane_core.toml`) | Cn, Cgd, Cn/Cgd, K and Gmax of both pairs |
+| model | command bench on the five cells: fits the Verilog-A model at the corner, then runs it and the transistors | gain_err_db, and gain, NF and input P1dB of the model and of the transistors |
 | ac_wide, noise_wide, sp_wide | AC, .noise and .sp from 1 to 4 GHz, 601 points | gain, NF and S11 at spot frequencies, the gain's peak, greatest S12, least K |
 | coils, neutralization | command benches (`sweeps/pelvane.toml`) that run the benches above on variant circuits | the figures of each variant |
 
@@ -191,6 +192,15 @@ input power is the available power of one tone from the 100-ohm source, and each
 referred to the tone beside it. The post fails unless the fundamental rises 0.9 to 1.1 dB a dB
 between the two powers and the products 2.8 to 3.2 dB a dB, and it gives the lowest of the
 intercepts of the two sides at the two powers.
+
+The model bench (`pelvane/model.py`) reads the operating point of the schematic at the corner
+(gm, gds, gmb, current and terminal capacitances of M1, M2, a tail, M3 and M4, and the values
+of the coils and passives), runs each of those devices alone at its operating point for its
+drain noise, and sums each core net's capacitance from the extracted netlist by class: to AC
+ground, to another net of its half, to its twin in the other half, and across the halves. It
+compiles `model/pelvane.va` into its run folder, so that a planted fault's copy builds its own.
+The model and the whole transistor amplifier then run in the same testbench, one like the
+noise bench and one like the p1db bench. The datasheet describes the model and its agreement.
 
 The start-up figure idd_ma is the supply current less the current of the mixer model. The
 followers carry that current from Ld even when the bias loop is dead, so the total would
