@@ -110,3 +110,46 @@ def test_model_bench_fails_without_its_run(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     assert model.main([]) == 1
     assert "no subcircuit pelvane_core" in capsys.readouterr().err
+
+
+def amplifier_point():
+    """An operating point with round values for every figure the fit reads."""
+    point = {}
+    for name in model.DEVICES:
+        for key, value in operating_point().items():
+            point[key.replace("m1.", f"{name}.")] = value
+    point.update({"lg": 9.4e-9, "rlg": 7.2, "ls": 1.6e-9, "rls": 2.0, "ld": 20e-9, "rld": 25.6})
+    point.update({"cpad.0": 150e-15, "cpad.1": 40e-15, "cgx.0": 5e-15, "rg.0": 3.0,
+                  "cout.0": 10e-15, "cb": 5e-12, "cn1": 38e-15, "cn2": 34e-15})
+    for name, paths in model.KIT_RESISTORS.items():
+        for index in range(len(paths)):
+            point[f"{name}.{index}.head"] = 50.0
+            point[f"{name}.{index}.body"] = 350.0
+    for net, paths in model.RESISTOR_ENDS.items():
+        for index in range(len(paths)):
+            point[f"end_{net}.{index}"] = 2e-15
+    return point
+
+
+def test_parameters_of_a_known_amplifier():
+    print("model parameters from a round operating point")
+    densities = {name: 1e-22 for name in model.DEVICES}
+    wires, _ = model.wiring(CORE)
+    values = model.parameters(amplifier_point(), densities, wires)
+    assert values["r1"] == pytest.approx(200.0)
+    assert values["rq"] == pytest.approx(400.0)
+    assert femto(values["cpad"]) == pytest.approx(190.0)
+    assert femto(values["cgd3"]) == pytest.approx(42.8 + 40.0)
+    assert femto(values["cd4"]) == pytest.approx(42.8 + 47.0)
+    assert femto(values["cst"]) == pytest.approx(123.0 + 90.0)
+    assert femto(values["c_d1"]) == pytest.approx(4.0)
+    assert femto(values["c_g"]) == pytest.approx(12.5)
+    assert values["id1"] == pytest.approx(1.2e-3) and values["sidt"] == 1e-22
+    assert "cgb3" not in values and "cdb3" not in values
+
+
+def test_parameters_fail_on_a_missing_figure():
+    point = amplifier_point()
+    del point["rq.0.body"]
+    with pytest.raises(MeasurementError):
+        model.parameters(point, {name: 1e-22 for name in model.DEVICES}, model.wiring(CORE)[0])
