@@ -168,9 +168,9 @@ No parameter is the chain's gain or a stage's gain in place. The bench runs the 
 whole transistor amplifier, with the extracted core, in the same testbench, and prints
 gain_err_db at 2.44 GHz for the row model_gain, with the model's NF and input P1dB beside the
 transistors'. The section Model terms left out of the sweep record shows what the row sees:
-leaving out Cn1 or the extracted wiring fails it at every corner. Leaving out Cn2 moves the
-model's gain by 0.2 to 0.8 dB and does not fail it, since Cn2's effect on the forward gain
-at 2.44 GHz is small.
+leaving out Cn1 or the extracted wiring fails it at every corner, with errors of 1.6 to 1.9 dB
+and 1.1 to 2.1 dB. Leaving out Cn2 gives errors of 0.20 to 0.81 dB and does not fail it, since
+Cn2 moves the forward gain at 2.44 GHz by less than the limit.
 
 The model's NF agrees with the transistors' to within 0.1 dB, and its input P1dB lies 0.1 dB
 below to 1.1 dB above theirs. Its IIP3 is in the section The model against the transistors of
