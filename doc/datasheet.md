@@ -42,7 +42,7 @@ A beta-multiplier bias with start-up and power-down feeds the whole amplifier.
 |---|---|
 | supply | 1.71 to 1.89 V, 1.80 V typical |
 | temperature | -40 to 85 C |
-| process | the kit's tt, ss and ff corners, with resistors and capacitors high or low |
+| process | the kit's tt, ss and ff corners, with resistors and capacitors typical, high or low |
 | source | 100 ohm differential, 2.400 to 2.4835 GHz |
 | load | 2 kohm in parallel with 100 fF from each output to VSS |
 | PD | VSS for operation, VDD for power-down (the benches use these two levels only) |
