@@ -21,22 +21,22 @@ LONG_CORNERS = ("tt_027C_1v80", "ss_n40C_1v71")
 # differential resistance of the mixer-input model, 2 kohm a side
 LOAD = 4000.0
 
-# the bias holds where the last cycles keep the first cycles' P1dB and gain to within these
-HOLD_P1DB_DB = 0.1
-HOLD_GAIN_DB = 0.1
+# the bias holds where every bias net ends the microsecond this close to rest
+HOLD_BIAS_MV = 1.0
 
 
 def simulate(benches, corners, out):
     """Run benches of the sweep configuration, two simulations at a time; the command line,
-    its exit status and the minutes it took."""
+    the commit it ran at, its exit status and the minutes it took."""
     command = ["signoff", "sim", CONFIG, *benches, "--corner", ",".join(corners), "-j", "2",
                "--out", str(out)]
     print("running " + " ".join(command), flush=True)
+    commit = revision()
     start = time.monotonic()
     result = subprocess.run(command, capture_output=True, text=True)
     minutes = (time.monotonic() - start) / 60
     print(result.stdout, result.stderr, flush=True)
-    return " ".join(command), result.returncode, minutes
+    return " ".join(command), commit, result.returncode, minutes
 
 
 def revision():
@@ -145,9 +145,9 @@ def plot_curve(curve_path, png_path):
 
 def transistors(out, curve_path, png_path):
     """Input P1dB and IIP3 of the amplifier at the typical corner; the record's text."""
-    command, status, minutes = simulate(["p1db_curve", "iip3"], [TYPICAL], out)
+    command, commit, status, minutes = simulate(["p1db_curve", "iip3"], [TYPICAL], out)
     lines = ["## Linearity on the transistors", "",
-             f"Made by `make sweep-linearity` with `{command}` at commit {revision()}, in "
+             f"Made by `make sweep-linearity` with `{command}` at commit {commit}, in "
              f"{minutes:.1f} minutes. The core is drawn and extracted, and the other four blocks "
              "are schematics. The input power is the available power from the 100-ohm source, "
              "of one tone in the two-tone run.", ""]
@@ -209,72 +209,114 @@ def long_corner(folder):
 
 
 def bias_verdict(tones):
-    """P1dB from the first and last cycles, the largest change of gain up to the P1dB, and
-    whether the bias holds by them."""
+    """P1dB from the first and from the last cycles, the largest change of gain up to the
+    P1dB, the farthest departure of a bias net from rest over the first and over the last
+    cycles and its largest change over the last 200 ns, each as (net, input power, mV), and
+    whether the bias holds by the last cycles."""
     tones = sorted(tones, key=lambda tone: tone["pin"])
     pin = np.array([tone["pin"] for tone in tones])
-    first = measure.input_p1db(pin, [tone["gain_first"] for tone in tones])
-    last = measure.input_p1db(pin, [tone["gain_last"] for tone in tones])
-    below = [tone for tone in tones if tone["pin"] <= max(first, last)]
-    shift = max(abs(tone["gain_last"] - tone["gain_first"]) for tone in below)
-    holds = abs(last - first) <= HOLD_P1DB_DB and shift <= HOLD_GAIN_DB
-    return first, last, shift, holds
+    verdict = {label: measure.input_p1db(pin, [tone[f"gain_{label}"] for tone in tones])
+               for label in ("first", "last")}
+    below = [tone for tone in tones if tone["pin"] <= max(verdict.values())]
+    verdict["gain_change"] = max(abs(tone["gain_last"] - tone["gain_first"]) for tone in below)
+    for label in ("first", "last"):
+        departures = [(net, tone["pin"], 1e3 * (tone[f"{net}_{label}"] - tone[f"{net}_rest"]))
+                      for tone in tones for net in post.BIAS_NETS]
+        verdict[f"departure_{label}"] = max(departures, key=lambda item: abs(item[2]))
+    settling = [(net, tone["pin"], 1e3 * (tone[f"{net}_last"] - tone[f"{net}_settle"]))
+                for tone in tones for net in post.BIAS_NETS]
+    verdict["settling"] = max(settling, key=lambda item: abs(item[2]))
+    verdict["holds"] = abs(verdict["departure_last"][2]) <= HOLD_BIAS_MV
+    return verdict
 
 
 def long_table(tones):
-    lines = ["| input power | gain, first | gain, last | supply current, first to last | "
-             "IB1 | IB2 | G1R | B2 | largest excursion of a bias net |",
-             "|---|---|---|---|---|---|---|---|---|"]
+    rest = tones[0]
+    lines = ["At rest: supply current " + f"{1e3 * rest['idd_rest']:.3f} mA, "
+             + ", ".join(f"{net.upper()} {rest[f'{net}_rest']:.4f} V" for net in post.BIAS_NETS)
+             + ".", "",
+             "| input power | gain, first | gain, last | supply current, first and last | "
+             + " | ".join(net.upper() for net in post.BIAS_NETS) + " |",
+             "|---|---|---|---|" + "---|" * len(post.BIAS_NETS)]
     for tone in tones:
         cells = [f"{tone['pin']:.1f} dBm", f"{tone['gain_first']:.3f} dB",
                  f"{tone['gain_last']:.3f} dB",
-                 f"{1e3 * tone['idd_first']:.3f} to {1e3 * tone['idd_last']:.3f} mA"]
+                 f"{1e3 * tone['idd_first']:.3f} and {1e3 * tone['idd_last']:.3f} mA"]
         for net in post.BIAS_NETS:
-            cells.append(f"{tone[f'{net}_first']:.4f} to {tone[f'{net}_last']:.4f} V")
-        net = max(post.BIAS_NETS, key=lambda name: abs(tone[f"{name}_excursion"]))
-        cells.append(f"{net.upper()}, {1e3 * tone[f'{net}_excursion']:+.2f} mV")
+            cells.append(f"{1e3 * (tone[f'{net}_first'] - tone[f'{net}_rest']):+.2f} and "
+                         f"{1e3 * (tone[f'{net}_last'] - tone[f'{net}_rest']):+.2f} mV")
         lines.append("| " + " | ".join(cells) + " |")
     return lines
 
 
+def corner_sentences(corner, verdict):
+    net, pin, departure = verdict["departure_last"]
+    onset_net, onset_pin, onset = verdict["departure_first"]
+    moving_net, moving_pin, moving = verdict["settling"]
+    move = verdict["last"] - verdict["first"]
+    if verdict["holds"]:
+        text = (f"At {corner} the bias holds: every bias net ends within {HOLD_BIAS_MV:g} mV of "
+                f"rest, the farthest being {net.upper()} at {departure:+.2f} mV ({pin:.0f} dBm).")
+    else:
+        text = (f"At {corner} the bias drifts: {net.upper()} ends {departure:+.2f} mV from rest at "
+                f"{pin:.0f} dBm, beyond {HOLD_BIAS_MV:g} mV.")
+    text += (f" Over the first cycles {onset_net.upper()} lies {onset:+.2f} mV from rest "
+             f"({onset_pin:.0f} dBm), and over the last 200 ns the largest change of a bias net is "
+             f"{moving:+.3f} mV ({moving_net.upper()}, {moving_pin:.0f} dBm). The P1dB of the last cycles is {move:+.2f} dB from that of "
+             f"the first, and the gain up to the P1dB changes by at most "
+             f"{verdict['gain_change']:.3f} dB between them.")
+    if move > 0:
+        text += (f" The p1db bench, which measures over the first cycles, reads the P1dB "
+                 f"{move:.2f} dB low here, on the safe side.")
+    elif move < 0:
+        text += (f" The p1db bench, which measures over the first cycles, reads the P1dB "
+                 f"{-move:.2f} dB high here, on the unsafe side.")
+    return text
+
+
 def long_sweep(out):
     """P1dB with each power held 1 us at the typical and compression corners; the record's text."""
-    command, status, minutes = simulate(["p1db_long"], list(LONG_CORNERS), out)
+    command, commit, status, minutes = simulate(["p1db_long"], list(LONG_CORNERS), out)
     lines = ["## Compression over a microsecond", "",
-             f"Made by `make sweep-p1db-long` with `{command}` at commit {revision()}, in "
+             f"Made by `make sweep-p1db-long` with `{command}` at commit {commit}, in "
              f"{minutes:.1f} minutes. The core is drawn and extracted, and the other four blocks "
              "are schematics.", "",
-             "Each input power is held for 1 us. The first cycles are the 10 that end at 10 ns, "
-             "where the p1db bench measures, and the last cycles are the 10 that end at 1 us. "
-             "Gain, supply current and the bias nets are taken over both. IB1 and IB2 are the "
-             "bias block's outputs to the core, G1R is the stage-1 gate bias behind Rb, and B2 "
-             "is the stage-2 tail gate. The excursion is the largest departure of a bias net "
-             "from its first cycles, over blocks of 10 cycles across the microsecond.", "",
-             f"The bias is taken to hold where the input P1dB of the last cycles is within "
-             f"{HOLD_P1DB_DB:g} dB of that of the first, and the gain changes by at most "
-             f"{HOLD_GAIN_DB:g} dB at every power up to the P1dB.", ""]
+             "Each input power is held for 1 us from the operating point at rest. The first "
+             "cycles are the 10 that end at 10 ns, where the p1db bench measures, and the last "
+             "cycles are the 10 that end at 1 us. Gain, supply current and the mean of each bias "
+             "net are taken over both. IB1 and IB2 are the bias block's outputs to the core, G1R "
+             "is the stage-1 gate bias behind Rb, and B2 is the stage-2 tail gate. The tables "
+             "give each bias net's departure from rest over the first and over the last cycles.",
+             "",
+             f"The bias is taken to hold where every bias net ends the microsecond within "
+             f"{HOLD_BIAS_MV:g} mV of rest at every power.", ""]
     summary = ["| corner | input P1dB, first cycles | input P1dB, last cycles | largest gain "
-               "change up to P1dB | bias |", "|---|---|---|---|---|"]
-    details, failures = [], []
+               "change up to P1dB | farthest bias net from rest, last cycles | bias |",
+               "|---|---|---|---|---|---|"]
+    sentences, details, failures = [], [], []
     for corner in LONG_CORNERS:
         try:
             tones = long_corner(bench_folder(out, "p1db_long", corner))
-            first, last, shift, holds = bias_verdict(tones)
+            verdict = bias_verdict(tones)
         except MeasurementError as error:
             failures.append(f"At {corner} the long sweep gave no figures: {error}.")
-            summary.append(f"| {corner} | failed | failed | | |")
+            summary.append(f"| {corner} | failed | failed | | | |")
             continue
-        summary.append(f"| {corner} | {first:.2f} dBm | {last:.2f} dBm | {shift:.3f} dB | "
-                       f"{'holds' if holds else 'drifts'} |")
-        if not holds:
-            failures.append(f"At {corner} the bias drifts over the microsecond: the P1dB moves "
-                            f"{last - first:+.2f} dB and the gain up to it by as much as "
-                            f"{shift:.3f} dB.")
+        net, pin, departure = verdict["departure_last"]
+        summary.append(f"| {corner} | {verdict['first']:.2f} dBm | {verdict['last']:.2f} dBm | "
+                       f"{verdict['gain_change']:.3f} dB | {net.upper()}, {departure:+.2f} mV at "
+                       f"{pin:.0f} dBm | {'holds' if verdict['holds'] else 'drifts'} |")
+        sentences.append(corner_sentences(corner, verdict))
+        if not verdict["holds"]:
+            failures.append(f"The bias drifts at {corner}.")
         details += ["", f"### {corner}", ""] + long_table(tones)
     if status != 0:
         failures.append(f"The simulation command exited with status {status}.")
-    lines += summary + [""] + (failures or ["The bias holds at both corners."]) + details
-    return "\n".join(lines), not failures
+    lines += summary + [""]
+    for sentence in sentences:
+        lines += [sentence, ""]
+    lines += failures or ["The bias holds at both corners."]
+    return "\n".join(lines + details), not failures
 
 
 def main(argv=None):

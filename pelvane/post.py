@@ -24,6 +24,7 @@ BEAT = 1 / (TONE_HIGH - TONE_LOW)
 # long tones: the first cycles end where the p1db bench's record does
 LONG_CYCLES = 10
 FIRST_END = 10e-9
+SETTLE = 200e-9
 BIAS_NETS = ("ib1", "ib2", "g1r", "b2")
 
 # slopes in dB a dB that show both powers on the small-signal part of the curves
@@ -390,21 +391,25 @@ def post_iip3(folder, out):
 
 
 def long_tone(folder, name):
-    """Figures of one long tone: its available power, and over the first and the last whole
-    cycles the gain, the supply current and the mean of each bias net. Each net's largest
-    departure from its first cycles is taken over blocks of whole cycles across the record."""
+    """Figures of one long tone: its available power, the supply current and bias nets at rest
+    (the operating point that the transient starts from), over the first and the last whole
+    cycles the gain, the supply current and the mean of each bias net, and the mean of each
+    over the cycles that end 200 ns before the last."""
     data = measure.read_wrdata(folder / name)
     for vector in ("time", "vout", "vsrc", "idd") + BIAS_NETS:
         if vector not in data:
             raise MeasurementError(f"{folder / name}: no vector {vector!r}")
     t = np.real(data["time"])
     span = LONG_CYCLES / F0
-    if t[-1] < FIRST_END + 2 * span:
+    if t[0] != 0 or t[-1] < FIRST_END + SETTLE + span:
         raise MeasurementError(
-            f"{folder / name}: record of {t[-1] * 1e9:.1f} ns, too short for a long tone")
+            f"{folder / name}: record of {t[0] * 1e9:g} to {t[-1] * 1e9:.1f} ns, "
+            f"not a long tone from rest")
     first = t <= FIRST_END * (1 + 1e-9)
     figures = {"pin": float(measure.available_power_dbm(
         abs(measure.fundamental(t[first], np.real(data["vsrc"])[first], F0, LONG_CYCLES))))}
+    for vector in ("idd",) + BIAS_NETS:
+        figures[f"{vector}_rest"] = float(np.real(data[vector][0]))
 
     # gain, current and bias over the first and the last cycles
     for label, mask in (("first", first), ("last", np.ones_like(t, dtype=bool))):
@@ -415,14 +420,9 @@ def long_tone(folder, name):
         for vector in ("idd",) + BIAS_NETS:
             figures[f"{vector}_{label}"] = float(
                 measure.window_means(t, np.real(data[vector]), [end - span, end])[0])
-
-    # largest departure of block means from the first cycles
-    edges = np.arange(FIRST_END - span, t[-1] + span / 2, span)
-    edges = edges[edges <= t[-1]]
     for vector in ("idd",) + BIAS_NETS:
-        means = measure.window_means(t, np.real(data[vector]), edges)
-        departure = means - figures[f"{vector}_first"]
-        figures[f"{vector}_excursion"] = float(departure[np.argmax(np.abs(departure))])
+        figures[f"{vector}_settle"] = float(measure.window_means(
+            t, np.real(data[vector]), [t[-1] - SETTLE - span, t[-1] - SETTLE])[0])
     return figures
 
 
@@ -434,7 +434,9 @@ def largest(values):
 
 def post_p1db_long(folder, out):
     """Input P1dB from the first and from the last whole cycles of a long tone at each power,
-    and the largest changes of gain, supply current and bias nets between them."""
+    the largest change of gain and supply current between them, the largest departure of each
+    bias net from rest over the first and over the last cycles, and its largest change over
+    the last 200 ns."""
     files = sorted(folder.glob("long_*.txt"))
     if len(files) < 3:
         raise MeasurementError(f"{folder}: {len(files)} long-tone files, expected at least 3")
@@ -445,9 +447,11 @@ def post_p1db_long(folder, out):
     emit("idd_shift_pct", largest([100 * (tone["idd_last"] / tone["idd_first"] - 1)
                                    for tone in tones]), out)
     for net in BIAS_NETS:
-        emit(f"{net}_shift_mv", largest([1e3 * (tone[f"{net}_last"] - tone[f"{net}_first"])
-                                         for tone in tones]), out)
-        emit(f"{net}_excursion_mv", largest([1e3 * tone[f"{net}_excursion"] for tone in tones]), out)
+        for label in ("first", "last"):
+            emit(f"{net}_{label}_mv", largest([1e3 * (tone[f"{net}_{label}"] - tone[f"{net}_rest"])
+                                               for tone in tones]), out)
+        emit(f"{net}_settle_mv", largest([1e3 * (tone[f"{net}_last"] - tone[f"{net}_settle"])
+                                          for tone in tones]), out)
     for label in ("first", "last"):
         gain = np.array([tone[f"gain_{label}"] for tone in tones])
         emit(f"ip1db_{label}_dbm", measure.input_p1db(pin, gain), out)

@@ -55,27 +55,43 @@ def test_curve_faults(tmp_path):
         linearity.compression_curve(tmp_path)
 
 
-def tones(first_gains, last_gains, powers=(-40.0, -30.0, -20.0, -10.0)):
-    return [{"pin": pin, "gain_first": first, "gain_last": last}
-            for pin, first, last in zip(powers, first_gains, last_gains)]
+def tones(first_gains, last_gains, b2_last, powers=(-40.0, -30.0, -20.0, -10.0)):
+    """Long tones with given gains, B2 ending b2_last volts from rest, the other nets at rest."""
+    found = []
+    for pin, first, last, b2 in zip(powers, first_gains, last_gains, b2_last):
+        tone = {"pin": pin, "gain_first": first, "gain_last": last}
+        for net in post.BIAS_NETS:
+            tone.update({f"{net}_rest": 0.8, f"{net}_first": 0.8, f"{net}_last": 0.8,
+                         f"{net}_settle": 0.8})
+        tone["b2_first"] = 0.8 - 0.005
+        tone["b2_last"] = 0.8 + b2
+        found.append(tone)
+    return found
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_bias_verdict(order):
-    print("the bias holds with the gain kept, and drifts when the gain falls early")
+    print("B2 ends 0.4 mV from rest and the bias holds; 1.5 mV below at one power and it drifts")
     first = [20.0, 19.9, 19.5, 17.0]
-    held = linearity.bias_verdict(tones(first, [20.0, 19.95, 19.5, 17.0])[::order])
-    assert held[3]
-    assert held[2] == pytest.approx(0.05)
-    drifted = linearity.bias_verdict(tones(first, [20.0, 19.9, 19.2, 16.0])[::order])
-    assert not drifted[3]
-    assert drifted[2] == pytest.approx(0.3)
-    assert drifted[1] < drifted[0]
+    held = linearity.bias_verdict(tones(first, [20.0, 19.95, 19.5, 17.5], [0, 0.4e-3, 0.2e-3, 0])[::order])
+    assert held["holds"]
+    assert held["gain_change"] == pytest.approx(0.05)
+    assert held["last"] > held["first"]
+    assert held["departure_last"][:2] == ("b2", -30.0)
+    assert held["departure_last"][2] == pytest.approx(0.4)
+    assert held["departure_first"][0] == "b2"
+    assert held["departure_first"][2] == pytest.approx(-5.0)
+    assert held["settling"][:2] == ("b2", -30.0)
+    assert held["settling"][2] == pytest.approx(0.4)
+    drifted = linearity.bias_verdict(tones(first, first, [0.2e-3, 0, -1.5e-3, 0.9e-3])[::order])
+    assert not drifted["holds"]
+    assert drifted["departure_last"][:2] == ("b2", -20.0)
+    assert drifted["departure_last"][2] == pytest.approx(-1.5)
 
 
 def test_sweep_without_runs_fails(tmp_path, monkeypatch):
     print("a sweep whose simulations left no run folders records failures")
-    monkeypatch.setattr(linearity, "simulate", lambda *args: ("signoff sim", 1, 0.1))
+    monkeypatch.setattr(linearity, "simulate", lambda *args: ("signoff sim", "abc1234", 1, 0.1))
     text, passed = linearity.transistors(tmp_path, tmp_path / "curve.csv", tmp_path / "p1db.png")
     assert not passed
     assert "gave no P1dB" in text and "gave no IIP3" in text and "status 1" in text
@@ -85,15 +101,17 @@ def test_sweep_without_runs_fails(tmp_path, monkeypatch):
 
 
 def test_long_sweep_records_a_drift(tmp_path, monkeypatch):
-    print("a corner whose gain falls 0.5 dB after 50 ns is recorded as drifting")
-    monkeypatch.setattr(linearity, "simulate", lambda *args: ("signoff sim", 0, 0.1))
-    for corner, late in zip(linearity.LONG_CORNERS, (1.0, 10 ** (-0.5 / 20))):
+    print("a corner whose IB1 ramps 3 mV away from rest is recorded as drifting")
+    monkeypatch.setattr(linearity, "simulate", lambda *args: ("signoff sim", "abc1234", 0, 0.1))
+    for corner, ramp in zip(linearity.LONG_CORNERS, (0.0, 3e-3)):
         folder = tmp_path / "spec" / "p1db_long" / corner
         folder.mkdir(parents=True)
         for index, p_dbm in enumerate((-40.0, -26.0, -20.0, -16.0, -12.0)):
-            long_record(folder / f"long_{index}.txt", p_dbm, late_gain=late)
+            long_record(folder / f"long_{index}.txt", p_dbm, ib1_ramp=ramp, b2_dip=-2e-3)
     text, passed = linearity.long_sweep(tmp_path)
+    print(text)
     assert not passed
     held, drifted = linearity.LONG_CORNERS
-    assert f"| {held} |" in text and f"At {drifted} the bias drifts" in text
-    assert f"At {held} the bias drifts" not in text
+    assert f"At {held} the bias holds" in text
+    assert f"At {drifted} the bias drifts: IB1 ends +3.00 mV from rest" in text
+    assert "B2 lies -2.00 mV from rest" in text

@@ -498,30 +498,31 @@ def test_iip3_garbled_file_fails(tmp_path):
 
 # long tones
 
-def long_record(path, p_dbm, late_gain=1.0, ib2_ramp=0.0, g1r_bump=0.0, b2_step=0.0, stop=200e-9):
+def long_record(path, p_dbm, late_gain=1.0, ib1_ramp=0.0, b2_dip=0.0, g1r_step=0.0,
+                start=0.0, stop=260e-9):
     """A long tone through a tanh stage whose gain takes late_gain times its value after 50 ns,
-    with bias nets that ramp, bump and return, or step."""
-    t = np.arange(0.0, stop + 1e-15, 5e-12)
+    with bias nets that ramp slowly, dip at the start of the tone and recover, or step late."""
+    t = np.arange(start, stop + 1e-15, 5e-12)
     vs = measure.source_voltage_peak(p_dbm)
     vsrc = vs * np.sin(2 * np.pi * post.F0 * t)
     scale = np.where(t < 50e-9, 1.0, late_gain)
     vout = scale * 0.4 * np.tanh(10 * (vsrc / 2) / 0.4)
-    ramp = ib2_ramp * np.clip((t - 20e-9) / 100e-9, 0, 1)
-    bump = g1r_bump * np.exp(-(((t - 100e-9) / 10e-9) ** 2))
     columns = {"time": t, "vout": vout, "vsrc": vsrc,
                "idd": 7e-3 * scale + 1e-4 * np.sin(2 * np.pi * 2 * post.F0 * t),
-               "ib1": np.full_like(t, 0.9), "ib2": 0.7 + ramp,
-               "g1r": 0.6 + bump + 0.01 * np.sin(2 * np.pi * post.F0 * t),
-               "b2": 0.8 + b2_step * (t > 150e-9)}
+               "ib1": 0.9 + ib1_ramp * np.clip((t - 20e-9) / 100e-9, 0, 1),
+               "ib2": np.full_like(t, 0.7),
+               "g1r": 0.6 + g1r_step * (t > 150e-9) + 0.01 * np.sin(2 * np.pi * post.F0 * t),
+               "b2": 0.8 + b2_dip * ((t > 2e-9) & (t < 30e-9))}
     write_wrdata(path, columns)
 
 
 def test_long_tone_finds_drift_of_gain_and_bias(tmp_path):
-    print("the gain falls 0.5 dB after 50 ns, IB2 ramps up 3 mV, G1R bumps 4 mV, B2 steps down 2 mV")
+    print("the gain falls 0.5 dB after 50 ns, IB1 ramps up 3 mV, B2 dips 2 mV and recovers, "
+          "G1R steps up 0.5 mV")
     powers = (-40.0, -26.0, -20.0, -16.0, -12.0)
     for index, p_dbm in enumerate(powers):
         long_record(tmp_path / f"long_{index}.txt", p_dbm, late_gain=10 ** (-0.5 / 20),
-                    ib2_ramp=3e-3, g1r_bump=4e-3, b2_step=-2e-3)
+                    ib1_ramp=3e-3, b2_dip=-2e-3, g1r_step=0.5e-3)
     result = run_post(post.post_p1db_long, tmp_path)
 
     # tanh x over x falls by x^2 / 4 in the fundamental
@@ -529,12 +530,16 @@ def test_long_tone_finds_drift_of_gain_and_bias(tmp_path):
     assert result["gain_small_db"] == pytest.approx(20 + 20 * math.log10(1 - x ** 2 / 4), abs=0.002)
     assert result["gain_shift_db"] == pytest.approx(-0.5, abs=0.01)
     assert result["idd_shift_pct"] == pytest.approx(100 * (10 ** (-0.5 / 20) - 1), abs=0.05)
-    assert result["ib1_shift_mv"] == pytest.approx(0.0, abs=1e-6)
-    assert result["ib2_shift_mv"] == pytest.approx(3.0, abs=0.01)
-    assert result["g1r_shift_mv"] == pytest.approx(0.0, abs=0.01)
-    assert result["g1r_excursion_mv"] == pytest.approx(4.0, abs=0.3)
-    assert result["b2_shift_mv"] == pytest.approx(-2.0, abs=0.01)
-    assert result["b2_excursion_mv"] == pytest.approx(-2.0, abs=0.01)
+    expected = {"ib1": (0.0, 3.0), "ib2": (0.0, 0.0), "g1r": (0.0, 0.5), "b2": (-2.0, 0.0)}
+    for net, (first, last) in expected.items():
+        assert result[f"{net}_first_mv"] == pytest.approx(first, abs=0.01)
+        assert result[f"{net}_last_mv"] == pytest.approx(last, abs=0.01)
+
+    # the last 200 ns start at 60 ns, when IB1's ramp is part way and G1R has not stepped
+    middle = 60e-9 - post.LONG_CYCLES / post.F0 / 2
+    assert result["ib1_settle_mv"] == pytest.approx(3.0 * (1 - (middle - 20e-9) / 100e-9), abs=0.01)
+    assert result["g1r_settle_mv"] == pytest.approx(0.5, abs=0.01)
+    assert result["b2_settle_mv"] == pytest.approx(0.0, abs=0.01)
 
     # a gain that falls alike at every power leaves the 1 dB point where it was
     assert result["ip1db_last_dbm"] == pytest.approx(result["ip1db_first_dbm"], abs=0.01)
@@ -547,17 +552,21 @@ def test_long_tone_of_a_steady_stage(tmp_path):
     result = run_post(post.post_p1db_long, tmp_path)
     assert result["gain_shift_db"] == pytest.approx(0.0, abs=1e-3)
     for net in post.BIAS_NETS:
-        assert result[f"{net}_shift_mv"] == pytest.approx(0.0, abs=1e-3)
+        assert result[f"{net}_first_mv"] == pytest.approx(0.0, abs=1e-3)
+        assert result[f"{net}_last_mv"] == pytest.approx(0.0, abs=1e-3)
 
 
 def test_long_tone_faults(tmp_path):
-    print("two files, a short record, a missing bias net")
+    print("two files, a short record, a record that does not start from rest, a missing bias net")
     for index, p_dbm in enumerate((-40.0, -20.0)):
         long_record(tmp_path / f"long_{index}.txt", p_dbm)
     with pytest.raises(MeasurementError, match="2 long-tone files"):
         post.post_p1db_long(tmp_path, io.StringIO())
     long_record(tmp_path / "long_2.txt", -12.0, stop=15e-9)
-    with pytest.raises(MeasurementError, match="too short"):
+    with pytest.raises(MeasurementError, match="not a long tone"):
+        post.post_p1db_long(tmp_path, io.StringIO())
+    long_record(tmp_path / "long_2.txt", -12.0, start=5e-9)
+    with pytest.raises(MeasurementError, match="not a long tone from rest"):
         post.post_p1db_long(tmp_path, io.StringIO())
     long_record(tmp_path / "long_2.txt", -12.0)
     data = measure.read_wrdata(tmp_path / "long_2.txt")

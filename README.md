@@ -88,7 +88,7 @@ Further targets:
 | `make crossings` | runs the short benches at the crossings of the ranges (results in `doc/crossings.md`) |
 | `make CORNER=ss_085C_1v71` | the main job at another corner |
 | `make sweep-linearity` | input P1dB and IIP3 on the transistors at tt_027C_1v80, with the compression curve in `doc/p1db_transistors.csv` and `doc/p1db.png` (section linearity_transistors of `doc/sweeps.md`) |
-| `make sweep-p1db-long` | P1dB with each power held for 1 us at tt_027C_1v80 and ss_n40C_1v71, with the gain, supply current and bias nets of the last cycles against the first (section p1db_long) |
+| `make sweep-p1db-long` | P1dB with each power held for 1 us at tt_027C_1v80 and ss_n40C_1v71, with the gain and supply current of the last cycles against the first and the bias nets against rest (section p1db_long) |
 
 CI runs `.ci/run`, which calls `make test` and prints `signoff/pending`.
 
@@ -150,7 +150,7 @@ the amplifier from a 100-ohm differential source. The post-processing is `pelvan
 | p1db | tone stepped from -40 to -8 dBm | ip1db_dbm |
 | iip3 | tones of equal power at 2.44 and 2.45 GHz, -40 and -34 dBm each | iip3_dbm, the slopes of the fundamental and the products, gain |
 | p1db_curve | tone stepped from -40 to -6 dBm in 1 dB steps (`sweeps/linearity.toml`) | ip1db_dbm, and the curve for the sweep |
-| p1db_long | tone held 1 us at each of ten powers (`sweeps/linearity.toml`) | P1dB of the first and last cycles, shifts of gain, supply current and bias nets |
+| p1db_long | tone held 1 us at each of ten powers (`sweeps/linearity.toml`) | P1dB of the first and last cycles, changes of gain and supply current between them, departures of the bias nets from rest |
 | startup | VDD ramp from 0 V in 10 us from all-zero nodes | idd_ma |
 | pd | PD raised on a running amplifier | idd_pd_ua |
 | bias | the bias block alone on diode loads | output currents, gm times Rbm, PD current |
