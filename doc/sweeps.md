@@ -6,7 +6,7 @@ name. Each target rewrites its own section and leaves the others as they are.
 <!-- begin linearity_transistors -->
 ## Linearity on the transistors
 
-Made by `make sweep-linearity` with `signoff sim sweeps/linearity.toml p1db_curve iip3 --corner tt_027C_1v80 -j 2 --out build/linearity` at commit 8415cf3, in 2.1 minutes. The core is drawn and extracted, and the other four blocks are schematics. The input power is the available power from the 100-ohm source, of one tone in the two-tone run.
+Made by `make sweep-linearity` with `signoff sim sweeps/linearity.toml p1db_curve iip3 --corner tt_027C_1v80 -j 2 --out build/linearity` at commit e0d79f0, in 2.0 minutes. The core is drawn and extracted, and the other four blocks are schematics. The input power is the available power from the 100-ohm source, of one tone in the two-tone run.
 
 Figures at tt_027C_1v80:
 
