@@ -90,15 +90,16 @@ Further targets:
 | `make sweep-coils` | gain and NF with the Q of the coils 30% low and high and 0 to 60 fF across each Ld, at tt_027C_1v80 and ss_085C_1v71 |
 | `make sweep-neutralization` | gain, S12, K and NF with the Cn MIMs taken out of the extracted core, against Cn in place, at tt_027C_1v80 and both slow corners |
 | `make sweep-linearity` | input P1dB and IIP3 on the transistors at tt_027C_1v80, with the compression curve in `doc/p1db_transistors.csv` and `doc/p1db.png` (section linearity_transistors of `doc/sweeps.md`) |
-| `make sweep-p1db-long` | P1dB with each power held for 1 us at tt_027C_1v80 and ss_n40C_1v71, with the gain, supply current and bias nets of the last cycles against the first (section p1db_long) |
+| `make sweep-p1db-long` | P1dB with each power held for 1 us at tt_027C_1v80 and ss_n40C_1v71, with the gain and supply current of the last cycles against the first and the bias nets against rest (section p1db_long) |
 | `make sweep-model` | the model bench at every corner with the model's IIP3, and the model with Cn1, Cn2 or the extracted wiring left out (sections model_terms and linearity_model) |
 | `make model` | compiles `model/pelvane.va` with OpenVAF into `build/model/pelvane.osdi` |
 | `make datasheet` | rewrites the results table of `doc/datasheet.md` from the last `signoff run` of both configurations |
 | `make CORNER=ss_085C_1v71` | the main job at another corner |
 
 The sweep targets run outside CI from `sweeps/pelvane.toml`, `sweeps/linearity.toml` and
-`sweeps/model.toml`, which include the sign-off configuration, and each rewrites its own section of `doc/sweeps.md`, failures included. They
-take from a quarter of a minute to a minute each on two cores.
+`sweeps/model.toml`, which include the sign-off configuration, and each rewrites its own
+section of `doc/sweeps.md`, failures included. Most take a quarter of a minute to a minute and
+a half. `make sweep-p1db-long` runs for about an hour on two cores.
 
 CI runs `.ci/run`, which calls `make test` and prints `signoff/pending`.
 
@@ -160,7 +161,7 @@ the amplifier from a 100-ohm differential source. The post-processing is `pelvan
 | p1db | tone stepped from -40 to -8 dBm | ip1db_dbm |
 | iip3 | tones of equal power at 2.44 and 2.45 GHz, -40 and -34 dBm each | iip3_dbm, the slopes of the fundamental and the products, gain |
 | p1db_curve | tone stepped from -40 to -6 dBm in 1 dB steps (`sweeps/linearity.toml`) | ip1db_dbm, and the curve for the sweep |
-| p1db_long | tone held 1 us at each of ten powers (`sweeps/linearity.toml`) | P1dB of the first and last cycles, shifts of gain, supply current and bias nets |
+| p1db_long | tone held 1 us at each of ten powers (`sweeps/linearity.toml`) | P1dB of the first and last cycles, changes of gain and supply current between them, departures of the bias nets from rest |
 | startup | VDD ramp from 0 V in 10 us from all-zero nodes | idd_ma |
 | pd | PD raised on a running amplifier | idd_pd_ua |
 | bias | the bias block alone on diode loads | output currents, gm times Rbm, PD current |
