@@ -80,27 +80,29 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         names = corners()
+        command = ["signoff", "sim", CONFIG, *TERMS, "--corner", ",".join(names),
+                   "--out", str(OUT.relative_to(ROOT))]
         if not args.reuse:
-            command = ["signoff", "sim", CONFIG, *TERMS, "--corner", ",".join(names),
-                       "--out", str(OUT)]
             print("running", " ".join(command), flush=True)
             subprocess.run(command, cwd=ROOT, check=False)
         results = {bench: {corner: bench_figures(OUT, bench, corner) for corner in names}
                    for bench in TERMS}
-        run = f"`make sweep-model` ({' '.join(['signoff sim', CONFIG, '...'])})"
+        run = f"`make sweep-model`, from the run\n\n```\n{' '.join(command)}\n```\n"
         record("model_terms", f"""## Model terms left out
 
-Made by {run}: the model bench of `signoff/pelvane.toml` and the same bench with one term of
-the model set to zero, each at every corner, against the transistors with the extracted core.
-The figure is the row model_gain's, |model gain - transistor gain| at 2.44 GHz in dB, with a
-limit of {LIMIT_DB:g} dB.
+Made by {run}
+The model bench with the model's IIP3 added, and the same bench with one term of the model set
+to zero, each at every corner, against the transistors with the extracted core. The figure is
+the row model_gain's, |model gain - transistor gain| at 2.44 GHz in dB, with a limit of
+{LIMIT_DB:g} dB.
 
 {terms_table(results, names)}
 """)
         record("linearity_model", f"""## The model against the transistors
 
-Made by {run}. Gain and NF at 2.44 GHz and input P1dB of the model and of the transistors
-(extracted core), each at every corner, from the model bench, and the model's input IP3 from
+Made by {run}
+Gain and NF at 2.44 GHz and input P1dB of the model and of the transistors (extracted core),
+each at every corner, from the model bench, and the model's input IP3 from
 two tones at 2.44 and 2.45 GHz of -40 and -34 dBm each, as the iip3 bench drives the
 transistors. The transistors' IIP3 at tt_027C_1v80 is in the section Linearity on the
 transistors.

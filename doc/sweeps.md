@@ -182,10 +182,16 @@ Over the three corners, taking Cn out changes the least gain by -2.45 to -2.28 d
 <!-- begin model_terms -->
 ## Model terms left out
 
-Made by `make sweep-model` (signoff sim sweeps/model.toml ...): the model bench of `signoff/pelvane.toml` and the same bench with one term of
-the model set to zero, each at every corner, against the transistors with the extracted core.
-The figure is the row model_gain's, |model gain - transistor gain| at 2.44 GHz in dB, with a
-limit of 1 dB.
+Made by `make sweep-model`, from the run
+
+```
+signoff sim sweeps/model.toml model_linearity model_no_cn2 model_no_cn2_wiring model_no_cn1 model_no_wiring --corner tt_027C_1v80,ss_085C_1v71,ss_n40C_1v71,ff_n40C_1v89,ff_085C_1v71 --out build/sweeps/model
+```
+
+The model bench with the model's IIP3 added, and the same bench with one term of the model set
+to zero, each at every corner, against the transistors with the extracted core. The figure is
+the row model_gain's, |model gain - transistor gain| at 2.44 GHz in dB, with a limit of
+1 dB.
 
 | corner | in place | without Cn2 | without Cn2 and its wiring across | without Cn1 | without the extracted wiring |
 |---|---|---|---|---|---|
@@ -199,8 +205,14 @@ limit of 1 dB.
 <!-- begin linearity_model -->
 ## The model against the transistors
 
-Made by `make sweep-model` (signoff sim sweeps/model.toml ...). Gain and NF at 2.44 GHz and input P1dB of the model and of the transistors
-(extracted core), each at every corner, from the model bench, and the model's input IP3 from
+Made by `make sweep-model`, from the run
+
+```
+signoff sim sweeps/model.toml model_linearity model_no_cn2 model_no_cn2_wiring model_no_cn1 model_no_wiring --corner tt_027C_1v80,ss_085C_1v71,ss_n40C_1v71,ff_n40C_1v89,ff_085C_1v71 --out build/sweeps/model
+```
+
+Gain and NF at 2.44 GHz and input P1dB of the model and of the transistors (extracted core),
+each at every corner, from the model bench, and the model's input IP3 from
 two tones at 2.44 and 2.45 GHz of -40 and -34 dBm each, as the iip3 bench drives the
 transistors. The transistors' IIP3 at tt_027C_1v80 is in the section Linearity on the
 transistors.
