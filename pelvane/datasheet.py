@@ -5,7 +5,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from pelvane import measure
+from pelvane import cncorners, measure
 from pelvane.measure import MeasurementError
 from pelvane.record import record
 
@@ -77,14 +77,6 @@ def limits():
     return found
 
 
-def corner_names():
-    names = []
-    for path in ("signoff/pelvane.limits.toml", "signoff/pelvane.toml"):
-        with open(ROOT / path, "rb") as handle:
-            names += [corner["name"] for corner in tomllib.load(handle).get("corner", [])]
-    return names
-
-
 def table(runs, bounds, corners):
     lines = ["| figure | limit | " + " | ".join(corners) + " |", "|---" * (len(corners) + 2) + "|"]
     for config, row, label, digits in ROWS:
@@ -113,7 +105,7 @@ def table(runs, bounds, corners):
 def main(argv=None):
     try:
         runs = {config: read_values(path) for config, path in RUNS.items()}
-        record("results", table(runs, limits(), corner_names()), DATASHEET)
+        record("results", table(runs, limits(), cncorners.corners("signoff/pelvane.toml")), DATASHEET)
     except (MeasurementError, OSError) as error:
         print(f"datasheet: error: {error}", file=sys.stderr)
         return 1

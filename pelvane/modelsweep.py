@@ -3,10 +3,9 @@
 import argparse
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
-from pelvane import model
+from pelvane import cncorners, model
 from pelvane.measure import MeasurementError
 from pelvane.record import record
 
@@ -23,17 +22,6 @@ TERMS = {
     "model_no_cn1": "without Cn1",
     "model_no_wiring": "without the extracted wiring",
 }
-
-
-def corners():
-    """Corner names of the amplifier's configuration, locked ones first."""
-    names = []
-    for path in ("signoff/pelvane.limits.toml", "signoff/pelvane.toml"):
-        with open(ROOT / path, "rb") as handle:
-            names += [corner["name"] for corner in tomllib.load(handle).get("corner", [])]
-    if not names:
-        raise MeasurementError("no corners in signoff/pelvane.toml")
-    return names
 
 
 def bench_figures(out, bench, corner):
@@ -79,7 +67,7 @@ def main(argv=None):
                         help="record the runs already in build/sweeps/model")
     args = parser.parse_args(argv)
     try:
-        names = corners()
+        names = cncorners.corners("signoff/pelvane.toml")
         command = ["signoff", "sim", CONFIG, *TERMS, "--corner", ",".join(names),
                    "--out", str(OUT.relative_to(ROOT))]
         if not args.reuse:
