@@ -40,10 +40,11 @@ def simulate(benches, corners, out):
 
 
 def revision():
-    """Short commit of the tree that ran, marked when it has changes not committed."""
+    """Short commit of the tree that ran, marked when it has changes not committed. The
+    records and plots under doc/ are left out, since a sweep writes them and they feed no run."""
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                           capture_output=True, text=True)
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
+                            ":!doc"], capture_output=True, text=True)
     if head.returncode != 0:
         return "an unknown commit"
     return head.stdout.strip() + (" with changes not committed" if dirty.stdout.strip() else "")

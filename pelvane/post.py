@@ -351,8 +351,8 @@ def post_iip3(folder, out):
     powers lie where the fundamental rises 1 dB a dB and the products 3 dB a dB.
 
     The input power is the available power of one tone from the 100-ohm source, and each
-    product is referred to the tone beside it. The lower of the two sides at either power
-    is taken."""
+    product is referred to the tone beside it. The lowest of the intercepts of the two sides
+    at the two powers is taken."""
     files = sorted(folder.glob("iip3_*.txt"))
     if len(files) != 2:
         raise MeasurementError(f"{folder}: {len(files)} two-tone files, expected 2")
