@@ -8,6 +8,7 @@ VDD VDD 0 {vdd}
 VPD PD 0 0
 
 * 100-ohm differential source, two tones of equal available power in series per side
+* pin_dbm is the available power of one tone, the usual convention for IIP3.
 VSP1 SP1 0 dc 0 sin(0 {vtone/2} 2.44e9)
 VSP2 SP SP1 dc 0 sin(0 {vtone/2} 2.45e9)
 VSN1 SN1 0 dc 0 sin(0 {-vtone/2} 2.44e9)
