@@ -109,6 +109,13 @@ and 2.45 GHz give an input IP3 of -8.36 dBm at tt_027C_1v80, 9.6 dB above the in
 with the third-order products rising 3.02 dB a dB between -40 and -34 dBm a tone (section
 Linearity on the transistors of the sweep record).
 
+The bias holds under a large tone. With each power held for 1 us at tt_027C_1v80 and
+ss_n40C_1v71, the tail gate B2 lies up to 15 mV below rest over the first 10 ns, and every
+bias net ends the microsecond within 0.7 mV of rest. The P1dB of the last
+cycles is 0.14 to 0.19 dB above that of the first 10 ns, where the p1db bench measures, so
+the row's figure errs on the safe side (section Compression over a microsecond of the sweep
+record).
+
 ## Power-down and start-up
 
 With PD high, the bias block turns its mirrors off, holds IB1 at VSS, and a high-Vt switch
