@@ -2,7 +2,6 @@
 
 import argparse
 import csv
-import io
 import subprocess
 import sys
 import time
@@ -55,17 +54,6 @@ def bench_folder(out, bench, corner):
     if not folder.is_dir():
         raise MeasurementError(f"{folder}: no run folder; the {bench} bench did not run at {corner}")
     return folder
-
-
-def post_figures(function, folder):
-    """Figures that a post prints for a run folder, as name -> value."""
-    text = io.StringIO()
-    function(folder, text)
-    figures = {}
-    for line in text.getvalue().splitlines():
-        name, _, value = line.partition("=")
-        figures[name.strip()] = float(value)
-    return figures
 
 
 # compression curve
@@ -171,7 +159,7 @@ def transistors(out, curve_path, png_path):
 
     # two tones
     try:
-        figures = post_figures(post.post_iip3, bench_folder(out, "iip3", TYPICAL))
+        figures = post.post_figures(post.post_iip3, bench_folder(out, "iip3", TYPICAL))
         rows += [("IIP3, worse side", f"{figures['iip3_dbm']:.2f} dBm"),
                  ("IIP3 from the product at 2.43 GHz", f"{figures['iip3_low_dbm']:.2f} dBm"),
                  ("IIP3 from the product at 2.46 GHz", f"{figures['iip3_high_dbm']:.2f} dBm"),

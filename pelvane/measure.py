@@ -303,6 +303,12 @@ def checked_record(t, v):
     return t[keep], v[keep]
 
 
+def spline_from(t, v, start):
+    """Cubic spline of a checked record from just before start, and the median step there."""
+    first = max(np.searchsorted(t, start) - 2, 0)
+    return CubicSpline(t[first:], v[first:]), np.median(np.diff(t[first:]))
+
+
 def fundamental(t, v, f0, cycles, points_per_cycle=None):
     """Peak phasor of f0 over the last whole cycles of a transient, cos reference at t = 0."""
     if cycles < 1 or int(cycles) != cycles:
@@ -317,14 +323,12 @@ def fundamental(t, v, f0, cycles, points_per_cycle=None):
             f"record of {(t[-1] - t[0]) / period:.2f} cycles is shorter than {cycles}")
 
     # resample the window uniformly
-    first = max(np.searchsorted(t, start) - 2, 0)
-    window_t, window_v = t[first:], v[first:]
+    spline, median = spline_from(t, v, start)
     if points_per_cycle is None:
-        median = np.median(np.diff(window_t))
         points_per_cycle = int(np.clip(np.ceil(4 * period / median), 64, 4096))
     samples = cycles * points_per_cycle
     grid = start + np.arange(samples) * (cycles * period / samples)
-    resampled = CubicSpline(window_t, window_v)(grid)
+    resampled = spline(grid)
 
     return 2.0 / samples * np.sum(resampled * np.exp(-2j * np.pi * f0 * grid))
 
@@ -379,9 +383,7 @@ def tone_phasors(t, v, frequencies, window, windows=1):
             f"of {window * 1e9:g} ns")
 
     # resample uniformly, at least 4 points a simulator step and 32 a cycle of the highest tone
-    first = max(np.searchsorted(t, start) - 2, 0)
-    spline = CubicSpline(t[first:], v[first:])
-    median = np.median(np.diff(t[first:]))
+    spline, median = spline_from(t, v, start)
     samples = int(max(np.ceil(4 * window / median), np.ceil(32 * cycles.max())))
     phasors = np.empty((windows, len(frequencies)), dtype=complex)
     for index in range(windows):

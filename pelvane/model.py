@@ -268,17 +268,7 @@ def simulate(folder, deck, name):
     errors = [line for line in log.splitlines() if re.match(r"^\s*error", line, re.I)]
     if result.returncode != 0 or errors:
         raise MeasurementError(f"ngspice failed on {path}: {errors[:3] or result.returncode}")
-    return figures(log)
-
-
-def figures(log):
-    values = {}
-    for match in re.finditer(r"^([a-z0-9_.]+) = (\S+)\s*$", log, re.M | re.I):
-        try:
-            values[match.group(1).lower()] = float(match.group(2))
-        except ValueError:
-            raise MeasurementError(f"figure {match.group(1)} is not a number: {match.group(2)}")
-    return values
+    return post.figures(log)
 
 
 def need(values, names, where):
@@ -478,23 +468,9 @@ def amplifier_runs(folder, header, body, vdd, dut, cell, load, linearity, interc
                               source=source, dut=dut, cell=cell, load=load,
                               analyses=analyses.format(powers=" ".join(map(str, powers))))
         simulate(folder, deck, name)
-        captured = _Capture()
-        measure_run(folder, captured)
-        result[figure], = need(captured.values, [figure], f"the {cell} {name} run")
+        result[figure], = need(post.post_figures(measure_run, folder), [figure],
+                               f"the {cell} {name} run")
     return result
-
-
-class _Capture:
-    """Figures printed by a post function."""
-
-    def __init__(self):
-        self.values = {}
-
-    def write(self, text):
-        self.values.update(figures(text))
-
-    def flush(self):
-        pass
 
 
 def run(folder, header, netlist_path, vdd, drop=(), linearity=True, intercept=False,

@@ -5,7 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from pelvane import cncorners, model
+from pelvane import cncorners, model, post
 from pelvane.measure import MeasurementError
 from pelvane.record import record
 
@@ -28,7 +28,7 @@ def bench_figures(out, bench, corner):
     log = Path(out) / "spec" / bench / corner / "command.log"
     if not log.is_file():
         raise MeasurementError(f"{log}: no run of {bench} at {corner}")
-    values = model.figures(log.read_text())
+    values = post.figures(log.read_text())
     model.need(values, ["gain_err_db", "gain_model_db", "gain_transistors_db"], f"{bench} at {corner}")
     return values
 

@@ -1,6 +1,8 @@
 # Pelvane bench post-processing
 
 import argparse
+import io
+import math
 import os
 import re
 import sys
@@ -44,6 +46,32 @@ NOISE_PARTS = re.compile(
 
 def emit(name, value, out):
     print(f"{name} = {value:.6g}", file=out)
+
+
+def figures(text):
+    """Figures printed as name = number, each name once; other lines are passed over."""
+    found = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"\s*([\w.]+)\s*=\s*(\S+)\s*", line)
+        if not match:
+            continue
+        name, value = match.groups()
+        if name in found:
+            raise MeasurementError(f"figure {name} printed twice")
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise MeasurementError(f"figure {name} is not a number: {value!r}") from None
+        if not math.isfinite(found[name]):
+            raise MeasurementError(f"figure {name} is {value}")
+    return found
+
+
+def post_figures(function, folder):
+    """Figures that a post function prints for a run folder."""
+    text = io.StringIO()
+    function(folder, text)
+    return figures(text.getvalue())
 
 
 def run_folder(folder):

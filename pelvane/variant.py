@@ -1,9 +1,7 @@
 # Benches on variant circuits
 
 import argparse
-import io
 import json
-import math
 import re
 import subprocess
 import sys
@@ -24,25 +22,6 @@ COIL_CAPACITANCES = (20e-15, 40e-15, 60e-15)
 COIL_BENCHES = ("ac_wide", "noise")
 
 NEUTRALIZATION_BENCHES = ("ac_wide", "sp", "noise")
-
-
-def figures(text):
-    """Figures printed as name = number, each name once."""
-    found = {}
-    for line in text.splitlines():
-        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
-        if not match:
-            continue
-        name, value = match.groups()
-        if name in found:
-            raise MeasurementError(f"figure {name} printed twice")
-        try:
-            found[name] = float(value)
-        except ValueError:
-            raise MeasurementError(f"figure {name} is not a number: {value!r}") from None
-        if not math.isfinite(found[name]):
-            raise MeasurementError(f"figure {name} is {value}")
-    return found
 
 
 # variant cells
@@ -134,9 +113,7 @@ def run_variant(folder, benches, cells, header):
         prepare(where, bench, cells, header)
         print(f"simulating {where}", flush=True)
         simulate(where)
-        out = io.StringIO()
-        post.POSTS[bench](where, out)
-        for name, value in figures(out.getvalue()).items():
+        for name, value in post.post_figures(post.POSTS[bench], where).items():
             if name in found:
                 raise MeasurementError(f"figure {name} comes from two benches")
             found[name] = value

@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from pelvane import model
+from pelvane import model, post
 from pelvane.measure import MeasurementError
 
 CORE = """* core
@@ -81,10 +81,10 @@ def test_device_with_a_swapped_sign_fails():
 
 
 def test_figures_read_and_fail_on_garbled_lines():
-    values = model.figures("Doing analysis\nm1.gm = 0.0197\ngain_db = 23.5\n")
+    values = post.figures("Doing analysis\nm1.gm = 0.0197\ngain_db = 23.5\n")
     assert values == {"m1.gm": 0.0197, "gain_db": 23.5}
     with pytest.raises(MeasurementError):
-        model.figures("m1.gm = 1.2.3\n")
+        post.figures("m1.gm = 1.2.3\n")
     with pytest.raises(MeasurementError):
         model.need({"gain_db": 23.5}, ["gain_db", "inoise"], "a run")
 

@@ -5,7 +5,7 @@ import re
 
 import pytest
 
-from pelvane import variant
+from pelvane import post, variant
 from pelvane.measure import MeasurementError
 
 COILS = variant.schematic("pelvane_coils")
@@ -111,14 +111,14 @@ def test_bench_without_post_fails(tmp_path):
 
 def test_printed_figures():
     print("name = number lines, other lines ignored")
-    found = variant.figures("gain_min_db = 23.34\nsimulating\nnf_db = 2.9\n")
+    found = post.figures("gain_min_db = 23.34\nsimulating\nnf_db = 2.9\n")
     assert found == {"gain_min_db": 23.34, "nf_db": 2.9}
     with pytest.raises(MeasurementError, match="twice"):
-        variant.figures("nf_db = 2.9\nnf_db = 3.0\n")
+        post.figures("nf_db = 2.9\nnf_db = 3.0\n")
     with pytest.raises(MeasurementError, match="not a number"):
-        variant.figures("nf_db = 2.9?\n")
+        post.figures("nf_db = 2.9?\n")
     with pytest.raises(MeasurementError, match="nf_db is nan"):
-        variant.figures("nf_db = nan\n")
+        post.figures("nf_db = nan\n")
 
 
 def test_command_without_signoff_fails(monkeypatch):
