@@ -11,7 +11,7 @@ import numpy as np
 
 from pelvane import measure, post
 from pelvane.measure import MeasurementError
-from pelvane.record import record
+from pelvane.record import commit, record
 
 CONFIG = "sweeps/linearity.toml"
 TYPICAL = "tt_027C_1v80"
@@ -30,23 +30,12 @@ def simulate(benches, corners, out):
     command = ["signoff", "sim", CONFIG, *benches, "--corner", ",".join(corners), "-j", "2",
                "--out", str(out)]
     print("running " + " ".join(command), flush=True)
-    commit = revision()
+    revision = commit()
     start = time.monotonic()
     result = subprocess.run(command, capture_output=True, text=True)
     minutes = (time.monotonic() - start) / 60
     print(result.stdout, result.stderr, flush=True)
-    return " ".join(command), commit, result.returncode, minutes
-
-
-def revision():
-    """Short commit of the tree that ran, marked when it has changes not committed. The
-    records and plots under doc/ are left out, since a sweep writes them and they feed no run."""
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
-                            ":!doc"], capture_output=True, text=True)
-    if head.returncode != 0:
-        return "an unknown commit"
-    return head.stdout.strip() + (" with changes not committed" if dirty.stdout.strip() else "")
+    return " ".join(command), revision, result.returncode, minutes
 
 
 def bench_folder(out, bench, corner):
@@ -134,9 +123,9 @@ def plot_curve(curve_path, png_path):
 
 def transistors(out, curve_path, png_path):
     """Input P1dB and IIP3 of the amplifier at the typical corner; the record's text."""
-    command, commit, status, minutes = simulate(["p1db_curve", "iip3"], [TYPICAL], out)
+    command, revision, status, minutes = simulate(["p1db_curve", "iip3"], [TYPICAL], out)
     lines = ["## Linearity on the transistors", "",
-             f"Made by `make sweep-linearity` with `{command}` at commit {commit}, in "
+             f"Made by `make sweep-linearity` with `{command}` at commit {revision}, in "
              f"{minutes:.1f} minutes. The core is drawn and extracted, and the other four blocks "
              "are schematics. The input power is the available power from the 100-ohm source, "
              "of one tone in the two-tone run.", ""]
@@ -265,9 +254,9 @@ def corner_sentences(corner, verdict):
 
 def long_sweep(out):
     """P1dB with each power held 1 us at the typical and compression corners; the record's text."""
-    command, commit, status, minutes = simulate(["p1db_long"], list(LONG_CORNERS), out)
+    command, revision, status, minutes = simulate(["p1db_long"], list(LONG_CORNERS), out)
     lines = ["## Compression over a microsecond", "",
-             f"Made by `make sweep-p1db-long` with `{command}` at commit {commit}, in "
+             f"Made by `make sweep-p1db-long` with `{command}` at commit {revision}, in "
              f"{minutes:.1f} minutes. The core is drawn and extracted, and the other four blocks "
              "are schematics.", "",
              "Each input power is held for 1 us from the operating point at rest. The first "

@@ -1,6 +1,7 @@
 # Sections of the sweep record
 
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -12,6 +13,17 @@ TITLE = """# Pelvane sweeps
 The sections below are written by the make targets named in each, from the runs they
 name. Each target rewrites its own section and leaves the others as they are.
 """
+
+
+def commit():
+    """Short hash of the commit a sweep ran on, marked where files outside doc/ differ. The
+    records and plots under doc/ are left out, since a sweep writes them and they feed no run."""
+    def git(*arguments):
+        return subprocess.run(["git", *arguments], cwd=RECORD.parent.parent, capture_output=True,
+                              text=True).stdout.strip()
+    head = git("rev-parse", "--short", "HEAD") or "unknown"
+    changed = git("status", "--porcelain", "--untracked-files=no", "--", ".", ":(exclude)doc")
+    return head + (" with uncommitted changes" if changed else "")
 
 
 def section_pattern(name):

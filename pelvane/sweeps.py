@@ -15,7 +15,7 @@ import numpy as np
 
 from pelvane import cncorners, measure, variant, wideband
 from pelvane.measure import MeasurementError
-from pelvane.record import record
+from pelvane.record import commit, record
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "sweeps/pelvane.toml"
@@ -60,16 +60,6 @@ def simulate(name, benches, corners, samples=0):
     (ROOT / OUT).mkdir(parents=True, exist_ok=True)
     (ROOT / OUT / f"{name}.log").write_text(output)
     return Run(command, ROOT / folder, process.returncode, output)
-
-
-def commit():
-    """Short hash of the commit the sweep ran on, marked where files outside doc/ differ."""
-    def git(*arguments):
-        return subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True,
-                              text=True).stdout.strip()
-    head = git("rev-parse", "--short", "HEAD") or "unknown"
-    changed = git("status", "--porcelain", "--untracked-files=no", "--", ".", ":(exclude)doc")
-    return head + (" with uncommitted changes" if changed else "")
 
 
 def provenance(target, run):
