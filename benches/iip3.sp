@@ -3,9 +3,10 @@ Pelvane input third-order intercept, two tones
 .param pin_dbm=-40
 .param vtone={sqrt(8*100*1e-3*pow(10, pin_dbm/10))}
 
-* supply, power-down off
-VDD VDD 0 {vdd}
-VPD PD 0 0
+* supply on the board, through the package; power-down off
+VDD VDDB 0 {vdd}
+Xpackage VDDB 0 VDD VSS VSS1 pelvane_package
+VPD PD VSS 0
 
 * 100-ohm differential source, two tones of equal available power in series per side
 * pin_dbm is the available power of one tone, the usual convention for IIP3.
@@ -16,12 +17,12 @@ VSN2 SN SN1 dc 0 sin(0 {-vtone/2} 2.45e9)
 RSP SP RFINP 50
 RSN SN RFINN 50
 
-* amplifier and mixer-input model
-Xdut RFINP RFINN OUTP OUTN PD VDD 0 pelvane
-RMP OUTP 0 2k
-CMP OUTP 0 100f
-RMN OUTN 0 2k
-CMN OUTN 0 100f
+* amplifier and mixer-input model, on the chip's ground
+Xdut RFINP RFINN OUTP OUTN PD VDD VSS VSS1 pelvane
+RMP OUTP VSS 2k
+CMP OUTP VSS 100f
+RMN OUTN VSS 2k
+CMN OUTN VSS 100f
 
 .control
 set num_threads=1

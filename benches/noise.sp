@@ -1,9 +1,10 @@
 Pelvane noise figure
 .include cells/pelvane.spice
 
-* supply, power-down off
-VDD VDD 0 {vdd}
-VPD PD 0 0
+* supply on the board, through the package; power-down off
+VDD VDDB 0 {vdd}
+Xpackage VDDB 0 VDD VSS VSS1 pelvane_package
+VPD PD VSS 0
 
 * 100-ohm differential source, noiseless here
 * The post adds the source's noise at 290 K. A resistor's instance temp gave the
@@ -13,12 +14,12 @@ RSP SP RFINP 50 noisy=0
 RSN SN RFINN 50 noisy=0
 RREF SN 0 1g noisy=0
 
-* amplifier and mixer-input model; the mixer's own noise is not the amplifier's
-Xdut RFINP RFINN OUTP OUTN PD VDD 0 pelvane
-RMP OUTP 0 2k noisy=0
-CMP OUTP 0 100f
-RMN OUTN 0 2k noisy=0
-CMN OUTN 0 100f
+* amplifier and mixer-input model, on the chip's ground; the mixer's own noise is not the amplifier's
+Xdut RFINP RFINN OUTP OUTN PD VDD VSS VSS1 pelvane
+RMP OUTP VSS 2k noisy=0
+CMP OUTP VSS 100f
+RMN OUTN VSS 2k noisy=0
+CMN OUTN VSS 100f
 
 .control
 set num_threads=1

@@ -3,9 +3,10 @@ Pelvane compression over a microsecond, with the bias nets
 .param pin_dbm=-40
 .param vpeak={sqrt(8*100*1e-3*pow(10, pin_dbm/10))}
 
-* supply, power-down off
-VDD VDD 0 {vdd}
-VPD PD 0 0
+* supply on the board, through the package; power-down off
+VDD VDDB 0 {vdd}
+Xpackage VDDB 0 VDD VSS VSS1 pelvane_package
+VPD PD VSS 0
 
 * 100-ohm differential source
 VSP SP 0 dc 0 sin(0 {vpeak/2} 2.44e9)
@@ -13,12 +14,12 @@ VSN SN 0 dc 0 sin(0 {-vpeak/2} 2.44e9)
 RSP SP RFINP 50
 RSN SN RFINN 50
 
-* amplifier and mixer-input model
-Xdut RFINP RFINN OUTP OUTN PD VDD 0 pelvane
-RMP OUTP 0 2k
-CMP OUTP 0 100f
-RMN OUTN 0 2k
-CMN OUTN 0 100f
+* amplifier and mixer-input model, on the chip's ground
+Xdut RFINP RFINN OUTP OUTN PD VDD VSS VSS1 pelvane
+RMP OUTP VSS 2k
+CMP OUTP VSS 100f
+RMN OUTN VSS 2k
+CMN OUTN VSS 100f
 
 .control
 set num_threads=1

@@ -1,22 +1,23 @@
 Pelvane supply current in power-down
 .include cells/pelvane.spice
 
-* supply up, then power-down asserted
+* supply up on the board, through the package, then power-down asserted
 * Floating nodes charge through leakage for tens of microseconds after PD rises,
 * so the current is taken over the last 50 us of a millisecond.
-VDD VDD 0 {vdd}
-VPD PD 0 pwl(0 0 2u 0 2.1u {vdd} 1m {vdd})
+VDD VDDB 0 {vdd}
+Xpackage VDDB 0 VDD VSS VSS1 pelvane_package
+VPD PD VSS pwl(0 0 2u 0 2.1u {vdd} 1m {vdd})
 
 * 100-ohm differential source, no signal
 RSP RFINP 0 50
 RSN RFINN 0 50
 
-* amplifier and mixer-input model
-Xdut RFINP RFINN OUTP OUTN PD VDD 0 pelvane
-RMP OUTP 0 2k
-CMP OUTP 0 100f
-RMN OUTN 0 2k
-CMN OUTN 0 100f
+* amplifier and mixer-input model, on the chip's ground
+Xdut RFINP RFINN OUTP OUTN PD VDD VSS VSS1 pelvane
+RMP OUTP VSS 2k
+CMP OUTP VSS 100f
+RMN OUTN VSS 2k
+CMN OUTN VSS 100f
 
 .control
 set num_threads=1

@@ -1,6 +1,6 @@
 * Pelvane top
-.subckt pelvane RFINP RFINN OUTP OUTN PD VDD VSS
-Xcoils RFINP RFINN PADP PADN S1P S1N D2P D2N VDD VSS pelvane_coils
+.subckt pelvane RFINP RFINN OUTP OUTN PD VDD VSS VSS1
+Xcoils RFINP RFINN PADP PADN S1P S1N D2P D2N VDD VSS1 pelvane_coils
 Xmatch PADP PADN GP GN VSS pelvane_match
 Xcore GP GN S1P S1N D2P D2N IB1 IB2 VDD VSS pelvane_core
 Xbuffer D2P D2N OUTP OUTN IB3 PD VDD VSS pelvane_buffer

@@ -1,5 +1,5 @@
 * Pelvane off-core coils
-.subckt pelvane_coils RFINP RFINN PADP PADN S1P S1N D2P D2N VDD VSS
+.subckt pelvane_coils RFINP RFINN PADP PADN S1P S1N D2P D2N VDD VSS1
 .param w0={6.283185307*2.44e9} q_gate=20 q_coil=12
 .param lg=9.4n ls=1.6n ld=20n
 
@@ -9,11 +9,13 @@ Rlga LGXP PADP {w0*lg/q_gate}
 Lgb RFINN LGXN {lg}
 Rlgb LGXN PADN {w0*lg/q_gate}
 
-* degeneration coils
+* degeneration coils, to stage 1's own ground pin
+* With the sources on the chip's VSS, the VSS bond wire sat in stage 1's common-mode
+* degeneration and common-mode K fell below 1 with 2 nH in it.
 Lsa S1P LSXP {ls} $ input real part; more costs gain and noise
-Rlsa LSXP VSS {w0*ls/q_coil}
+Rlsa LSXP VSS1 {w0*ls/q_coil}
 Lsb S1N LSXN {ls}
-Rlsb LSXN VSS {w0*ls/q_coil}
+Rlsb LSXN VSS1 {w0*ls/q_coil}
 
 * stage 2 load coils
 Lda D2P LDXP {ld} $ loaded Q near 1.3 with Rq; the band sits on the broad peak (2.85 GHz)

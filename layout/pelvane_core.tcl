@@ -1283,6 +1283,13 @@ set core(cd_clearance) 3.5
 set core(mim_margin) 0.2
 set core(mim_contact_reach) 1.66
 
+# damping resistors, one beside each decoupling plate
+set core(rd_width) 5.73
+set core(rd_length) 1.0
+set core(rd_clearance) 1.0
+set core(rd_lift) 2.0
+set core(vss_column_width) 1.4
+
 # Draw the core: stage 1 at the bottom, stage 2 above it, both on the axis
 # x = 0, and a column of decoupling plates on the right. Returns the outline.
 proc core_draw {} {
@@ -1356,16 +1363,41 @@ proc core_draw {} {
         error "core: the decoupling column is taller than the core; widen the gap"
     }
 
-    # bottom plates to a VSS strap in metal 2, tied to both VSS rails
+    # bottom plates joined by a strap in metal 2
     set strap_x1 [expr {$cd_right - 1.0}]
     paint_rect metal2 $strap_x1 0 $right [expr {$cd_top - 1.0}]
     foreach bottom $cd_bottoms {
         via_at via2 [expr {$cd_right + 0.2}] [expr {$bottom + 1.0}] [expr {$cd_right + 1.0}] [expr {$bottom + $core(cd_size) - 1.0}]
     }
+
+    # Damp the plates against the bond wires with a resistor from the strap to VSS
+    # beside each plate: bottom head to the strap, top head to a VSS column.
+    set rd_left [expr {$right + $core(rd_clearance)}]
+    foreach bottom $cd_bottoms k {1 2 3 4} {
+        set name rd$k
+        generate_device $name sky130_fd_pr__res_high_po_5p73 w $core(rd_width) l $core(rd_length) guard 0
+        place_cell $name $rd_left [expr {$bottom + $core(rd_lift)}]
+        lassign [s2_bbox $name] x1 y1 x2 y2
+        set head [expr {($y2 - $y1 - $core(rd_length)) / 2.0}]
+        set low [expr {$y1 + $head / 2.0}]
+        set high [expr {$y2 - $head / 2.0}]
+        paint_rect metal2 $strap_x1 [expr {$low - 0.3}] [expr {$x1 + 1.0}] [expr {$low + 0.3}]
+        via_at via1 [expr {$x1 + 0.3}] [expr {$low - 0.2}] [expr {$x2 - 0.3}] [expr {$low + 0.2}]
+        lappend rd_highs $high
+        set rd_right $x2
+    }
+    set column_left [expr {$rd_right + $core(rd_clearance)}]
+    set right [expr {$column_left + $core(vss_column_width)}]
+    foreach high $rd_highs {
+        paint_rect metal1 [expr {$rd_left + 0.3}] [expr {$high - 0.3}] $right [expr {$high + 0.3}]
+    }
+
+    # VSS column on the right, tied to both VSS rails
+    set vss_top [expr {max([lindex $vss2 3], [lindex $rd_highs end] + 0.3)}]
+    paint_rect metal1 $column_left 0 $right $vss_top
     foreach rail [list $vss1 $vss2] x1 [list $s1_right $s2_right] {
         lassign $rail rx1 ry1 rx2 ry2
         paint_rect metal1 $x1 $ry1 $right $ry2
-        via_at via1 [expr {$strap_x1 + 0.1}] [expr {$ry1 + 0.2}] [expr {$right - 0.1}] [expr {$ry2 - 0.2}]
     }
 
     puts "core: VDD straps"

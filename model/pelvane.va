@@ -3,9 +3,9 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module pelvane(rfinp, rfinn, outp, outn, pd, vdd, vss);
-    inout rfinp, rfinn, outp, outn, pd, vdd, vss;
-    electrical rfinp, rfinn, outp, outn, pd, vdd, vss;
+module pelvane(rfinp, rfinn, outp, outn, pd, vdd, vss, vss1);
+    inout rfinp, rfinn, outp, outn, pd, vdd, vss, vss1;
+    electrical rfinp, rfinn, outp, outn, pd, vdd, vss, vss1;
     electrical lgp, lgn, padp, padn, gxp, gxn, gp, gn, s1p, s1n, lsp, lsn;
     electrical d1p, d1n, s2p, s2n, t2p, t2n, d2p, d2n, ldp, ldn;
 
@@ -145,11 +145,11 @@ module pelvane(rfinp, rfinn, outp, outn, pd, vdd, vss);
         I(gp, vss) <+ V(gp, vss)/rb + white_noise(four_kt/rb, "rb");
         I(gn, vss) <+ V(gn, vss)/rb + white_noise(four_kt/rb, "rb");
 
-        // degeneration coils
+        // degeneration coils, to stage 1's own ground
         V(coil_sp) <+ ls*ddt(I(coil_sp));
         V(coil_sn) <+ ls*ddt(I(coil_sn));
-        I(lsp, vss) <+ V(lsp, vss)/rls + white_noise(four_kt/rls, "ls");
-        I(lsn, vss) <+ V(lsn, vss)/rls + white_noise(four_kt/rls, "ls");
+        I(lsp, vss1) <+ V(lsp, vss1)/rls + white_noise(four_kt/rls, "ls");
+        I(lsn, vss1) <+ V(lsn, vss1)/rls + white_noise(four_kt/rls, "ls");
 
         // stage 1: drains swing about VDD, sources about VSS
         vgs1p = V(gp, s1p);

@@ -64,19 +64,20 @@ CIRCUIT = """{title}
 .include {header}
 {body}
 
-* supply, power-down off
-VDD VDD 0 {vdd:g}
-VPD PD 0 0
+* supply on the board, through the package; power-down off
+VDD VDDB 0 {vdd:g}
+Xpackage VDDB 0 VDD VSS VSS1 pelvane_package
+VPD PD VSS 0
 
 * 100-ohm differential source
 {source}
 
-* amplifier and mixer-input model
-{dut} RFINP RFINN OUTP OUTN PD VDD 0 {cell}
-RMP OUTP 0 2k noisy=0
-CMP OUTP 0 100f
-RMN OUTN 0 2k noisy=0
-CMN OUTN 0 100f
+* amplifier and mixer-input model, on the chip's ground
+{dut} RFINP RFINN OUTP OUTN PD VDD VSS VSS1 {cell}
+RMP OUTP VSS 2k noisy=0
+CMP OUTP VSS 100f
+RMN OUTN VSS 2k noisy=0
+CMN OUTN VSS 100f
 
 .control
 set num_threads=1
@@ -98,7 +99,7 @@ let inoise = inoise_spectrum
 echo "inoise = $&inoise"
 """
 
-LARGE_SIGNAL = """save v(outp) v(outn) v(sp) v(sn) i(VDD) v(VDD)
+LARGE_SIGNAL = """save v(outp) v(outn) v(sp) v(sn) i(VDD) v(VDDB)
 let index = 0
 foreach pin {powers}
   alterparam pin_dbm = $pin
@@ -106,7 +107,7 @@ foreach pin {powers}
   tran 2p 10n 0 5p
   let vout = v(outp) - v(outn)
   let vsrc = v(sp) - v(sn)
-  let psupply = -v(VDD)*i(VDD)
+  let psupply = -v(VDDB)*i(VDD)
   set file = p1db_{{$&index}}.txt
   wrdata $file vout vsrc psupply
   let index = index + 1
@@ -181,14 +182,23 @@ echo "sid = $&sid"
 
 # netlists
 
+def cell_pattern(cell):
+    return re.compile(rf"^\.subckt\s+{re.escape(cell)}\b.*?^\.ends\b[^\n]*\n?", re.S | re.M | re.I)
+
+
+def cell_text(text, cell, where="the netlist"):
+    """One subcircuit of a netlist, .subckt to .ends."""
+    match = cell_pattern(cell).search(text)
+    if not match:
+        raise MeasurementError(f"no subcircuit {cell} in {where}")
+    return match.group(0)
+
+
 def replace_cell(text, cell, replacement):
     """The netlist with the subcircuit cell swapped for replacement's."""
-    pattern = re.compile(rf"^\.subckt\s+{re.escape(cell)}\b.*?^\.ends\b[^\n]*\n?", re.S | re.M | re.I)
-    if not pattern.search(text):
-        raise MeasurementError(f"no subcircuit {cell} in the netlist")
-    if not pattern.search(replacement):
-        raise MeasurementError(f"no subcircuit {cell} in its schematic")
-    return pattern.sub(lambda match: pattern.search(replacement).group(0), text, count=1)
+    cell_text(text, cell)
+    new = cell_text(replacement, cell, "its schematic")
+    return cell_pattern(cell).sub(lambda match: new, text, count=1)
 
 
 def cell_lines(text, cell):
@@ -498,8 +508,9 @@ def run(folder, header, netlist_path, vdd, drop=(), linearity=True, intercept=Fa
 
     # run the model and the transistors
     osdi = compile_model(folder)
-    model = amplifier_runs(folder / "model", header, model_card(values), vdd, "Ndut",
-                           "pelvane_model", f"pre_osdi {osdi}", linearity, intercept)
+    package = cell_text(simulated, "pelvane_package")
+    model = amplifier_runs(folder / "model", header, model_card(values) + "\n" + package, vdd,
+                           "Ndut", "pelvane_model", f"pre_osdi {osdi}", linearity, intercept)
     (folder / "amplifier.spice").write_text(simulated + "\n" + top)
     transistors = amplifier_runs(folder / "transistors", header, ".include ../amplifier.spice",
                                  vdd, "Xdut", "pelvane", "", linearity)

@@ -36,7 +36,7 @@ SLOPE_PRODUCT = (2.8, 3.2)
 # noise groups of the core, by the nets a device touches
 GATE_BIAS_NETS = {"g1r", "ib1"}
 STAGE2_NETS = {"s2p", "s2n", "t2p", "t2n", "t2r", "b2", "ib2"}
-GROUPS = ["lg", "ls", "m1", "gate_bias", "r1", "stage2", "load", "buffer", "bias", "other"]
+GROUPS = ["lg", "ls", "m1", "gate_bias", "r1", "stage2", "load", "buffer", "bias", "supply", "other"]
 
 # unplaced devices may hold this share of the output noise
 UNPLACED_LIMIT = 0.01
@@ -249,6 +249,8 @@ def core_group(element, ends):
         nets = ends | set(element.nets[2:])
     if nets & GATE_BIAS_NETS:
         return "gate_bias"
+    if netlist.is_resistor(element) and "dec" in nets:
+        return "supply"
     if netlist.is_resistor(element) and "vdd" in nets and nets & {"d1p", "d1n"}:
         return "r1"
     if netlist.is_resistor(element) and "vdd" in nets and nets & {"d2p", "d2n"}:
@@ -269,7 +271,7 @@ def device_group(circuit, cell, element):
             return "lg"
         if "vdd" in nets:
             return "load"
-        if "vss" in nets:
+        if "vss1" in nets:
             return "ls"
     if cell == "pelvane_match" and netlist.is_resistor(element) and nets & {"gp", "gn"}:
         return "gate_bias"
@@ -277,6 +279,8 @@ def device_group(circuit, cell, element):
         return "buffer"
     if cell == "pelvane_bias":
         return "bias"
+    if cell == "pelvane_package":
+        return "supply"
     return None
 
 

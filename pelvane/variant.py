@@ -13,7 +13,7 @@ from pelvane.measure import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = "cells/pelvane.spice"
-SCHEMATICS = ["pelvane_coils", "pelvane_match", "pelvane_buffer", "pelvane_bias"]
+SCHEMATICS = ["pelvane_coils", "pelvane_match", "pelvane_buffer", "pelvane_bias", "pelvane_package"]
 RESULTS = "variants.json"
 
 # coil conditions

@@ -110,23 +110,29 @@ XRba G1R GP VSS sky130_fd_pr__res_high_po w=0.35 l=40
 X20 GN NET_A VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=20
 X21 NET_A G1R VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=20
 C5 NET_A VSS 0.1f
+XRd1 DEC VSS VSS sky130_fd_pr__res_high_po w=5.73 l=1
 .ends pelvane_core
-.subckt pelvane_coils PADP S1P VDD VSS
+.subckt pelvane_coils PADP S1P VDD VSS1
 Rlga LGXP PADP 1
-Rlsa S1P VSS 1
+Rlsa S1P VSS1 1
 .ends pelvane_coils
+.subckt pelvane_package VDDB VSSB VDD VSS
+RVDD VDDB VDD 0.1
+RVSS VSSB VSS 0.1
+.ends pelvane_package
 .subckt pelvane_buffer D2P OUTP VSS
 XM3a VDDF D2P OUTP VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15
 .ends pelvane_buffer
 """
 
 RUN = """* run of a small top level
-.subckt pelvane GP S1P D2P OUTP VDD VSS
+.subckt pelvane GP S1P D2P OUTP VDD VSS VSS1
 Xcore GP GN S1P D2P IB1 VDD VSS pelvane_core
-Xcoils PADP S1P VDD VSS pelvane_coils
+Xcoils PADP S1P VDD VSS1 pelvane_coils
 Xbuffer D2P OUTP VSS pelvane_buffer
 .ends pelvane
-Xdut G S D2 OUT VDD 0 pelvane
+Xpackage VDDB 0 VDD VSS pelvane_package
+Xdut G S D2 OUT VDD VSS VSS1 pelvane
 .control
 meas ac gain_db find gain at=2.44e9
 .endc
@@ -146,7 +152,7 @@ def test_device_paths_resolve_to_cells_and_nets(tmp_path):
         netlist.device_path("i(@m.xdut.xcore.x3.msky130_fd_pr__nfet_01v8[id])"))
     assert (cell, element.name, element.nets) == ("pelvane_core", "x3", ["d2p", "d1p", "s2p", "vss"])
     assert [circuit.node(where, net) for net in element.nets] == [
-        "d2", "xdut.xcore.d1p", "xdut.xcore.s2p", "0"]
+        "d2", "xdut.xcore.d1p", "xdut.xcore.s2p", "vss"]
     cell, element, _ = circuit.resolve(netlist.device_path("onoise.r.xdut.xcoils.rlga"))
     assert (cell, element.nets) == ("pelvane_coils", ["lgxp", "padp"])
 
@@ -185,7 +191,7 @@ def linear_devices(gm, gds, gmb):
     """Node voltages and drain currents of a point and its probe steps, for devices
     with the given small-signal parameters, all at 1 mA."""
     base = {"xdut.xcore.d1p": 1.6, "g": 0.7, "s": 0.0, "xdut.xcore.s2p": 0.8, "d2": 1.75,
-            "out": 1.0, "xdut.xbuffer.vddf": 1.8}
+            "out": 1.0, "xdut.xbuffer.vddf": 1.8, "vss": 0.0}
     moves = {"ipgp": {"g": 2e-3, "xdut.xcore.d1p": -5e-3, "xdut.xcore.s2p": -3e-3},
              "ips1p": {"s": 4e-5, "xdut.xcore.d1p": 1e-4},
              "ipd1p": {"xdut.xcore.d1p": 2e-3, "xdut.xcore.s2p": 1.4e-3, "d2": -1e-4},
@@ -297,7 +303,7 @@ def test_noise_figure_and_shares(tmp_path):
 
 
 def test_noise_groups_by_nets(tmp_path):
-    print("renumbered devices placed by their nets: M1 source first, stage 2, gate bias in pieces")
+    print("renumbered devices placed by their nets: M1 source first, stage 2, gate bias in pieces, supply damping and package")
     write_netlist(tmp_path)
     source = 4 * K_T0 * 100
     devices = {"m.xdut.xcore.x3.msky130_fd_pr__nfet_01v8": 0.3 * source,
@@ -306,10 +312,13 @@ def test_noise_groups_by_nets(tmp_path):
                "r.xdut.xcore.x20.x0.rbody": 0.05 * source,
                "r.xdut.xcore.x21.x0.rbody": 0.05 * source,
                "r.xdut.xcoils.rlga": 0.1 * source,
-               "r.xdut.xcoils.rlsa": 0.05 * source}
+               "r.xdut.xcoils.rlsa": 0.05 * source,
+               "r.xdut.xcore.xrd1.rbody": 0.02 * source,
+               "r.xpackage.rvdd": 0.01 * source}
     write_wrdata(tmp_path / "noise.txt",
                  noise_columns(math.sqrt(sum(devices.values())), devices))
     result = run_post(post.post_noise, tmp_path)
+    assert result["f1_supply"] == pytest.approx(0.03, rel=1e-5)
     assert result["f1_stage2"] == pytest.approx(0.3, rel=1e-5)
     assert result["f1_m1"] == pytest.approx(0.15, rel=1e-5)
     assert result["f1_gate_bias"] == pytest.approx(0.2, rel=1e-5)
