@@ -31,12 +31,12 @@ def fet_pair_admittance(freq, gm, gds, cgs, cgd, cds, g_bias=0.0):
     return y
 
 
-def write_fet_pair(name, g_bias=0.0, **overrides):
-    """Write the analytic pair to tests/cases on a grid that skips 2.44 GHz."""
+def write_fet_pair(folder, name, g_bias=0.0, **overrides):
+    """Write the analytic pair into folder on a grid that skips 2.44 GHz."""
     values = {**FET, **overrides}
     freq = np.linspace(1e9, 4e9, 16)
     s = measure.y_to_s(fet_pair_admittance(freq, g_bias=g_bias, **values))
-    return measure.write_touchstone(CASES / f"{name}.s4p", freq, s)
+    return measure.write_touchstone(folder / f"{name}.s4p", freq, s)
 
 
 def parse_lines(text):
@@ -71,22 +71,22 @@ def test_bottom_plate_loads_one_side():
 # cancelling Cn from a Touchstone file
 
 @pytest.mark.parametrize("fraction, side", [(0.0, "gate"), (0.05, "gate"), (0.05, "drain")])
-def test_cancelling_cn_equals_cgd(fraction, side):
-    path = write_fet_pair("fet_pair")
+def test_cancelling_cn_equals_cgd(fraction, side, tmp_path):
+    path = write_fet_pair(tmp_path, "fet_pair")
     corner = neutralize.analyze_corner("tt", path, F0, None, 1.0, fraction, side)
     print(f"{side} {fraction}: Cn {corner.cn_cancel * 1e15:.3f} fF, Cgd {corner.cgd * 1e15:.3f} fF")
     assert corner.cn_cancel == pytest.approx(FET["cgd"], rel=0.01)
     assert corner.cgd == pytest.approx(FET["cgd"], rel=0.01)
 
 
-def test_cancelling_cn_follows_cgd():
-    path = write_fet_pair("fet_pair_large_cgd", cgd=42e-15)
+def test_cancelling_cn_follows_cgd(tmp_path):
+    path = write_fet_pair(tmp_path, "fet_pair_large_cgd", cgd=42e-15)
     corner = neutralize.analyze_corner("tt", path)
     assert corner.cn_cancel == pytest.approx(42e-15, rel=0.01)
 
 
-def test_neutralization_restores_stability():
-    path = write_fet_pair("fet_pair_biased", g_bias=2e-3)
+def test_neutralization_restores_stability(tmp_path):
+    path = write_fet_pair(tmp_path, "fet_pair_biased", g_bias=2e-3)
     network = measure.read_touchstone(path, ports=4)
     y_pair = neutralize.pair_admittance(network, F0)
     k_bare, _ = neutralize.stability(y_pair, 0.0)
@@ -114,8 +114,8 @@ def test_bottom_plate_changes_k():
     assert k_plate != pytest.approx(k_clean, rel=1e-3)
 
 
-def test_frequency_outside_file():
-    path = write_fet_pair("fet_pair")
+def test_frequency_outside_file(tmp_path):
+    path = write_fet_pair(tmp_path, "fet_pair")
     with pytest.raises(MeasurementError, match="outside"):
         neutralize.analyze_corner("tt", path, freq=5e9)
 
@@ -123,8 +123,8 @@ def test_frequency_outside_file():
 # command line
 
 def test_cli_corners_and_worst(capsys, tmp_path):
-    typical = write_fet_pair("fet_pair")
-    slow = write_fet_pair("fet_pair_slow", cgd=19e-15)
+    typical = write_fet_pair(tmp_path, "fet_pair")
+    slow = write_fet_pair(tmp_path, "fet_pair_slow", cgd=19e-15)
     plot = tmp_path / "cn.png"
     code = neutralize.run([f"tt={typical}", f"ss={slow}", "--cn", "22f",
                            "--cap-factor", "ss=1.16", "--plot", str(plot)])
@@ -152,12 +152,12 @@ def test_parse_value(value, farads):
     assert neutralize.parse_value(value) == pytest.approx(farads)
 
 
-def test_cli_faults(capsys):
+def test_cli_faults(capsys, tmp_path):
     assert neutralize.run([str(CASES / "absent.s4p")]) == 1
     assert "no such Touchstone file" in capsys.readouterr().err
     assert neutralize.run([str(CASES / "garbled.s4p")]) == 1
     assert "not a readable Touchstone file" in capsys.readouterr().err
-    path = write_fet_pair("fet_pair")
+    path = write_fet_pair(tmp_path, "fet_pair")
     assert neutralize.run([f"tt={path}", "--cn", "20f", "--cap-factor", "ff=0.9"]) == 1
     assert "unknown corner: ff" in capsys.readouterr().err
 
