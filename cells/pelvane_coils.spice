@@ -1,7 +1,7 @@
 * Pelvane off-core coils
 .subckt pelvane_coils RFINP RFINN PADP PADN S1P S1N D2P D2N VDD VSS1
 .param w0={6.283185307*2.44e9} q_gate=20 q_coil=12
-.param lg=9.4n ls=1.6n ld=20n
+.param lg=9.4n ls=1.6n ld=9n
 
 * gate coils, bond wire and trace
 Lga RFINP LGXP {lg} $ tunes the gate loop and Cpad to 2.44 GHz
@@ -18,7 +18,7 @@ Lsb S1N LSXN {ls}
 Rlsb LSXN VSS1 {w0*ls/q_coil}
 
 * stage 2 load coils
-Lda D2P LDXP {ld} $ loaded Q near 1.3 with Rq; the band sits on the broad peak (2.85 GHz)
+Lda D2P LDXP {ld} $ resonates near 2.5 GHz with the tank capacitors, loaded Q near 2 with Rq
 Rlda LDXP VDD {w0*ld/q_coil}
 Ldb D2N LDXN {ld}
 Rldb LDXN VDD {w0*ld/q_coil}
