@@ -270,6 +270,40 @@ def added_noise_figure_db(inoise_added_v_per_rthz, r_source=100.0, t0=T0):
     return 10 * np.log10(1 + added ** 2 / (4 * BOLTZMANN * t0 * r_source))
 
 
+def network_resistance(resistors, end_a, end_b):
+    """Resistance between two nets of a network of resistors given as (net, net, ohms)."""
+    nodes = sorted({net for net_a, net_b, _ in resistors for net in (net_a, net_b)})
+    for end in (end_a, end_b):
+        if end not in nodes:
+            raise MeasurementError(f"no resistor reaches {end}")
+    if end_a == end_b:
+        raise MeasurementError(f"both ends are {end_a}")
+    index = {net: number for number, net in enumerate(nodes)}
+    conductance = np.zeros((len(nodes), len(nodes)))
+    for net_a, net_b, ohms in resistors:
+        if not (math.isfinite(ohms) and ohms > 0):
+            raise MeasurementError(f"resistor of {ohms} ohm between {net_a} and {net_b}")
+        a, b = index[net_a], index[net_b]
+        if a == b:
+            continue
+        conductance[[a, b], [a, b]] += 1 / ohms
+        conductance[a, b] -= 1 / ohms
+        conductance[b, a] -= 1 / ohms
+
+    # drive 1 A into one end with the other grounded
+    kept = [number for number in range(len(nodes)) if number != index[end_b]]
+    reduced = conductance[np.ix_(kept, kept)]
+    drive = np.zeros(len(kept))
+    drive[kept.index(index[end_a])] = 1.0
+    try:
+        voltages = np.linalg.solve(reduced, drive)
+    except np.linalg.LinAlgError:
+        raise MeasurementError(f"the resistors leave a node floating between {end_a} and {end_b}") from None
+    if not np.all(np.isfinite(voltages)):
+        raise MeasurementError(f"the resistors leave a node floating between {end_a} and {end_b}")
+    return float(voltages[kept.index(index[end_a])])
+
+
 def available_power_dbm(v_source_peak, r_source=100.0):
     """Available power of a sine of peak source voltage into a matched load."""
     v = np.asarray(v_source_peak, dtype=float)

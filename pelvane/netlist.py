@@ -10,11 +10,16 @@ from pelvane.measure import MeasurementError
 TOP = ""
 
 
+# a parameter assignment, spaces around = allowed, its value a word, {expression} or 'expression'
+ASSIGNMENT = re.compile(r"""\w+\s*=\s*(\{[^}]*\}|'[^']*'|"[^"]*"|\S+)""")
+
+
 @dataclass
 class Instance:
     name: str
     nets: list
     model: str
+    line: str = ""
 
 
 @dataclass
@@ -44,20 +49,26 @@ def logical_lines(text):
 def instance(fields):
     """Name, nets and model of an element line; None for sources and other elements."""
     name = fields[0].lower()
-    words = [word for word in fields[1:] if "=" not in word and not word.startswith("{")]
+    line = " ".join(fields)
+    rest = ASSIGNMENT.sub(" ", " ".join(fields[1:]))
+    words = [word for word in rest.split() if "=" not in word and not word.startswith("{")]
     kind = name[0]
     if kind == "x":
         if len(words) < 2:
-            raise MeasurementError(f"subcircuit call without nets or cell: {' '.join(fields)}")
-        return Instance(name, [net.lower() for net in words[:-1]], words[-1].lower())
+            raise MeasurementError(f"subcircuit call without nets or cell: {line}")
+        return Instance(name, [net.lower() for net in words[:-1]], words[-1].lower(), line)
     if kind in "rcl":
         if len(words) < 2:
-            raise MeasurementError(f"two-terminal element without two nets: {' '.join(fields)}")
-        return Instance(name, [net.lower() for net in words[:2]], kind)
+            raise MeasurementError(f"two-terminal element without two nets: {line}")
+        return Instance(name, [net.lower() for net in words[:2]], kind, line)
+    if kind == "d":
+        if len(words) < 3:
+            raise MeasurementError(f"diode line without two nets and a model: {line}")
+        return Instance(name, [net.lower() for net in words[:2]], words[2].lower(), line)
     if kind == "m":
         if len(words) < 5:
-            raise MeasurementError(f"MOS line without four nets and a model: {' '.join(fields)}")
-        return Instance(name, [net.lower() for net in words[:4]], words[4].lower())
+            raise MeasurementError(f"MOS line without four nets and a model: {line}")
+        return Instance(name, [net.lower() for net in words[:4]], words[4].lower(), line)
     return None
 
 
@@ -142,6 +153,39 @@ class Netlist:
             self.terminals[cell] = touches
         return self.terminals[cell]
 
+    def path_to(self, cell):
+        """Instance path from the top level to the one instance of a cell."""
+        paths, todo = [], [(self.cells[TOP], [])]
+        while todo:
+            current, where = todo.pop()
+            for element in current.instances.values():
+                if element.name[0] != "x" or element.model not in self.cells:
+                    continue
+                if element.model == cell:
+                    paths.append(where + [element.name])
+                else:
+                    todo.append((self.cells[element.model], where + [element.name]))
+        if len(paths) != 1:
+            raise MeasurementError(f"{len(paths)} instances of {cell} in the netlist, expected one")
+        return paths[0]
+
+    def fingers(self, cell, drain, gate, source):
+        """MOS devices of a cell on the given nets, each with its nets in drain, gate, source,
+        body order. Extraction splits a device into fingers and lists alternate ones with
+        drain and source swapped."""
+        if cell not in self.cells:
+            raise MeasurementError(f"no subcircuit {cell} in the netlist")
+        found = []
+        for element in self.cells[cell].instances.values():
+            if is_mos(element):
+                nets = channel_nets(element, drain, gate, source)
+                if nets:
+                    found.append((element, nets))
+        if not found:
+            raise MeasurementError(
+                f"no MOS device of {cell} with drain {drain}, gate {gate} and source {source}")
+        return found
+
     def chain_ends(self, cell, element):
         """End nets of the series chain of resistors that holds element.
 
@@ -205,7 +249,72 @@ def command_run(supply=False):
     return Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], source, vdd
 
 
+# kit subcircuits
+
+INCLUDE = re.compile(r"^\s*\.inc(?:lude)?\s+[\"']?([^\"'\s]+)", re.M | re.I)
+SUBCIRCUIT = re.compile(r"^\.subckt\s+(\S+).*?^\.ends\b[^\n]*", re.M | re.S | re.I)
+
+
+class Kit:
+    """Subcircuits of the kit, from the files that a simulation header includes."""
+
+    def __init__(self, header):
+        self.texts = {}
+        self.library = Netlist([])
+        seen, todo = set(), [Path(header)]
+        while todo:
+            path = todo.pop()
+            if path in seen:
+                continue
+            seen.add(path)
+            if not path.is_file():
+                raise MeasurementError(f"{path}: included file not found")
+            text = path.read_text(errors="replace")
+            for match in SUBCIRCUIT.finditer(text):
+                self.texts.setdefault(match.group(1).lower(), match.group(0))
+            todo.extend(path.parent / name for name in INCLUDE.findall(text))
+
+    def cell(self, name):
+        name = name.lower()
+        if name not in self.library.cells:
+            if name not in self.texts:
+                raise MeasurementError(f"no subcircuit {name} in the kit")
+            self.library.read(self.texts[name], name)
+        return self.library.cells[name]
+
+    def primitives(self, element, where, nets=None):
+        """Simulator elements that an instance stands for, as (simulator name, kind, nets).
+        Nets are those of the cell that holds the instance, or the instance's own name
+        followed by the kit's net for nets inside it."""
+        nets = element.nets if nets is None else nets
+        prefix = ".".join(where + [element.name])
+        if element.name[0] != "x":
+            return [(f"{element.name[0]}.{prefix}", element.name[0], nets)]
+        cell = self.cell(element.model)
+        if len(cell.ports) != len(nets):
+            raise MeasurementError(
+                f"{element.name} gives {len(nets)} nets to {cell.name}, which has {len(cell.ports)}")
+        ports = dict(zip(cell.ports, nets))
+        found = []
+        for inner in cell.instances.values():
+            inner_nets = [ports.get(net, f"{prefix}.{net}") for net in inner.nets]
+            found += self.primitives(inner, where + [element.name], inner_nets)
+        return found
+
+
 # device kinds
+
+def channel_nets(element, drain, gate, source):
+    """Nets of a MOS device in drain, gate, source, body order when it sits on the given
+    gate and source, and on the drain unless that is None; None otherwise. Drain and
+    source may be listed either way round, as the channel conducts both ways."""
+    if element.nets[1] != gate:
+        return None
+    for d, s in ((element.nets[0], element.nets[2]), (element.nets[2], element.nets[0])):
+        if s == source and drain in (None, d):
+            return [d, gate, s] + element.nets[3:]
+    return None
+
 
 def is_mos(element):
     return "fet" in element.model

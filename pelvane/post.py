@@ -116,15 +116,14 @@ def devices_by_nets(circuit, point, cell, drain, gate, source):
         if not (vector.startswith("i(@m.") and vector.endswith("[id])")):
             continue
         where_cell, element, where = circuit.resolve(netlist.device_path(vector))
-        if where_cell != cell or element.nets[1] != gate:
+        if where_cell != cell:
             continue
 
         # Extraction lists alternate fingers with drain and source swapped. The
         # simulator's drain current is the channel's in either order.
-        for d, s in ((element.nets[0], element.nets[2]), (element.nets[2], element.nets[0])):
-            if s == source and drain in (None, d):
-                found.append((vector, [d, gate, s] + element.nets[3:], where))
-                break
+        nets = netlist.channel_nets(element, drain, gate, source)
+        if nets:
+            found.append((vector, nets, where))
     if not found:
         raise MeasurementError(
             f"no MOS device of {cell} with gate {gate.upper()} and source {source.upper()}")

@@ -480,3 +480,28 @@ def test_last_holding_bad_walks():
         measure.last_holding([(0, True), (20, None)])
     with pytest.raises(MeasurementError, match="empty"):
         measure.last_holding([])
+
+
+# resistor networks
+
+def test_network_resistance_of_series_and_parallel_pieces():
+    print("three pieces in series, two strips in parallel, and a bridge, from either end")
+    series = [("a", "m1", 100.0), ("m1", "m2", 200.0), ("m2", "b", 300.0)]
+    assert measure.network_resistance(series, "a", "b") == pytest.approx(600.0)
+    assert measure.network_resistance(series[::-1], "b", "a") == pytest.approx(600.0)
+    strips = [("vdd", "d1p", 400.0), ("d1p", "vdd", 400.0)]
+    assert measure.network_resistance(strips, "vdd", "d1p") == pytest.approx(200.0)
+    bridge = [("a", "x", 100.0), ("a", "y", 200.0), ("x", "b", 200.0), ("y", "b", 100.0),
+              ("x", "y", 50.0)]
+    assert measure.network_resistance(bridge, "a", "b") == pytest.approx(137.5)
+
+
+def test_network_resistance_fails_on_a_bad_network():
+    with pytest.raises(MeasurementError, match="reaches"):
+        measure.network_resistance([("a", "m", 100.0)], "a", "b")
+    with pytest.raises(MeasurementError, match="floating"):
+        measure.network_resistance([("a", "m", 100.0), ("n", "b", 100.0)], "a", "b")
+    with pytest.raises(MeasurementError, match="ohm"):
+        measure.network_resistance([("a", "b", -100.0)], "a", "b")
+    with pytest.raises(MeasurementError, match="both ends"):
+        measure.network_resistance([("a", "b", 100.0)], "a", "a")
