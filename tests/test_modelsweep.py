@@ -1,5 +1,7 @@
 # Model record over the corners
 
+import shutil
+
 import pytest
 
 from pelvane import modelsweep
@@ -38,7 +40,51 @@ def test_missing_run_or_figure_fails(tmp_path):
 def test_agreement_table_needs_the_linearity_figures(tmp_path):
     write_log(tmp_path, "model_linearity", "tt_027C_1v80", 0.1, nf_model_db=2.86,
               nf_transistors_db=2.90, ip1db_model_dbm=-17.5, ip1db_transistors_dbm=-18.0)
-    results = {"model_linearity": {"tt_027C_1v80": modelsweep.bench_figures(
-        tmp_path, "model_linearity", "tt_027C_1v80")}}
+    results = {"tt_027C_1v80": modelsweep.bench_figures(tmp_path, "model_linearity", "tt_027C_1v80")}
     with pytest.raises(MeasurementError):
         modelsweep.agreement_table(results, ["tt_027C_1v80"])
+
+
+def test_agreement_table_gives_the_p1db_error_in_both_directions(tmp_path):
+    print("model P1dB above the transistors' at one corner, below at the other")
+    for corner, model_dbm in (("tt_027C_1v80", -19.0), ("ss_n40C_1v71", -21.7)):
+        write_log(tmp_path, "model", corner, 0.1, nf_model_db=2.86, nf_transistors_db=2.90,
+                  ip1db_model_dbm=model_dbm, ip1db_transistors_dbm=-19.3)
+    names = ["tt_027C_1v80", "ss_n40C_1v71"]
+    results = {corner: modelsweep.bench_figures(tmp_path, "model", corner) for corner in names}
+    rows = modelsweep.agreement_table(results, names, intercept=False).splitlines()[2:]
+    assert rows[0].endswith("| -19.0 dBm | -19.3 dBm | +0.3 dB |")
+    assert rows[1].endswith("| -21.7 dBm | -19.3 dBm | -2.4 dB |")
+
+
+def test_fit_table_needs_every_device(tmp_path):
+    figures = {}
+    for name in ("m1", "m2", "m3"):
+        figures.update({f"fit_{name}_alpha": 1.3, f"fit_{name}_x": -0.29, f"fit_{name}_rms_pct": 0.65,
+                        f"fit_{name}_worst_pct": 2.0, f"fit_{name}_drain_low_pct": 26,
+                        f"fit_{name}_drain_high_pct": 17, f"fit_{name}_body_low_pct": 12,
+                        f"fit_{name}_body_high_pct": 33})
+    write_log(tmp_path, "model", "tt_027C_1v80", 0.1, **figures)
+    results = {"tt_027C_1v80": modelsweep.bench_figures(tmp_path, "model", "tt_027C_1v80")}
+    table = modelsweep.fit_table(results, ["tt_027C_1v80"]).splitlines()
+    assert table[2] == "| tt_027C_1v80 | M1 | 1.300 | -0.29 | 0.65% | 2.00% | 26%, 17% | 12%, 33% |"
+    del results["tt_027C_1v80"]["fit_m3_x"]
+    with pytest.raises(MeasurementError):
+        modelsweep.fit_table(results, ["tt_027C_1v80"])
+
+
+def test_fault_is_planted_in_a_copy_only(tmp_path):
+    print("the IB1 fault applied to a copy of the tree, which the tree never sees")
+    bias = modelsweep.ROOT / "cells" / "pelvane_bias.spice"
+    before = bias.read_text()
+    copy = modelsweep.faulted_tree(f"tests/faults/{modelsweep.FAULT}.patch")
+    try:
+        assert "w=1.7 l=1" in (copy / "cells" / "pelvane_bias.spice").read_text()
+        assert bias.read_text() == before and "w=1.7 l=1" not in before
+    finally:
+        shutil.rmtree(copy)
+    garbled = tmp_path / "garbled.patch"
+    garbled.write_text("--- a/cells/pelvane_bias.spice\n+++ b/cells/pelvane_bias.spice\n"
+                       "@@ -1,1 +1,1 @@\n-no such line\n+another\n")
+    with pytest.raises(MeasurementError, match="does not apply"):
+        modelsweep.faulted_tree(garbled)
