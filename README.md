@@ -91,7 +91,7 @@ Further targets:
 | `make sweep-neutralization` | gain, S12, K and NF with the Cn MIMs taken out of the extracted core, against Cn in place, at tt_027C_1v80 and both slow corners |
 | `make sweep-linearity` | input P1dB and IIP3 on the transistors at tt_027C_1v80, with the compression curve in `doc/p1db_transistors.csv` and `doc/p1db.png` (section linearity_transistors of `doc/sweeps.md`) |
 | `make sweep-p1db-long` | P1dB with each power held for 1 us at tt_027C_1v80 and ss_n40C_1v71, with the gain and supply current of the last cycles against the first and the bias nets against rest (section p1db_long) |
-| `make sweep-model` | the model bench at every corner with the model's IIP3, and the model with Cn1, Cn2 or the extracted wiring left out (sections model_terms and linearity_model) |
+| `make sweep-model` | the model bench at every corner with the model's IIP3, the model with Cn1, Cn2 or the extracted wiring left out, and the model bench under the fault ib1_mirror_width_slip on a temporary copy of the tree (sections model_terms, linearity_model and model_fault) |
 | `make model` | compiles `model/pelvane.va` with OpenVAF into `build/model/pelvane.osdi` |
 | `make datasheet` | rewrites the results table of `doc/datasheet.md` from the last `signoff run` of both configurations |
 | `make CORNER=ss_085C_1v71` | the main job at another corner |
@@ -166,7 +166,7 @@ the amplifier from a 100-ohm differential source. The post-processing is `pelvan
 | pd | PD raised on a running amplifier | idd_pd_ua |
 | bias | the bias block alone on diode loads | output currents, gm times Rbm, PD current |
 | corecn | command bench on the extracted core (`signoff/pelvane_core.toml`) | Cn, Cgd, Cn/Cgd, K and Gmax of both pairs |
-| model | command bench on the five cells: fits the Verilog-A model at the corner, then runs it and the transistors | gain_err_db, and gain, NF and input P1dB of the model and of the transistors |
+| model | command bench on the five cells and the package: fits the Verilog-A model at the corner, then runs it and the transistors | gain_err_db, gain, NF and input P1dB of the model and of the transistors, each device's current and the fit of its transfer |
 | ac_wide, noise_wide, sp_wide | AC, .noise and .sp from 1 to 4 GHz, 601 points | gain, NF and S11 at spot frequencies, the gain's peak, greatest S12, least K |
 | coils, neutralization | command benches (`sweeps/pelvane.toml`) that run the benches above on variant circuits | the figures of each variant |
 
@@ -194,14 +194,20 @@ referred to the tone beside it. The post fails unless the fundamental rises 0.9 
 between the two powers and the products 2.8 to 3.2 dB a dB, and it gives the lowest of the
 intercepts of the two sides at the two powers.
 
-The model bench (`pelvane/model.py`) reads the operating point of the schematic at the corner
-(gm, gds, gmb, current and terminal capacitances of M1, M2, a tail, M3 and M4, and the values
-of the coils and passives), runs each of those devices alone at its operating point for its
-drain noise, and sums each core net's capacitance from the extracted netlist by class: to AC
-ground, to another net of its half, to its twin in the other half, and across the halves. It
-compiles `model/pelvane.va` into its run folder, so that a planted fault's copy builds its own.
-The model and the whole transistor amplifier then run in the same testbench, one like the
-noise bench and one like the p1db bench. The datasheet describes the model and its agreement.
+The model bench (`pelvane/model.py`) reads the extracted amplifier at its operating point, the
+same netlist that the transistor runs simulate. It finds each device by its nets (the fingers of
+M1, M2, a tail, M3, M4 and the follower supply switch M5, drain and source in either order) and
+each core resistor as the series chains that end on its nets, and reads every value from the
+simulator: the coils and match elements by name, the resistor pieces, MIM plates, decoupling,
+and every capacitor or ESD diode from PADP, D2P and VDDF to a rail. It then runs each device's
+fingers alone at their terminal voltages for its admittances, drain noise and DC transfer, and
+sums each core net's capacitance from the extracted netlist by class: to AC ground, to another
+net of its half, to its twin in the other half, and across the halves. An element on PADP, D2P
+or VDDF that is neither read by name nor a capacitor or diode to a rail fails the bench, since
+the model has no place for it. The bench compiles `model/pelvane.va` into its run folder, so
+that a planted fault's copy builds its own. The model and the whole transistor amplifier then
+run in the same testbench, one like the noise bench and one like the p1db bench. The datasheet
+describes the model and its agreement.
 
 The start-up figure idd_ma is the supply current less the current of the mixer model. The
 followers carry that current from Ld even when the bias loop is dead, so the total would
@@ -259,14 +265,18 @@ bias loop's start-up kick by PD, and the startup row catches it. `rq_in_series_p
 Rqa and Rqb in four series pieces each, which LVS merges and passes, while the extra contact
 heads make Rq 2.2 times its value; the ip1db row catches it at -22.53 dBm at ss_n40C_1v71.
 `ib1_mirror_width_slip` writes the second IB1 mirror unit of the bias block w=1.7 in place of
-w=17, which takes M1's current from 1.24 to 0.78 mA at tt_027C_1v80. The nf row catches it
+w=17, which takes M1's current from 1.24 to 0.79 mA at tt_027C_1v80. The nf row catches it
 (5.26 dB at ss_085C_1v71), and the model follows it, since its parameters come from the
-circuit: its gain falls from 23.19 to 20.65 dB and its NF rises from 3.92 to 5.14 dB there
-(`signoff sim` with the patch applied, model bench and noise bench).
+circuit: its gain falls from 22.98 to 20.43 dB and its NF rises from 4.00 to 5.24 dB there,
+beside the transistors' 23.22 to 20.65 dB and 3.99 to 5.25 dB (`make sweep-model`, which
+plants the fault in a temporary copy of the tree, section The model under a planted fault).
 
-The model bench's fitting code (`pelvane/model.py`) is tested on a core's wiring summed by
-class, device capacitances with the overlap added and a swapped sign caught, and a bench run
-with no environment or a netlist without the core, which must fail.
+The model bench's fitting code is tested on an extracted-style amplifier with ESD diodes at the
+pads (every element found and read, a capacitor across Ld read, a stray element on the pad or a
+missing coil, MIM or resistor failing), on the pad's kit diodes read at the operating point
+against the pad's AC admittance, on device admittances with a swapped sign caught, on resistor
+networks in series, parallel and bridge, on the transfer fit against transfers of known shape,
+and on a bench run with no environment or a netlist without the core, which must fail.
 
 ## Documents
 

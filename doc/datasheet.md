@@ -151,37 +151,76 @@ tuned with Cn1 in place.
 
 `model/pelvane.va` is a continuous-time Verilog-A model of the whole amplifier, with the top
 cell's ports. `make model` compiles it with OpenVAF into `build/model/pelvane.osdi`. It holds
-both halves of the circuit as equations: the gate coils and match as series R, L and C, each
-device as a transconductance with its gds, gmb and terminal capacitances, the passives at their
-kit values, and each core net's extracted capacitance. A side's channel current follows gm v as
-its gate rises, and 2 Id tanh(gm v / 2 Id) as it falls, so that the side cuts off near its
-square-law overdrive 2 Id/gm as a class-A stage does.
-The loading between the blocks follows from these equations. Each device and resistor has a
-white-noise source, so that ngspice's .noise gives the model's NF. PD turns the
-transconductances off.
+both halves of the circuit as equations: the gate coils and match as series R, L and C with the
+pad's capacitors and ESD diodes to VSS and VDD, each device as its own DC transfer with its
+terminal capacitances, the passives at their kit values, each core net's extracted capacitance,
+and the chip's supply as the circuit has it. The supply is the decoupling MIMs in series with
+their damping resistors, the capacitance across the rails, and the followers' supply through
+the switch M5 with its decoupling MIM. The loading between the blocks follows from these
+equations. Each device and resistor has a white-noise source, so that ngspice's .noise gives
+the model's NF. PD turns the transconductances off.
 
-The model bench (bench model of `signoff/pelvane.toml`) fits the parameters at each corner
-and checks the model against the transistors.
+Each side of M1, M2 and M3 carries the channel current
 
-| parameters | from |
-|---|---|
-| gm, gds, gmb and terminal capacitances of M1, M2, the tails, M3 and M4 | operating point of the schematic at the corner (a capacitance-only extraction leaves DC unchanged) |
-| drain noise density of each device | .noise of the device alone at its operating point |
-| bias current Id of M1, M2 and M3, which sets the swing where a side cuts off | operating point of the schematic |
-| coils, match, R1, Rb, Rdeg, Rts, Rq, Cb, Cn1 and Cn2 | the elements' values in the simulator at the corner |
-| capacitance of each core net, to AC ground and between nets | summed from the extracted core |
+    id (softplus(x + v/s) / softplus(x))^alpha,   softplus(u) = ln(1 + e^u)
 
-No parameter is the chain's gain or a stage's gain in place. The bench runs the model and the
-whole transistor amplifier, with the extracted core, in the same testbench, and prints
+where v is the swing of its gate drive from the operating point and the knee width s gives the
+slope gm at v = 0. The current is exponential below the knee and a power alpha of the drive
+above it, and it never falls below zero. The drain and body voltages enter the gate drive as
+(gds vds + gmb vbs)/gm, so that they move the transfer along the gate as barrier lowering and
+the body effect do. At small signal the model is the linear circuit of gm, gds and gmb.
+
+The model bench (bench model of `signoff/pelvane.toml`) reads the extracted amplifier at each
+corner, fits the model and checks it against the transistors.
+
+| parameters | from | kind |
+|---|---|---|
+| current, gm, gds, gmb and terminal capacitances of M1, M2, the tails, M3, M4 and M5 | admittances at 10 MHz of each device's extracted fingers alone at their terminal voltages in the amplifier | read |
+| drain noise density of each device | .noise of the fingers alone at 2.44 GHz | read |
+| alpha and x of M1, M2 and M3 | least-squares fit to the device's own drain current swept against its gate voltage, 4 id/gm either side of the operating point, drain and body held | fitted to the device alone |
+| coils, Rg and the wiring estimates of the match and buffer | the elements' values in the simulator, read by name | read |
+| R1, Rb, Rdeg, Rts, Rq and the damping resistors | the extracted pieces' values in the simulator, solved as a network between the resistor's nets | read |
+| Cb, Cn1, Cn2 and the decoupling MIMs | the plates' values in the simulator | read |
+| pad, D2 and follower-supply capacitance | every capacitor and ESD diode from PADP, D2P or VDDF to a rail, a diode at its operating point | read |
+| capacitance of each core net, and of the rails and decoupling node in the core | summed from the extracted core by class | read |
+
+The operating point is that of the extracted amplifier, which differs from the core's schematic
+at the process corners. M1's current in the schematic is 2.2% and 3.1% higher at the slow
+corners and 2.8% and 1.9% lower at the fast ones, and equal at tt_027C_1v80, because the kit's
+threshold shift at a corner scales with each device's width, which is the whole device's in the
+schematic and one finger's in the extraction (Design failures, M1's current in the schematic
+and the extracted core).
+
+Every figure of the model is predicted: no parameter is the chain's gain or a stage's gain in
+place, and none is adjusted against the transistor amplifier. The only fitted parameters are
+alpha and x of each compressed device, fitted to that device alone. The bench runs the model and
+the whole transistor amplifier, with the extracted core, in the same testbench, and prints
 gain_err_db at 2.44 GHz for the row model_gain, with the model's NF and input P1dB beside the
-transistors'. The section Model terms left out of the sweep record shows what the row sees:
-leaving out Cn1 or the extracted wiring fails it at every corner, with errors of 1.6 to 1.9 dB
-and 1.1 to 2.1 dB. Leaving out Cn2 gives errors of 0.20 to 0.81 dB and does not fail it, since
-Cn2 moves the forward gain at 2.44 GHz by less than the limit.
+transistors', the fit of each transfer and each device's current.
 
-The model's NF agrees with the transistors' to within 0.1 dB, and its input P1dB lies 0.1 dB
-below to 1.1 dB above theirs. Its IIP3 is in the section The model against the transistors of
-the sweep record.
+The fits hold to 0.4 to 0.8% rms of the bias current at the five corners, and to 2.6% at worst.
+The fitted alpha is 1.15 to 1.46, and x lies within a knee width of the operating point (-0.60
+to 0.31), as devices near moderate inversion have it.
+Sweeps of each device alone with its drain 0.3 V and its body 0.2 V either side of the
+operating point move the transfer by 5 to 49% more or less than (gds vds + gmb vbs)/gm over
+currents of 0.1 to 3 times the bias, the most with the drain 0.3 V low at ff_n40C_1v89.
+
+| figure, model against transistors | five corners | under ib1_mirror_width_slip |
+|---|---|---|
+| gain at 2.44 GHz | within 0.02 to 0.24 dB | within 0.01 to 0.22 dB |
+| noise figure at 2.44 GHz | within 0.04 dB | within 0.04 dB |
+| input P1dB | 0.3 dB below to 0.1 dB above | 0.1 to 0.5 dB below |
+
+These come from `make sweep-model` (sections The model against the transistors and The model
+under a planted fault of the sweep record), with the extracted core. Under the fault the model
+is fitted again from the faulted circuit, and at ss_085C_1v71 its gain falls from 22.98 to
+20.43 dB and its NF rises from 4.00 to 5.24 dB, beside the transistors' 23.22 to 20.65 dB and
+3.99 to 5.25 dB. The model's input IP3 is in the first of those sections.
+
+The section Model terms left out of the sweep record shows what the row sees: leaving out Cn1
+or the extracted wiring fails it at every corner, with errors of 1.78 to 2.05 dB and 1.09 to
+1.90 dB. Leaving out Cn2 gives errors of 0.21 to 1.02 dB and fails it at ss_085C_1v71 only,
+since Cn2 moves the forward gain at 2.44 GHz by about the limit.
 
 ## From the mm-wave form
 

@@ -194,8 +194,8 @@ extracted Rq is 2.2 times the schematic's. The ip1db row catches it.
 The first model bench rebuilt each device alone from the terminal voltages that BSIM4 reports,
 and M1 alone drew 1.226 mA against 1.237 mA in the amplifier. Those voltages are the intrinsic
 ones, inside the kit device's source and drain resistance. The bench now takes the terminal
-voltages from the nodes that the device's nets reach in the schematic, and a device alone must
-match its current in the amplifier within 0.1%.
+voltages from the nodes that the device's nets reach in the simulated netlist, and a device
+alone must match its current in the amplifier within 0.1%.
 
 ## Model compression
 
@@ -229,3 +229,101 @@ The plan held that a model run without its Cn2 term fails the row model_gain. It
 the five corners the error without Cn2 is 0.2 to 0.8 dB against 1 dB (`make sweep-model`,
 section Model terms left out of the sweep record), since Cn2 moves the forward gain at 2.44 GHz
 by less than 1 dB. A run without Cn1 or without the extracted wiring fails it at every corner.
+With the model in the package and each device's compression from its own transfer, the error
+without Cn2 is 0.21 to 1.02 dB, and the row fails at ss_085C_1v71 only.
+
+## Model without the chip's supply in the package
+
+Once every bench ran through the package, the model's AC and noise runs worked and its
+compression transient did not. ngspice stopped each power with "timestep too small" at the
+VDD bond wire and "singular matrix" at the model's D1N. The model drew its loads from VDD with
+nothing between VDD and VSS on the chip, so its VDD node hung on 1 nH alone. The model now
+carries the chip's supply as the circuit has it, each value read from the simulated netlist:
+the four decoupling MIMs (3.40 pF with the wiring across them at tt_027C_1v80) in series with
+their damping resistors (32.4 ohm), the capacitance across the rails (86 fF), and the
+followers' supply through M5 (its channel and capacitances from the device alone) with Cdf
+(1.28 pF). The transient then runs at every corner.
+
+## Model compression from each device's transfer
+
+Attempt 5 of the entry above chose its factor 2 by trying 1, 2 and 3 against the transistors,
+and its falling swing ran to -Id, a negative current. Each device's channel current now comes
+from its own DC transfer: the fingers of M1, M2 and M3 alone at their operating point, drain
+current swept against gate voltage over four times Id/gm either way, fitted by
+id (softplus(x + v/s) / softplus(x))^alpha with slope gm at the operating point. The fits hold
+to 0.4 to 0.8% rms and 0.9 to 2.6% at worst of the bias current at the five corners. Four ways
+of adding the drain and body to that transfer were run at tt_027C_1v80, in the package, against
+the transistors' -19.22 dBm.
+
+| attempt | drain and body | model P1dB |
+|---|---|---|
+| 6 | gds vds and gmb vbs added outside the transfer | -23.40 dBm |
+| 7 | gds scaled by the side's current over Id, gmb outside | -21.25 dBm |
+| 8 | drain as a shift of the gate drive by gds/gm, gmb outside | -20.77 dBm |
+| 9 | drain and body as shifts of the gate drive by gds/gm and gmb/gm | -19.33 dBm |
+
+The transfer alone expands: at 60 mV of swing its fundamental is 4% above gm v and its mean
+current 18% above Id. In attempt 6 stage 2 lost 1.5 dB of gain at -20 dBm where the
+transistors' stage 2 lost 0.25 dB. Node voltages showed why: the drain of M2 falls as its gate
+rises, and in the device that lowers the current of the high half-cycle more than a linear
+gds does, since the drain acts through the barrier like a shift of the threshold. The body
+does the same as S2 and the outputs swing. Attempt 9 puts both into the gate drive, so a side
+follows its transfer at every drain and body voltage and its current cannot fall below zero,
+which a linear gmb term outside the transfer allowed. Its P1dB lies 0.1 to 0.3 dB from the
+transistors' at the five corners, and its small-signal gain equals that of a linear form to
+0.0001 dB, since the transfer's slope at the operating point is gm. gds, gmb and gm come from
+the device alone, so the form holds no factor of its own. Attempts 6 to 9 were compared at tt
+against the transistors, as attempts 1 to 5 were. Sweeps of the device alone with the drain
+0.3 V either side and the body 0.2 V either side check the form apart from the amplifier: the
+shift that maps each onto the transfer at the operating point is within 5 to 49% of
+(gds vds + gmb vbs)/gm, worst with the drain 0.3 V low at ff_n40C_1v89.
+
+The check's first measure, the largest current misfit over the whole sweep as a share of Id,
+gave 24 to 45% at tt, set at the top of the sweep where the current is four to five times Id.
+It said nothing about the swing the amplifier uses, and was replaced by the shift error over
+currents of 0.1 to 3 times Id. Neither is a gate.
+
+## Device figures from the extracted fingers
+
+The model now reads each device in the extracted amplifier, where it is a set of 4 um fingers,
+some listed with drain and source swapped. The simulator reports gm and the charge derivatives
+of a swapped finger about its conducting source, and its junction capacitances about its
+listed terminals, so summing those figures over fingers is unreliable. The fingers are instead
+run alone at their terminal voltages, and their admittances at 10 MHz give gm, gds, gmb and
+the terminal capacitances of the whole device. Four runs failed on the way:
+
+| failure | cause | fix |
+|---|---|---|
+| "no such plot named noise1" after the admittance runs | the noise plot takes the next number after the AC plots | the noise run comes first |
+| the tail's drain-to-source capacitance negative | an intrinsic charge derivative, negative in saturation, checked as a capacitance | only the five capacitances that the model uses are checked |
+| M5 alone drew -1.713 mA against 1.713 mA in the amplifier | the simulator gives a finger's channel current in the direction it flows, the lone device the current into its drain | currents compared in magnitude |
+| the sink's drain capacitance read 7.8 fF, without its junction | with the body on the source, the drain junction lies between drain and source | a device whose body is its source takes that capacitance as its drain's |
+
+## M1's current in the schematic and the extracted core
+
+At the resistor corners M1's current differed between the core's schematic and its extracted
+netlist, and the plan blamed the resistor models. The extraction writes the kit's fixed-width
+models (sky130_fd_pr__res_high_po_5p73 and so on) where the schematic writes the generic one
+with w. A first comparison, run by hand without the sign-off's ngspice start-up file, showed
+3.5% at tt_027C_1v80 too. That file sets HSPICE compatibility, under which ngspice bins a
+multi-finger device by its finger width. Without it, M1 (w=176, nf=44) takes the model bin for
+7 um and wider and each extracted 4 um finger the bin for 3 to 5 um. Run with that file, M1's
+current (schematic over extracted) differs by:
+
+| corner | schematic resistors | fixed-width resistors | devices as fingers |
+|---|---|---|---|
+| tt_027C_1v80 | 0.00% | 0.00% | 0.00% |
+| ss_085C_1v71 | +2.16% | +2.16% | 0.00% |
+| ss_n40C_1v71 | +3.07% | +3.07% | 0.00% |
+| ff_n40C_1v89 | -2.76% | -2.76% | 0.00% |
+| ff_085C_1v71 | -1.94% | -1.94% | 0.00% |
+
+The resistor models change nothing. The kit's nfet_01v8 subcircuit adds a threshold shift at
+the process corners that scales with the instance's w, and the schematic gives it the whole
+device's width (176 um for M1, 8 um for the replica M1r) while the extraction gives it one
+4 um finger. At ss, with 15 mV of corner shift, M1 gets 20.59 mV, M1r 22.16 mV and every
+extracted finger 23.86 mV, so the schematic's M1 sits 1.57 mV below its replica and carries
+about 2% more current. At ff the sign turns. Writing each multi-finger device of the core
+schematic as its 4 um finger with m and mult equal to the finger count gives the extracted
+current to five digits at every corner and passes LVS. The model reads the extracted netlist
+in any case.

@@ -182,10 +182,10 @@ Over the three corners, taking Cn out changes the least gain by -2.45 to -2.28 d
 <!-- begin model_terms -->
 ## Model terms left out
 
-Made by `make sweep-model`, from the run
+Made by `make sweep-model` on commit a72bb78, from the run
 
 ```
-signoff sim sweeps/model.toml model_linearity model_no_cn2 model_no_cn2_wiring model_no_cn1 model_no_wiring --corner tt_027C_1v80,ss_085C_1v71,ss_n40C_1v71,ff_n40C_1v89,ff_085C_1v71 --out build/sweeps/model
+signoff sim sweeps/model.toml model_linearity model_no_cn2 model_no_cn2_wiring model_no_cn1 model_no_wiring --corner tt_027C_1v80,ss_085C_1v71,ss_n40C_1v71,ff_n40C_1v89,ff_085C_1v71 -j 4 --out build/sweeps/model
 ```
 
 The model bench with the model's IIP3 added, and the same bench with one term of the model set
@@ -195,20 +195,20 @@ the row model_gain's, |model gain - transistor gain| at 2.44 GHz in dB, with a l
 
 | corner | in place | without Cn2 | without Cn2 and its wiring across | without Cn1 | without the extracted wiring |
 |---|---|---|---|---|---|
-| tt_027C_1v80 | 0.09 | 0.45 | 0.50 | 1.80 (fails) | 1.58 (fails) |
-| ss_085C_1v71 | 0.02 | 0.81 | 0.87 | 1.87 (fails) | 1.70 (fails) |
-| ss_n40C_1v71 | 0.37 | 0.42 | 0.48 | 1.63 (fails) | 2.12 (fails) |
-| ff_n40C_1v89 | 0.17 | 0.20 | 0.23 | 1.77 (fails) | 1.41 (fails) |
-| ff_085C_1v71 | 0.17 | 0.51 | 0.54 | 1.75 (fails) | 1.11 (fails) |
+| tt_027C_1v80 | 0.02 | 0.55 | 0.59 | 1.88 (fails) | 1.50 (fails) |
+| ss_085C_1v71 | 0.24 | 1.02 (fails) | 1.08 (fails) | 2.05 (fails) | 1.50 (fails) |
+| ss_n40C_1v71 | 0.12 | 0.66 | 0.71 | 1.82 (fails) | 1.90 (fails) |
+| ff_n40C_1v89 | 0.15 | 0.21 | 0.24 | 1.80 (fails) | 1.40 (fails) |
+| ff_085C_1v71 | 0.19 | 0.53 | 0.56 | 1.78 (fails) | 1.09 (fails) |
 <!-- end model_terms -->
 
 <!-- begin linearity_model -->
 ## The model against the transistors
 
-Made by `make sweep-model`, from the run
+Made by `make sweep-model` on commit a72bb78, from the run
 
 ```
-signoff sim sweeps/model.toml model_linearity model_no_cn2 model_no_cn2_wiring model_no_cn1 model_no_wiring --corner tt_027C_1v80,ss_085C_1v71,ss_n40C_1v71,ff_n40C_1v89,ff_085C_1v71 --out build/sweeps/model
+signoff sim sweeps/model.toml model_linearity model_no_cn2 model_no_cn2_wiring model_no_cn1 model_no_wiring --corner tt_027C_1v80,ss_085C_1v71,ss_n40C_1v71,ff_n40C_1v89,ff_085C_1v71 -j 4 --out build/sweeps/model
 ```
 
 Gain and NF at 2.44 GHz and input P1dB of the model and of the transistors (extracted core),
@@ -217,13 +217,37 @@ two tones at 2.44 and 2.45 GHz of -40 and -34 dBm each, as the iip3 bench drives
 transistors. The transistors' IIP3 at tt_027C_1v80 is in the section Linearity on the
 transistors.
 
-| corner | gain, model | gain, transistors | NF, model | NF, transistors | input P1dB, model | input P1dB, transistors | IIP3, model |
+| corner | gain, model | gain, transistors | NF, model | NF, transistors | input P1dB, model | input P1dB, transistors | P1dB, model less transistors | IIP3, model |
+|---|---|---|---|---|---|---|---|---|
+| tt_027C_1v80 | 23.52 dB | 23.53 dB | 2.88 dB | 2.90 dB | -19.3 dBm | -19.2 dBm | -0.1 dB | -9.7 dBm |
+| ss_085C_1v71 | 22.98 dB | 23.22 dB | 4.00 dB | 3.99 dB | -19.6 dBm | -19.3 dBm | -0.3 dB | -10.2 dBm |
+| ss_n40C_1v71 | 23.41 dB | 23.29 dB | 2.71 dB | 2.74 dB | -21.6 dBm | -21.3 dBm | -0.3 dB | -12.2 dBm |
+| ff_n40C_1v89 | 24.76 dB | 24.61 dB | 1.81 dB | 1.84 dB | -19.9 dBm | -20.0 dBm | +0.1 dB | -9.9 dBm |
+| ff_085C_1v71 | 22.70 dB | 22.89 dB | 3.11 dB | 3.10 dB | -17.4 dBm | -17.5 dBm | +0.1 dB | -7.6 dBm |
+
+The transfer of each compressed device, fitted from its own sweep at the same run: the power
+alpha and the operating point x in knee widths, the misfit over the sweep as a share of the
+bias current, and the largest error of the gate-drive shift by which the model moves the
+transfer for a drain or body step, as a share of that shift, over currents of 0.1 to 3 times
+the bias.
+
+| corner | device | alpha | x | rms misfit | worst misfit | drain -0.3 V, +0.3 V | body -0.2 V, +0.2 V |
 |---|---|---|---|---|---|---|---|
-| tt_027C_1v80 | 23.61 dB | 23.52 dB | 2.86 dB | 2.90 dB | -17.5 dBm | -18.0 dBm | -7.9 dBm |
-| ss_085C_1v71 | 23.19 dB | 23.20 dB | 3.92 dB | 4.00 dB | -17.3 dBm | -17.9 dBm | -7.8 dBm |
-| ss_n40C_1v71 | 23.65 dB | 23.28 dB | 2.65 dB | 2.75 dB | -19.6 dBm | -19.5 dBm | -10.2 dBm |
-| ff_n40C_1v89 | 24.77 dB | 24.60 dB | 1.82 dB | 1.84 dB | -18.8 dBm | -19.5 dBm | -8.8 dBm |
-| ff_085C_1v71 | 22.71 dB | 22.88 dB | 3.11 dB | 3.11 dB | -15.8 dBm | -16.9 dBm | -6.1 dBm |
+| tt_027C_1v80 | M1 | 1.297 | -0.29 | 0.65% | 2.03% | 26%, 17% | 12%, 33% |
+| tt_027C_1v80 | M2 | 1.252 | 0.12 | 0.62% | 1.41% | 25%, 18% | 10%, 14% |
+| tt_027C_1v80 | M3 | 1.249 | 0.22 | 0.60% | 1.26% | 25%, 19% | 9%, 13% |
+| ss_085C_1v71 | M1 | 1.230 | -0.60 | 0.62% | 1.77% | 8%, 5% | 11%, 22% |
+| ss_085C_1v71 | M2 | 1.187 | -0.11 | 0.48% | 1.02% | 14%, 5% | 8%, 13% |
+| ss_085C_1v71 | M3 | 1.190 | -0.00 | 0.43% | 0.89% | 18%, 6% | 8%, 12% |
+| ss_n40C_1v71 | M1 | 1.463 | -0.08 | 0.65% | 1.94% | 19%, 19% | 11%, 17% |
+| ss_n40C_1v71 | M2 | 1.349 | 0.17 | 0.69% | 1.41% | 16%, 19% | 8%, 11% |
+| ss_n40C_1v71 | M3 | 1.321 | 0.26 | 0.66% | 1.28% | 16%, 18% | 8%, 10% |
+| ff_n40C_1v89 | M1 | 1.262 | -0.35 | 0.69% | 2.36% | 44%, 21% | 12%, 20% |
+| ff_n40C_1v89 | M2 | 1.246 | 0.14 | 0.74% | 1.92% | 49%, 27% | 12%, 16% |
+| ff_n40C_1v89 | M3 | 1.253 | 0.31 | 0.76% | 1.77% | 49%, 30% | 12%, 16% |
+| ff_085C_1v71 | M1 | 1.200 | -0.45 | 0.77% | 2.58% | 36%, 18% | 13%, 26% |
+| ff_085C_1v71 | M2 | 1.150 | -0.04 | 0.71% | 1.84% | 41%, 22% | 13%, 20% |
+| ff_085C_1v71 | M3 | 1.181 | 0.03 | 0.69% | 1.69% | 38%, 23% | 12%, 19% |
 <!-- end linearity_model -->
 
 <!-- begin linearity_transistors -->
@@ -307,3 +331,25 @@ At rest: supply current 5.361 mA, IB1 1.4967 V, IB2 1.1413 V, G1R 0.7647 V, B2 1
 | -12.0 dBm | 17.222 dB | 17.336 dB | 7.978 and 8.146 mA | +0.30 and -0.20 mV | -4.61 and +0.13 mV | -0.13 and -0.07 mV | -10.06 and +0.29 mV |
 | -10.0 dBm | 15.347 dB | 15.505 dB | 9.043 and 9.273 mA | +0.36 and -0.39 mV | -6.94 and +0.30 mV | -0.21 and -0.12 mV | -15.16 and +0.67 mV |
 <!-- end p1db_long -->
+
+<!-- begin model_fault -->
+## The model under a planted fault
+
+Made by `make sweep-model` on commit a72bb78, on a temporary copy of the tree with
+tests/faults/ib1_mirror_width_slip.patch applied, from the run
+
+```
+signoff sim sweeps/model.toml model --corner tt_027C_1v80,ss_085C_1v71,ss_n40C_1v71,ff_n40C_1v89,ff_085C_1v71 -j 4 --out build/sweeps/model_fault
+```
+
+The second IB1 mirror unit of the bias block is written w=1.7 in place of w=17. The model is
+fitted again from the faulted circuit at each corner and run against its transistors.
+
+| corner | gain, model | gain, transistors | NF, model | NF, transistors | input P1dB, model | input P1dB, transistors | P1dB, model less transistors |
+|---|---|---|---|---|---|---|---|
+| tt_027C_1v80 | 21.49 dB | 21.50 dB | 3.66 dB | 3.68 dB | -18.4 dBm | -18.0 dBm | -0.4 dB |
+| ss_085C_1v71 | 20.43 dB | 20.65 dB | 5.24 dB | 5.25 dB | -17.9 dBm | -17.4 dBm | -0.4 dB |
+| ss_n40C_1v71 | 21.11 dB | 20.98 dB | 3.59 dB | 3.63 dB | -20.5 dBm | -19.9 dBm | -0.5 dB |
+| ff_n40C_1v89 | 23.13 dB | 22.97 dB | 2.22 dB | 2.25 dB | -19.4 dBm | -19.3 dBm | -0.1 dB |
+| ff_085C_1v71 | 20.90 dB | 21.08 dB | 3.82 dB | 3.81 dB | -16.6 dBm | -16.5 dBm | -0.1 dB |
+<!-- end model_fault -->
