@@ -415,9 +415,10 @@ class Amplifier:
 
 
 def is_capacitor(kit, element, where):
-    """True for a plain capacitor, and for a kit instance made of capacitors and diodes only."""
+    """True for a plain capacitor, and for a kit instance of capacitors and diodes, with or
+    without their own series resistance, which the model leaves out."""
     kinds = {kind for _, kind, _ in kit.primitives(element, where)}
-    return bool(kinds) and kinds <= {"c", "d"}
+    return bool(kinds & {"c", "d"}) and kinds <= {"c", "d", "r"}
 
 
 def device_probes(amplifier):
@@ -448,16 +449,19 @@ def named_probes(amplifier):
     return found, claimed
 
 
-def core_probes(amplifier):
-    """Pieces of the core's resistor networks, and the capacitance inside its resistors."""
+def core_probes(amplifier, claimed):
+    """Pieces of the core's resistor networks, and the capacitance inside its resistors and
+    of its kit capacitors other than the claimed MIMs, each with its nets."""
     found = []
     for name, ends in RESISTORS.items():
         for index, (element, kind, nets) in enumerate(amplifier.resistors("pelvane_core", ends)):
             found.append(Probe(f"{name}.{index}", value_of(kind, element), tuple(nets)))
+    where = amplifier.where("pelvane_core")
     index = 0
     for element in amplifier.circuit.cells["pelvane_core"].instances.values():
-        if element.name[0] == "x" and netlist.is_resistor(element):
-            for primitive, kind, nets in amplifier.kit.primitives(element, amplifier.where("pelvane_core")):
+        kit_capacitor = "__cap_" in element.model and tuple(where + [element.name]) not in claimed
+        if element.name[0] == "x" and (netlist.is_resistor(element) or kit_capacitor):
+            for primitive, kind, nets in amplifier.kit.primitives(element, where):
                 if kind == "c":
                     found.append(Probe(f"inside.{index}", value_of(kind, primitive), tuple(nets[:2])))
                     index += 1
@@ -505,6 +509,8 @@ def shunt_probes(amplifier, claimed):
                 raise MeasurementError(f"{'.'.join(path)} ties {node} to VDD, and the model has "
                                        "no place for it")
         for primitive, kind, _ in amplifier.kit.primitives(element, where):
+            if kind == "r":
+                continue
             index = counts.get(name, 0)
             counts[name] = index + 1
             found.append(Probe(f"{name}.{index}", value_of(kind, primitive)))
@@ -517,7 +523,7 @@ def probes(amplifier):
     named, claimed_names = named_probes(amplifier)
     mims, claimed_mims = mim_probes(amplifier)
     shunts = shunt_probes(amplifier, claimed_devices | claimed_names | claimed_mims)
-    return devices + named + core_probes(amplifier) + mims + shunts
+    return devices + named + core_probes(amplifier, claimed_mims) + mims + shunts
 
 
 def operating_point_deck(header, vdd, found):

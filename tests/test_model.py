@@ -38,6 +38,10 @@ c1 c0 c1 c = {w*l*2e-15}
 .subckt sky130_fd_pr__diode_pw2nd_05v5 a c mult=1
 Dsky130_fd_pr__diode_pw2nd_05v5 a c ndiode area = {area} pj = {perim}
 .ends
+.subckt sky130_fd_pr__diode_pw2nd_05v5_esd c0 c1 mult=1
+xd1 a1 c1 sky130_fd_pr__diode_pw2nd_05v5 area = {area*1.54} perim = {perim}
+Rsky130_fd_pr__diode_pw2nd_05v5_esd c0 a1 r = 1.1101
+.ends
 .subckt sky130_fd_pr__diode_pd2nw_05v5 a c mult=1
 Dsky130_fd_pr__diode_pd2nw_05v5 a c pdiode area = {area} pj = {perim}
 .ends
@@ -194,6 +198,24 @@ def test_capacitor_at_the_load_is_read(tmp_path):
     found = keyed(model.probes(amplifier(tmp_path, cells)))
     assert found["cload_vdd.0"].expression == "@c.xdut.xcoils.cda[capacitance]"
     assert found["cload.0"].expression == "@c.xdut.xbuffer.cd2[capacitance]"
+
+
+def test_diode_with_its_series_resistance_and_a_core_capacitor_are_read(tmp_path):
+    print("an ESD diode with its own series resistor at the pad, a MIM from each D2 to VDD in the core")
+    cells = CELLS.replace("XDNb VSS PADN", "XESDa VSS PADP sky130_fd_pr__diode_pw2nd_05v5_esd area=10 perim=100\nXDNb VSS PADN")
+    cells = cells.replace("Cw1 GP VSS 10f", "X40 D2P VDD sky130_fd_pr__cap_mim_m3_1 l=5 w=5\n"
+                          "X41 VDD D2N sky130_fd_pr__cap_mim_m3_1 l=5 w=5\nCw1 GP VSS 10f")
+    found = model.probes(amplifier(tmp_path, cells))
+    keyed_found = keyed(found)
+    assert keyed_found["cpad.3"].expression == (
+        "@d.xdut.xmatch.xesda.xd1.dsky130_fd_pr__diode_pw2nd_05v5[cd]")
+    assert "cpad.4" not in keyed_found
+    devices = {name: device_figures() for name in model.DEVICES}
+    values, _ = model.parameters(point_for(found), devices, found, model.plain_capacitors(cells))
+    plain, _ = model.parameters(point_for(model.probes(amplifier(tmp_path))), devices,
+                                model.probes(amplifier(tmp_path)), model.plain_capacitors(CELLS))
+    assert femto(values["c_d2"] - plain["c_d2"]) == pytest.approx(10.0)
+    assert femto(values["cpad"] - plain["cpad"]) == pytest.approx(10.0)
 
 
 def test_stray_element_on_a_shunt_net_fails(tmp_path):

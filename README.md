@@ -272,11 +272,13 @@ beside the transistors' 23.22 to 20.65 dB and 3.99 to 5.25 dB (`make sweep-model
 plants the fault in a temporary copy of the tree, section The model under a planted fault).
 
 The model bench's fitting code is tested on an extracted-style amplifier with ESD diodes at the
-pads (every element found and read, a capacitor across Ld read, a stray element on the pad or a
-missing coil, MIM or resistor failing), on the pad's kit diodes read at the operating point
-against the pad's AC admittance, on device admittances with a swapped sign caught, on resistor
-networks in series, parallel and bridge, on the transfer fit against transfers of known shape,
-and on a bench run with no environment or a netlist without the core, which must fail.
+pads (every element found and read, a capacitor across Ld, a diode with its own series resistor
+and a MIM on D2 in the core read, a stray element on the pad or a missing coil, MIM or resistor
+failing), on the pad's kit diodes read at the operating point against the pad's AC admittance,
+on the kit's subcircuits read through a header's includes, on device admittances with a swapped
+sign caught, on resistor networks in series, parallel and bridge, on the transfer fit against
+transfers of known shape, on the IB1 fault planted in a copy of the tree only, and on a bench
+run with no environment or a netlist without the core, which must fail.
 
 ## Documents
 
