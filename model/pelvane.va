@@ -142,7 +142,8 @@ module pelvane(rfinp, rfinn, outp, outn, pd, vdd, vss, vss1);
 
     // Channel current of a side against its gate drive v, from the device's own DC transfer:
     // id (softplus(x + v/s) / softplus(x))^alpha, which never falls below zero. alpha and x
-    // are fitted to the swept transfer, and the knee width s gives the slope gm at v = 0.
+    // are fitted to the swept transfer, and the knee width s gives the slope gm at v = 0. The
+    // 1e-30 keeps pow and its derivative finite where the softplus rounds to zero.
     analog function real channel;
         input v, gm, id, alpha, x;
         real v, gm, id, alpha, x, s;
