@@ -65,6 +65,7 @@ module pelvane(rfinp, rfinn, outp, outn, pd, vdd, vss, vss1);
     parameter real rq = 380 from (0:inf);
     parameter real cload = 0 from [0:inf);
     parameter real cload_vdd = 0 from [0:inf);
+    parameter real cx = 0 from [0:inf);
     parameter real cn2 = 35e-15 from [0:inf);
 
     // buffer: follower M3, sink M4, supply switch M5
@@ -266,6 +267,7 @@ module pelvane(rfinp, rfinn, outp, outn, pd, vdd, vss, vss1);
         I(d2n, vss) <+ cload*ddt(V(d2n, vss));
         I(d2p, vdd) <+ cload_vdd*ddt(V(d2p, vdd));
         I(d2n, vdd) <+ cload_vdd*ddt(V(d2n, vdd));
+        I(d2p, d2n) <+ cx*ddt(V(d2p, d2n));
 
         // follower supply through the switch M5, PD at its gate
         I(vdd, vddf) <+ gds5*V(vdd, vddf) + white_noise(sid5, "m5");

@@ -119,6 +119,8 @@ Cw_gxn GXN VSS 5f
 .subckt pelvane_buffer D2P D2N OUTP OUTN IB3 PD VDD VSS
 XM5 VDDF PD VDD VDD sky130_fd_pr__pfet_01v8_hvt w=240 l=0.15
 XCdf VDDF VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCxa D2P D2N sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+XCxb D2N D2P sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 XM3a VDDF D2P OUTP VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15
 XM3b VDDF D2N OUTN VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15
 XM4a OUTP B3 VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.5
@@ -164,7 +166,7 @@ def keyed(found):
 
 
 def test_probes_find_every_element(tmp_path):
-    print("probes of an extracted-style amplifier with ESD diodes at the pads")
+    print("probes of an extracted-style amplifier with ESD diodes at the pads and tank plates across D2")
     found = keyed(model.probes(amplifier(tmp_path)))
     assert [key for key in found if key.startswith("m1.id.")] == ["m1.id.0", "m1.id.1"]
     assert found["m1.id.1"].expression == "@m.xdut.xcore.x1.msky130_fd_pr__nfet_01v8[id]"
@@ -173,6 +175,8 @@ def test_probes_find_every_element(tmp_path):
     assert len(model.grouped(found, "r1")) == 4 and len(model.grouped(found, "rb")) == 6
     assert found["rb.0"].expression == "@r.xdut.xcore.x14.x0.rhead[resistance]"
     assert len(model.grouped(found, "cdec")) == 2 and len(model.grouped(found, "cn1")) == 1
+    assert [found[key].expression for key in found if key.startswith("cx.")] == [
+        "@c.xdut.xbuffer.xcxa.c1[capacitance]", "@c.xdut.xbuffer.xcxb.c1[capacitance]"]
     pads = [found[key].expression for key in found if key.startswith("cpad.")]
     assert pads == ["@c.xdut.xmatch.cpada[capacitance]", "@c.xdut.xmatch.cbpa[capacitance]",
                     "@d.xdut.xmatch.xdna.dsky130_fd_pr__diode_pw2nd_05v5[cd]"]
