@@ -54,7 +54,7 @@ end
 setplot op1
 option reltol=1e-3
 
-ac lin 61 2.30e9 2.60e9
+ac lin 601 2.30e9 2.60e9
 let vin = 0.5
 let vd1 = v(xdut.xcore.d1p) - v(xdut.xcore.d1n)
 let vd2 = v(xdut.d2p) - v(xdut.d2n)

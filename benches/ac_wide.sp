@@ -24,7 +24,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn)
-ac lin 601 1e9 4e9
+ac lin 6001 1e9 4e9
 let gain = (v(outp) - v(outn))/0.5
 wrdata ac_wide.txt gain
 .endc

@@ -24,7 +24,7 @@ CMN OUTN VSS 100f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-noise v(outp,outn) VS lin 601 1e9 4e9
+noise v(outp,outn) VS lin 6001 1e9 4e9
 setplot noise1
 wrdata noise_wide.txt inoise_spectrum
 .endc

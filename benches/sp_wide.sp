@@ -29,7 +29,7 @@ LT2 RFINN 0 10u
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-sp lin 601 1e9 4e9
+sp lin 6001 1e9 4e9
 wrdata sp_span.txt S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
 .endc
 .end

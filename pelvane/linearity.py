@@ -11,7 +11,7 @@ import numpy as np
 
 from pelvane import measure, post
 from pelvane.measure import MeasurementError
-from pelvane.record import commit, record
+from pelvane.record import NETLISTS, commit, record
 
 CONFIG = "sweeps/linearity.toml"
 TYPICAL = "tt_027C_1v80"
@@ -126,9 +126,8 @@ def transistors(out, curve_path, png_path):
     command, revision, status, minutes = simulate(["p1db_curve", "iip3"], [TYPICAL], out)
     lines = ["## Linearity on the transistors", "",
              f"Made by `make sweep-linearity` with `{command}` at commit {revision}, in "
-             f"{minutes:.1f} minutes. The core is drawn and extracted, and the other four blocks "
-             "are schematics. The input power is the available power from the 100-ohm source, "
-             "of one tone in the two-tone run.", ""]
+             f"{minutes:.1f} minutes. {NETLISTS} The input power is the available power from "
+             "the 100-ohm source, of one tone in the two-tone run.", ""]
     failures = []
     rows = []
 
@@ -171,7 +170,8 @@ def transistors(out, curve_path, png_path):
               f"each, is kept in `{curve_path}` and drawn in `{png_path}`. The output power is "
               "the power of the differential fundamental in the mixer model's 4 kohm.", ""]
     lines += failures or ["Both runs gave their figures."]
-    lines += ["", "The Verilog-A model's P1dB and IIP3 at every corner are not recorded yet."]
+    lines += ["", "The Verilog-A model's P1dB and IIP3 at every corner are in the section The "
+              "model against the transistors."]
     return "\n".join(lines), not failures
 
 
@@ -257,8 +257,7 @@ def long_sweep(out):
     command, revision, status, minutes = simulate(["p1db_long"], list(LONG_CORNERS), out)
     lines = ["## Compression over a microsecond", "",
              f"Made by `make sweep-p1db-long` with `{command}` at commit {revision}, in "
-             f"{minutes:.1f} minutes. The core is drawn and extracted, and the other four blocks "
-             "are schematics.", "",
+             f"{minutes:.1f} minutes. {NETLISTS}", "",
              "Each input power is held for 1 us from the operating point at rest. The first "
              "cycles are the 10 that end at 10 ns, where the p1db bench measures, and the last "
              "cycles are the 10 that end at 1 us. Gain, supply current and the mean of each bias "

@@ -8,6 +8,8 @@ from pathlib import Path
 from pelvane.measure import MeasurementError
 
 RECORD = Path(__file__).resolve().parent.parent / "doc" / "sweeps.md"
+NETLISTS = ("The core is drawn and extracted (capacitance only), the other four blocks are "
+            "schematics with their wire estimates, and the amplifier sits in its package.")
 TITLE = """# Pelvane sweeps
 
 The sections below are written by the make targets named in each, from the runs they

@@ -15,7 +15,7 @@ import numpy as np
 
 from pelvane import cncorners, measure, variant, wideband
 from pelvane.measure import MeasurementError
-from pelvane.record import commit, record
+from pelvane.record import NETLISTS, commit, record
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "sweeps/pelvane.toml"
@@ -29,8 +29,6 @@ COLD_CORNER = "ss_n40C_1v71"
 SAMPLES = 20
 DOC = ROOT / "doc"
 
-SOURCE = ("The core is drawn and extracted (capacitance only), and the other four blocks are "
-          "schematics with their wire estimates.")
 
 
 @dataclass
@@ -67,7 +65,7 @@ def provenance(target, run):
     folder = run.folder.relative_to(ROOT) if run.folder.is_relative_to(ROOT) else run.folder
     lines = [f"Made by `make {target}` on commit {commit()}, from the run",
              "", "```", " ".join(run.command), "```", "",
-             f"with its folders in `{folder}`. {SOURCE}"]
+             f"with its folders in `{folder}`. {NETLISTS}"]
     if run.status != 0:
         faults = [line.strip() for line in run.output.splitlines()
                   if re.search(r"error|fail|missed|no line", line, re.I)]
@@ -218,9 +216,9 @@ def frequency():
     text = ["## Frequency", "", provenance("sweep-frequency", run), "",
             "Gain is the differential voltage at the mixer input over half the source voltage. "
             "NF is from .noise with the source at 290 K, and S11, S12 and K are differential, "
-            "with 100-ohm ports. Each bench sweeps 601 points from 1 to 4 GHz, and a figure "
-            "between two points is interpolated linearly. The corners are those of the "
-            "sign-off configuration.", "",
+            "with 100-ohm ports. Each bench sweeps 1 to 4 GHz in steps of 0.5 MHz, so that "
+            "both band edges are points of the sweep, and a figure between two points is "
+            "interpolated linearly. The corners are those of the sign-off configuration.", "",
             "### Gain (dB)", "",
             table(["corner"] + spots + ["least in band", "peak (GHz)", "peak"], gain_rows), "",
             "### Noise figure (dB)", "", table(["corner"] + spots, nf_rows), "",
