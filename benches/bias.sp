@@ -10,24 +10,42 @@ Vpd PD VSS PWL(0 0 10u {vdd*pdlevel} 20u {vdd*pdlevel})
 
 Xbias PD IB1 IB2 IB3 VDD VSS pelvane_bias
 
-* mirror diodes of M1r, M2r and M4r
+* IB1 into a copy of the core's stage-1 replica, follower and loop capacitor
+* A diode here held the IB1 mirror's drain near 0.6 V, where the core's replica and follower
+* hold it at 1.3 to 1.5 V, and so hid how little headroom the mirror has.
 Vm1 IB1 load1 0
+XML1 load1 G1R VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+Vmf VDD drainf 0
+XMF1 drainf load1 G1R VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMS1 G1R G1R VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCB1 load1 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* mirror diodes of M2r and M4r
 Vm2 IB2 load2 0
 Vm3 IB3 load3 0
-XML1 load1 load1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XML2 load2 load2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XML3 load3 load3 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .control
 set num_threads=1
-save i(Vdd) i(Vm1) i(Vm2) i(Vm3) v(xbias.rtop) @r.xbias.xrbm.rbody[i]
+save i(Vdd) i(Vm1) i(Vm2) i(Vm3) i(Vmf) v(xbias.rtop) @r.xbias.xrbm.rbody[i]
 save @m.xbias.xmn1.msky130_fd_pr__nfet_01v8[gm]
 save @m.xbias.xmsi.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmsw.msky130_fd_pr__pfet_01v8[id]
+save v(VDD) v(IB1) @m.xbias.xmo1a.msky130_fd_pr__pfet_01v8[vdsat] @m.xbias.xmo1b.msky130_fd_pr__pfet_01v8[vdsat]
 
 * ramp from the zero state with PD low
 echo "ramp, PD low"
 tran 10n 20u uic
 let last = length(time) - 1
+
+* Vsd - Vdsat of the IB1 mirror at its load, the lower of its two units
+* Take the node voltages before the vector ib1 below hides v(IB1).
+let ib1_drain_v = v(IB1)[last]
+let vsd = v(VDD)[last] - ib1_drain_v
+let vdsat_a = @m.xbias.xmo1a.msky130_fd_pr__pfet_01v8[vdsat]
+let vdsat_b = @m.xbias.xmo1b.msky130_fd_pr__pfet_01v8[vdsat]
+let ib1_mirror_margin_mv = (vsd - max(vdsat_a[last], vdsat_b[last]))*1e3
+
 let ib1 = i(Vm1)
 let ib2 = i(Vm2)
 let ib3 = i(Vm3)
@@ -36,7 +54,8 @@ let ib1_ua = ib1[last]*1e6
 let ib2_ua = ib2[last]*1e6
 let ib3_ua = ib3[last]*1e6
 let idd_ua = idd[last]*1e6
-let idd_own_ua = idd_ua - ib1_ua - ib2_ua - ib3_ua
+let ifollower = i(Vmf)
+let idd_own_ua = idd_ua - ib1_ua - ib2_ua - ib3_ua - ifollower[last]*1e6
 
 * peak-to-peak of IB1 over the last 5 us
 let settled = time ge 15u
@@ -65,6 +84,8 @@ echo "ib3_ua = $&ib3_ua"
 echo "idd_ua = $&idd_ua"
 echo "idd_own_ua = $&idd_own_ua"
 echo "ib1_ripple_ua = $&ib1_ripple_ua"
+echo "ib1_drain_v = $&ib1_drain_v"
+echo "ib1_mirror_margin_mv = $&ib1_mirror_margin_mv"
 echo "istart_ua = $&istart_ua"
 echo "rbm_kohm = $&rbm_kohm"
 echo "gm_rbm = $&gm_rbm"
