@@ -27,6 +27,12 @@ set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(sp) v(sn) i(VDD) v(VDDB)
 
+* terminals of the stage-2 tails and the followers, for their headroom at -22 dBm
+set nodes = ( v(xdut.xcore.s2p) v(xdut.xcore.s2n) v(xdut.xcore.b2) )
+set nodes = ( $nodes v(xdut.xcore.t2p) v(xdut.xcore.t2n) v(vss) )
+set nodes = ( $nodes v(xdut.d2p) v(xdut.d2n) v(outp) v(outn) v(xdut.xbuffer.vddf) )
+save $nodes
+
 * step the available power, a whole-cycle record at each
 let index = 0
 foreach pin -40 -30 -26 -24 -22 -20 -18 -16 -14 -12 -10 -8
@@ -38,6 +44,9 @@ foreach pin -40 -30 -26 -24 -22 -20 -18 -16 -14 -12 -10 -8
   let psupply = -v(VDDB)*i(VDD)
   set file = p1db_{$&index}.txt
   wrdata $file vout vsrc psupply
+  if $pin = -22
+    wrdata headroom.txt vsrc $nodes
+  end
   let index = index + 1
   destroy
 end

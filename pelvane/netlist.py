@@ -15,6 +15,7 @@ class Instance:
     name: str
     nets: list
     model: str
+    parameters: list = field(default_factory=list)
 
 
 @dataclass
@@ -49,7 +50,8 @@ def instance(fields):
     if kind == "x":
         if len(words) < 2:
             raise MeasurementError(f"subcircuit call without nets or cell: {' '.join(fields)}")
-        return Instance(name, [net.lower() for net in words[:-1]], words[-1].lower())
+        parameters = [word for word in fields[1:] if "=" in word]
+        return Instance(name, [net.lower() for net in words[:-1]], words[-1].lower(), parameters)
     if kind in "rcl":
         if len(words) < 2:
             raise MeasurementError(f"two-terminal element without two nets: {' '.join(fields)}")
@@ -112,6 +114,17 @@ class Netlist:
                 continue
             return cell.name, element, [word.lower() for word in path[:depth]]
         raise MeasurementError(f"{'.'.join(path)} names a subcircuit, not a device")
+
+    def leaves(self, cell=TOP, where=()):
+        """Every element below a cell that is not one of the netlist's own subcircuits, with
+        the cell that holds it and its instance path, walking down from the top level."""
+        if len(where) > 20:
+            raise MeasurementError(f"subcircuits nested over 20 deep at {'.'.join(where)}")
+        for element in self.cells[cell].instances.values():
+            if element.name[0] == "x" and element.model in self.cells:
+                yield from self.leaves(element.model, where + (element.name,))
+            else:
+                yield cell, element, list(where)
 
     def node(self, where, net):
         """Simulator name of a net of the cell reached by the instance path where."""

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from pelvane import measure, netlist, wideband
+from pelvane import headroom, measure, netlist, wideband
 from pelvane.measure import MeasurementError
 
 F0 = 2.44e9
@@ -519,12 +519,131 @@ def post_p1db_long(folder, out):
         emit(f"ip1db_{label}_dbm", measure.input_p1db(pin, gain), out)
 
 
+# overload and headroom
+
+OVERLOAD_POWERS = {"overload": -10.0, "overload_0dbm": 0.0}
+HEADROOM_DBM = -22.0
+POWER_TOLERANCE_DB = 0.05
+RECORD_CYCLES = 10
+
+# stage-2 tails and followers of each side by cell and nets: drain (None for any), gate, source
+TAILS = {"P": ("pelvane_core", "s2p", "b2", "t2p"), "N": ("pelvane_core", "s2n", "b2", "t2n")}
+FOLLOWERS = {"P": ("pelvane_buffer", None, "d2p", "outp"),
+             "N": ("pelvane_buffer", None, "d2n", "outn")}
+
+
+def record_power(path, data):
+    """Available power of the source over the last whole cycles of a record."""
+    for vector in ("time", "vsrc"):
+        if vector not in data:
+            raise MeasurementError(f"{path}: no vector {vector!r}")
+    vsrc = measure.fundamental(np.real(data["time"]), np.real(data["vsrc"]), F0, RECORD_CYCLES)
+    return float(measure.available_power_dbm(abs(vsrc)))
+
+
+def record_at(paths, power):
+    """The one record among paths whose tone has the given available power, and its vectors."""
+    found = []
+    for path in paths:
+        data = measure.read_wrdata(path)
+        if abs(record_power(path, data) - power) <= POWER_TOLERANCE_DB:
+            found.append((path, data))
+    if len(found) != 1:
+        raise MeasurementError(f"{len(found)} records of a {power:g} dBm tone, expected one")
+    return found[0]
+
+
+def post_overload(folder, out):
+    """Largest terminal voltage of any transistor of the amplifier with a -10 dBm and a 0 dBm
+    tone: the largest of |Vds|, |Vgs|, |Vgd| and the source-to-body reverse voltage, and for
+    information the largest drain-to-body and gate-to-body voltages, each with the device and
+    terminals that set it."""
+    circuit = netlist.run_netlist(folder)
+    devices = headroom.transistors(circuit)
+    nodes = {node for device in devices for node in (*device.channel, device.gate, device.body)}
+    paths = sorted(folder.glob("overload_*.txt"))
+    if not paths:
+        raise MeasurementError(f"{folder}: no overload records")
+    described = []
+    for label, power in OVERLOAD_POWERS.items():
+        path, data = record_at(paths, power)
+        voltages = headroom.node_voltages(data, nodes, path)
+        best = headroom.worst_stresses(devices, np.real(data["time"]), voltages,
+                                       headroom.RATED_STRESSES + headroom.JUNCTION_STRESSES)
+        rated = headroom.largest_rated(best)
+        emit(f"{label}_v", rated.value, out)
+        emit(f"{label}_drain_body_v", best["vdb"].value, out)
+        emit(f"{label}_gate_body_v", best["vgb"].value, out)
+        described += [f"{label}_v: {rated.describe()}",
+                      f"{label}_drain_body_v: {best['vdb'].describe()}",
+                      f"{label}_gate_body_v: {best['vgb'].describe()}"]
+    emit("overload_transistors", sum(device.fingers for device in devices), out)
+    for line in described:
+        print(line, file=out)
+
+
+def post_headroom(folder, out):
+    """Least Vds - Vdsat of the stage-2 tails and least drain current of the followers over the
+    last whole cycles of a -22 dBm tone, and both at rest, with the devices found by nets."""
+    path = folder / "headroom.txt"
+    data = measure.read_wrdata(path)
+    power = record_power(path, data)
+    if abs(power - HEADROOM_DBM) > POWER_TOLERANCE_DB:
+        raise MeasurementError(f"{path}: a {power:.2f} dBm tone, not {HEADROOM_DBM:g} dBm")
+    circuit = netlist.run_netlist(folder)
+
+    # find both sides of both groups, then replay them together
+    groups = {}
+    for name, table in (("tail", TAILS), ("follower", FOLLOWERS)):
+        for side, (cell, drain, gate, source) in table.items():
+            groups[name, side] = headroom.fingers_by_nets(circuit, cell, drain, gate, source)
+    fingers = [finger for found in groups.values() for finger in found]
+    nodes = {circuit.node(finger.where, net) for finger in fingers
+             for net in finger.element.nets[:4]}
+    time = np.real(data["time"])
+    voltages = headroom.node_voltages(data, nodes, path)
+    replay_time, results = headroom.replay(folder, fingers, circuit, time, voltages)
+    window = (time[-1] - RECORD_CYCLES / F0, time[-1])
+
+    # least of each side, then of both
+    figures = {}
+    start = 0
+    for (name, side), found in groups.items():
+        share = results[start:start + len(found)]
+        start += len(found)
+        least = headroom.least_margin if name == "tail" else headroom.least_current
+        figures[name, side] = least(replay_time, share, window) + (found,)
+    for name, unit, scale, figure in (("tail", "mV", 1e3, "tail_margin"),
+                                      ("follower", "mA", 1e3, "follower_current")):
+        sides = {side: values for (group, side), values in figures.items() if group == name}
+        worst = min(sides, key=lambda side: sides[side][1])
+        rest, least, when, found = sides[worst]
+        emit(f"{figure}_min_{unit.lower()}", least * scale, out)
+        emit(f"{figure}_rest_{unit.lower()}",
+             min(values[0] for values in sides.values()) * scale, out)
+        finger = found[0]
+        count = f"{len(found)} instance" + ("s" if len(found) > 1 else "")
+        print(f"{figure}_min_{unit.lower()}: {least * scale:.4g} {unit} on the {worst} side "
+              f"({count}, drain {finger.drain}, gate {finger.element.nets[1]}, "
+              f"source {finger.source}) at {when * 1e9:.3f} ns; at rest "
+              + ", ".join(f"{side} {values[0] * scale:.4g} {unit}" for side, values in sides.items()),
+              file=out)
+
+
+def post_p1db_bench(folder, out):
+    """Input P1dB, and the headroom of the tails and the followers at -22 dBm."""
+    post_p1db(folder, out)
+    post_headroom(folder, out)
+
+
 POSTS = {
     "ac": post_ac,
     "sp": post_sp,
     "noise": post_noise,
     "tran": post_tran,
-    "p1db": post_p1db,
+    "p1db": post_p1db_bench,
+    "p1db_curve": post_p1db,
+    "overload": post_overload,
     "ac_wide": post_ac_wide,
     "noise_wide": post_noise_wide,
     "sp_wide": post_sp_wide,
