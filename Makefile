@@ -10,7 +10,7 @@ export PYTHONDONTWRITEBYTECODE := 1
 
 .PHONY: all typical test deps layout model unit signoff cn crossings clean \
 	sweep-frequency sweep-mismatch sweep-coils sweep-neutralization sweep-model \
-	sweep-linearity sweep-p1db-long datasheet
+	sweep-linearity sweep-p1db-long sweep-overload datasheet
 
 all: typical
 
@@ -89,6 +89,11 @@ sweep-linearity: deps layout
 # P1dB with 1 us at each power, and the bias nets, at tt and the compression corner: section p1db_long
 sweep-p1db-long: deps layout
 	$(PYTHON) -m pelvane.linearity long
+
+# supply current and bias nets after a 1 us tone at -10 and 0 dBm, at tt and ff_n40C_1v89:
+# section overload_recovery
+sweep-overload: deps layout
+	$(PYTHON) -m pelvane.overload
 
 # results table of the datasheet from the last sign-off run of both configurations
 datasheet:

@@ -24,10 +24,10 @@ LOAD = 4000.0
 HOLD_BIAS_MV = 1.0
 
 
-def simulate(benches, corners, out):
-    """Run benches of the sweep configuration, two simulations at a time; the command line,
+def simulate(benches, corners, out, config=CONFIG):
+    """Run benches of a sweep configuration, two simulations at a time; the command line,
     the commit it ran at, its exit status and the minutes it took."""
-    command = ["signoff", "sim", CONFIG, *benches, "--corner", ",".join(corners), "-j", "2",
+    command = ["signoff", "sim", config, *benches, "--corner", ",".join(corners), "-j", "2",
                "--out", str(out)]
     print("running " + " ".join(command), flush=True)
     revision = commit()

@@ -630,6 +630,13 @@ def post_headroom(folder, out):
               file=out)
 
 
+def post_overload_recovery(folder, out):
+    """Recovery of the supply current and the bias nets after each tone of the recovery bench."""
+    # The sweep's module imports this one, so it is imported here, once the call comes.
+    from pelvane import overload
+    overload.post_recovery(folder, out)
+
+
 def post_p1db_bench(folder, out):
     """Input P1dB, and the headroom of the tails and the followers at -22 dBm."""
     post_p1db(folder, out)
@@ -644,6 +651,7 @@ POSTS = {
     "p1db": post_p1db_bench,
     "p1db_curve": post_p1db,
     "overload": post_overload,
+    "overload_recovery": post_overload_recovery,
     "ac_wide": post_ac_wide,
     "noise_wide": post_noise_wide,
     "sp_wide": post_sp_wide,

@@ -91,15 +91,17 @@ Further targets:
 | `make sweep-neutralization` | gain, S12, K and NF with the Cn MIMs taken out of the extracted core, against Cn in place, at tt_027C_1v80 and both slow corners |
 | `make sweep-linearity` | input P1dB and IIP3 on the transistors at tt_027C_1v80, with the compression curve in `doc/p1db_transistors.csv` and `doc/p1db.png` (section linearity_transistors of `doc/sweeps.md`) |
 | `make sweep-p1db-long` | P1dB with each power held for 1 us at tt_027C_1v80 and ss_n40C_1v71, with the gain and supply current of the last cycles against the first and the bias nets against rest (section p1db_long) |
+| `make sweep-overload` | a tone of -10 dBm and one of 0 dBm held for 1 us at tt_027C_1v80 and ff_n40C_1v89, then the time that the supply current and the bias nets take to come back to rest (section overload_recovery) |
 | `make sweep-model` | the model bench at every corner with the model's IIP3, and the model with Cn1, Cn2 or the extracted wiring left out (sections model_terms and linearity_model) |
 | `make model` | compiles `model/pelvane.va` with OpenVAF into `build/model/pelvane.osdi` |
 | `make datasheet` | rewrites the results table of `doc/datasheet.md` from the last `signoff run` of both configurations |
 | `make CORNER=ss_085C_1v71` | the main job at another corner |
 
-The sweep targets run outside CI from `sweeps/pelvane.toml`, `sweeps/linearity.toml` and
-`sweeps/model.toml`, which include the sign-off configuration, and each rewrites its own
-section of `doc/sweeps.md`, failures included. Most take a quarter of a minute to a minute and
-a half. `make sweep-p1db-long` runs for about an hour on two cores.
+The sweep targets run outside CI from `sweeps/pelvane.toml`, `sweeps/linearity.toml`,
+`sweeps/model.toml` and `sweeps/overload.toml`, which include the sign-off configuration, and
+each rewrites its own section of `doc/sweeps.md`, failures included. Most take a quarter of a
+minute to a minute and a half. `make sweep-p1db-long` runs for about an hour on two cores, and
+`make sweep-overload` for about half an hour on two.
 
 CI runs `.ci/run`, which calls `make test` and prints `signoff/pending`.
 
@@ -158,13 +160,15 @@ the amplifier from a 100-ohm differential source. The post-processing is `pelvan
 | noise | .noise at 2.44 GHz | nf_db, and F - 1 of each group of devices |
 | sp | .sp with four 50-ohm ports through bias tees | s11_max_db, s12_max_db, k_min_dm, delta_max_dm, k_min_cm, delta_max_cm |
 | tran | -40 dBm tone, 18 ns | gain_db, pdc_mw |
-| p1db | tone stepped from -40 to -8 dBm | ip1db_dbm |
+| p1db | tone stepped from -40 to -8 dBm | ip1db_dbm, and at -22 dBm the least Vds - Vdsat of the stage-2 tails and the least current of the followers, with their values at rest |
+| overload | a -10 dBm and a 0 dBm tone, 100 ns each | overload_v and overload_0dbm_v, the largest terminal voltage of any transistor, and the device and terminals that set it |
 | iip3 | tones of equal power at 2.44 and 2.45 GHz, -40 and -34 dBm each | iip3_dbm, the slopes of the fundamental and the products, gain |
 | p1db_curve | tone stepped from -40 to -6 dBm in 1 dB steps (`sweeps/linearity.toml`) | ip1db_dbm, and the curve for the sweep |
 | p1db_long | tone held 1 us at each of ten powers (`sweeps/linearity.toml`) | P1dB of the first and last cycles, changes of gain and supply current between them, departures of the bias nets from rest |
+| overload_recovery | a -10 dBm and a 0 dBm tone, each held 1 us and followed by 1 us without it (`sweeps/overload.toml`) | time after the tone for the supply current to stay within 1% of rest and the slowest bias net within 1 mV |
 | startup | VDD ramp from 0 V in 10 us from all-zero nodes | idd_ma |
 | pd | PD raised on a running amplifier | idd_pd_ua |
-| bias | the bias block alone on diode loads | output currents, gm times Rbm, PD current |
+| bias | the bias block alone, IB1 into a copy of the core's replica and follower, IB2 and IB3 on diode loads | output currents, gm times Rbm, PD current, Vsd - Vdsat of the IB1 mirror |
 | corecn | command bench on the extracted core (`signoff/pelvane_core.toml`) | Cn, Cgd, Cn/Cgd, K and Gmax of both pairs |
 | model | command bench on the five cells: fits the Verilog-A model at the corner, then runs it and the transistors | gain_err_db, and gain, NF and input P1dB of the model and of the transistors |
 | ac_wide, noise_wide, sp_wide | AC, .noise and .sp from 1 to 4 GHz, 601 points | gain, NF and S11 at spot frequencies, the gain's peak, greatest S12, least K |
@@ -182,6 +186,22 @@ each device by its nets in the run folder's netlist. The ac bench writes its ope
 with every device current and central steps of about 1 mV at each terminal of M1 and M2, and
 its post fits gm and gds of each pair to them. A figure whose device is not found fails, and
 the noise post fails when devices that it cannot place hold more than 1% of the output noise.
+
+The overload post walks the run folder's netlist from the top level and judges every
+transistor of the amplifier, extracted core included, by the simulator nodes of its terminals.
+The source is the lower channel terminal of an nfet and the higher of a pfet at each instant.
+overload_v is the largest of |Vds|, |Vgs|, |Vgd| and the source-to-body reverse voltage over the
+run, which the kit's 1.8 V models hold to 1.95 V, and the largest drain-to-body and gate-to-body
+voltages are printed beside it for information. The post fails when it finds no transistor, a
+transistor other than the kit's 1.8 V devices, or a terminal node that the deck did not save.
+
+The tails' Vdsat and the followers' drain current at -22 dBm are not node voltages, and the
+core's devices are renumbered. The p1db post therefore finds those devices by their nets and
+simulates a copy of each alone, driven by the terminal voltages that it had in the run, with
+the run's models, corner and start-up file. Their drain current and Vdsat depend only on those
+voltages, so they are the run's own. At tt_027C_1v80 a tail finger's copy and the follower's
+copy agreed with probes of the whole amplifier's operating point to nine digits. The start-up
+file matters, since ngspice's compatibility mode changes how the kit's devices take nf.
 
 The noise bench keeps the source resistors noiseless and the post adds their noise at 290 K,
 because ngspice gave a resistor with an instance temperature of 16.85 C the noise of 317 K.
@@ -247,10 +267,13 @@ worst-case picker in both orders, broken and missing input files, known answers 
 measurement, the netlist lookup on extracted-style netlists (renumbered, reversed and split
 devices), the device fit against a linear device with a negative gm, the Cn MIMs taken out
 of an extracted-style core by their nets, the two-tone DFT and the IIP3 of a cubic stage
-against its closed form, and the drift of gain and bias nets over a long tone. The sweep code
+against its closed form, the drift of gain and bias nets over a long tone, the terminal
+voltages of nfets and pfets in either listing with a forward junction left out, and the
+replay of square-law tails and followers against their closed form. The sweep code
 is tested on the wide-band figures (spot values, band edges and the gain's peak between grid
 points), on the coil variants and their run folders, and on each sweep target with made-up
-runs in which a corner or a variant fails. One case is a listed miss (an expected failure that
+runs in which a corner or a variant fails, and the recovery after a tone on exponential returns
+of known time constant. One case is a listed miss (an expected failure that
 does not fail CI): `test_bottom_plate_changes_k` expected an ideal bottom plate to move K,
 which a lossless shunt capacitor cannot do.
 
