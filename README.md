@@ -101,7 +101,7 @@ The sweep targets run outside CI from `sweeps/pelvane.toml`, `sweeps/linearity.t
 `sweeps/model.toml` and `sweeps/overload.toml`, which include the sign-off configuration, and
 each rewrites its own section of `doc/sweeps.md`, failures included. Most take a quarter of a
 minute to a minute and a half. `make sweep-p1db-long` runs for about an hour on two cores, and
-`make sweep-overload` for about half an hour on two.
+`make sweep-overload` for about 40 minutes on two.
 
 CI runs `.ci/run`, which calls `make test` and prints `signoff/pending`.
 

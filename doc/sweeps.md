@@ -307,3 +307,68 @@ At rest: supply current 5.361 mA, IB1 1.4967 V, IB2 1.1413 V, G1R 0.7647 V, B2 1
 | -12.0 dBm | 17.222 dB | 17.336 dB | 7.978 and 8.146 mA | +0.30 and -0.20 mV | -4.61 and +0.13 mV | -0.13 and -0.07 mV | -10.06 and +0.29 mV |
 | -10.0 dBm | 15.347 dB | 15.505 dB | 9.043 and 9.273 mA | +0.36 and -0.39 mV | -6.94 and +0.30 mV | -0.21 and -0.12 mV | -15.16 and +0.67 mV |
 <!-- end p1db_long -->
+
+<!-- begin overload_recovery -->
+## Recovery after a strong tone
+
+Made by `make sweep-overload` with `signoff sim sweeps/overload.toml overload_recovery --corner tt_027C_1v80,ff_n40C_1v89 -j 2 --out build/overload` at commit bdbc57d, in 38.4 minutes. The core is drawn and extracted, and the other four blocks are schematics.
+
+A tone at 2.44 GHz is held for 1 us from rest, at each power in turn, and the amplifier then runs 1 us without it. The supply current is taken as recovered once it stays within 1% of rest, and GP, GN, IB1, IB2, G1R and B2 once each stays within 1 mV of rest. Times are counted from the end of the tone. The amplifier has no gain step yet, so both tones meet the high-gain mode.
+
+| corner | tone | supply current at rest | in the last cycles of the tone | supply current recovered after | slowest bias net | recovered after |
+|---|---|---|---|---|---|---|
+| tt_027C_1v80 | -10 dBm | 7.323 mA | 11.002 mA | 276.9 ns | GN | 467.4 ns |
+| tt_027C_1v80 | 0 dBm | 7.323 mA | 16.027 mA | 550.6 ns | GP | 741.3 ns |
+| ff_n40C_1v89 | -10 dBm | 7.948 mA | 12.278 mA | 269.5 ns | GP | 365.8 ns |
+| ff_n40C_1v89 | 0 dBm | 7.948 mA | 18.796 mA | 451.6 ns | GP | 554.4 ns |
+
+Every quantity came back within the record.
+
+### tt_027C_1v80, -10 dBm
+
+| quantity | rest | last cycles of the tone, from rest | end of the record, from rest | within its band after the tone |
+|---|---|---|---|---|
+| supply current | 7.323 mA | +50.24% | +0.049% | 276.9 ns |
+| GP | 0.7101 V | +0.29 mV | +0.11 mV | 464.7 ns |
+| GN | 0.7101 V | +0.45 mV | +0.11 mV | 467.4 ns |
+| IB1 | 1.3354 V | -0.66 mV | -0.01 mV | 1.4 ns |
+| IB2 | 1.1918 V | +0.62 mV | +0.00 mV | 69.0 ns |
+| G1R | 0.7101 V | -0.20 mV | +0.00 mV | 0.7 ns |
+| B2 | 1.1918 V | +1.45 mV | +0.00 mV | 90.6 ns |
+
+### tt_027C_1v80, 0 dBm
+
+| quantity | rest | last cycles of the tone, from rest | end of the record, from rest | within its band after the tone |
+|---|---|---|---|---|
+| supply current | 7.323 mA | +118.87% | +0.154% | 550.6 ns |
+| GP | 0.7101 V | +2.58 mV | +0.34 mV | 741.3 ns |
+| GN | 0.7101 V | +2.48 mV | +0.34 mV | 738.2 ns |
+| IB1 | 1.3354 V | -8.14 mV | -0.04 mV | 229.6 ns |
+| IB2 | 1.1918 V | -0.85 mV | +0.00 mV | 100.7 ns |
+| G1R | 0.7101 V | -2.47 mV | +0.00 mV | 4.6 ns |
+| B2 | 1.1918 V | -0.54 mV | +0.01 mV | 126.7 ns |
+
+### ff_n40C_1v89, -10 dBm
+
+| quantity | rest | last cycles of the tone, from rest | end of the record, from rest | within its band after the tone |
+|---|---|---|---|---|
+| supply current | 7.948 mA | +54.49% | +0.020% | 269.5 ns |
+| GP | 0.6946 V | +0.36 mV | +0.03 mV | 365.8 ns |
+| GN | 0.6946 V | +0.32 mV | +0.03 mV | 362.5 ns |
+| IB1 | 1.2857 V | -0.66 mV | -0.00 mV | 1.2 ns |
+| IB2 | 1.1479 V | +0.10 mV | +0.00 mV | 38.6 ns |
+| G1R | 0.6946 V | -0.21 mV | +0.00 mV | 0.8 ns |
+| B2 | 1.1479 V | +0.29 mV | +0.00 mV | 56.4 ns |
+
+### ff_n40C_1v89, 0 dBm
+
+| quantity | rest | last cycles of the tone, from rest | end of the record, from rest | within its band after the tone |
+|---|---|---|---|---|
+| supply current | 7.948 mA | +136.51% | +0.053% | 451.6 ns |
+| GP | 0.6946 V | -1.45 mV | +0.07 mV | 554.4 ns |
+| GN | 0.6946 V | -1.33 mV | +0.07 mV | 552.0 ns |
+| IB1 | 1.2857 V | -8.82 mV | -0.01 mV | 156.3 ns |
+| IB2 | 1.1479 V | +0.32 mV | +0.00 mV | 63.0 ns |
+| G1R | 0.6946 V | -2.95 mV | +0.00 mV | 3.8 ns |
+| B2 | 1.1479 V | +1.96 mV | +0.00 mV | 84.4 ns |
+<!-- end overload_recovery -->
