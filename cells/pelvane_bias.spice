@@ -13,18 +13,18 @@ XRBM rtop VSS VSS sky130_fd_pr__res_high_po w=1.41 l=9.0 $ Rbm, 2.35 kohm at tt,
 * follows VDD, and at L = 0.15 um its DIBL moves the current 9% per 100 mV of supply.
 XMC1 nbias nbias drain1 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ low Vgs, leaves MN1 saturated
 XMC2 pbias nbias drain2 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches XMC1
-XMP1 nbias pbias VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 1.6 uA/um, Vsg 1.3 V at ss cold leaves XMC2 0.18 V
-XMP2 pbias pbias VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMP1 nbias pbias VDD VDD sky130_fd_pr__pfet_01v8 w=128 l=0.8 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9 $ 0.2 uA/um, so that the IB1 output keeps 150 mV over Vdsat at ss cold
+XMP2 pbias pbias VDD VDD sky130_fd_pr__pfet_01v8 w=128 l=0.8 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9
 XCC pbias VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, holds pbias to VDD through supply steps
 Cbp_cc VDD VSS 15f $ bottom plate of XCC
 
 * output mirrors, two 25 uA units each; IB1 is 6% up for M1's current
-XMO1A IB1 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=17 l=1 nf=1 ad=4.93 as=4.93 pd=34.58 ps=34.58
-XMO1B IB1 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=17 l=1 nf=1 ad=4.93 as=4.93 pd=34.58 ps=34.58
-XMO2A IB2 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMO2B IB2 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMO3A IB3 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMO3B IB3 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMO1A IB1 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=136 l=0.8 nf=8 ad=19.72 as=24.65 pd=138.32 ps=172.9
+XMO1B IB1 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=136 l=0.8 nf=8 ad=19.72 as=24.65 pd=138.32 ps=172.9
+XMO2A IB2 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=128 l=0.8 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9
+XMO2B IB2 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=128 l=0.8 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9
+XMO3A IB3 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=128 l=0.8 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9
+XMO3B IB3 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=128 l=0.8 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9
 
 * start-up
 XMSU pullup PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ opens the pull-up under PD
