@@ -735,6 +735,7 @@ proc stage1::draw {ax by} {
 
 # device sizes
 set s2(pair_w) 4
+set s2(pair_device) sky130_fd_pr__nfet_01v8_lvt
 set s2(pair_l) 0.15
 set s2(pair_nf) 36
 set s2(pair_pattern) {A B B A}
@@ -747,9 +748,9 @@ set s2(mirror_l) 0.5
 set s2(rdeg_w) 5.73
 set s2(rdeg_l) 1.6
 set s2(rts_w) 5.73
-set s2(rts_l) 2.24
+set s2(rts_l) 1.72
 set s2(rtr_w) 1.41
-set s2(rtr_l) 24.1
+set s2(rtr_l) 20.4
 set s2(rt_w) 0.35
 set s2(rt_l) 10
 set s2(ct_w) 20
@@ -808,8 +809,8 @@ proc s2_resistor {name w l} {
     return [s2_device $name sky130_fd_pr__res_high_po_$code w $w l $l guard 0]
 }
 
-proc s2_nfet {name w l nf} {
-    return [s2_device $name sky130_fd_pr__nfet_01v8 w $w l $l nf $nf guard 0]
+proc s2_nfet {name w l nf {device sky130_fd_pr__nfet_01v8}} {
+    return [s2_device $name $device w $w l $l nf $nf guard 0]
 }
 
 proc s2_width {name} {
@@ -868,9 +869,9 @@ proc stage2_draw {x0 y0} {
     foreach letter $items {
         set name s2_pair$index
         if {$letter eq "D"} {
-            s2_nfet $name $s2(pair_w) $s2(pair_l) $s2(dummy_nf)
+            s2_nfet $name $s2(pair_w) $s2(pair_l) $s2(dummy_nf) $s2(pair_device)
         } else {
-            s2_nfet $name $s2(pair_w) $s2(pair_l) $group_nf
+            s2_nfet $name $s2(pair_w) $s2(pair_l) $group_nf $s2(pair_device)
         }
         lappend item_names $name
         incr index
@@ -1299,7 +1300,7 @@ proc core_draw {} {
     lassign [stage1::draw 0 0] s1_left s1_bottom s1_right s1_top
     set y0 [expr {$s1_top + $core(gap)}]
     lassign [stage2_draw 0 $y0] s2_left s2_bottom s2_right s2_top
-    set left [expr {min($s1_left, $s2_left)}]
+    set left [expr {min($s1_left - $core(vss_strap_width) - $core(vss_strap_clearance), $s2_left)}]
     puts [format "core: stage 1 x %.3f to %.3f, y %.3f to %.3f" $s1_left $s1_right $s1_bottom $s1_top]
     puts [format "core: stage 2 x %.3f to %.3f, y %.3f to %.3f" $s2_left $s2_right $s2_bottom $s2_top]
 
