@@ -27,10 +27,11 @@ set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(sp) v(sn) i(VDD) v(VDDB)
 
-* terminals of the stage-2 tails and the followers, for their headroom at -22 dBm
+* terminals of the stage-2 tails, the followers and the sinks, for their headroom at -22 dBm
 set nodes = ( v(xdut.xcore.s2p) v(xdut.xcore.s2n) v(xdut.xcore.b2) )
 set nodes = ( $nodes v(xdut.xcore.t2p) v(xdut.xcore.t2n) v(vss) )
 set nodes = ( $nodes v(xdut.d2p) v(xdut.d2n) v(outp) v(outn) v(xdut.xbuffer.vddf) )
+set nodes = ( $nodes v(xdut.xbuffer.b3) )
 save $nodes
 
 * step the available power, a whole-cycle record at each

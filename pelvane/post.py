@@ -529,6 +529,7 @@ RECORD_CYCLES = 10
 TAILS = {"P": ("pelvane_core", "s2p", "b2", "t2p"), "N": ("pelvane_core", "s2n", "b2", "t2n")}
 FOLLOWERS = {"P": ("pelvane_buffer", None, "d2p", "outp"),
              "N": ("pelvane_buffer", None, "d2n", "outn")}
+SINKS = {"P": ("pelvane_buffer", "outp", "b3", "vss"), "N": ("pelvane_buffer", "outn", "b3", "vss")}
 
 
 def record_power(path, data):
@@ -583,7 +584,9 @@ def post_overload(folder, out):
 
 def post_headroom(folder, out):
     """Least Vds - Vdsat of the stage-2 tails and least drain current of the followers over the
-    last whole cycles of a -22 dBm tone, and both at rest, with the devices found by nets."""
+    last whole cycles of a -22 dBm tone, and both at rest, with the devices found by nets. The
+    sink ratio of a side is its sink's current at rest over the load's peak current, which is
+    the follower's dip below rest, since the sink's current barely moves."""
     path = folder / "headroom.txt"
     data = measure.read_wrdata(path)
     power = record_power(path, data)
@@ -593,7 +596,7 @@ def post_headroom(folder, out):
 
     # find both sides of both groups, then replay them together
     groups = {}
-    for name, table in (("tail", TAILS), ("follower", FOLLOWERS)):
+    for name, table in (("tail", TAILS), ("follower", FOLLOWERS), ("sink", SINKS)):
         for side, (cell, drain, gate, source) in table.items():
             groups[name, side] = headroom.fingers_by_nets(circuit, cell, drain, gate, source)
     fingers = [finger for found in groups.values() for finger in found]
@@ -627,6 +630,22 @@ def post_headroom(folder, out):
               f"source {finger.source}) at {when * 1e9:.3f} ns; at rest "
               + ", ".join(f"{side} {values[0] * scale:.4g} {unit}" for side, values in sides.items()),
               file=out)
+
+    # sink against the load's peak current, worse side
+    ratios = {}
+    for side in SINKS:
+        rest, least = figures["follower", side][:2]
+        dip = rest - least
+        if not dip > 0:
+            raise MeasurementError(f"the follower of the {side} side does not dip under the tone")
+        ratios[side] = figures["sink", side][0] / dip
+    worst = min(ratios, key=ratios.get)
+    emit("sink_current_rest_ma", min(figures["sink", side][0] for side in SINKS) * 1e3, out)
+    emit("sink_ratio", ratios[worst], out)
+    print(f"sink_ratio: {ratios[worst]:.4g} on the {worst} side, sink "
+          f"{figures['sink', worst][0] * 1e3:.4g} mA against a load peak of "
+          f"{(figures['follower', worst][0] - figures['follower', worst][1]) * 1e3:.4g} mA",
+          file=out)
 
 
 def post_overload_recovery(folder, out):

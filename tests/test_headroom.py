@@ -226,6 +226,8 @@ X3 T2N B2 S2N VSS test_nfet w=2 l=1
 .subckt pelvane_buffer D2P D2N OUTP OUTN VDD VSS
 XM3a VDD D2P OUTP VSS test_nfet w=4 l=1
 XM3b VDD D2N OUTN VSS test_nfet w=4 l=1
+XM4a OUTP B3 VSS VSS test_nfet w=1 l=1
+XM4b OUTN B3 VSS VSS test_nfet w=1 l=1
 .ends pelvane_buffer
 """
 
@@ -270,6 +272,7 @@ def headroom_nodes(time, tail_swing=(0.3, 0.1), gate_swing=(0.2, 0.1)):
         "d2n": 1.6 - gate_swing[1] * np.sin(phase),
         "outp": np.full_like(time, 0.9),
         "outn": np.full_like(time, 0.9),
+        "xbuffer.b3": np.full_like(time, 0.7),
         "vdd": np.full_like(time, 1.8),
     }
 
@@ -302,6 +305,10 @@ def test_replay_of_square_law_tails_and_followers(tmp_path, start_up):
     assert found["follower_current_rest_ma"] == pytest.approx(0.016, rel=1e-3)
     assert found["follower_current_min_ma"] == pytest.approx(0.0, abs=1e-6)
     assert "on the P side (1 instance, drain vdd, gate d2p, source outp)" in text
+
+    # one sink of W/L 1 at 0.2 V of overdrive: 4 uA against the follower's dip of 16 uA
+    assert found["sink_current_rest_ma"] == pytest.approx(0.004, rel=1e-3)
+    assert found["sink_ratio"] == pytest.approx(0.25, rel=1e-3)
 
 
 @needs_ngspice
@@ -397,7 +404,7 @@ def test_headroom_picks_the_worse_side_in_both_orders(tmp_path, monkeypatch):
         def replay(folder, fingers, circuit, record_time, voltages):
             margins, currents = [], []
             for finger in fingers:
-                side = "P" if finger.source in ("t2p", "outp") else "N"
+                side = "P" if "p" in (finger.source[-1], finger.drain[-1]) else "N"
                 depth = 0.12 if side == worse else 0.04
                 wave = np.where(window, -depth * np.sin(2 * np.pi * F0 * time) ** 2, 0.0)
                 margins.append(0.25 + wave)
@@ -412,6 +419,8 @@ def test_headroom_picks_the_worse_side_in_both_orders(tmp_path, monkeypatch):
         assert found["follower_current_rest_ma"] == pytest.approx(0.8)
         assert f"tail_margin_min_mv: 130 mV on the {worse} side" in text
         assert f"follower_current_min_ma: -0.4 mA on the {worse} side" in text
+        assert found["sink_ratio"] == pytest.approx(0.8 / 1.2, rel=1e-2)
+        assert f"sink_ratio: 0.66" in text and f"on the {worse} side" in text
 
 
 def test_p1db_bench_post_gives_both(tmp_path, monkeypatch):

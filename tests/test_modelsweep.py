@@ -79,8 +79,8 @@ def test_fault_is_planted_in_a_copy_only(tmp_path):
     before = bias.read_text()
     copy = modelsweep.faulted_tree(f"tests/faults/{modelsweep.FAULT}.patch")
     try:
-        assert "w=1.7 l=1" in (copy / "cells" / "pelvane_bias.spice").read_text()
-        assert bias.read_text() == before and "w=1.7 l=1" not in before
+        assert "w=13.6 l=0.8" in (copy / "cells" / "pelvane_bias.spice").read_text()
+        assert bias.read_text() == before and "w=13.6 l=0.8" not in before
     finally:
         shutil.rmtree(copy)
     garbled = tmp_path / "garbled.patch"
