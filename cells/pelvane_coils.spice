@@ -1,10 +1,10 @@
 * Pelvane off-core coils
 .subckt pelvane_coils RFINP RFINN PADP PADN S1P S1N D2P D2N VDD VSS1
 .param w0={6.283185307*2.44e9} q_gate=20 q_coil=12
-.param lg=9.4n ls=1.6n ld=9n
+.param lg=10.2n ls=1.6n ld=9n
 
 * gate coils, bond wire and trace
-Lga RFINP LGXP {lg} $ tunes the gate loop and Cpad to 2.44 GHz
+Lga RFINP LGXP {lg} $ tunes the gate loop and the pad with its ESD diodes to 2.44 GHz; NF is flat from 9.8 to 10.2 nH
 Rlga LGXP PADP {w0*lg/q_gate}
 Lgb RFINN LGXN {lg}
 Rlgb LGXN PADN {w0*lg/q_gate}
