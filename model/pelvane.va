@@ -66,6 +66,7 @@ module pelvane(rfinp, rfinn, outp, outn, pd, vdd, vss, vss1);
     parameter real cload = 0 from [0:inf);
     parameter real cload_vdd = 0 from [0:inf);
     parameter real cx = 0 from [0:inf);
+    parameter real cgnd = 0 from [0:inf);
     parameter real cn2 = 35e-15 from [0:inf);
 
     // buffer: follower M3, sink M4, supply switch M5
@@ -198,6 +199,7 @@ module pelvane(rfinp, rfinn, outp, outn, pd, vdd, vss, vss1);
         V(coil_sn) <+ ls*ddt(I(coil_sn));
         I(lsp, vss1) <+ V(lsp, vss1)/rls + white_noise(four_kt/rls, "ls");
         I(lsn, vss1) <+ V(lsn, vss1)/rls + white_noise(four_kt/rls, "ls");
+        I(vss1, vss) <+ cgnd*ddt(V(vss1, vss));
 
         // stage 1: drains swing about VDD, sources about VSS. The drain and the body move a
         // side's current as shifts of its gate drive, by gds/gm and gmb/gm, so that the

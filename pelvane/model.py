@@ -37,7 +37,7 @@ RESISTORS = {"r1": ("vdd", "d1p"), "rb": ("g1r", "gp"), "rdeg": ("s2p", "s2n"),
 # MIMs by cell and plate nets; a name takes every plate on its nets
 MIMS = {"cn1": ("pelvane_core", "gn", "d1p"), "cn2": ("pelvane_core", "d1n", "d2p"),
         "cdec": ("pelvane_core", "vdd", "dec"), "cb": ("pelvane_match", "gxp", "padp"),
-        "cx": ("pelvane_buffer", "d2p", "d2n")}
+        "cx": ("pelvane_buffer", "d2p", "d2n"), "cgnd": ("pelvane_match", "vss1", "vss")}
 
 # elements read by name
 COILS = {"lg": "l.xdut.xcoils.lga", "rlg": "r.xdut.xcoils.rlga",

@@ -100,7 +100,7 @@ Rlda LDXP VDD 25.6
 Ldb D2N LDXN 20n
 Rldb LDXN VDD 25.6
 .ends pelvane_coils
-.subckt pelvane_match PADP PADN GP GN VDD VSS
+.subckt pelvane_match PADP PADN GP GN VDD VSS VSS1
 Cpada PADP VSS 100f
 Cpadb PADN VSS 100f
 XCba GXP PADP sky130_fd_pr__cap_mim_m3_1 w=50 l=50
@@ -111,6 +111,7 @@ XDNa VSS PADP sky130_fd_pr__diode_pw2nd_05v5 area=10 perim=100
 XDNb VSS PADN sky130_fd_pr__diode_pw2nd_05v5 area=10 perim=100
 XDPa PADP VDD sky130_fd_pr__diode_pd2nw_05v5 area=10 perim=100
 XDPb PADN VDD sky130_fd_pr__diode_pd2nw_05v5 area=10 perim=100
+XCg VSS1 VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 Rga GXP GP 3
 Rgb GXN GN 3
 Cw_gxp GXP VSS 5f
@@ -141,7 +142,7 @@ LVDD VDDB VDD 1n
 # the top cell with VDD brought to the match for its diodes
 TOP = """.subckt pelvane RFINP RFINN OUTP OUTN PD VDD VSS VSS1
 Xcoils RFINP RFINN PADP PADN S1P S1N D2P D2N VDD VSS1 pelvane_coils
-Xmatch PADP PADN GP GN VDD VSS pelvane_match
+Xmatch PADP PADN GP GN VDD VSS VSS1 pelvane_match
 Xcore GP GN S1P S1N D2P D2N IB1 IB2 VDD VSS pelvane_core
 Xbuffer D2P D2N OUTP OUTN IB3 PD VDD VSS pelvane_buffer
 Xbias PD IB1 IB2 IB3 VDD VSS pelvane_bias
@@ -177,6 +178,8 @@ def test_probes_find_every_element(tmp_path):
     assert len(model.grouped(found, "cdec")) == 2 and len(model.grouped(found, "cn1")) == 1
     assert [found[key].expression for key in found if key.startswith("cx.")] == [
         "@c.xdut.xbuffer.xcxa.c1[capacitance]", "@c.xdut.xbuffer.xcxb.c1[capacitance]"]
+    assert [found[key].expression for key in found if key.startswith("cgnd.")] == [
+        "@c.xdut.xmatch.xcg.c1[capacitance]"]
     pads = [found[key].expression for key in found if key.startswith("cpad.")]
     assert pads == ["@c.xdut.xmatch.cpada[capacitance]", "@c.xdut.xmatch.cbpa[capacitance]",
                     "@d.xdut.xmatch.xdna.dsky130_fd_pr__diode_pw2nd_05v5[cd]"]
