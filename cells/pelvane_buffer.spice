@@ -16,7 +16,7 @@ XM3a VDDF D2P OUTP VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=20 ad=11.6 as=12.8
 XM3b VDDF D2N OUTN VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=20 ad=11.6 as=12.8 pd=85.8 ps=94.38
 
 * sinks
-XM4a OUTP B3 VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ 0.85 mA at tt from 50 uA, 0.68 mA at ss cold
+XM4a OUTP B3 VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ 0.85 mA at tt, 0.62 mA at ss cold from 106 uA
 XM4b OUTN B3 VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 XM4r IB3 IB3 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one sink finger
 XRs IB3 B3 VSS sky130_fd_pr__res_high_po w=0.35 l=10 $ sink gate filter with XCs

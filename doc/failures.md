@@ -327,3 +327,32 @@ about 2% more current. At ff the sign turns. Writing each multi-finger device of
 schematic as its 4 um finger with m and mult equal to the finger count gives the extracted
 current to five digits at every corner and passes LVS. The model reads the extracted netlist
 in any case.
+
+## Compression in the package
+
+Once the amplifier ran through its package, input P1dB at ss_n40C_1v71 fell to -21.4 dBm
+against the row's -22 dBm. Stage 1's sources return through their own ground pin, and the
+VSS1 and VSS bond wires carried the stage-1 and stage-2 currents apart, so the gate loop's
+ground moved with the signal. A MIM of 2 pF from VSS1 to VSS in the match ties the two grounds
+at RF: P1dB at ss_n40C_1v71 went to -19.3 dBm (-20.0 dBm with 1 pF), and the common-mode K rose
+from 1.35 to about 2.
+
+## Sinks at 1.3 times the load's peak current
+
+At -22 dBm, ss_n40C_1v71, the followers' sinks carried 0.65 of the load's peak current, so the
+followers nearly cut off at the P1dB row's own level. Doubling the sinks costs about 2 mW, so
+the stage-2 tails pay for part of it. The ratio is the sink's rest current over the follower's
+dip below its rest current (p1db bench, sink_ratio). Each attempt was run with the 2 pF ground
+MIM in place:
+
+| attempt | IB2 (tails) | IB3 (sinks) | sink ratio, ss_n40C_1v71 | P1dB, ss_n40C_1v71 | NF, ss_085C_1v71 | power, tt |
+|---|---|---|---|---|---|---|
+| 1 | 0.75 | 2.0 | 1.24 | -20.44 dBm | 4.23 dB | 13.56 mW |
+| 2 | 0.69 | 2.0 | 1.28 | -21.01 dBm | 4.28 dB | 13.25 mW |
+| 3 | 0.75 | 2.125 | 1.32 | -20.42 dBm | 4.22 dB | 13.74 mW |
+
+Currents are relative to the mirrors' earlier sizes. Attempt 3 is built. With fewer tails
+(attempt 2) stage 2 compresses first and P1dB falls, so the sinks cannot be paid for from the
+tails alone. The power aim of 13.2 mW at tt is missed by 0.54 mW and the row of 14 mW is held.
+Sinks fed through a MIM from the opposite output, to push current on the falling side, were
+also tried and moved the followers' least current by too little to count.
