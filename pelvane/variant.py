@@ -18,7 +18,8 @@ RESULTS = "variants.json"
 
 # coil conditions
 Q_FACTORS = {"low": 0.7, "high": 1.3}
-COIL_CAPACITANCES = (20e-15, 40e-15, 60e-15)
+# 120 fF across 9 nH is a self-resonance at 4.8 GHz
+COIL_CAPACITANCES = (40e-15, 80e-15, 120e-15)
 COIL_BENCHES = ("ac_wide", "noise")
 
 NEUTRALIZATION_BENCHES = ("ac_wide", "sp", "noise")

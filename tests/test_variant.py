@@ -64,8 +64,8 @@ def test_coil_conditions():
     assert table["q_gate_high"] == pytest.approx((26, 12, 0))
     assert table["q_coil_low"] == pytest.approx((20, 8.4, 0))
     assert table["q_coil_high"] == pytest.approx((20, 15.6, 0))
-    assert table["c_coil_60f"] == pytest.approx((20, 12, 60e-15))
-    assert table["all_low"] == pytest.approx((14, 8.4, 60e-15))
+    assert table["c_coil_120f"] == pytest.approx((20, 12, 120e-15))
+    assert table["all_low"] == pytest.approx((14, 8.4, 120e-15))
     assert len(conditions) == 9
 
 
