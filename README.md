@@ -13,11 +13,14 @@ is drawn in Magic and simulated as extracted. The coils are lumped and lie outsi
 match, buffer and bias blocks stay schematics with wire estimates.
 
 ```
+ board          pelvane_package (bond wires, 1 nH and 0.1 ohm each): VDDB -> VDD, 0 -> VSS, 0 -> VSS1
+
            off-core coils              pelvane_core (drawn, extracted)              pelvane_buffer
  RFINP --[Lg]--+--[Cb]--[Rg]-- GP   D1P                  D2P --[Ld || Rq]-- VDD
-               Cpad             M1a ==Cn1 x== M1b   M2a ==Cn2 x== M2b     M3a/b followers --> OUTP/OUTN
+            pad, ESD            M1a ==Cn1 x== M1b   M2a ==Cn2 x== M2b     M3a/b followers --> OUTP/OUTN
  RFINN --[Lg]--+--[Cb]--[Rg]-- GN    |R1 loads|     Rdeg, split tails    M4a/b sinks, PD switch
-         pelvane_match          [Ls] to VSS          degenerated            mixer model 2k || 100f
+         pelvane_match          [Ls] to VSS1         degenerated          mixer model 2k || 100f on VSS
+         (VSS1 to VSS: 2 pF)
  PD --> pelvane_bias: beta multiplier, start-up, PD --> IB1 IB2 IB3 (PMOS current outputs)
 ```
 
@@ -87,7 +90,7 @@ Further targets:
 | `make crossings` | runs the short benches at the crossings of the ranges (results in `doc/crossings.md`) |
 | `make sweep-frequency` | gain, NF, S11, S12 and K from 1 to 4 GHz at every corner, with the plots `doc/gain_nf.png`, `doc/s11.png` and `doc/k.png` |
 | `make sweep-mismatch` | gain, NF and S11 of 20 mismatch samples at tt_027C_1v80, with mean, sigma and worst |
-| `make sweep-coils` | gain and NF with the Q of the coils 30% low and high and 0 to 60 fF across each Ld, at tt_027C_1v80 and ss_085C_1v71 |
+| `make sweep-coils` | gain and NF with the Q of the coils 30% low and high and 0 to 120 fF across each Ld, at tt_027C_1v80 and ss_085C_1v71 |
 | `make sweep-neutralization` | gain, S12, K and NF with the Cn MIMs taken out of the extracted core, against Cn in place, at tt_027C_1v80 and both slow corners |
 | `make sweep-linearity` | input P1dB and IIP3 on the transistors at tt_027C_1v80, with the compression curve in `doc/p1db_transistors.csv` and `doc/p1db.png` (section linearity_transistors of `doc/sweeps.md`) |
 | `make sweep-p1db-long` | P1dB with each power held for 1 us at tt_027C_1v80 and ss_n40C_1v71, with the gain and supply current of the last cycles against the first and the bias nets against rest (section p1db_long) |
@@ -109,12 +112,13 @@ CI runs `.ci/run`, which calls `make test` and prints `signoff/pending`.
 
 | cell | ports | contents |
 |---|---|---|
-| pelvane_coils | RFINP RFINN PADP PADN S1P S1N D2P D2N VDD VSS | Lg 9.4 nH (Q 20), Ls 1.6 nH and Ld 20 nH (Q 12), each with its series loss |
-| pelvane_match | PADP PADN GP GN VSS | pad estimate, 5 pF DC block, gate-resistance estimate |
+| pelvane_coils | RFINP RFINN PADP PADN S1P S1N D2P D2N VDD VSS1 | Lg 9.4 nH (Q 20), Ls 1.6 nH to stage 1's own ground pin and Ld 9 nH (Q 12), each with its series loss |
+| pelvane_match | PADP PADN GP GN VSS VSS1 | pad estimate, 5 pF DC block, gate-resistance estimate, 2 pF from VSS1 to VSS |
 | pelvane_core | GP GN S1P S1N D2P D2N IB1 IB2 VDD VSS | both pairs, Cn1 and Cn2, loads, gate bias, tails, Q spoiling, decoupling |
 | pelvane_buffer | D2P D2N OUTP OUTN IB3 PD VDD VSS | source followers, sinks and their supply switch |
 | pelvane_bias | PD IB1 IB2 IB3 VDD VSS | beta multiplier, start-up, PD inverter and output mirrors |
-| pelvane | RFINP RFINN OUTP OUTN PD VDD VSS | wiring of the five cells |
+| pelvane | RFINP RFINN OUTP OUTN PD VDD VSS VSS1 | wiring of the five cells |
+| pelvane_package | VDDB VSSB VDD VSS VSS1 | bond wires of VDD, VSS and VSS1 (l_vdd, l_vss, l_vss1, 1 nH each, and r_wire, 0.1 ohm), off-chip; every bench drives the amplifier through it |
 
 The buffer has a PD port of its own, because the followers conduct through Ld whether or not
 the bias runs. A high-Vt PMOS switch in their drain supply turns them off under PD.
@@ -286,9 +290,10 @@ which a lossless shunt capacitor cannot do.
 Three planted faults run in `signoff run signoff/pelvane.toml`. `startup_kick_on_pd` gates the
 bias loop's start-up kick by PD, and the startup row catches it. `rq_in_series_pieces` draws
 Rqa and Rqb in four series pieces each, which LVS merges and passes, while the extra contact
-heads make Rq 2.2 times its value; the ip1db row catches it at -22.53 dBm at ss_n40C_1v71.
-`ib1_mirror_width_slip` writes the second IB1 mirror unit of the bias block w=1.7 in place of
-w=17, which takes M1's current from 1.24 to 0.79 mA at tt_027C_1v80. The nf row catches it
+heads make Rq 2.3 times its value. Stage 2 then has about 5 dB more gain, and the sink_ratio
+row catches it at 0.79 at ss_n40C_1v71 (1.03 at ss_085C_1v71), while the input P1dB moves by
+0.1 dB. `ib1_mirror_width_slip` writes the second IB1 mirror unit of the bias block w=13.6 in
+place of w=136, which takes M1's current from 1.24 to 0.79 mA at tt_027C_1v80. The nf row catches it
 (5.26 dB at ss_085C_1v71), and the model follows it, since its parameters come from the
 circuit: its gain falls from 22.98 to 20.43 dB and its NF rises from 4.00 to 5.24 dB there,
 beside the transistors' 23.22 to 20.65 dB and 3.99 to 5.25 dB (`make sweep-model`, which
