@@ -9,7 +9,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 export PYTHONDONTWRITEBYTECODE := 1
 
 .PHONY: all typical test deps layout model unit signoff cn crossings clean \
-	sweep-frequency sweep-mismatch sweep-coils sweep-neutralization sweep-model \
+	sweep-frequency sweep-mismatch sweep-coils sweep-neutralization sweep-package sweep-model \
 	sweep-linearity sweep-p1db-long sweep-overload datasheet
 
 all: typical
@@ -77,6 +77,10 @@ sweep-coils: deps layout
 
 sweep-neutralization: deps layout
 	$(PYTHON) -m pelvane.sweeps neutralization
+
+# each bond wire of VDD, VSS and VSS1 from 0 to 2 nH at tt and ff_n40C_1v89
+sweep-package: deps layout
+	$(PYTHON) -m pelvane.sweeps package
 
 sweep-model: deps layout
 	$(PYTHON) -m pelvane.modelsweep

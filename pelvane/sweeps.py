@@ -75,14 +75,43 @@ def provenance(target, run):
     return "\n".join(lines)
 
 
+@dataclass
+class Row:
+    name: str
+    figure: str
+    sense: str
+    bound: float
+    unit: str = ""
+
+    def holds(self, value):
+        return value >= self.bound if self.sense == "min" else value <= self.bound
+
+    def describe(self):
+        unit = f" {self.unit}" if self.unit else ""
+        return f"{'at least' if self.sense == 'min' else 'at most'} {self.bound:g}{unit}"
+
+
+def binding_rows(names):
+    """Locked rows by name, each with the figure that its bench prints and its one bound."""
+    try:
+        with open(LIMITS, "rb") as handle:
+            rows = {row["name"]: row for row in tomllib.load(handle).get("spec", [])}
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise MeasurementError(f"{LIMITS}: not readable ({error})") from None
+    found = {}
+    for name in names:
+        row = rows.get(name, {})
+        senses = [sense for sense in ("min", "max") if sense in row]
+        if "figure" not in row or len(senses) != 1:
+            raise MeasurementError(f"{LIMITS}: no row {name!r} with one bound")
+        found[name] = Row(name, row["figure"].partition(".")[2], senses[0], float(row[senses[0]]),
+                          row.get("unit", ""))
+    return found
+
+
 def limits():
     """Bounds of the binding gain, noise figure and S11 rows."""
-    with open(LIMITS, "rb") as handle:
-        rows = {row["name"]: row for row in tomllib.load(handle).get("spec", [])}
-    try:
-        return {"gain": rows["gain"]["min"], "nf": rows["nf"]["max"], "s11": rows["s11"]["max"]}
-    except KeyError as error:
-        raise MeasurementError(f"{LIMITS}: no bound {error} for a binding row") from None
+    return {name: row.bound for name, row in binding_rows(["gain", "nf", "s11"]).items()}
 
 
 def table(header, rows):
@@ -536,11 +565,110 @@ def neutralization():
     return finish("neutralization", text, failures, run)
 
 
+# package
+
+PACKAGE_CORNERS = [TYPICAL, "ff_n40C_1v89"]
+
+# row, column, digits (None for three significant)
+PACKAGE_ROWS = [
+    ("k_dm", "K, differential", None),
+    ("delta_dm", "abs(delta), differential", 3),
+    ("k_cm", "K, common mode", None),
+    ("delta_cm", "abs(delta), common mode", 3),
+    ("s11", "S11 (dB)", 2),
+    ("gain", "gain (dB)", 2),
+    ("nf", "NF (dB)", 2),
+]
+WIRE_PINS = {"l_vdd": "VDD", "l_vss": "VSS", "l_vss1": "VSS1"}
+
+
+def judged(results, name, rows):
+    """Each row's figure for one variant, whether it holds, and the rows missed. A missing
+    figure holds nothing and is no miss, so the verdict is None."""
+    figures, misses = {}, []
+    for key, row in rows.items():
+        value = figure(results, name, row.figure)
+        figures[key] = value
+        if value is not None and not row.holds(value):
+            misses.append(key)
+    verdict = None if None in figures.values() else not misses
+    return figures, misses, verdict
+
+
+def package_condition_label(condition):
+    """Wire swept and its inductance in nH; the nominal gives every wire's own."""
+    if condition.wire:
+        return WIRE_PINS[condition.wire], f"{condition.inductances[condition.wire] * 1e9:g}"
+    values = {f"{value * 1e9:g}" for value in condition.inductances.values()}
+    if len(values) == 1:
+        return "none", f"{values.pop()} each"
+    return "none", ", ".join(f"{WIRE_PINS[wire]} {value * 1e9:g}"
+                             for wire, value in condition.inductances.items())
+
+
+def package():
+    rows = binding_rows([key for key, _, _ in PACKAGE_ROWS])
+    run = simulate("package", ["package"], PACKAGE_CORNERS)
+    conditions = variant.package_conditions(variant.schematic("pelvane_package"))
+
+    failures, results = [], {}
+    for corner in PACKAGE_CORNERS:
+        try:
+            results[corner] = variant_results(run, "package", corner)
+        except MeasurementError as error:
+            failures.append(f"{corner}: {error}")
+            results[corner] = {}
+        for name, result in results[corner].items():
+            if "error" in result:
+                failures.append(f"{corner}, {name}: {result['error']}")
+
+    # one table for each corner, every miss marked
+    tables, missed = [], []
+    for corner in PACKAGE_CORNERS:
+        lines = []
+        for condition in conditions:
+            figures, misses, verdict = judged(results[corner], condition.name, rows)
+            wire, inductance = package_condition_label(condition)
+            line = [wire, inductance]
+            for key, _, digits in PACKAGE_ROWS:
+                value = figures[key]
+                cell = significant(value) if digits is None else fixed(value, digits)
+                line.append(f"**{cell} misses**" if key in misses else cell)
+            line.append({True: "yes", False: "no", None: "failed"}[verdict])
+            lines.append(line)
+            for key in misses:
+                place = "nominal" if not condition.wire else f"{wire} at {inductance} nH"
+                missed.append(f"{corner}, {place}: {key} {figures[key]:.4g} "
+                              f"(row: {rows[key].describe()})")
+        tables += [f"### {corner}", "",
+                   table(["wire swept", "L (nH)"] + [label for _, label, _ in PACKAGE_ROWS]
+                         + ["rows hold"], lines), ""]
+
+    bounds = ", ".join(f"{key} {row.describe()}" for key, row in rows.items())
+    summary = (["Rows missed:", ""] + [f"- {line}" for line in missed] if missed else
+               ["Every row holds in every condition that was measured."])
+    points = [f"{inductance * 1e9:g}" for inductance in variant.WIRE_INDUCTANCES]
+    text = ["## Package", "", provenance("sweep-package", run), "",
+            "Each condition is a variant of pelvane_package made at run time in the run folder, "
+            "with one bond wire (VDD, VSS or VSS1, stage 1's own ground) at "
+            f"{', '.join(points[:-1])} or {points[-1]} nH and the other two at the cell's own "
+            "value, and every wire keeps its series resistance. The 0 nH points are simulated "
+            "as written, since ngspice takes an inductor of 0 H. The nominal row has every "
+            "wire at the cell's value and stands for that point of each wire's sweep. K and "
+            "abs(delta) are the least and greatest from 0.1 to 10 GHz and S11 the greatest over "
+            "2.400 to 2.4835 GHz, from the sp bench. Gain is the least over the band from the "
+            "ac_wide bench, and NF is at 2.44 GHz from the noise bench. A figure that misses "
+            f"its row is marked in bold. The rows are those of the locked limits: {bounds}.", "",
+            *tables, *summary]
+    return finish("package", text, failures, run)
+
+
 SWEEPS = {
     "frequency": frequency,
     "mismatch": mismatch,
     "coils": coils,
     "neutralization": neutralization,
+    "package": package,
 }
 
 

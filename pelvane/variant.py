@@ -23,28 +23,59 @@ COIL_BENCHES = ("ac_wide", "noise")
 
 NEUTRALIZATION_BENCHES = ("ac_wide", "sp", "noise")
 
+# package conditions
+PACKAGE_WIRES = ("l_vdd", "l_vss", "l_vss1")
+WIRE_INDUCTANCES = (0.0, 0.5e-9, 1e-9, 1.5e-9, 2e-9)
+PACKAGE_BENCHES = ("ac_wide", "sp", "noise")
+
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+          "p": 1e-12, "f": 1e-15}
+SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", re.I)
+
 
 # variant cells
 
+def spice_value(text):
+    """A SPICE number with its scale suffix (1n, 0.5e-9, 2meg)."""
+    match = SPICE_NUMBER.fullmatch(text)
+    if not match:
+        raise MeasurementError(f"{text!r} is not a SPICE number")
+    return float(match.group(1)) * SCALES.get((match.group(2) or "").lower(), 1.0)
+
+
+def cell_parameters(text, cell, names):
+    """Values of the named parameters of a cell, each set exactly once."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"\b{name}=(\S+)", text)
+        if len(found) != 1:
+            raise MeasurementError(f"{cell} sets {name} {len(found)} times, not once")
+        values[name] = spice_value(found[0])
+    return values
+
+
+def set_parameters(text, cell, values):
+    """The cell with the named parameters set to other values."""
+    cell_parameters(text, cell, values)
+    for name, value in values.items():
+        text = re.sub(rf"\b{name}=\S+", f"{name}={value:g}", text)
+    return text
+
+
 def coil_parameters(text):
     """Values of q_gate and q_coil in pelvane_coils."""
-    values = {}
-    for name in ("q_gate", "q_coil"):
-        found = re.findall(rf"\b{name}=([-+.\deE]+)(?=\s|$)", text, re.M)
-        if len(found) != 1:
-            raise MeasurementError(f"pelvane_coils sets {name} {len(found)} times, not once")
-        values[name] = float(found[0])
-    return values
+    return cell_parameters(text, "pelvane_coils", ("q_gate", "q_coil"))
 
 
 def coils_variant(text, q_gate=None, q_coil=None, c_coil=0.0):
     """pelvane_coils with other Q values and a capacitor across each Ld and its loss."""
     coil_parameters(text)
-    for name, value in (("q_gate", q_gate), ("q_coil", q_coil)):
-        if value is not None:
-            if value <= 0:
-                raise MeasurementError(f"{name} must be positive, got {value}")
-            text = re.sub(rf"\b{name}=[-+.\deE]+(?=\s|$)", f"{name}={value:g}", text, flags=re.M)
+    values = {name: value for name, value in (("q_gate", q_gate), ("q_coil", q_coil))
+              if value is not None}
+    for name, value in values.items():
+        if value <= 0:
+            raise MeasurementError(f"{name} must be positive, got {value}")
+    text = set_parameters(text, "pelvane_coils", values)
     if c_coil < 0:
         raise MeasurementError(f"coil capacitance must not be negative, got {c_coil}")
     if c_coil == 0:
@@ -60,6 +91,16 @@ def coils_variant(text, q_gate=None, q_coil=None, c_coil=0.0):
         raise MeasurementError(f"pelvane_coils has {len(ends)} .ends lines, not one")
     capacitors = f"* coil capacitance\nCcda D2P VDD {c_coil:g}\nCcdb D2N VDD {c_coil:g}\n"
     return text.replace(ends[0], capacitors + ends[0], 1)
+
+
+def package_variant(text, inductances):
+    """pelvane_package with other bond-wire inductances."""
+    for name, value in inductances.items():
+        if name not in PACKAGE_WIRES:
+            raise MeasurementError(f"pelvane_package has no bond wire {name}")
+        if value < 0:
+            raise MeasurementError(f"{name} must not be negative, got {value}")
+    return set_parameters(text, "pelvane_package", inductances)
 
 
 def schematic(name):
@@ -142,20 +183,59 @@ def coil_conditions(text):
     return conditions
 
 
+@dataclass
+class PackageCondition:
+    name: str
+    wire: str
+    inductances: dict
+
+
+def package_conditions(text):
+    """Conditions of the package sweep, nominal first, then each wire over the swept
+    inductances with the others at the cell's own values. A point equal to the nominal
+    is the nominal run, so it is not repeated."""
+    nominal = cell_parameters(text, "pelvane_package", PACKAGE_WIRES)
+    conditions = [PackageCondition("nominal", "", nominal)]
+    for wire in PACKAGE_WIRES:
+        for inductance in WIRE_INDUCTANCES:
+            if abs(inductance - nominal[wire]) > 1e-15:
+                conditions.append(PackageCondition(f"{wire}_{inductance * 1e12:.0f}p", wire,
+                                                   {**nominal, wire: inductance}))
+    return conditions
+
+
+def coil_variants(core, others):
+    coils = others.pop("pelvane_coils")
+    return COIL_BENCHES, [
+        (condition.name, [core, coils_variant(coils, condition.q_gate, condition.q_coil,
+                                              condition.c_coil), *others.values()])
+        for condition in coil_conditions(coils)]
+
+
+def neutralization_variants(core, others):
+    without, _ = corecn.take_out_cn(core, drains=False)
+    return NEUTRALIZATION_BENCHES, [(name, [text, *others.values()])
+                                    for name, text in (("cn_in_place", core), ("cn_removed", without))]
+
+
+def package_variants(core, others):
+    package = others.pop("pelvane_package")
+    return PACKAGE_BENCHES, [
+        (condition.name, [core, *others.values(), package_variant(package, condition.inductances)])
+        for condition in package_conditions(package)]
+
+
+SWEEPS = {
+    "coils": coil_variants,
+    "neutralization": neutralization_variants,
+    "package": package_variants,
+}
+
+
 def sweep(kind, folder, header, core):
     """Figures of every variant of one sweep, or the error that stopped a variant."""
     others = {name: schematic(name) for name in SCHEMATICS}
-    if kind == "coils":
-        benches = COIL_BENCHES
-        coils = others.pop("pelvane_coils")
-        variants = [(condition.name, [core, coils_variant(coils, condition.q_gate, condition.q_coil,
-                                                          condition.c_coil), *others.values()])
-                    for condition in coil_conditions(coils)]
-    else:
-        benches = NEUTRALIZATION_BENCHES
-        without, _ = corecn.take_out_cn(core, drains=False)
-        variants = [(name, [text, *others.values()])
-                    for name, text in (("cn_in_place", core), ("cn_removed", without))]
+    benches, variants = SWEEPS[kind](core, others)
 
     results = {}
     for name, cells in variants:
@@ -173,7 +253,7 @@ def main(argv=None, out=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m pelvane.variant",
         description="Benches on variant circuits of the amplifier, as a signoff command bench.")
-    parser.add_argument("sweep", choices=["coils", "neutralization"])
+    parser.add_argument("sweep", choices=list(SWEEPS))
     args = parser.parse_args(argv)
     try:
         folder, header, source, _ = netlist.command_run()

@@ -88,6 +88,23 @@ def test_sp_worst_point_is_taken(tmp_path):
         assert result["s11_max_db"] == pytest.approx(20 * math.log10(0.5), abs=1e-4)
 
 
+@pytest.mark.parametrize("worst", [1, 3])
+def test_sp_worst_common_mode_point_is_taken(tmp_path, worst):
+    print(f"common-mode K dips at point {worst} of five, differential K stays")
+    amplifier = np.array([[0.1, 0.01], [5.0, 0.2]])
+    wide = np.geomspace(0.1e9, 10e9, 5)
+    s = np.repeat(single_ended(amplifier, amplifier)[None], len(wide), 0)
+    s[worst] = single_ended(amplifier, np.array([[0.1, 0.1], [5.0, 0.2]]))
+    write_wrdata(tmp_path / "sp_band.txt", sp_columns(np.linspace(2.39e9, 2.4935e9, 5), s))
+    write_wrdata(tmp_path / "sp_wide.txt", sp_columns(wide, s))
+    result = run_post(post.post_sp, tmp_path)
+    assert result["k_min_dm"] == pytest.approx(9.509, rel=1e-4)
+    assert result["k_min_cm"] == pytest.approx(1.1804, rel=1e-4)
+    assert result["k_min_cm_ghz"] == pytest.approx(wide[worst] / 1e9, rel=1e-4)
+    assert result["delta_max_dm"] == pytest.approx(0.03, rel=1e-4)
+    assert result["delta_max_cm"] == pytest.approx(0.48, rel=1e-4)
+
+
 def test_sp_missing_file_fails(tmp_path):
     print("a missing S-parameter file")
     with pytest.raises(MeasurementError, match="no such wrdata file"):

@@ -19,6 +19,38 @@ def test_binding_bounds_from_the_limits():
     assert sweeps.limits() == {"gain": 16, "nf": 4.5, "s11": -7}
 
 
+def test_binding_rows_judge_both_senses():
+    print("K at least 1 and S11 at most -7 dB, each just inside and just outside")
+    rows = sweeps.binding_rows(["k_cm", "s11"])
+    assert rows["k_cm"] == sweeps.Row("k_cm", "k_min_cm", "min", 1.0, "")
+    assert rows["s11"] == sweeps.Row("s11", "s11_max_db", "max", -7.0, "dB")
+    assert rows["k_cm"].holds(1.01) and not rows["k_cm"].holds(0.99)
+    assert rows["s11"].holds(-7.1) and not rows["s11"].holds(-6.9)
+    assert rows["s11"].describe() == "at most -7 dB"
+
+
+@pytest.mark.parametrize("text, message", [
+    ("[[spec]]\nname = \"k_cm\"\nfigure = \"sp.k_min_cm\"\n", "no row 'k_cm' with one bound"),
+    ("[[spec]]\nname = \"k_dm\"\nfigure = \"sp.k_min_dm\"\nmin = 1.0\n", "no row 'k_cm'"),
+    ("[[spec]]\nname = \"k_cm\"\nmin = 1.0\n", "no row 'k_cm'"),
+])
+def test_binding_row_missing_or_without_bound_fails(monkeypatch, tmp_path, text, message):
+    (tmp_path / "limits.toml").write_text(text)
+    monkeypatch.setattr(sweeps, "LIMITS", tmp_path / "limits.toml")
+    with pytest.raises(MeasurementError, match=message):
+        sweeps.binding_rows(["k_cm"])
+
+
+def test_garbled_or_missing_limits_fail(monkeypatch, tmp_path):
+    (tmp_path / "limits.toml").write_text("[[spec]\nname = ")
+    monkeypatch.setattr(sweeps, "LIMITS", tmp_path / "limits.toml")
+    with pytest.raises(MeasurementError, match="not readable"):
+        sweeps.binding_rows(["k_cm"])
+    monkeypatch.setattr(sweeps, "LIMITS", tmp_path / "absent.toml")
+    with pytest.raises(MeasurementError, match="not readable"):
+        sweeps.binding_rows(["k_cm"])
+
+
 def test_run_figures_from_both_logs(tmp_path):
     print("a meas line of ngspice and a post line")
     (tmp_path / "run.log").write_text(
@@ -176,3 +208,54 @@ def test_neutralization_table(monkeypatch, tmp_path, captured):
     assert "| ss_n40C_1v71 | removed | 21.06 | -11.19 | -57.6 | 70.1 | 2.66 | 2.90 |" in text
     assert ("changes the least gain by -2.28 to -2.28 dB, the NF by +0.00 to +0.00 dB and the "
             "greatest S12 by +28.9 to +28.9 dB") in text
+
+
+def package_figures(k_cm=1.37, gain=21.5):
+    return {"k_min_dm": 3034.2, "delta_max_dm": 0.384, "k_min_cm": k_cm, "k_min_cm_ghz": 10.0,
+            "delta_max_cm": 0.247, "s11_max_db": -11.24, "gain_min_db": gain, "nf_db": 2.98}
+
+
+def write_package(run, corner):
+    """Package results where 2 nH of VSS takes common-mode K below 1 at ff only, 0 nH of VDD
+    failed to simulate, and the typical corner's 0 nH of VSS1 costs gain."""
+    results = {}
+    for condition in variant.package_conditions(variant.schematic("pelvane_package")):
+        results[condition.name] = {"figures": package_figures()}
+    if corner.startswith("ff"):
+        results["l_vss_2000p"] = {"figures": package_figures(k_cm=0.874)}
+    else:
+        results["l_vss1_0p"] = {"figures": package_figures(gain=15.2)}
+    results["l_vdd_0p"] = {"error": "ngspice failed"}
+    folder = run.run_folder("package", corner)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / variant.RESULTS).write_text(json.dumps(results))
+
+
+def test_package_marks_misses_and_a_failed_variant(monkeypatch, tmp_path, captured):
+    print("a K and a gain below their rows are marked, a failed variant is listed")
+    monkeypatch.setattr(sweeps, "simulate", fake_simulate(tmp_path, write_package))
+    assert sweeps.package() == 1
+    text = captured["package"]
+    typical, fast = text.split("### ff_n40C_1v89")
+    assert "| none | 1 each | 3034 | 0.384 | 1.37 | 0.247 | -11.24 | 21.50 | 2.98 | yes |" in typical
+    assert "| VSS1 | 0 | 3034 | 0.384 | 1.37 | 0.247 | -11.24 | **15.20 misses** | 2.98 | no |" in typical
+    assert "| VSS | 2 | 3034 | 0.384 | **0.874 misses** | 0.247 | -11.24 | 21.50 | 2.98 | no |" in fast
+    assert "| VSS | 2 | 3034 | 0.384 | 1.37 |" in typical
+    assert "| VDD | 0 | failed | failed | failed | failed | failed | failed | failed | failed |" in fast
+    assert "- tt_027C_1v80, VSS1 at 0 nH: gain 15.2 (row: at least 16 dB)" in text
+    assert "- ff_n40C_1v89, VSS at 2 nH: k_cm 0.874 (row: at least 1)" in text
+    assert "- ff_n40C_1v89, l_vdd_0p: ngspice failed" in text.split("### Failures")[1]
+
+
+def test_package_with_no_results(monkeypatch, tmp_path, captured):
+    print("a corner whose command wrote nothing")
+
+    def write(run, corner):
+        if corner.startswith("tt"):
+            write_package(run, corner)
+
+    monkeypatch.setattr(sweeps, "simulate", fake_simulate(tmp_path, write))
+    assert sweeps.package() == 1
+    text = captured["package"]
+    assert "ff_n40C_1v89: " in text.split("### Failures")[1] and "no results" in text
+    assert "| none | 1 each | failed |" in text.split("### ff_n40C_1v89")[1]

@@ -125,3 +125,75 @@ def test_command_without_signoff_fails(monkeypatch):
     print("the command outside a signoff run")
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert variant.main(["coils"], io.StringIO()) == 1
+
+
+# package conditions
+
+PACKAGE = variant.schematic("pelvane_package")
+
+
+@pytest.mark.parametrize("text, value", [
+    ("1n", 1e-9), ("0.5e-9", 0.5e-9), ("1.5nH", 1.5e-9), ("2meg", 2e6), ("2m", 2e-3),
+    ("-3p", -3e-12), ("0.1", 0.1), ("0", 0.0),
+])
+def test_spice_values(text, value):
+    print(f"{text} reads as {value:g}")
+    assert variant.spice_value(text) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["n1", "1..5n", "{l_vdd}", ""])
+def test_garbled_spice_value_fails(text):
+    with pytest.raises(MeasurementError, match="not a SPICE number"):
+        variant.spice_value(text)
+
+
+def test_package_parameters_of_the_cell():
+    print("the cell's own bond wires")
+    assert variant.cell_parameters(PACKAGE, "pelvane_package", variant.PACKAGE_WIRES + ("r_wire",)) == {
+        "l_vdd": pytest.approx(1e-9), "l_vss": pytest.approx(1e-9), "l_vss1": pytest.approx(1e-9),
+        "r_wire": 0.1}
+
+
+def test_package_variant_sets_one_wire():
+    print("l_vss at 2 nH, the others and r_wire as they were")
+    text = variant.package_variant(PACKAGE, {"l_vss": 2e-9})
+    assert ".param l_vdd=1n l_vss=2e-09 l_vss1=1n r_wire=0.1" in text.splitlines()
+    assert variant.cell_parameters(text, "pelvane_package", ("l_vss", "l_vss1")) == {
+        "l_vss": pytest.approx(2e-9), "l_vss1": pytest.approx(1e-9)}
+    zero = variant.package_variant(PACKAGE, {"l_vss1": 0.0})
+    assert ".param l_vdd=1n l_vss=1n l_vss1=0 r_wire=0.1" in zero.splitlines()
+
+
+@pytest.mark.parametrize("text, inductances, message", [
+    (PACKAGE, {"l_vdd": -1e-9}, "not be negative"),
+    (PACKAGE, {"r_wire": 1.0}, "no bond wire r_wire"),
+    (PACKAGE.replace("l_vss=1n", "l_vss=1n l_vss=2n"), {"l_vss": 0.0}, "l_vss 2 times"),
+    (PACKAGE.replace("l_vss1=1n", "l_vss1=one"), {"l_vss1": 0.0}, "not a SPICE number"),
+])
+def test_bad_package_cells_fail(text, inductances, message):
+    with pytest.raises(MeasurementError, match=message):
+        variant.package_variant(text, inductances)
+
+
+def test_package_conditions():
+    print("nominal first, then each wire at 0, 0.5, 1.5 and 2 nH with the others at 1 nH")
+    conditions = variant.package_conditions(PACKAGE)
+    table = {condition.name: condition for condition in conditions}
+    assert conditions[0].name == "nominal" and conditions[0].wire == ""
+    assert len(conditions) == 13
+    assert table["l_vss1_0p"].inductances == {"l_vdd": pytest.approx(1e-9),
+                                              "l_vss": pytest.approx(1e-9), "l_vss1": 0.0}
+    assert table["l_vdd_2000p"].inductances["l_vdd"] == pytest.approx(2e-9)
+    assert table["l_vss_500p"].wire == "l_vss"
+    assert not any(name.endswith("_1000p") for name in table)
+
+
+def test_package_variants_replace_the_cell():
+    print("each variant carries its own package and no other copy")
+    others = {name: variant.schematic(name) for name in variant.SCHEMATICS}
+    benches, variants = variant.package_variants("* core\n", others)
+    assert benches == variant.PACKAGE_BENCHES
+    cells = dict(variants)["l_vdd_500p"]
+    packages = [text for text in cells if ".subckt pelvane_package" in text]
+    assert len(packages) == 1 and "l_vdd=5e-10 l_vss=1e-09 l_vss1=1e-09 r_wire=0.1" in packages[0]
+    assert cells[0] == "* core\n"

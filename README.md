@@ -89,6 +89,7 @@ Further targets:
 | `make sweep-mismatch` | gain, NF and S11 of 20 mismatch samples at tt_027C_1v80, with mean, sigma and worst |
 | `make sweep-coils` | gain and NF with the Q of the coils 30% low and high and 0 to 60 fF across each Ld, at tt_027C_1v80 and ss_085C_1v71 |
 | `make sweep-neutralization` | gain, S12, K and NF with the Cn MIMs taken out of the extracted core, against Cn in place, at tt_027C_1v80 and both slow corners |
+| `make sweep-package` | K and abs(delta) in both modes, S11, gain and NF with each bond wire of VDD, VSS and VSS1 at 0 to 2 nH and the other two at 1 nH, at tt_027C_1v80 and ff_n40C_1v89, misses of the rows marked (section package) |
 | `make sweep-linearity` | input P1dB and IIP3 on the transistors at tt_027C_1v80, with the compression curve in `doc/p1db_transistors.csv` and `doc/p1db.png` (section linearity_transistors of `doc/sweeps.md`) |
 | `make sweep-p1db-long` | P1dB with each power held for 1 us at tt_027C_1v80 and ss_n40C_1v71, with the gain and supply current of the last cycles against the first and the bias nets against rest (section p1db_long) |
 | `make sweep-overload` | a tone of -10 dBm and one of 0 dBm held for 1 us at tt_027C_1v80 and ff_n40C_1v89, then the time that the supply current and the bias nets take to come back to rest (section overload_recovery) |
