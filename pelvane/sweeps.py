@@ -396,6 +396,22 @@ def variant_results(run, bench, corner):
     return results
 
 
+def corner_results(run, bench, corners):
+    """Variant results of a command bench at each corner, empty where a corner has none, and
+    the failures: a corner without results and every variant that stopped."""
+    results, failures = {}, []
+    for corner in corners:
+        try:
+            results[corner] = variant_results(run, bench, corner)
+        except MeasurementError as error:
+            failures.append(f"{corner}: {error}")
+            results[corner] = {}
+        for name, result in results[corner].items():
+            if "error" in result:
+                failures.append(f"{corner}, {name}: {result['error']}")
+    return results, failures
+
+
 def figure(results, name, key):
     """One figure of one variant; None where the variant failed or lacks it."""
     return results.get(name, {}).get("figures", {}).get(key)
@@ -406,16 +422,7 @@ def coils():
     corners = [TYPICAL, NOISE_CORNER]
     run = simulate("coils", ["coils"], corners)
 
-    failures, results = [], {}
-    for corner in corners:
-        try:
-            results[corner] = variant_results(run, "coils", corner)
-        except MeasurementError as error:
-            failures.append(f"{corner}: {error}")
-            results[corner] = {}
-        for name, result in results[corner].items():
-            if "error" in result:
-                failures.append(f"{corner}, {name}: {result['error']}")
+    results, failures = corner_results(run, "coils", corners)
 
     conditions = variant.coil_conditions(variant.schematic("pelvane_coils"))
 
@@ -611,16 +618,7 @@ def package():
     run = simulate("package", ["package"], PACKAGE_CORNERS)
     conditions = variant.package_conditions(variant.schematic("pelvane_package"))
 
-    failures, results = [], {}
-    for corner in PACKAGE_CORNERS:
-        try:
-            results[corner] = variant_results(run, "package", corner)
-        except MeasurementError as error:
-            failures.append(f"{corner}: {error}")
-            results[corner] = {}
-        for name, result in results[corner].items():
-            if "error" in result:
-                failures.append(f"{corner}, {name}: {result['error']}")
+    results, failures = corner_results(run, "package", PACKAGE_CORNERS)
 
     # one table for each corner, every miss marked
     tables, missed = [], []

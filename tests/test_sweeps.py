@@ -163,6 +163,12 @@ def test_failed_signoff_run_is_recorded(monkeypatch, tmp_path, captured):
     assert "| nominal | 20 | 12 | 0 | failed | failed | failed | failed |" in text
 
 
+def write_results(run, bench, corner, results):
+    folder = run.run_folder(bench, corner)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / variant.RESULTS).write_text(json.dumps(results))
+
+
 def write_coils(run, corner):
     """Coil results where 40 fF fails NF at the noise corner only."""
     results = {}
@@ -172,9 +178,7 @@ def write_coils(run, corner):
             nf = 4.6
         results[condition.name] = {"figures": {"gain_min_db": 23.0, "nf_db": nf, "peak_ghz": 2.3}}
     results["q_gate_high"] = {"error": "ngspice failed"}
-    folder = run.run_folder("coils", corner)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / variant.RESULTS).write_text(json.dumps(results))
+    write_results(run, "coils", corner, results)
 
 
 def test_coils_limit_and_failed_variant(monkeypatch, tmp_path, captured):
@@ -193,13 +197,11 @@ def test_neutralization_table(monkeypatch, tmp_path, captured):
     print("Cn in place and removed side by side at each corner")
 
     def write(run, corner):
-        folder = run.run_folder("neutralization", corner)
-        folder.mkdir(parents=True, exist_ok=True)
         figures = {"gain_min_db": 23.34, "s11_max_db": -11.19, "s12_max_db": -86.55,
                    "k_min_dm": 1557.6, "k_min_dm_ghz": 2.66, "nf_db": 2.9}
         removed = {**figures, "gain_min_db": 21.06, "s12_max_db": -57.62, "k_min_dm": 70.08}
-        (folder / variant.RESULTS).write_text(json.dumps(
-            {"cn_in_place": {"figures": figures}, "cn_removed": {"figures": removed}}))
+        write_results(run, "neutralization", corner,
+                      {"cn_in_place": {"figures": figures}, "cn_removed": {"figures": removed}})
 
     monkeypatch.setattr(sweeps, "simulate", fake_simulate(tmp_path, write))
     assert sweeps.neutralization() == 0
@@ -226,9 +228,7 @@ def write_package(run, corner):
     else:
         results["l_vss1_0p"] = {"figures": package_figures(gain=15.2)}
     results["l_vdd_0p"] = {"error": "ngspice failed"}
-    folder = run.run_folder("package", corner)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / variant.RESULTS).write_text(json.dumps(results))
+    write_results(run, "package", corner, results)
 
 
 def test_package_marks_misses_and_a_failed_variant(monkeypatch, tmp_path, captured):
