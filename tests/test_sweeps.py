@@ -170,11 +170,11 @@ def write_results(run, bench, corner, results):
 
 
 def write_coils(run, corner):
-    """Coil results where 40 fF fails NF at the noise corner only."""
+    """Coil results where 80 fF fails NF at the noise corner only."""
     results = {}
     for condition in variant.coil_conditions(variant.schematic("pelvane_coils")):
         nf = 4.0 if corner.startswith("ss") else 2.9
-        if corner.startswith("ss") and condition.c_coil >= 40e-15:
+        if corner.startswith("ss") and condition.c_coil >= 80e-15:
             nf = 4.6
         results[condition.name] = {"figures": {"gain_min_db": 23.0, "nf_db": nf, "peak_ghz": 2.3}}
     results["q_gate_high"] = {"error": "ngspice failed"}
@@ -186,7 +186,7 @@ def test_coils_limit_and_failed_variant(monkeypatch, tmp_path, captured):
     monkeypatch.setattr(sweeps, "simulate", fake_simulate(tmp_path, write_coils))
     assert sweeps.coils() == 1
     text = captured["coils"]
-    assert "The largest coil capacitance at which the rows still hold at both corners is 20 fF across each Ld." in text
+    assert "The largest coil capacitance at which the rows still hold at both corners is 40 fF across each Ld." in text
     assert "The rows hold at every Q of Lg swept, down to 14" in text
     assert "the rows do not all hold" in text
     assert "tt_027C_1v80, q_gate_high: ngspice failed" in text
