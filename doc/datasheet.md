@@ -60,8 +60,8 @@ limit of 4.5 dB. Keep the coils within all three conditions together.
 The results below are for the amplifier in its package, with 1 nH and 0.1 ohm in each of the
 VDD, VSS and VSS1 bond wires and the sources on the board's ground, and `make sweep-package`
 found the K, delta, S11, gain and NF rows still held at tt_027C_1v80 and ff_n40C_1v89 with any
-one of these wires at 0 to 2 nH, where only the common-mode K moved (down to 1.56, with 2 nH in
-VSS1 at ff_n40C_1v89).
+one of these wires at 0 to 2 nH, with gain, S11 and NF unchanged to 0.01 dB and the
+common-mode K at 1.56 at the least (2 nH in VSS1, ff_n40C_1v89).
 
 ## Results
 

@@ -418,3 +418,55 @@ Every quantity came back within the record.
 | G1R | 0.6946 V | -2.95 mV | +0.00 mV | 3.8 ns |
 | B2 | 1.1479 V | +1.96 mV | +0.00 mV | 84.4 ns |
 <!-- end overload_recovery -->
+
+<!-- begin package -->
+## Package
+
+Made by `make sweep-package` on commit d535af2, from the run
+
+```
+signoff sim sweeps/pelvane.toml package --corner tt_027C_1v80,ff_n40C_1v89 --samples 0 -j 2 --out build/sweeps/package
+```
+
+with its folders in `build/sweeps/package`. The core is drawn and extracted (capacitance only), the other four blocks are schematics with their wire estimates, and the amplifier sits in its package.
+
+Each condition is a variant of pelvane_package made at run time in the run folder, with one bond wire (VDD, VSS or VSS1, stage 1's own ground) at 0, 0.5, 1, 1.5 or 2 nH and the other two at the cell's own value, and every wire keeps its series resistance. The 0 nH points are simulated as written, since ngspice takes an inductor of 0 H. The nominal row has every wire at the cell's value and stands for that point of each wire's sweep. K and abs(delta) are the least and greatest from 0.1 to 10 GHz and S11 the greatest over 2.400 to 2.4835 GHz, from the sp bench. Gain is the least over the band from the ac_wide bench, and NF is at 2.44 GHz from the noise bench. A figure that misses its row is marked in bold. The rows are those of the locked limits: k_dm at least 1, delta_dm at most 1, k_cm at least 1, delta_cm at most 1, s11 at most -7 dB, gain at least 16 dB, nf at most 4.5 dB.
+
+### tt_027C_1v80
+
+| wire swept | L (nH) | K, differential | abs(delta), differential | K, common mode | abs(delta), common mode | S11 (dB) | gain (dB) | NF (dB) | rows hold |
+|---|---|---|---|---|---|---|---|---|---|
+| none | 1 each | 3292 | 0.312 | 2 | 0.138 | -11.24 | 21.02 | 3.05 | yes |
+| VDD | 0 | 3290 | 0.312 | 5.59 | 0.249 | -11.24 | 21.02 | 3.05 | yes |
+| VDD | 0.5 | 3291 | 0.312 | 2.7 | 0.098 | -11.24 | 21.02 | 3.05 | yes |
+| VDD | 1.5 | 3292 | 0.312 | 1.81 | 0.159 | -11.24 | 21.02 | 3.05 | yes |
+| VDD | 2 | 3291 | 0.312 | 1.72 | 0.216 | -11.24 | 21.02 | 3.05 | yes |
+| VSS | 0 | 3293 | 0.312 | 15.2 | 0.326 | -11.24 | 21.02 | 3.05 | yes |
+| VSS | 0.5 | 3294 | 0.312 | 2.55 | 0.144 | -11.24 | 21.02 | 3.05 | yes |
+| VSS | 1.5 | 3292 | 0.312 | 1.85 | 0.135 | -11.24 | 21.02 | 3.05 | yes |
+| VSS | 2 | 3291 | 0.312 | 1.78 | 0.150 | -11.24 | 21.02 | 3.05 | yes |
+| VSS1 | 0 | 3291 | 0.312 | 2.77 | 0.510 | -11.24 | 21.02 | 3.05 | yes |
+| VSS1 | 0.5 | 3291 | 0.312 | 3.21 | 0.211 | -11.24 | 21.02 | 3.05 | yes |
+| VSS1 | 1.5 | 3292 | 0.312 | 1.73 | 0.143 | -11.24 | 21.02 | 3.05 | yes |
+| VSS1 | 2 | 3293 | 0.312 | 1.63 | 0.181 | -11.24 | 21.02 | 3.05 | yes |
+
+### ff_n40C_1v89
+
+| wire swept | L (nH) | K, differential | abs(delta), differential | K, common mode | abs(delta), common mode | S11 (dB) | gain (dB) | NF (dB) | rows hold |
+|---|---|---|---|---|---|---|---|---|---|
+| none | 1 each | 890 | 0.260 | 1.9 | 0.193 | -16.84 | 21.69 | 1.97 | yes |
+| VDD | 0 | 890 | 0.260 | 5.59 | 0.167 | -16.84 | 21.69 | 1.97 | yes |
+| VDD | 0.5 | 890 | 0.260 | 2.48 | 0.116 | -16.84 | 21.69 | 1.97 | yes |
+| VDD | 1.5 | 890 | 0.260 | 1.74 | 0.230 | -16.84 | 21.69 | 1.97 | yes |
+| VDD | 2 | 890 | 0.260 | 1.64 | 0.250 | -16.84 | 21.69 | 1.97 | yes |
+| VSS | 0 | 890 | 0.260 | 13.8 | 0.267 | -16.84 | 21.69 | 1.97 | yes |
+| VSS | 0.5 | 890 | 0.260 | 2.06 | 0.120 | -16.84 | 21.69 | 1.97 | yes |
+| VSS | 1.5 | 890 | 0.260 | 1.77 | 0.229 | -16.84 | 21.69 | 1.97 | yes |
+| VSS | 2 | 890 | 0.260 | 1.71 | 0.250 | -16.84 | 21.69 | 1.97 | yes |
+| VSS1 | 0 | 890 | 0.260 | 2.35 | 0.498 | -16.84 | 21.69 | 1.97 | yes |
+| VSS1 | 0.5 | 890 | 0.260 | 2.47 | 0.109 | -16.84 | 21.69 | 1.97 | yes |
+| VSS1 | 1.5 | 890 | 0.260 | 1.66 | 0.244 | -16.84 | 21.69 | 1.97 | yes |
+| VSS1 | 2 | 890 | 0.260 | 1.56 | 0.271 | -16.84 | 21.69 | 1.97 | yes |
+
+Every row holds in every condition that was measured.
+<!-- end package -->
