@@ -356,3 +356,20 @@ Currents are relative to the mirrors' earlier sizes. Attempt 3 is built. With fe
 tails alone. The power aim of 13.2 mW at tt is missed by 0.54 mW and the row of 14 mW is held.
 Sinks fed through a MIM from the opposite output, to push current on the falling side, were
 also tried and moved the followers' least current by too little to count.
+
+## The noise aim of 3.7 dB at ss_085C_1v71
+
+With the package, the 2 pF ground MIM and the sinks at 1.3 times the load's peak current, the
+NF at ss_085C_1v71 is 4.22 dB, against the plan's aim of 3.7 dB and the row's 4.5 dB. Stage 2
+and its load hold F - 1 of 0.76 of the 1.64 in all, more than M1's 0.40, because the tails run
+at 1.14 mA to pay for the sinks. Each attempt below changes one thing from that circuit, with
+the pad still the 150 fF estimate, and was run with `signoff sim signoff/pelvane.toml noise sp
+ac` at ss_085C_1v71 and tran at tt_027C_1v80 on the extracted core:
+
+| attempt | NF, ss_085C_1v71 | S11, ss_085C_1v71 | power, tt | outcome |
+|---|---|---|---|---|
+| IB1 10% up (M1 at 1.37 mA at tt) | 4.06 dB | -8.29 dB | 14.09 mW | over the power row |
+| R1 240 ohm in place of 200 (drawn strips 7.0 um) | 4.09 dB | -7.98 dB | 13.66 mW | 0.39 dB short of the aim |
+| Rdeg 127 ohm in place of 162 (drawn strip 1.25 um) | 4.07 dB | -7.99 dB | 13.74 mW | 0.37 dB short; stage 2 gains 0.2 dB, which the sinks do not carry |
+
+None reaches the aim alone, and together they give no more than about 0.3 dB.
