@@ -368,8 +368,9 @@ ac` at ss_085C_1v71 and tran at tt_027C_1v80 on the extracted core:
 
 | attempt | NF, ss_085C_1v71 | S11, ss_085C_1v71 | power, tt | outcome |
 |---|---|---|---|---|
-| IB1 10% up (M1 at 1.37 mA at tt) | 4.06 dB | -8.29 dB | 14.09 mW | over the power row |
+| IB1 10% up (output mirror w=150 in place of 136) | 4.06 dB | -8.29 dB | 14.09 mW | over the power row |
 | R1 240 ohm in place of 200 (drawn strips 7.0 um) | 4.09 dB | -7.98 dB | 13.66 mW | 0.39 dB short of the aim |
 | Rdeg 127 ohm in place of 162 (drawn strip 1.25 um) | 4.07 dB | -7.99 dB | 13.74 mW | 0.37 dB short; stage 2 gains 0.2 dB, which the sinks do not carry |
 
-None reaches the aim alone, and together they give no more than about 0.3 dB.
+None reaches the aim alone. Added, the three gains come to 0.44 dB, which would still leave
+3.78 dB, and the first breaks the power row; they were not built.
