@@ -16,11 +16,14 @@ A beta-multiplier bias with start-up and power-down feeds the whole amplifier.
 ## Block diagram
 
 ```
+ board ground -- pelvane_package: bond wires of VDD, VSS and VSS1, 1 nH and 0.1 ohm each
+
             pelvane_coils          pelvane_match        pelvane_core (drawn)                 pelvane_buffer
  RFINP --[Lg]-- PADP --+--[Cb]--[Rg]-- GP --+               D1P                D2P --+-- M3a --> OUTP
-                     Cpad                M1a/M1b --R1-- M2a/M2b --Ld || Rq        |      M4a sink
+                pad, ESD                 M1a/M1b --R1-- M2a/M2b --Ld || Rq        |      M4a sink
  RFINN --[Lg]-- PADN --+--[Cb]--[Rg]-- GN --+  Cn1 x         D1N  Cn2 x   Rdeg    D2N --+-- M3b --> OUTN
-                                        [Ls] to VSS              split tails              M4b sink
+                                        [Ls] to VSS1             split tails              M4b sink
+                       VSS1 --[2 pF]-- VSS
  PD --> pelvane_bias (beta multiplier, start-up, power-down) --> IB1 (stage 1), IB2 (tails), IB3 (sinks)
 ```
 
@@ -34,7 +37,8 @@ A beta-multiplier bias with start-up and power-down feeds the whole amplifier.
 | OUTP, OUTN | output | to the mixer input, DC-coupled, 0.90 V at tt_027C_1v80 |
 | PD | input | power-down, asserted high; low for operation |
 | VDD | supply | 1.71 to 1.89 V |
-| VSS | ground | |
+| VSS | ground | chip ground: stage 2, buffer, bias, ESD diodes and the mixer's return |
+| VSS1 | ground | stage 1's sources through Ls, on a bond wire of its own; 2 pF to VSS on chip |
 
 ## Operating conditions
 
@@ -138,8 +142,10 @@ all nodes at zero, the amplifier draws the start-up current in the table, taken 
 
 Cn is sized on the extracted pairs: the core's own configuration takes the four Cn MIMs out of
 the extracted netlist by their nets, simulates both pairs with their wiring, and compares Cn
-with the pair's effective Cgd from its Y-matrix. Stage 1 is left under-neutralized, with Cn/Cgd
-between 0.5 and 1.2 at every corner by the row cn_ratio. The plots show K and Gmax of each
+with the pair's effective Cgd from its Y-matrix. The rows cn_ratio and cn2_ratio hold Cn/Cgd of
+stage 1 and stage 2 between 0.5 and 1.2 at every corner. Both stages are under-neutralized at
+tt and at the fast corners. At the slow corners the MIM plates spread up while Cgd falls, and
+stage 2 goes just past full neutralization, to 1.07 at ss_085C_1v71. The plots show K and Gmax of each
 drawn pair at 2.44 GHz against Cn, with the design Cn marked, from `make cn`.
 
 ![Stage 1 pair against Cn](cn_stage1.png)
@@ -245,5 +251,5 @@ an LNA's input stage. Pelvane carries this down to 2.44 GHz with these changes:
 |---|---|---|
 | Cn set to the device's Cgd | Cn sized from the Y-matrix of the drawn pair with its wiring, the MIM's bottom plate counted on the drain side | the wiring adds about a fifth to stage 1's Cgd (7.8 fF on 43 fF at tt), and the bottom plate loads the node it sits on |
 | neutralization for stability | for gain, noise and isolation | at 2.44 GHz K stays above 64 with no Cn at all, while Cn buys 2.3 to 2.5 dB of gain, 0.3 dB of NF and 29 to 46 dB of S12 |
-| input stage under-neutralized, later stages over-neutralized for gain | both stages under-neutralized, stage 1 at 0.64 to 0.96 of Cgd | MIM capacitance rises against Cgd at the slow corners, and the over-neutralized pair's K falls to 1 near 1.5 Cgd; the gain needed is met without over-neutralizing stage 2 |
+| input stage under-neutralized, later stages over-neutralized for gain | both stages sized under full neutralization at tt, stage 1 at 0.64 to 0.96 of Cgd and stage 2 at 0.71 to 1.07 over the corners | MIM capacitance rises against Cgd at the slow corners, and an over-neutralized pair's K falls to 1 near 1.5 Cgd; the gain needed is met without aiming stage 2 past full neutralization |
 | transmission-line matching | lumped coils off the core, the input inductively degenerated | a quarter wave at 2.44 GHz is about 15 mm on chip |
