@@ -145,7 +145,7 @@ the extracted netlist by their nets, simulates both pairs with their wiring, and
 with the pair's effective Cgd from its Y-matrix. The rows cn_ratio and cn2_ratio hold Cn/Cgd of
 stage 1 and stage 2 between 0.5 and 1.2 at every corner. Both stages are under-neutralized at
 tt and at the fast corners. At the slow corners the MIM plates spread up while Cgd falls, and
-stage 2 goes just past full neutralization, to 1.07 at ss_085C_1v71. The plots show K and Gmax of each
+stage 2 goes just past full neutralization, to 1.09 at ss_085C_1v71 (0.90 at tt_027C_1v80 and 0.74 at ff_n40C_1v89, from `signoff run signoff/pelvane_core.toml`). The plots show K and Gmax of each
 drawn pair at 2.44 GHz against Cn, with the design Cn marked, from `make cn`.
 
 ![Stage 1 pair against Cn](cn_stage1.png)
@@ -251,5 +251,5 @@ an LNA's input stage. Pelvane carries this down to 2.44 GHz with these changes:
 |---|---|---|
 | Cn set to the device's Cgd | Cn sized from the Y-matrix of the drawn pair with its wiring, the MIM's bottom plate counted on the drain side | the wiring adds about a fifth to stage 1's Cgd (7.8 fF on 43 fF at tt), and the bottom plate loads the node it sits on |
 | neutralization for stability | for gain, noise and isolation | at 2.44 GHz K stays above 64 with no Cn at all, while Cn buys 2.3 to 2.5 dB of gain, 0.3 dB of NF and 29 to 46 dB of S12 |
-| input stage under-neutralized, later stages over-neutralized for gain | both stages sized under full neutralization at tt, stage 1 at 0.64 to 0.96 of Cgd and stage 2 at 0.71 to 1.07 over the corners | MIM capacitance rises against Cgd at the slow corners, and an over-neutralized pair's K falls to 1 near 1.5 Cgd; the gain needed is met without aiming stage 2 past full neutralization |
+| input stage under-neutralized, later stages over-neutralized for gain | both stages sized under full neutralization at tt, stage 1 at 0.64 to 0.96 of Cgd and stage 2 at 0.74 to 1.09 over the corners | MIM capacitance rises against Cgd at the slow corners, and an over-neutralized pair's K falls to 1 near 1.5 Cgd; the gain needed is met without aiming stage 2 past full neutralization |
 | transmission-line matching | lumped coils off the core, the input inductively degenerated | a quarter wave at 2.44 GHz is about 15 mm on chip |
