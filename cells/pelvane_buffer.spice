@@ -8,8 +8,8 @@ XCdf VDDF VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.3 pF, follower drains at 
 
 * stage 2 tank capacitors at the follower gates
 * Two plates in opposite senses, so that each side carries one bottom plate.
-XCxa D2P D2N sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 $ 64 fF each, 128 fF across D2 tunes Ld to the band
-XCxb D2N D2P sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+XCxa D2P D2N sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 53 fF each, 106 fF across D2 puts the chain's gain peak at 2.40 GHz at tt
+XCxb D2N D2P sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * source followers
 XM3a VDDF D2P OUTP VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=20 ad=11.6 as=12.8 pd=85.8 ps=94.38 $ -1.4 to -1.9 dB into 2 kohm || 100 fF
@@ -23,8 +23,8 @@ XRs IB3 B3 VSS sky130_fd_pr__res_high_po w=0.35 l=10 $ sink gate filter with XCs
 XCs B3 VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * wire and bottom-plate estimates
-Cbxa D2N VSS 1.3f
-Cbxb D2P VSS 1.3f
+Cbxa D2N VSS 1.1f
+Cbxb D2P VSS 1.1f
 Cw_vddf VDDF VSS 10f
 Cw_outp OUTP VSS 10f
 Cw_outn OUTN VSS 10f
