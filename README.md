@@ -131,9 +131,10 @@ drain, so that DIBL no longer sets the mirror ratio. Under PD the bias block hol
 ## Layout of the core
 
 The core is drawn by `layout/pelvane_core.tcl` from the kit's device generators, with the
-wires painted by the script. It is 117.8 by 88.2 um. Stage 1 sits at the bottom with GP, GN,
+wires painted by the script. It is 126.7 by 87.1 um. Stage 1 sits at the bottom with GP, GN,
 S1P, S1N and VSS on its lower edge, stage 2 above it with D2P, D2N and VDD on the top edge, and
-IB1 and IB2 enter on the left. The four decoupling MIMs stand in a column on the right.
+IB1 and IB2 enter on the left. The four decoupling MIMs stand in a column on the right, with
+their damping resistors beside them.
 
 | group | how it is drawn |
 |---|---|
