@@ -113,13 +113,21 @@ CI runs `.ci/run`, which calls `make test` and prints `signoff/pending`.
 
 | cell | ports | contents |
 |---|---|---|
-| pelvane_coils | RFINP RFINN PADP PADN S1P S1N D2P D2N VDD VSS1 | Lg 9.4 nH (Q 20), Ls 1.6 nH to stage 1's own ground pin and Ld 9 nH (Q 12), each with its series loss |
-| pelvane_match | PADP PADN GP GN VSS VSS1 | pad estimate, 5 pF DC block, gate-resistance estimate, 2 pF from VSS1 to VSS |
+| pelvane_coils | RFINP RFINN PADP PADN S1P S1N D2P D2N VDD VSS1 | Lg 10.2 nH (Q 20), Ls 1.6 nH to stage 1's own ground pin and Ld 9 nH (Q 12), each with its series loss |
+| pelvane_match | PADP PADN GP GN VDD VSS VSS1 | pad, the kit's ESD diodes to VSS and VDD, 5 pF DC block, gate-resistance estimate, 2 pF from VSS1 to VSS |
 | pelvane_core | GP GN S1P S1N D2P D2N IB1 IB2 VDD VSS | both pairs, Cn1 and Cn2, loads, gate bias, tails, Q spoiling, decoupling |
 | pelvane_buffer | D2P D2N OUTP OUTN IB3 PD VDD VSS | source followers, sinks and their supply switch |
 | pelvane_bias | PD IB1 IB2 IB3 VDD VSS | beta multiplier, start-up, PD inverter and output mirrors |
 | pelvane | RFINP RFINN OUTP OUTN PD VDD VSS VSS1 | wiring of the five cells |
 | pelvane_package | VDDB VSSB VDD VSS VSS1 | bond wires of VDD, VSS and VSS1 (l_vdd, l_vss, l_vss1, 1 nH each, and r_wire, 0.1 ohm), off-chip; every bench drives the amplifier through it |
+
+Each RF pad carries four fingers of 0.45 by 10 um of the kit's pw2nd ESD diode to VSS and as
+many of its pd2nw diode to VDD, 122 to 141 fF a side with the pad and the DC block's bottom
+plate, within the pad budget of 150 fF. They hold M1's gate at most 3.6 V under a 1 kV HBM
+discharge with a 2 ns edge, with the chip's rail clamp (modelled in the esd bench) in place.
+2 kV held only with a 5 ns edge, at the three corners where it was run. The esd bench puts the
+amplifier in the same package as the other benches, with the ground pins on the board and VDD
+open.
 
 The buffer has a PD port of its own, because the followers conduct through Ld whether or not
 the bias runs. A high-Vt PMOS switch in their drain supply turns them off under PD.
@@ -174,6 +182,8 @@ the amplifier from a 100-ohm differential source. The post-processing is `pelvan
 | overload_recovery | a -10 dBm and a 0 dBm tone, each held 1 us and followed by 1 us without it (`sweeps/overload.toml`) | time after the tone for the supply current to stay within 1% of rest and the slowest bias net within 1 mV |
 | startup | VDD ramp from 0 V in 10 us from all-zero nodes | idd_ma |
 | pd | PD raised on a running amplifier | idd_pd_ua |
+| padcap | pelvane_match alone, AC at 2.44 GHz with each pad at 0 V and its gate side driven alike | pad_cap, the larger of pad_cap_p and pad_cap_n, in fF |
+| esd | HBM discharge of 1 kV with a 2 ns edge into RFINP of the unpowered amplifier in its package, against the ground pins, with a rail clamp from kit devices | esd_gate_v, the peak of M1a's abs(Vgs) and abs(Vgd), and the pad, rail and current peaks |
 | bias | the bias block alone, IB1 into a copy of the core's replica and follower, IB2 and IB3 on diode loads | output currents, gm times Rbm, PD current, Vsd - Vdsat of the IB1 mirror |
 | corecn | command bench on the extracted core (`signoff/pelvane_core.toml`) | Cn, Cgd, Cn/Cgd, K and Gmax of both pairs |
 | model | command bench on the five cells and the package: fits the Verilog-A model at the corner, then runs it and the transistors | gain_err_db, gain, NF and input P1dB of the model and of the transistors, each device's current and the fit of its transfer |

@@ -374,3 +374,51 @@ ac` at ss_085C_1v71 and tran at tt_027C_1v80 on the extracted core:
 
 None reaches the aim alone. Added, the three gains come to 0.44 dB, which would still leave
 3.78 dB, and the first breaks the power row; they were not built.
+
+## HBM transient with the plain kit diodes
+
+With sky130_fd_pr__diode_pw2nd_05v5 and sky130_fd_pr__diode_pd2nw_05v5 at the pads, every HBM
+transient stopped within 2 ns on a time step too small. In the sign-off's models these diodes
+carry a series resistance of 981e-12 ohm um2 (600e-12 for pd2nw) over the area, so each has an
+internal node behind a conductance of about 1e10 S. The kit's ESD variants of the same
+junctions (sky130_fd_pr__diode_pw2nd_05v5_esd and _pd2nw_05v5_esd) have no internal resistance
+and an explicit 1.11 ohm instead, and they run. The match uses them. Note that the plain
+diodes of the kit's ngspice library (libs.tech/ngspice) scale the same resistance by 1e12, a
+20 ohm diode at 29.7 um2, while the sign-off's models do not.
+
+## HBM transient with a 0.15 um trigger inverter
+
+The esd bench's rail clamp first drove its 4000 um nfet from an inverter of 0.15 um pfets.
+The transient stopped at 0.34 ns at 1 kV and tt_027C_1v80, whatever the solver, integration
+method or time step, as the clamp began to turn on. With the same pfets at 0.18 um it runs,
+and the clamp's gate still rises within the HBM edge.
+
+## P1dB transient with the pw2nd sidewall
+
+With the pw2nd fingers' perimeter given to the kit's model, the p1db bench stopped on a time
+step too small at -18, -16, -14 and -12 dBm at tt_027C_1v80 (the lower and higher powers ran),
+and the model bench's compression run with it. With no diodes, or with pd2nw alone, it ran. The
+pw2nd sidewall has a grading coefficient of 0.0009 and a built-in voltage of 0.2 V, and the
+pad swings about 0 V. The pw2nd fingers now have no perimeter in the model, and Cswa and Cswb
+(3.5 fF a side, the sidewall at its ss_085C_1v71 value) carry it. The pd2nw sidewall stays in
+the model.
+
+## S11 at the slow corners with the diodes
+
+The pad with its diodes is 132 to 141 fF against the 190 fF of the old estimate and bottom
+plate, so with Lg at 9.4 nH S11 at ss_085C_1v71 fell to -7.77 dB and at ss_n40C_1v71 to
+-7.90 dB. Lg was swept from 8.6 to 11.0 nH at the five corners. 10.2 nH gives -9.64 dB at
+ss_085C_1v71 and the lowest NF there (3.86 dB, 3.90 dB at 10.6 nH), and S11 is at most -9.6 dB
+at every corner.
+
+## 2 kV HBM at a 2 ns edge
+
+At 2 kV with a 2 ns edge, before the stage-1 ground capacitor was merged, M1's peak gate voltage
+was 3.50 to 3.96 V over the corners and passed 3.6 V at ss_n40C_1v71 (3.96 V) and ff_n40C_1v89
+(3.61 V). The gate follows the pad through the DC block, and the pad sits one diode drop above
+the rail, which overshot to 2.9 to 3.2 V while the clamp turned on. With a 5 ns edge the rail
+peaks at 2.2 to 2.4 V and 2 kV holds: 3.19 V at tt_027C_1v80, 3.47 V at ss_n40C_1v71 and 3.18 V
+at ff_n40C_1v89 (the other two corners were not run). The diodes add only about 0.3 ohm a side
+in the kit's model, so a larger diode within the pad budget would barely move the level. That
+was not run. The stated level is 1 kV, and the run at ff_085C_1v71 with 2 kV and a 2 ns edge did
+not finish within 30 minutes.
