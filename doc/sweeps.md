@@ -357,16 +357,16 @@ fitted again from the faulted circuit at each corner and run against its transis
 <!-- begin overload_recovery -->
 ## Recovery after a strong tone
 
-Made by `make sweep-overload` with `signoff sim sweeps/overload.toml overload_recovery --corner tt_027C_1v80,ff_n40C_1v89 -j 2 --out build/overload` at commit bdbc57d, in 38.4 minutes. The core is drawn and extracted, and the other four blocks are schematics.
+Made by `make sweep-overload` with `signoff sim sweeps/overload.toml overload_recovery --corner tt_027C_1v80,ff_n40C_1v89 -j 2 --out build/overload` at commit 8f3cf3c, in 30.6 minutes. The core is drawn and extracted, and the other four blocks are schematics.
 
 A tone at 2.44 GHz is held for 1 us from rest, at each power in turn, and the amplifier then runs 1 us without it. The supply current is taken as recovered once it stays within 1% of rest, and GP, GN, IB1, IB2, G1R and B2 once each stays within 1 mV of rest. Times are counted from the end of the tone. The amplifier has no gain step yet, so both tones meet the high-gain mode.
 
 | corner | tone | supply current at rest | in the last cycles of the tone | supply current recovered after | slowest bias net | recovered after |
 |---|---|---|---|---|---|---|
-| tt_027C_1v80 | -10 dBm | 7.323 mA | 11.002 mA | 276.9 ns | GN | 467.4 ns |
-| tt_027C_1v80 | 0 dBm | 7.323 mA | 16.027 mA | 550.6 ns | GP | 741.3 ns |
-| ff_n40C_1v89 | -10 dBm | 7.948 mA | 12.278 mA | 269.5 ns | GP | 365.8 ns |
-| ff_n40C_1v89 | 0 dBm | 7.948 mA | 18.796 mA | 451.6 ns | GP | 554.4 ns |
+| tt_027C_1v80 | -10 dBm | 7.628 mA | 11.054 mA | 260.2 ns | GP | 457.7 ns |
+| tt_027C_1v80 | 0 dBm | 7.628 mA | 15.351 mA | 628.2 ns | GP | 829.5 ns |
+| ff_n40C_1v89 | -10 dBm | 8.249 mA | 12.141 mA | 258.9 ns | GP | 361.9 ns |
+| ff_n40C_1v89 | 0 dBm | 8.249 mA | 17.996 mA | 487.9 ns | GN | 601.1 ns |
 
 Every quantity came back within the record.
 
@@ -374,49 +374,49 @@ Every quantity came back within the record.
 
 | quantity | rest | last cycles of the tone, from rest | end of the record, from rest | within its band after the tone |
 |---|---|---|---|---|
-| supply current | 7.323 mA | +50.24% | +0.049% | 276.9 ns |
-| GP | 0.7101 V | +0.29 mV | +0.11 mV | 464.7 ns |
-| GN | 0.7101 V | +0.45 mV | +0.11 mV | 467.4 ns |
-| IB1 | 1.3354 V | -0.66 mV | -0.01 mV | 1.4 ns |
-| IB2 | 1.1918 V | +0.62 mV | +0.00 mV | 69.0 ns |
-| G1R | 0.7101 V | -0.20 mV | +0.00 mV | 0.7 ns |
-| B2 | 1.1918 V | +1.45 mV | +0.00 mV | 90.6 ns |
+| supply current | 7.628 mA | +44.91% | +0.046% | 260.2 ns |
+| GP | 0.7106 V | +0.79 mV | +0.11 mV | 457.7 ns |
+| GN | 0.7106 V | +0.80 mV | +0.10 mV | 456.0 ns |
+| IB1 | 1.3364 V | -0.43 mV | -0.01 mV | 1.4 ns |
+| IB2 | 1.0476 V | -0.65 mV | +0.00 mV | 25.9 ns |
+| G1R | 0.7106 V | -0.16 mV | +0.00 mV | 1.1 ns |
+| B2 | 1.0476 V | -0.56 mV | +0.00 mV | 49.3 ns |
 
 ### tt_027C_1v80, 0 dBm
 
 | quantity | rest | last cycles of the tone, from rest | end of the record, from rest | within its band after the tone |
 |---|---|---|---|---|
-| supply current | 7.323 mA | +118.87% | +0.154% | 550.6 ns |
-| GP | 0.7101 V | +2.58 mV | +0.34 mV | 741.3 ns |
-| GN | 0.7101 V | +2.48 mV | +0.34 mV | 738.2 ns |
-| IB1 | 1.3354 V | -8.14 mV | -0.04 mV | 229.6 ns |
-| IB2 | 1.1918 V | -0.85 mV | +0.00 mV | 100.7 ns |
-| G1R | 0.7101 V | -2.47 mV | +0.00 mV | 4.6 ns |
-| B2 | 1.1918 V | -0.54 mV | +0.01 mV | 126.7 ns |
+| supply current | 7.628 mA | +101.24% | +0.212% | 628.2 ns |
+| GP | 0.7106 V | +15.21 mV | +0.49 mV | 829.5 ns |
+| GN | 0.7106 V | +14.02 mV | +0.47 mV | 820.5 ns |
+| IB1 | 1.3364 V | -7.13 mV | -0.06 mV | 312.9 ns |
+| IB2 | 1.0476 V | -3.21 mV | +0.00 mV | 20.6 ns |
+| G1R | 0.7106 V | -2.03 mV | +0.00 mV | 5.5 ns |
+| B2 | 1.0476 V | -0.42 mV | +0.01 mV | 53.0 ns |
 
 ### ff_n40C_1v89, -10 dBm
 
 | quantity | rest | last cycles of the tone, from rest | end of the record, from rest | within its band after the tone |
 |---|---|---|---|---|
-| supply current | 7.948 mA | +54.49% | +0.020% | 269.5 ns |
-| GP | 0.6946 V | +0.36 mV | +0.03 mV | 365.8 ns |
-| GN | 0.6946 V | +0.32 mV | +0.03 mV | 362.5 ns |
-| IB1 | 1.2857 V | -0.66 mV | -0.00 mV | 1.2 ns |
-| IB2 | 1.1479 V | +0.10 mV | +0.00 mV | 38.6 ns |
-| G1R | 0.6946 V | -0.21 mV | +0.00 mV | 0.8 ns |
-| B2 | 1.1479 V | +0.29 mV | +0.00 mV | 56.4 ns |
+| supply current | 8.249 mA | +47.18% | +0.019% | 258.9 ns |
+| GP | 0.6949 V | +0.96 mV | +0.03 mV | 361.9 ns |
+| GN | 0.6949 V | +0.86 mV | +0.03 mV | 357.6 ns |
+| IB1 | 1.2861 V | -0.85 mV | -0.00 mV | 22.4 ns |
+| IB2 | 1.0238 V | -1.68 mV | +0.00 mV | 0.9 ns |
+| G1R | 0.6949 V | -0.33 mV | -0.00 mV | 1.0 ns |
+| B2 | 1.0238 V | -1.67 mV | +0.00 mV | 20.9 ns |
 
 ### ff_n40C_1v89, 0 dBm
 
 | quantity | rest | last cycles of the tone, from rest | end of the record, from rest | within its band after the tone |
 |---|---|---|---|---|
-| supply current | 7.948 mA | +136.51% | +0.053% | 451.6 ns |
-| GP | 0.6946 V | -1.45 mV | +0.07 mV | 554.4 ns |
-| GN | 0.6946 V | -1.33 mV | +0.07 mV | 552.0 ns |
-| IB1 | 1.2857 V | -8.82 mV | -0.01 mV | 156.3 ns |
-| IB2 | 1.1479 V | +0.32 mV | +0.00 mV | 63.0 ns |
-| G1R | 0.6946 V | -2.95 mV | +0.00 mV | 3.8 ns |
-| B2 | 1.1479 V | +1.96 mV | +0.00 mV | 84.4 ns |
+| supply current | 8.249 mA | +118.15% | +0.065% | 487.9 ns |
+| GP | 0.6949 V | +3.17 mV | +0.10 mV | 576.2 ns |
+| GN | 0.6949 V | +7.17 mV | +0.12 mV | 601.1 ns |
+| IB1 | 1.2861 V | -7.99 mV | -0.01 mV | 196.6 ns |
+| IB2 | 1.0238 V | -6.88 mV | +0.00 mV | 48.1 ns |
+| G1R | 0.6949 V | -2.85 mV | +0.00 mV | 8.7 ns |
+| B2 | 1.0238 V | -5.96 mV | +0.00 mV | 46.0 ns |
 <!-- end overload_recovery -->
 
 <!-- begin package -->
