@@ -758,7 +758,7 @@ set s2(ct_l) 20
 set s2(cn_w) 4
 set s2(cn_l) 4.0
 set s2(rq_w) 2.85
-set s2(rq_l) 1.6
+set s2(rq_l) 1.4
 
 # wiring
 set s2(rail) 1.0

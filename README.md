@@ -302,7 +302,7 @@ which a lossless shunt capacitor cannot do.
 Three planted faults run in `signoff run signoff/pelvane.toml`. `startup_kick_on_pd` gates the
 bias loop's start-up kick by PD, and the startup row catches it. `rq_in_series_pieces` draws
 Rqa and Rqb in four series pieces each, which LVS merges and passes, while the extra contact
-heads make Rq 2.3 times its value. Stage 2 then has about 5 dB more gain, and the sink_ratio
+heads make Rq 2.4 times its value. Stage 2 then has about 5 dB more gain, and the sink_ratio
 row catches it at 0.79 at ss_n40C_1v71 (1.03 at ss_085C_1v71), while the input P1dB moves by
 0.1 dB. `ib1_mirror_width_slip` writes the second IB1 mirror unit of the bias block w=13.6 in
 place of w=136, which takes M1's current from 1.24 to 0.79 mA at tt_027C_1v80. The nf row catches it

@@ -351,7 +351,12 @@ MIM in place:
 | 2 | 0.69 | 2.0 | 1.28 | -21.01 dBm | 4.28 dB | 13.25 mW |
 | 3 | 0.75 | 2.125 | 1.32 | -20.42 dBm | 4.22 dB | 13.74 mW |
 
-Currents are relative to the mirrors' earlier sizes. Attempt 3 is built. With fewer tails
+Currents are relative to the mirrors' earlier sizes. Once the ESD diodes were in and Lg
+retuned, the match gave more gain in the band and attempt 3 fell to 1.28 at ss_n40C_1v71
+(`signoff run signoff/pelvane.toml`). Rq then paid for the rest: with Rq 298 ohm in place of
+317 ohm (drawn strips 1.4 um), the ratio is 1.35, the gain at ss_n40C_1v71 is 20.9 dB, the NF
+at ss_085C_1v71 3.97 dB against 3.94 dB, and the power 13.74 mW at tt (Rq of 1.5 um gave 1.31).
+Attempt 3 with that Rq is built. With fewer tails
 (attempt 2) stage 2 compresses first and P1dB falls, so the sinks cannot be paid for from the
 tails alone. The power aim of 13.2 mW at tt is missed by 0.54 mW and the row of 14 mW is held.
 Sinks fed through a MIM from the opposite output, to push current on the falling side, were
