@@ -6,55 +6,55 @@ name. Each target rewrites its own section and leaves the others as they are.
 <!-- begin frequency -->
 ## Frequency
 
-Made by `make sweep-frequency` on commit 685810e, from the run
+Made by `make sweep-frequency` on commit fed10a0, from the run
 
 ```
 signoff sim sweeps/pelvane.toml ac_wide noise_wide sp_wide --corner tt_027C_1v80,ss_085C_1v71,ss_n40C_1v71,ff_n40C_1v89,ff_085C_1v71 --samples 0 -j 2 --out build/sweeps/frequency
 ```
 
-with its folders in `build/sweeps/frequency`. The core is drawn and extracted (capacitance only), and the other four blocks are schematics with their wire estimates.
+with its folders in `build/sweeps/frequency`. The core is drawn and extracted (capacitance only), the other four blocks are schematics with their wire estimates, and the amplifier sits in its package.
 
-Gain is the differential voltage at the mixer input over half the source voltage. NF is from .noise with the source at 290 K, and S11, S12 and K are differential, with 100-ohm ports. Each bench sweeps 601 points from 1 to 4 GHz, and a figure between two points is interpolated linearly. The corners are those of the sign-off configuration.
+Gain is the differential voltage at the mixer input over half the source voltage. NF is from .noise with the source at 290 K, and S11, S12 and K are differential, with 100-ohm ports. Each bench sweeps 1 to 4 GHz in steps of 0.5 MHz, so that both band edges are points of the sweep, and a figure between two points is interpolated linearly. The corners are those of the sign-off configuration.
 
 ### Gain (dB)
 
 | corner | 1 | 2 | 2.4 | 2.44 | 2.4835 | 3 | 4 | least in band | peak (GHz) | peak |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_027C_1v80 | 14.37 | 23.05 | 23.66 | 23.52 | 23.34 | 18.77 | 7.35 | 23.34 | 2.277 | 23.83 |
-| ss_085C_1v71 | 12.35 | 22.27 | 23.35 | 23.20 | 22.98 | 17.45 | 4.68 | 22.98 | 2.302 | 23.50 |
-| ss_n40C_1v71 | 12.88 | 22.51 | 23.43 | 23.28 | 23.06 | 17.64 | 5.10 | 23.06 | 2.292 | 23.61 |
-| ff_n40C_1v89 | 17.46 | 24.53 | 24.72 | 24.60 | 24.45 | 20.78 | 10.55 | 24.45 | 2.237 | 24.92 |
-| ff_085C_1v71 | 14.86 | 22.72 | 23.01 | 22.88 | 22.71 | 18.71 | 8.38 | 22.71 | 2.247 | 23.23 |
+| tt_027C_1v80 | 7.99 | 18.63 | 20.84 | 20.85 | 20.82 | 16.78 | 3.93 | 20.82 | 2.432 | 20.86 |
+| ss_085C_1v71 | 5.94 | 17.85 | 20.51 | 20.46 | 20.33 | 14.19 | -0.36 | 20.33 | 2.394 | 20.51 |
+| ss_n40C_1v71 | 6.62 | 18.36 | 20.94 | 20.90 | 20.78 | 14.92 | 0.58 | 20.78 | 2.397 | 20.94 |
+| ff_n40C_1v89 | 10.77 | 19.70 | 21.25 | 21.27 | 21.26 | 18.78 | 8.13 | 21.25 | 2.455 | 21.27 |
+| ff_085C_1v71 | 8.38 | 18.14 | 19.91 | 19.93 | 19.91 | 17.02 | 6.03 | 19.91 | 2.444 | 19.93 |
 
 ### Noise figure (dB)
 
 | corner | 1 | 2 | 2.4 | 2.44 | 2.4835 | 3 | 4 |
 |---|---|---|---|---|---|---|---|
-| tt_027C_1v80 | 5.46 | 2.96 | 2.84 | 2.90 | 2.99 | 5.33 | 12.58 |
-| ss_085C_1v71 | 7.25 | 4.03 | 3.90 | 4.00 | 4.13 | 7.38 | 15.68 |
-| ss_n40C_1v71 | 5.34 | 2.75 | 2.67 | 2.75 | 2.85 | 5.49 | 13.24 |
-| ff_n40C_1v89 | 3.54 | 1.90 | 1.81 | 1.84 | 1.88 | 3.26 | 8.94 |
-| ff_085C_1v71 | 5.70 | 3.20 | 3.05 | 3.11 | 3.18 | 5.34 | 12.15 |
+| tt_027C_1v80 | 6.63 | 3.23 | 2.88 | 2.91 | 2.97 | 5.03 | 12.56 |
+| ss_085C_1v71 | 8.83 | 4.33 | 3.90 | 3.97 | 4.08 | 7.27 | 16.42 |
+| ss_n40C_1v71 | 6.66 | 2.94 | 2.62 | 2.67 | 2.74 | 5.23 | 13.59 |
+| ff_n40C_1v89 | 4.29 | 2.17 | 1.93 | 1.94 | 1.96 | 3.02 | 8.48 |
+| ff_085C_1v71 | 6.86 | 3.59 | 3.21 | 3.23 | 3.27 | 5.02 | 11.86 |
 
 ### S11 (dB)
 
 | corner | 1 | 2 | 2.4 | 2.44 | 2.4835 | 3 | 4 |
 |---|---|---|---|---|---|---|---|
-| tt_027C_1v80 | -0.39 | -4.49 | -11.30 | -11.44 | -11.19 | -3.90 | -0.91 |
-| ss_085C_1v71 | -0.26 | -3.36 | -8.06 | -8.10 | -7.93 | -2.99 | -0.76 |
-| ss_n40C_1v71 | -0.27 | -3.50 | -8.38 | -8.42 | -8.23 | -3.07 | -0.77 |
-| ff_n40C_1v89 | -0.58 | -5.76 | -16.61 | -17.66 | -17.65 | -5.29 | -1.11 |
-| ff_085C_1v71 | -0.47 | -5.32 | -14.28 | -14.54 | -14.14 | -4.57 | -1.04 |
+| tt_027C_1v80 | -0.37 | -4.12 | -13.25 | -14.68 | -15.77 | -5.03 | -1.08 |
+| ss_085C_1v71 | -0.25 | -3.24 | -9.64 | -10.04 | -10.11 | -3.49 | -0.82 |
+| ss_n40C_1v71 | -0.26 | -3.27 | -9.98 | -10.53 | -10.74 | -3.75 | -0.86 |
+| ff_n40C_1v89 | -0.55 | -4.96 | -14.26 | -16.47 | -19.79 | -7.57 | -1.49 |
+| ff_085C_1v71 | -0.45 | -4.75 | -15.57 | -18.27 | -21.95 | -6.20 | -1.31 |
 
 ### S12 and K from 1 to 4 GHz
 
 | corner | greatest S12 (dB) | least K | at (GHz) |
 |---|---|---|---|
-| tt_027C_1v80 | -85.8 | 1555 | 2.62 |
-| ss_085C_1v71 | -99.5 | 7562 | 2.54 |
-| ss_n40C_1v71 | -100.9 | 8627 | 2.56 |
-| ff_n40C_1v89 | -76.4 | 459 | 2.90 |
-| ff_085C_1v71 | -75.5 | 532 | 2.81 |
+| tt_027C_1v80 | -90.4 | 3302 | 2.69 |
+| ss_085C_1v71 | -101.0 | 11621 | 2.55 |
+| ss_n40C_1v71 | -102.0 | 12141 | 2.55 |
+| ff_n40C_1v89 | -79.8 | 879 | 2.94 |
+| ff_085C_1v71 | -79.2 | 1e+03 | 2.89 |
 
 ![Gain and noise figure](gain_nf.png)
 
@@ -113,13 +113,13 @@ Against the binding rows:
 <!-- begin coils -->
 ## Coils
 
-Made by `make sweep-coils` on commit 685810e, from the run
+Made by `make sweep-coils` on commit fed10a0, from the run
 
 ```
 signoff sim sweeps/pelvane.toml coils --corner tt_027C_1v80,ss_085C_1v71 --samples 0 -j 2 --out build/sweeps/coils
 ```
 
-with its folders in `build/sweeps/coils`. The core is drawn and extracted (capacitance only), and the other four blocks are schematics with their wire estimates.
+with its folders in `build/sweeps/coils`. The core is drawn and extracted (capacitance only), the other four blocks are schematics with their wire estimates, and the amplifier sits in its package.
 
 Each condition is a variant of pelvane_coils made at run time in the run folder, with q_gate (the Q of Lg), q_coil (the Q of Ls and Ld together, which share it) or a capacitor from D2P and from D2N to VDD, across each Ld and its series loss. The Q values are 30% below and above the cell's. Gain is the least over 2.400 to 2.4835 GHz from the ac_wide bench, NF is at 2.44 GHz from the noise bench, and peak is the frequency of the greatest gain. ss_085C_1v71 is the noise corner. The rows are gain at least 16 dB and NF at most 4.5 dB, at both corners.
 
@@ -127,31 +127,31 @@ Each condition is a variant of pelvane_coils made at run time in the run folder,
 
 | condition | Q of Lg | Q of Ls and Ld | C across each Ld (fF) | gain (dB) | NF (dB) | peak (GHz) | rows hold |
 |---|---|---|---|---|---|---|---|
-| nominal | 20 | 12 | 0 | 23.34 | 2.90 | 2.277 | yes |
-| q gate low | 14 | 12 | 0 | 23.00 | 3.19 | 2.267 | yes |
-| q gate high | 26 | 12 | 0 | 23.52 | 2.74 | 2.283 | yes |
-| q coil low | 20 | 8.4 | 0 | 22.88 | 2.97 | 2.285 | yes |
-| q coil high | 20 | 15.6 | 0 | 23.59 | 2.86 | 2.273 | yes |
-| c coil 20f | 20 | 12 | 20 | 23.31 | 2.90 | 2.252 | yes |
-| c coil 40f | 20 | 12 | 40 | 23.20 | 2.91 | 2.224 | yes |
-| c coil 60f | 20 | 12 | 60 | 23.00 | 2.92 | 2.193 | yes |
-| all low | 14 | 8.4 | 60 | 22.21 | 3.28 | 2.193 | yes |
+| nominal | 20 | 12 | 0 | 20.82 | 2.91 | 2.432 | yes |
+| q gate low | 14 | 12 | 0 | 20.49 | 3.20 | 2.428 | yes |
+| q gate high | 26 | 12 | 0 | 21.00 | 2.75 | 2.434 | yes |
+| q coil low | 20 | 8.4 | 0 | 20.24 | 2.99 | 2.433 | yes |
+| q coil high | 20 | 15.6 | 0 | 21.14 | 2.87 | 2.431 | yes |
+| c coil 40f | 20 | 12 | 40 | 20.95 | 2.91 | 2.390 | yes |
+| c coil 80f | 20 | 12 | 80 | 20.89 | 2.92 | 2.344 | yes |
+| c coil 120f | 20 | 12 | 120 | 20.67 | 2.93 | 2.297 | yes |
+| all low | 14 | 8.4 | 120 | 19.73 | 3.30 | 2.298 | yes |
 
 ### ss_085C_1v71
 
 | condition | Q of Lg | Q of Ls and Ld | C across each Ld (fF) | gain (dB) | NF (dB) | peak (GHz) | rows hold |
 |---|---|---|---|---|---|---|---|
-| nominal | 20 | 12 | 0 | 22.98 | 4.00 | 2.302 | yes |
-| q gate low | 14 | 12 | 0 | 22.62 | 4.33 | 2.295 | yes |
-| q gate high | 26 | 12 | 0 | 23.19 | 3.82 | 2.307 | yes |
-| q coil low | 20 | 8.4 | 0 | 22.46 | 4.09 | 2.306 | yes |
-| q coil high | 20 | 15.6 | 0 | 23.28 | 3.95 | 2.300 | yes |
-| c coil 20f | 20 | 12 | 20 | 22.91 | 4.01 | 2.273 | yes |
-| c coil 40f | 20 | 12 | 40 | 22.70 | 4.02 | 2.241 | yes |
-| c coil 60f | 20 | 12 | 60 | 22.38 | 4.04 | 2.206 | yes |
-| all low | 14 | 8.4 | 60 | 21.51 | 4.46 | 2.205 | yes |
+| nominal | 20 | 12 | 0 | 20.33 | 3.97 | 2.394 | yes |
+| q gate low | 14 | 12 | 0 | 19.96 | 4.31 | 2.390 | yes |
+| q gate high | 26 | 12 | 0 | 20.54 | 3.78 | 2.396 | yes |
+| q coil low | 20 | 8.4 | 0 | 19.64 | 4.08 | 2.394 | yes |
+| q coil high | 20 | 15.6 | 0 | 20.73 | 3.91 | 2.394 | yes |
+| c coil 40f | 20 | 12 | 40 | 20.27 | 3.98 | 2.349 | yes |
+| c coil 80f | 20 | 12 | 80 | 19.96 | 4.00 | 2.302 | yes |
+| c coil 120f | 20 | 12 | 120 | 19.45 | 4.03 | 2.253 | yes |
+| all low | 14 | 8.4 | 120 | 18.43 | 4.49 | 2.254 | yes |
 
-The rows hold at every coil capacitance swept, up to 60 fF across each Ld, so the largest allowed lies beyond the sweep. The rows hold at every Q of Lg swept, down to 14, so the lowest allowed lies beyond the sweep. The rows hold at every Q of Ls and Ld swept, down to 8.4, so the lowest allowed lies beyond the sweep. With both Q values 30% low and the largest capacitance across each Ld at once (all low), the rows still hold. The least margin is 0.04 dB of NF, at ss_085C_1v71 in the condition all low.
+The rows hold at every coil capacitance swept, up to 120 fF across each Ld, so the largest allowed lies beyond the sweep. The rows hold at every Q of Lg swept, down to 14, so the lowest allowed lies beyond the sweep. The rows hold at every Q of Ls and Ld swept, down to 8.4, so the lowest allowed lies beyond the sweep. With both Q values 30% low and the largest capacitance across each Ld at once (all low), the rows still hold. The least margin is 0.01 dB of NF, at ss_085C_1v71 in the condition all low.
 <!-- end coils -->
 
 <!-- begin neutralization -->
