@@ -54,15 +54,17 @@ power-down feeds the whole amplifier.
 | PD | VSS for operation, VDD for power-down (the benches use these two levels only) |
 | Lg, each side | 10.2 nH with a Q of at least 14 at 2.44 GHz (20 nominal) |
 | Ls, each side | 1.6 nH with a Q of at least 8.4 (12 nominal) |
-| Ld, each side | 20 nH with a Q of at least 8.4 (12 nominal) and at most 60 fF of its own capacitance |
+| Ld, each side | 9 nH with a Q of at least 8.4 (12 nominal) and at most 120 fF of its own capacitance, a self-resonance of 4.8 GHz or more |
 
 The coils are lumped and lie outside the drawn core. Their conditions are the range over which
 `make sweep-coils` found every binding row that it measures held at tt_027C_1v80 and
 ss_085C_1v71, the noise corner, with the rows still holding at the ends of that range. The
-limits that a coil may reach lie beyond it, and are not known. With every coil at its low Q and
-60 fF across each Ld at once, the NF at ss_085C_1v71 is 4.46 dB, which leaves 0.04 dB to the
-limit of 4.5 dB. Keep the coils within all three conditions together. The sweep was run with Lg
-at 9.4 nH and the 150 fF pad estimate, and has not been repeated at 10.2 nH with the ESD diodes.
+limits that a coil may reach lie beyond it, and are not known. Capacitance across Ld moves the
+gain's peak down, from 2.43 to 2.30 GHz at tt_027C_1v80 with 120 fF, and costs 0.15 dB of gain
+there. With every coil at its low Q and 120 fF across each Ld at once, the NF at ss_085C_1v71
+is 4.49 dB, which leaves 0.01 dB to the limit of 4.5 dB. Keep the coils within all three
+conditions together. These figures are from the coil record at commit fed10a0, with the ESD
+diodes in place and the core extracted.
 
 The results below are for the amplifier in its package, with 1 nH and 0.1 ohm in each of the
 VDD, VSS and VSS1 bond wires and the sources on the board's ground, and `make sweep-package`
