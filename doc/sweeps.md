@@ -66,42 +66,42 @@ Gain is the differential voltage at the mixer input over half the source voltage
 <!-- begin mismatch -->
 ## Mismatch
 
-Made by `make sweep-mismatch` on commit 685810e, from the run
+Made by `make sweep-mismatch` on commit fed10a0, from the run
 
 ```
 signoff sim sweeps/pelvane.toml ac noise sp --corner tt_027C_1v80 --samples 20 -j 2 --out build/sweeps/mismatch
 ```
 
-with its folders in `build/sweeps/mismatch`. The core is drawn and extracted (capacitance only), and the other four blocks are schematics with their wire estimates.
+with its folders in `build/sweeps/mismatch`. The core is drawn and extracted (capacitance only), the other four blocks are schematics with their wire estimates, and the amplifier sits in its package.
 
 Each of the 20 samples is one fixed-seed draw of the kit's mismatch models at tt_027C_1v80, with the seed that its deck sets, and the nominal run has mismatch off. Gain is the least over 2.400 to 2.4835 GHz from the ac bench, NF is at 2.44 GHz from the noise bench, and S11 is the greatest in the band from the sp bench. The drain currents of M1 and M2 are those of one side, from the ac bench's operating point. Sigma is that of the samples (n - 1), and worst is the least gain and the greatest NF and S11.
 
 | run | seed | gain (dB) | NF (dB) | S11 (dB) | M1 current (mA) | M2 current (mA) |
 |---|---|---|---|---|---|---|
-| nominal | mismatch off | 23.35 | 2.90 | -11.19 | 1.237 | 1.453 |
-| sample 1 | 1 | 23.97 | 2.75 | -11.76 | 1.351 | 1.669 |
-| sample 2 | 2 | 23.57 | 2.90 | -11.06 | 1.224 | 1.642 |
-| sample 3 | 3 | 22.44 | 3.16 | -10.29 | 1.075 | 1.287 |
-| sample 4 | 4 | 22.99 | 3.01 | -10.86 | 1.175 | 1.398 |
-| sample 5 | 5 | 23.18 | 2.91 | -11.22 | 1.236 | 1.398 |
-| sample 6 | 6 | 24.19 | 2.69 | -11.97 | 1.397 | 1.741 |
-| sample 7 | 7 | 23.05 | 2.98 | -10.96 | 1.176 | 1.315 |
-| sample 8 | 8 | 23.36 | 2.90 | -11.15 | 1.244 | 1.369 |
-| sample 9 | 9 | 24.52 | 2.60 | -12.42 | 1.496 | 1.776 |
-| sample 10 | 10 | 22.12 | 3.29 | -9.90 | 0.998 | 1.294 |
-| sample 11 | 11 | 23.10 | 2.93 | -11.23 | 1.248 | 1.327 |
-| sample 12 | 12 | 21.85 | 3.35 | -9.72 | 0.963 | 1.248 |
-| sample 13 | 13 | 23.44 | 2.89 | -11.16 | 1.220 | 1.499 |
-| sample 14 | 14 | 23.61 | 2.79 | -11.76 | 1.352 | 1.456 |
-| sample 15 | 15 | 23.21 | 2.92 | -11.13 | 1.237 | 1.393 |
-| sample 16 | 16 | 23.81 | 2.77 | -11.78 | 1.368 | 1.509 |
-| sample 17 | 17 | 23.77 | 2.78 | -11.67 | 1.304 | 1.643 |
-| sample 18 | 18 | 22.93 | 3.02 | -10.78 | 1.147 | 1.490 |
-| sample 19 | 19 | 22.85 | 3.02 | -10.79 | 1.164 | 1.302 |
-| sample 20 | 20 | 24.81 | 2.56 | -12.64 | 1.554 | 1.798 |
-| mean |  | 23.34 | 2.91 | -11.21 | 1.246 | 1.478 |
-| sigma |  | 0.741 | 0.203 | 0.746 | 0.1484 | 0.1760 |
-| worst |  | 21.85 (sample 12) | 3.35 (sample 12) | -9.72 (sample 12) |  |  |
+| nominal | mismatch off | 20.82 | 2.91 | -13.25 | 1.250 | 1.143 |
+| sample 1 | 1 | 21.43 | 2.71 | -14.12 | 1.461 | 1.271 |
+| sample 2 | 2 | 20.38 | 3.06 | -12.69 | 1.118 | 1.108 |
+| sample 3 | 3 | 22.08 | 2.59 | -14.41 | 1.584 | 1.406 |
+| sample 4 | 4 | 21.23 | 2.80 | -13.77 | 1.386 | 1.140 |
+| sample 5 | 5 | 20.99 | 2.90 | -13.27 | 1.256 | 1.149 |
+| sample 6 | 6 | 21.72 | 2.68 | -14.18 | 1.509 | 1.256 |
+| sample 7 | 7 | 21.25 | 2.79 | -13.69 | 1.351 | 1.215 |
+| sample 8 | 8 | 20.13 | 3.10 | -12.65 | 1.143 | 1.012 |
+| sample 9 | 9 | 20.35 | 3.04 | -12.87 | 1.169 | 1.053 |
+| sample 10 | 10 | 18.75 | 3.59 | -11.24 | 0.891 | 0.850 |
+| sample 11 | 11 | 21.45 | 2.74 | -13.85 | 1.388 | 1.302 |
+| sample 12 | 12 | 20.29 | 3.08 | -12.56 | 1.111 | 1.122 |
+| sample 13 | 13 | 20.10 | 3.17 | -12.28 | 1.074 | 1.022 |
+| sample 14 | 14 | 20.29 | 3.05 | -12.86 | 1.169 | 1.073 |
+| sample 15 | 15 | 21.23 | 2.77 | -13.87 | 1.405 | 1.158 |
+| sample 16 | 16 | 20.17 | 3.11 | -12.61 | 1.119 | 1.051 |
+| sample 17 | 17 | 20.86 | 2.88 | -13.38 | 1.270 | 1.202 |
+| sample 18 | 18 | 21.29 | 2.77 | -13.66 | 1.375 | 1.198 |
+| sample 19 | 19 | 21.25 | 2.84 | -13.38 | 1.278 | 1.261 |
+| sample 20 | 20 | 21.25 | 2.77 | -13.85 | 1.417 | 1.200 |
+| mean |  | 20.82 | 2.92 | -13.26 | 1.274 | 1.152 |
+| sigma |  | 0.761 | 0.230 | 0.780 | 0.1729 | 0.1238 |
+| worst |  | 18.75 (sample 10) | 3.59 (sample 10) | -11.24 (sample 10) |  |  |
 
 Against the binding rows:
 
@@ -157,26 +157,26 @@ The rows hold at every coil capacitance swept, up to 120 fF across each Ld, so t
 <!-- begin neutralization -->
 ## Neutralization
 
-Made by `make sweep-neutralization` on commit 685810e, from the run
+Made by `make sweep-neutralization` on commit fed10a0, from the run
 
 ```
 signoff sim sweeps/pelvane.toml neutralization --corner tt_027C_1v80,ss_085C_1v71,ss_n40C_1v71 --samples 0 -j 2 --out build/sweeps/neutralization
 ```
 
-with its folders in `build/sweeps/neutralization`. The core is drawn and extracted (capacitance only), and the other four blocks are schematics with their wire estimates.
+with its folders in `build/sweeps/neutralization`. The core is drawn and extracted (capacitance only), the other four blocks are schematics with their wire estimates, and the amplifier sits in its package.
 
 The four Cn MIMs are taken out of the extracted core by their nets (top plate on one gate, bottom plate on the opposite drain), and their wiring and its extracted capacitance stay. The same benches then run on the core as extracted and on the core without Cn: gain from the ac_wide bench, S11, S12 and K (differential) from the sp bench and NF from the noise bench.
 
 | corner | Cn | gain, least in band (dB) | S11, greatest in band (dB) | S12, greatest in band (dB) | K, least over 0.1 to 10 GHz | at (GHz) | NF at 2.44 GHz (dB) |
 |---|---|---|---|---|---|---|---|
-| tt_027C_1v80 | in place | 23.34 | -11.19 | -86.5 | 1558 | 2.66 | 2.90 |
-| tt_027C_1v80 | removed | 21.06 | -20.63 | -57.6 | 70.1 | 2.99 | 3.23 |
-| ss_085C_1v71 | in place | 22.98 | -7.94 | -100.1 | 7570 | 2.51 | 4.00 |
-| ss_085C_1v71 | removed | 20.58 | -23.81 | -55.4 | 64.4 | 2.82 | 4.34 |
-| ss_n40C_1v71 | in place | 23.06 | -8.23 | -101.6 | 8646 | 2.51 | 2.75 |
-| ss_n40C_1v71 | removed | 20.61 | -22.72 | -56.1 | 66.1 | 2.82 | 3.04 |
+| tt_027C_1v80 | in place | 20.82 | -13.25 | -91.8 | 3306 | 2.66 | 2.91 |
+| tt_027C_1v80 | removed | 18.25 | -15.45 | -61.3 | 121 | 2.82 | 3.43 |
+| ss_085C_1v71 | in place | 20.33 | -9.64 | -101.7 | 11654 | 2.51 | 3.97 |
+| ss_085C_1v71 | removed | 17.74 | -19.91 | -58.9 | 118 | 2.66 | 4.58 |
+| ss_n40C_1v71 | in place | 20.78 | -9.98 | -102.7 | 12186 | 2.51 | 2.67 |
+| ss_n40C_1v71 | removed | 18.08 | -18.66 | -59.5 | 116 | 2.66 | 3.15 |
 
-Over the three corners, taking Cn out changes the least gain by -2.45 to -2.28 dB, the NF by +0.29 to +0.34 dB and the greatest S12 by +28.9 to +45.5 dB.
+Over the three corners, taking Cn out changes the least gain by -2.70 to -2.57 dB, the NF by +0.48 to +0.61 dB and the greatest S12 by +30.5 to +43.2 dB.
 <!-- end neutralization -->
 
 <!-- begin model_terms -->
@@ -422,7 +422,7 @@ Every quantity came back within the record.
 <!-- begin package -->
 ## Package
 
-Made by `make sweep-package` on commit d535af2, from the run
+Made by `make sweep-package` on commit fed10a0, from the run
 
 ```
 signoff sim sweeps/pelvane.toml package --corner tt_027C_1v80,ff_n40C_1v89 --samples 0 -j 2 --out build/sweeps/package
@@ -436,37 +436,37 @@ Each condition is a variant of pelvane_package made at run time in the run folde
 
 | wire swept | L (nH) | K, differential | abs(delta), differential | K, common mode | abs(delta), common mode | S11 (dB) | gain (dB) | NF (dB) | rows hold |
 |---|---|---|---|---|---|---|---|---|---|
-| none | 1 each | 3292 | 0.312 | 2 | 0.138 | -11.24 | 21.02 | 3.05 | yes |
-| VDD | 0 | 3290 | 0.312 | 5.59 | 0.249 | -11.24 | 21.02 | 3.05 | yes |
-| VDD | 0.5 | 3291 | 0.312 | 2.7 | 0.098 | -11.24 | 21.02 | 3.05 | yes |
-| VDD | 1.5 | 3292 | 0.312 | 1.81 | 0.159 | -11.24 | 21.02 | 3.05 | yes |
-| VDD | 2 | 3291 | 0.312 | 1.72 | 0.216 | -11.24 | 21.02 | 3.05 | yes |
-| VSS | 0 | 3293 | 0.312 | 15.2 | 0.326 | -11.24 | 21.02 | 3.05 | yes |
-| VSS | 0.5 | 3294 | 0.312 | 2.55 | 0.144 | -11.24 | 21.02 | 3.05 | yes |
-| VSS | 1.5 | 3292 | 0.312 | 1.85 | 0.135 | -11.24 | 21.02 | 3.05 | yes |
-| VSS | 2 | 3291 | 0.312 | 1.78 | 0.150 | -11.24 | 21.02 | 3.05 | yes |
-| VSS1 | 0 | 3291 | 0.312 | 2.77 | 0.510 | -11.24 | 21.02 | 3.05 | yes |
-| VSS1 | 0.5 | 3291 | 0.312 | 3.21 | 0.211 | -11.24 | 21.02 | 3.05 | yes |
-| VSS1 | 1.5 | 3292 | 0.312 | 1.73 | 0.143 | -11.24 | 21.02 | 3.05 | yes |
-| VSS1 | 2 | 3293 | 0.312 | 1.63 | 0.181 | -11.24 | 21.02 | 3.05 | yes |
+| none | 1 each | 3306 | 0.312 | 2.24 | 0.160 | -13.25 | 20.82 | 2.91 | yes |
+| VDD | 0 | 3305 | 0.312 | 6.53 | 0.251 | -13.25 | 20.82 | 2.91 | yes |
+| VDD | 0.5 | 3306 | 0.312 | 3.02 | 0.112 | -13.25 | 20.82 | 2.91 | yes |
+| VDD | 1.5 | 3306 | 0.312 | 2.02 | 0.182 | -13.25 | 20.82 | 2.91 | yes |
+| VDD | 2 | 3306 | 0.312 | 1.91 | 0.216 | -13.25 | 20.82 | 2.91 | yes |
+| VSS | 0 | 3308 | 0.312 | 8.91 | 0.323 | -13.25 | 20.82 | 2.91 | yes |
+| VSS | 0.5 | 3308 | 0.312 | 2.43 | 0.159 | -13.25 | 20.82 | 2.91 | yes |
+| VSS | 1.5 | 3306 | 0.312 | 2.05 | 0.159 | -13.25 | 20.82 | 2.91 | yes |
+| VSS | 2 | 3306 | 0.312 | 1.95 | 0.158 | -13.25 | 20.82 | 2.91 | yes |
+| VSS1 | 0 | 3306 | 0.312 | 2.93 | 0.503 | -13.25 | 20.82 | 2.91 | yes |
+| VSS1 | 0.5 | 3306 | 0.312 | 3.06 | 0.225 | -13.25 | 20.82 | 2.91 | yes |
+| VSS1 | 1.5 | 3307 | 0.312 | 1.89 | 0.161 | -13.25 | 20.82 | 2.91 | yes |
+| VSS1 | 2 | 3308 | 0.312 | 1.75 | 0.179 | -13.25 | 20.82 | 2.91 | yes |
 
 ### ff_n40C_1v89
 
 | wire swept | L (nH) | K, differential | abs(delta), differential | K, common mode | abs(delta), common mode | S11 (dB) | gain (dB) | NF (dB) | rows hold |
 |---|---|---|---|---|---|---|---|---|---|
-| none | 1 each | 890 | 0.260 | 1.9 | 0.193 | -16.84 | 21.69 | 1.97 | yes |
-| VDD | 0 | 890 | 0.260 | 5.59 | 0.167 | -16.84 | 21.69 | 1.97 | yes |
-| VDD | 0.5 | 890 | 0.260 | 2.48 | 0.116 | -16.84 | 21.69 | 1.97 | yes |
-| VDD | 1.5 | 890 | 0.260 | 1.74 | 0.230 | -16.84 | 21.69 | 1.97 | yes |
-| VDD | 2 | 890 | 0.260 | 1.64 | 0.250 | -16.84 | 21.69 | 1.97 | yes |
-| VSS | 0 | 890 | 0.260 | 13.8 | 0.267 | -16.84 | 21.69 | 1.97 | yes |
-| VSS | 0.5 | 890 | 0.260 | 2.06 | 0.120 | -16.84 | 21.69 | 1.97 | yes |
-| VSS | 1.5 | 890 | 0.260 | 1.77 | 0.229 | -16.84 | 21.69 | 1.97 | yes |
-| VSS | 2 | 890 | 0.260 | 1.71 | 0.250 | -16.84 | 21.69 | 1.97 | yes |
-| VSS1 | 0 | 890 | 0.260 | 2.35 | 0.498 | -16.84 | 21.69 | 1.97 | yes |
-| VSS1 | 0.5 | 890 | 0.260 | 2.47 | 0.109 | -16.84 | 21.69 | 1.97 | yes |
-| VSS1 | 1.5 | 890 | 0.260 | 1.66 | 0.244 | -16.84 | 21.69 | 1.97 | yes |
-| VSS1 | 2 | 890 | 0.260 | 1.56 | 0.271 | -16.84 | 21.69 | 1.97 | yes |
+| none | 1 each | 880 | 0.258 | 1.98 | 0.197 | -14.26 | 21.25 | 1.94 | yes |
+| VDD | 0 | 880 | 0.258 | 6.81 | 0.169 | -14.26 | 21.25 | 1.94 | yes |
+| VDD | 0.5 | 880 | 0.258 | 2.84 | 0.118 | -14.26 | 21.25 | 1.94 | yes |
+| VDD | 1.5 | 880 | 0.258 | 1.68 | 0.234 | -14.26 | 21.25 | 1.94 | yes |
+| VDD | 2 | 880 | 0.258 | 1.55 | 0.255 | -14.26 | 21.25 | 1.94 | yes |
+| VSS | 0 | 880 | 0.258 | 7.12 | 0.264 | -14.26 | 21.25 | 1.94 | yes |
+| VSS | 0.5 | 880 | 0.258 | 1.9 | 0.123 | -14.26 | 21.25 | 1.94 | yes |
+| VSS | 1.5 | 880 | 0.258 | 2 | 0.234 | -14.26 | 21.25 | 1.94 | yes |
+| VSS | 2 | 880 | 0.258 | 1.91 | 0.255 | -14.26 | 21.25 | 1.94 | yes |
+| VSS1 | 0 | 880 | 0.258 | 2.39 | 0.488 | -14.26 | 21.25 | 1.94 | yes |
+| VSS1 | 0.5 | 880 | 0.258 | 2.36 | 0.138 | -14.26 | 21.25 | 1.94 | yes |
+| VSS1 | 1.5 | 880 | 0.258 | 1.74 | 0.247 | -14.26 | 21.25 | 1.94 | yes |
+| VSS1 | 2 | 880 | 0.258 | 1.57 | 0.275 | -14.26 | 21.25 | 1.94 | yes |
 
 Every row holds in every condition that was measured.
 <!-- end package -->
