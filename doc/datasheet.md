@@ -70,7 +70,7 @@ The results below are for the amplifier in its package, with 1 nH and 0.1 ohm in
 VDD, VSS and VSS1 bond wires and the sources on the board's ground, and `make sweep-package`
 found the K, delta, S11, gain and NF rows still held at tt_027C_1v80 and ff_n40C_1v89 with any
 one of these wires at 0 to 2 nH, with gain, S11 and NF unchanged to 0.01 dB and the
-common-mode K at 1.56 at the least (2 nH in VSS1, ff_n40C_1v89). The HBM figures below use
+common-mode K at 1.55 at the least (2 nH in VDD, ff_n40C_1v89; package record at commit fed10a0). The HBM figures below use
 the same package, with the ground pins on the board and VDD left open.
 
 ## ESD protection
