@@ -61,7 +61,7 @@ clean:
 # crossings of the ranges, once outside CI; results are recorded in doc/crossings.md
 CROSSINGS := ss_n40C_1v71_rclow,ff_n40C_1v89_rchigh,ss_085C_1v71_rclow,ff_085C_1v71_rchigh
 crossings: deps layout
-	status=0; signoff sim crossings/pelvane.toml ac noise sp tran startup pd p1db bias \
+	status=0; signoff sim crossings/pelvane.toml ac noise sp tran startup pd p1db bias esd padcap \
 	  --corner $(CROSSINGS) --out build/crossings || status=$$?; \
 	cat build/crossings/spec/table.md; exit $$status
 
