@@ -268,11 +268,11 @@ python3 -m pelvane.neutralize tt=pair_tt.s4p ss=pair_ss.s4p --cn 37.8f --cap-fac
 | stage 1 | tt_027C_1v80 | 47.9 fF | 37.8 fF | 0.79 |
 | stage 1 | ss_085C_1v71 | 45.7 fF | 44.0 fF | 0.96 |
 | stage 1 | ff_n40C_1v89 | 50.1 fF | 32.2 fF | 0.64 |
-| stage 2 | tt_027C_1v80 | 39.4 fF | 34.5 fF | 0.87 |
-| stage 2 | ss_085C_1v71 | 37.5 fF | 40.2 fF | 1.07 |
-| stage 2 | ff_n40C_1v89 | 41.1 fF | 29.3 fF | 0.71 |
+| stage 2 | tt_027C_1v80 | 38.2 fF | 34.5 fF | 0.90 |
+| stage 2 | ss_085C_1v71 | 37.0 fF | 40.2 fF | 1.09 |
+| stage 2 | ff_n40C_1v89 | 39.4 fF | 29.3 fF | 0.74 |
 
-The slow corners are the over-neutralized ones, as the MIM plates spread up while Cgd falls.
+Stage 2 is over-neutralized at the slow corners, as the MIM plates spread up while Cgd falls.
 The plots show K and Gmax of each extracted pair against Cn, with the drawn Cn marked (`make cn`).
 
 With the four Cn MIMs taken out of the extracted core, the whole amplifier loses 2.3 to 2.5 dB
