@@ -23,7 +23,7 @@ ROWS = [
     ("pelvane", "s12_mismatch", "S12, worst of 20 mismatch samples", 1),
     ("pelvane", "k_dm", "K, differential, least over 0.1 to 10 GHz", 0),
     ("pelvane", "delta_dm", "abs(delta), differential, greatest", 3),
-    ("pelvane", "k_cm", "K, common mode, least", 0),
+    ("pelvane", "k_cm", "K, common mode, least", 2),
     ("pelvane", "delta_cm", "abs(delta), common mode, greatest", 3),
     ("pelvane", "ip1db", "Input P1dB at 2.44 GHz", 2),
     ("pelvane", "iip3", "Input IP3, two tones at 2.44 and 2.45 GHz", 2),
@@ -32,7 +32,14 @@ ROWS = [
     ("pelvane", "startup", "Supply current after a 0 to VDD ramp", 2),
     ("pelvane", "pd_current", "Supply current with PD high", 2),
     ("pelvane", "model_gain", "Model gain against the transistors", 2),
+    ("pelvane", "overload_v", "Largest terminal voltage of any transistor at -10 dBm", 3),
+    ("pelvane", "tail_margin", "Stage-2 tails' least Vds - Vdsat at -22 dBm", 0),
+    ("pelvane", "sink_ratio", "Sink current over the load's peak current at -22 dBm", 2),
+    ("pelvane", "ib1_mirror_margin", "IB1 mirror's Vsd - Vdsat", 0),
+    ("pelvane", "pad_cap", "Capacitance of each RF pad at 2.44 GHz", 1),
+    ("pelvane", "esd_gate_v", "M1's peak gate voltage, 1 kV HBM into RFINP", 2),
     ("pelvane_core", "cn_ratio", "Stage 1's Cn over its Cgd", 2),
+    ("pelvane_core", "cn2_ratio", "Stage 2's Cn over its Cgd", 2),
 ]
 
 

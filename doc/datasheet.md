@@ -109,23 +109,30 @@ mismatch S12 row runs at typical with 20 samples.
 <!-- begin results -->
 | figure | limit | tt_027C_1v80 | ss_085C_1v71 | ss_n40C_1v71 | ff_n40C_1v89 | ff_085C_1v71 |
 |---|---|---|---|---|---|---|
-| Gain, least in 2.400 to 2.4835 GHz (dB) | at least 16 dB | 23.35 | 23.00 | 23.08 | 24.46 | 22.73 |
-| Noise figure at 2.44 GHz (dB) | at most 4.5 dB | 2.90 | 4.00 | 2.75 | 1.84 | 3.11 |
-| S11, greatest in the band (dB) | at most -7 dB | -11.19 | -7.94 | -8.23 | -16.63 | -14.14 |
-| S12, greatest in the band (dB) | at most -30 dB | -86.5 | -100.1 | -101.6 | -78.1 | -76.7 |
-| S12, worst of 20 mismatch samples (dB) | at most -25 dB | -86.2 |  |  |  |  |
-| K, differential, least over 0.1 to 10 GHz | at least 1 | 1558 | 7570 | 8646 | 460 | 532 |
-| abs(delta), differential, greatest | at most 1 | 0.410 | 0.473 | 0.438 | 0.311 | 0.396 |
-| K, common mode, least | at least 1 | 127 | 76 | 113 | 146 | 123 |
-| abs(delta), common mode, greatest | at most 1 | 0.417 | 0.473 | 0.441 | 0.331 | 0.407 |
-| Input P1dB at 2.44 GHz (dBm) | at least -22 dBm | -17.97 | -17.92 | -19.54 |  |  |
-| Input IP3, two tones at 2.44 and 2.45 GHz (dBm) | at least -12 dBm (stretch) | -8.36 |  |  |  |  |
-| Supply power (mW) | at most 14 mW | 13.18 |  |  |  |  |
-| Gain of a -40 dBm tone in transient (dB) | at least 16 dB | 23.51 | 23.19 | 23.27 | 24.59 | 22.88 |
-| Supply current after a 0 to VDD ramp (mA) | at least 1 mA | 6.42 | 5.87 | 4.60 | 6.93 | 8.37 |
+| Gain, least in 2.400 to 2.4835 GHz (dB) | at least 16 dB | 20.82 | 20.33 | 20.78 | 21.25 | 19.91 |
+| Noise figure at 2.44 GHz (dB) | at most 4.5 dB | 2.91 | 3.97 | 2.67 | 1.94 | 3.23 |
+| S11, greatest in the band (dB) | at most -7 dB | -13.25 | -9.64 | -9.98 | -14.26 | -15.57 |
+| S12, greatest in the band (dB) | at most -30 dB | -91.8 | -101.7 | -102.7 | -82.8 | -81.5 |
+| S12, worst of 20 mismatch samples (dB) | at most -25 dB | -91.5 |  |  |  |  |
+| K, differential, least over 0.1 to 10 GHz | at least 1 | 3306 | 11654 | 12186 | 880 | 1005 |
+| abs(delta), differential, greatest | at most 1 | 0.312 | 0.360 | 0.340 | 0.258 | 0.293 |
+| K, common mode, least | at least 1 | 2.24 | 2.22 | 2.21 | 1.98 | 2.34 |
+| abs(delta), common mode, greatest | at most 1 | 0.160 | 0.175 | 0.161 | 0.197 | 0.140 |
+| Input P1dB at 2.44 GHz (dBm) | at least -22 dBm | -19.32 | -17.98 | -20.87 |  |  |
+| Input IP3, two tones at 2.44 and 2.45 GHz (dBm) | at least -12 dBm (stretch) | -9.14 |  |  |  |  |
+| Supply power (mW) | at most 14 mW | 13.74 |  |  |  |  |
+| Gain of a -40 dBm tone in transient (dB) | at least 16 dB | 20.85 | 20.45 | 20.89 | 21.26 | 19.93 |
+| Supply current after a 0 to VDD ramp (mA) | at least 1 mA | 6.74 | 6.21 | 4.78 | 7.24 | 8.90 |
 | Supply current with PD high (uA) | at most 1 uA | 0.22 | 0.22 | 0.13 | 0.20 | 0.44 |
-| Model gain against the transistors (dB) | at most 1 dB | 0.09 | 0.02 | 0.37 | 0.17 | 0.17 |
+| Model gain against the transistors (dB) | at most 1 dB | 0.02 | 0.18 | 0.09 | 0.10 | 0.15 |
+| Largest terminal voltage of any transistor at -10 dBm (V) | at most 1.95 V | 1.818 | 1.725 | 1.731 | 1.915 | 1.727 |
+| Stage-2 tails' least Vds - Vdsat at -22 dBm (mV) | at least 100 mV | 389 | 219 | 364 | 575 | 264 |
+| Sink current over the load's peak current at -22 dBm | at least 1.3 | 1.88 | 1.79 | 1.35 | 1.90 | 2.76 |
+| IB1 mirror's Vsd - Vdsat (mV) | at least 150 mV | 383 | 247 | 156 | 531 | 423 |
+| Capacitance of each RF pad at 2.44 GHz (fF) | at most 150 fF | 131.9 | 141.2 | 136.1 | 122.1 | 126.4 |
+| M1's peak gate voltage, 1 kV HBM into RFINP (V) | at most 3.6 V | 3.27 | 3.20 | 3.55 | 3.27 | 2.92 |
 | Stage 1's Cn over its Cgd | at least 0.5 and at most 1.2 | 0.79 | 0.96 | 0.96 | 0.64 |  |
+| Stage 2's Cn over its Cgd | at least 0.5 and at most 1.2 | 0.90 | 1.09 | 1.08 | 0.74 |  |
 <!-- end results -->
 
 The curves below come from the sweep record, each named there with its run. They are from the
