@@ -28,7 +28,9 @@ match, buffer and bias blocks stay schematics with wire estimates.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/pelvane.toml`, with pelvane_core drawn and
+Every figure below comes from `signoff run signoff/pelvane.toml` at commit fed10a0, with the
+amplifier in its package (1 nH and 0.1 ohm in each of the VDD, VSS and VSS1 bond wires) and
+pelvane_core drawn and
 extracted (capacitance only) and the other four blocks as schematics with junction areas and
 wire estimates. Worst means worst over the five corners of the run (the four locked corners and
 ff_085C_1v71). The sign-off command labels these rows "met on the schematic", since four of the
@@ -36,34 +38,43 @@ five blocks are not drawn; the core in every run is the extracted one.
 
 | row | limit | worst | corner | core |
 |---|---|---|---|---|
-| gain, 2.400 to 2.4835 GHz | at least 16 dB | 22.73 dB | ff_085C_1v71 | extracted |
-| noise figure, 2.44 GHz | at most 4.5 dB | 4.00 dB | ss_085C_1v71 | extracted |
-| noise figure at typical (stretch) | at most 3.5 dB | 2.90 dB | tt_027C_1v80 | extracted |
-| S11 in the band | at most -7 dB | -7.94 dB | ss_085C_1v71 | extracted |
-| S12 in the band | at most -30 dB | -76.66 dB | ff_085C_1v71 | extracted |
-| S12, 20 mismatch samples | at most -25 dB | -86.24 dB | tt_027C_1v80, sample 20 | extracted |
-| Rollett K, differential, 0.1 to 10 GHz | above 1 | 460 | ff_n40C_1v89 | extracted |
-| abs(delta), differential | below 1 | 0.473 | ss_085C_1v71 | extracted |
-| Rollett K, common mode | above 1 | 76 | ss_085C_1v71 | extracted |
-| abs(delta), common mode | below 1 | 0.473 | ss_085C_1v71 | extracted |
-| input P1dB, 2.44 GHz | at least -22 dBm | -19.54 dBm | ss_n40C_1v71 | extracted |
-| supply power | at most 14 mW | 13.18 mW | tt_027C_1v80 | extracted |
-| gain of a -40 dBm tone in transient | at least 16 dB | 22.88 dB | ff_085C_1v71 | extracted |
-| start-up current from the zero state | at least 1 mA | 4.60 mA | ss_n40C_1v71 | extracted |
+| gain, 2.400 to 2.4835 GHz | at least 16 dB | 19.91 dB | ff_085C_1v71 | extracted |
+| noise figure, 2.44 GHz | at most 4.5 dB | 3.97 dB | ss_085C_1v71 | extracted |
+| noise figure at typical (stretch) | at most 3.5 dB | 2.91 dB | tt_027C_1v80 | extracted |
+| S11 in the band | at most -7 dB | -9.64 dB | ss_085C_1v71 | extracted |
+| S12 in the band | at most -30 dB | -81.49 dB | ff_085C_1v71 | extracted |
+| S12, 20 mismatch samples | at most -25 dB | -91.47 dB | tt_027C_1v80, sample 19 | extracted |
+| Rollett K, differential, 0.1 to 10 GHz | above 1 | 880 | ff_n40C_1v89 | extracted |
+| abs(delta), differential | below 1 | 0.360 | ss_085C_1v71 | extracted |
+| Rollett K, common mode | above 1 | 1.98 | ff_n40C_1v89 | extracted |
+| abs(delta), common mode | below 1 | 0.197 | ff_n40C_1v89 | extracted |
+| input P1dB, 2.44 GHz | at least -22 dBm | -20.87 dBm | ss_n40C_1v71 | extracted |
+| supply power | at most 14 mW | 13.74 mW | tt_027C_1v80 | extracted |
+| gain of a -40 dBm tone in transient | at least 16 dB | 19.93 dB | ff_085C_1v71 | extracted |
+| start-up current from the zero state | at least 1 mA | 4.78 mA | ss_n40C_1v71 | extracted |
 | supply current with PD high | at most 1 uA | 0.44 uA | ff_085C_1v71 | extracted |
+| largest terminal voltage, -10 dBm tone | at most 1.95 V | 1.915 V | ff_n40C_1v89 | extracted |
+| stage-2 tails' Vds - Vdsat at -22 dBm | at least 100 mV | 219 mV | ss_085C_1v71 | extracted |
+| sinks over the load's peak current at -22 dBm | at least 1.3 | 1.35 | ss_n40C_1v71 | extracted |
+| IB1 mirror's Vsd - Vdsat | at least 150 mV | 156 mV | ss_n40C_1v71 | schematic (bias block) |
+| RF pad capacitance | at most 150 fF | 141.2 fF | ss_085C_1v71 | schematic (match) |
+| M1's gate under 1 kV HBM | at most 3.6 V | 3.55 V | ss_n40C_1v71 | extracted |
 | stage 1's Cn over Cgd (pelvane_core.toml) | 0.5 to 1.2 | 0.64 to 0.96 | ff_n40C_1v89, ss_085C_1v71 | extracted |
-| IIP3 (stretch) | at least -12 dBm | -8.36 dBm | tt_027C_1v80 | extracted |
-| Verilog-A model against the transistors | within 1 dB | 0.37 dB | ss_n40C_1v71 | extracted, against the model |
+| stage 2's Cn over Cgd (pelvane_core.toml) | 0.5 to 1.2 | 0.74 to 1.09 | ff_n40C_1v89, ss_085C_1v71 | extracted |
+| IIP3 (stretch) | at least -12 dBm | -9.14 dBm | tt_027C_1v80 | extracted |
+| Verilog-A model against the transistors | within 1 dB | 0.18 dB | ss_085C_1v71 | extracted, against the model |
 
-With the core's schematic in place of the extracted core (`signoff sim ... iip3 --schematic`),
-the IIP3 bench gives -9.72 dBm. The schematic has 1.37 dB more gain, and the intercept referred
-to the output (IIP3 plus gain) is the same in both within 0.02 dB. The results by corner, the
-model's agreement and the coil conditions are in the [datasheet](doc/datasheet.md).
+With the core's schematic in place of the extracted core (`signoff sim ... iip3 --schematic` at
+commit fed10a0), the IIP3 bench gives -11.19 dBm at tt_027C_1v80. The schematic has 1.18 dB
+more gain, and its intercept referred to the output (IIP3 plus gain) is 0.87 dB lower. The
+results by corner, the model's agreement and the coil conditions are in the
+[datasheet](doc/datasheet.md).
 
-Against the core's own schematic at ss_085C_1v71, the extraction costs 0.68 dB of NF (3.32 to
-4.00 dB) and 1.85 dB of gain (24.86 to 23.01 dB), and moves S11 from -6.67 to -7.94 dB. Lg and Ls
-are tuned to the extracted gate capacitance, so the bare schematic misses S11 there. These
-figures are from `signoff sim ... --schematic` and the run above.
+Against the core's own schematic at ss_085C_1v71, the extraction costs 0.65 dB of NF (3.33 to
+3.97 dB) and 1.70 dB of the least in-band gain (22.03 to 20.33 dB), and moves S11 from -7.00 to
+-9.64 dB. Lg and Ls are tuned to the extracted gate capacitance, so the bare schematic sits at
+the S11 limit there. These figures are from `signoff sim ... --schematic` at commit fed10a0
+and the run above.
 
 ## Getting started
 
