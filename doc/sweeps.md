@@ -182,7 +182,7 @@ Over the three corners, taking Cn out changes the least gain by -2.70 to -2.57 d
 <!-- begin model_terms -->
 ## Model terms left out
 
-Made by `make sweep-model` on commit a72bb78, from the run
+Made by `make sweep-model` on commit fed10a0, from the run
 
 ```
 signoff sim sweeps/model.toml model_linearity model_no_cn2 model_no_cn2_wiring model_no_cn1 model_no_wiring --corner tt_027C_1v80,ss_085C_1v71,ss_n40C_1v71,ff_n40C_1v89,ff_085C_1v71 -j 4 --out build/sweeps/model
@@ -195,17 +195,17 @@ the row model_gain's, |model gain - transistor gain| at 2.44 GHz in dB, with a l
 
 | corner | in place | without Cn2 | without Cn2 and its wiring across | without Cn1 | without the extracted wiring |
 |---|---|---|---|---|---|
-| tt_027C_1v80 | 0.02 | 0.55 | 0.59 | 1.88 (fails) | 1.50 (fails) |
-| ss_085C_1v71 | 0.24 | 1.02 (fails) | 1.08 (fails) | 2.05 (fails) | 1.50 (fails) |
-| ss_n40C_1v71 | 0.12 | 0.66 | 0.71 | 1.82 (fails) | 1.90 (fails) |
-| ff_n40C_1v89 | 0.15 | 0.21 | 0.24 | 1.80 (fails) | 1.40 (fails) |
-| ff_085C_1v71 | 0.19 | 0.53 | 0.56 | 1.78 (fails) | 1.09 (fails) |
+| tt_027C_1v80 | 0.02 | 0.33 | 0.36 | 2.26 (fails) | 1.26 (fails) |
+| ss_085C_1v71 | 0.18 | 0.60 | 0.63 | 2.43 (fails) | 1.51 (fails) |
+| ss_n40C_1v71 | 0.09 | 0.35 | 0.38 | 2.30 (fails) | 1.79 (fails) |
+| ff_n40C_1v89 | 0.10 | 0.11 | 0.13 | 2.12 (fails) | 1.06 (fails) |
+| ff_085C_1v71 | 0.15 | 0.35 | 0.37 | 2.03 (fails) | 0.82 |
 <!-- end model_terms -->
 
 <!-- begin linearity_model -->
 ## The model against the transistors
 
-Made by `make sweep-model` on commit a72bb78, from the run
+Made by `make sweep-model` on commit fed10a0, from the run
 
 ```
 signoff sim sweeps/model.toml model_linearity model_no_cn2 model_no_cn2_wiring model_no_cn1 model_no_wiring --corner tt_027C_1v80,ss_085C_1v71,ss_n40C_1v71,ff_n40C_1v89,ff_085C_1v71 -j 4 --out build/sweeps/model
@@ -219,11 +219,11 @@ transistors.
 
 | corner | gain, model | gain, transistors | NF, model | NF, transistors | input P1dB, model | input P1dB, transistors | P1dB, model less transistors | IIP3, model |
 |---|---|---|---|---|---|---|---|---|
-| tt_027C_1v80 | 23.52 dB | 23.53 dB | 2.88 dB | 2.90 dB | -19.3 dBm | -19.2 dBm | -0.1 dB | -9.7 dBm |
-| ss_085C_1v71 | 22.98 dB | 23.22 dB | 4.00 dB | 3.99 dB | -19.6 dBm | -19.3 dBm | -0.3 dB | -10.2 dBm |
-| ss_n40C_1v71 | 23.41 dB | 23.29 dB | 2.71 dB | 2.74 dB | -21.6 dBm | -21.3 dBm | -0.3 dB | -12.2 dBm |
-| ff_n40C_1v89 | 24.76 dB | 24.61 dB | 1.81 dB | 1.84 dB | -19.9 dBm | -20.0 dBm | +0.1 dB | -9.9 dBm |
-| ff_085C_1v71 | 22.70 dB | 22.89 dB | 3.11 dB | 3.10 dB | -17.4 dBm | -17.5 dBm | +0.1 dB | -7.6 dBm |
+| tt_027C_1v80 | 20.84 dB | 20.86 dB | 2.90 dB | 2.91 dB | -18.8 dBm | -19.3 dBm | +0.5 dB | -8.7 dBm |
+| ss_085C_1v71 | 20.31 dB | 20.49 dB | 3.97 dB | 3.97 dB | -17.6 dBm | -18.0 dBm | +0.3 dB | -7.2 dBm |
+| ss_n40C_1v71 | 20.99 dB | 20.90 dB | 2.63 dB | 2.67 dB | -20.4 dBm | -20.9 dBm | +0.5 dB | -10.2 dBm |
+| ff_n40C_1v89 | 21.37 dB | 21.27 dB | 1.92 dB | 1.94 dB | -20.2 dBm | -20.6 dBm | +0.4 dB | -10.1 dBm |
+| ff_085C_1v71 | 19.78 dB | 19.93 dB | 3.24 dB | 3.23 dB | -17.1 dBm | -17.6 dBm | +0.4 dB | -7.0 dBm |
 
 The transfer of each compressed device, fitted from its own sweep at the same run: the power
 alpha and the operating point x in knee widths, the misfit over the sweep as a share of the
@@ -233,48 +233,48 @@ the bias.
 
 | corner | device | alpha | x | rms misfit | worst misfit | drain -0.3 V, +0.3 V | body -0.2 V, +0.2 V |
 |---|---|---|---|---|---|---|---|
-| tt_027C_1v80 | M1 | 1.297 | -0.29 | 0.65% | 2.03% | 26%, 17% | 12%, 33% |
-| tt_027C_1v80 | M2 | 1.252 | 0.12 | 0.62% | 1.41% | 25%, 18% | 10%, 14% |
-| tt_027C_1v80 | M3 | 1.249 | 0.22 | 0.60% | 1.26% | 25%, 19% | 9%, 13% |
-| ss_085C_1v71 | M1 | 1.230 | -0.60 | 0.62% | 1.77% | 8%, 5% | 11%, 22% |
-| ss_085C_1v71 | M2 | 1.187 | -0.11 | 0.48% | 1.02% | 14%, 5% | 8%, 13% |
-| ss_085C_1v71 | M3 | 1.190 | -0.00 | 0.43% | 0.89% | 18%, 6% | 8%, 12% |
+| tt_027C_1v80 | M1 | 1.296 | -0.29 | 0.65% | 2.03% | 26%, 17% | 12%, 33% |
+| tt_027C_1v80 | M2 | 1.224 | -0.07 | 0.21% | 0.76% | 5%, 1% | 11%, 11% |
+| tt_027C_1v80 | M3 | 1.198 | 0.57 | 0.59% | 1.22% | 31%, 21% | 9%, 13% |
+| ss_085C_1v71 | M1 | 1.228 | -0.59 | 0.62% | 1.75% | 8%, 5% | 11%, 22% |
+| ss_085C_1v71 | M2 | 1.186 | -0.24 | 0.23% | 0.83% | 5%, 2% | 10%, 12% |
+| ss_085C_1v71 | M3 | 1.156 | 0.41 | 0.40% | 0.79% | 32%, 10% | 8%, 12% |
 | ss_n40C_1v71 | M1 | 1.463 | -0.08 | 0.65% | 1.94% | 19%, 19% | 11%, 17% |
-| ss_n40C_1v71 | M2 | 1.349 | 0.17 | 0.69% | 1.41% | 16%, 19% | 8%, 11% |
-| ss_n40C_1v71 | M3 | 1.321 | 0.26 | 0.66% | 1.28% | 16%, 18% | 8%, 10% |
-| ff_n40C_1v89 | M1 | 1.262 | -0.35 | 0.69% | 2.36% | 44%, 21% | 12%, 20% |
-| ff_n40C_1v89 | M2 | 1.246 | 0.14 | 0.74% | 1.92% | 49%, 27% | 12%, 16% |
-| ff_n40C_1v89 | M3 | 1.253 | 0.31 | 0.76% | 1.77% | 49%, 30% | 12%, 16% |
-| ff_085C_1v71 | M1 | 1.200 | -0.45 | 0.77% | 2.58% | 36%, 18% | 13%, 26% |
-| ff_085C_1v71 | M2 | 1.150 | -0.04 | 0.71% | 1.84% | 41%, 22% | 13%, 20% |
-| ff_085C_1v71 | M3 | 1.181 | 0.03 | 0.69% | 1.69% | 38%, 23% | 12%, 19% |
+| ss_n40C_1v71 | M2 | 1.293 | -0.05 | 0.22% | 0.72% | 3%, 1% | 10%, 12% |
+| ss_n40C_1v71 | M3 | 1.273 | 0.56 | 0.61% | 1.26% | 20%, 19% | 8%, 10% |
+| ff_n40C_1v89 | M1 | 1.261 | -0.35 | 0.70% | 2.36% | 44%, 21% | 12%, 20% |
+| ff_n40C_1v89 | M2 | 1.273 | 0.11 | 0.24% | 0.87% | 4%, 1% | 14%, 12% |
+| ff_n40C_1v89 | M3 | 1.185 | 0.59 | 0.80% | 1.63% | 52%, 35% | 12%, 16% |
+| ff_085C_1v71 | M1 | 1.197 | -0.44 | 0.77% | 2.56% | 37%, 18% | 13%, 26% |
+| ff_085C_1v71 | M2 | 1.181 | -0.04 | 0.26% | 0.92% | 7%, 2% | 12%, 11% |
+| ff_085C_1v71 | M3 | 1.112 | 0.40 | 0.70% | 1.42% | 44%, 28% | 12%, 19% |
 <!-- end linearity_model -->
 
 <!-- begin linearity_transistors -->
 ## Linearity on the transistors
 
-Made by `make sweep-linearity` with `signoff sim sweeps/linearity.toml p1db_curve iip3 --corner tt_027C_1v80 -j 2 --out build/linearity` at commit e0d79f0, in 2.0 minutes. The core is drawn and extracted, and the other four blocks are schematics. The input power is the available power from the 100-ohm source, of one tone in the two-tone run.
+Made by `make sweep-linearity` with `signoff sim sweeps/linearity.toml p1db_curve iip3 --corner tt_027C_1v80 -j 2 --out build/linearity` at commit fed10a0, in 9.6 minutes. The core is drawn and extracted (capacitance only), the other four blocks are schematics with their wire estimates, and the amplifier sits in its package. The input power is the available power from the 100-ohm source, of one tone in the two-tone run.
 
 Figures at tt_027C_1v80:
 
 | figure | value |
 |---|---|
-| small-signal gain, -40 dBm | 23.51 dB |
-| input P1dB | -17.97 dBm |
-| output power at P1dB, into 4 kohm | -11.48 dBm |
-| IIP3, worse side | -8.36 dBm |
-| IIP3 from the product at 2.43 GHz | -8.26 dBm |
-| IIP3 from the product at 2.46 GHz | -8.36 dBm |
-| slope of the products, dB a dB | 3.026 and 3.023 |
-| slope of the fundamental, dB a dB | 0.993 |
-| third-order products at -40 and -34 dBm a tone | -63.5 and -51.3 dBc |
-| IIP3 less input P1dB | 9.61 dB |
+| small-signal gain, -40 dBm | 20.85 dB |
+| input P1dB | -19.22 dBm |
+| output power at P1dB, into 4 kohm | -15.39 dBm |
+| IIP3, worse side | -9.14 dBm |
+| IIP3 from the product at 2.43 GHz | -9.11 dBm |
+| IIP3 from the product at 2.46 GHz | -9.14 dBm |
+| slope of the products, dB a dB | 3.026 and 3.026 |
+| slope of the fundamental, dB a dB | 0.990 |
+| third-order products at -40 and -34 dBm a tone | -61.9 and -49.7 dBc |
+| IIP3 less input P1dB | 10.08 dB |
 
 The compression curve, 1 dB steps from -40 to -6 dBm with a 10 ns record at each, is kept in `doc/p1db_transistors.csv` and drawn in `doc/p1db.png`. The output power is the power of the differential fundamental in the mixer model's 4 kohm.
 
 Both runs gave their figures.
 
-The Verilog-A model's P1dB and IIP3 at every corner are not recorded yet.
+The Verilog-A model's P1dB and IIP3 at every corner are in the section The model against the transistors.
 <!-- end linearity_transistors -->
 
 <!-- begin p1db_long -->
@@ -335,7 +335,7 @@ At rest: supply current 5.361 mA, IB1 1.4967 V, IB2 1.1413 V, G1R 0.7647 V, B2 1
 <!-- begin model_fault -->
 ## The model under a planted fault
 
-Made by `make sweep-model` on commit a72bb78, on a temporary copy of the tree with
+Made by `make sweep-model` on commit fed10a0, on a temporary copy of the tree with
 tests/faults/ib1_mirror_width_slip.patch applied, from the run
 
 ```
@@ -347,11 +347,11 @@ fitted again from the faulted circuit at each corner and run against its transis
 
 | corner | gain, model | gain, transistors | NF, model | NF, transistors | input P1dB, model | input P1dB, transistors | P1dB, model less transistors |
 |---|---|---|---|---|---|---|---|
-| tt_027C_1v80 | 21.49 dB | 21.50 dB | 3.66 dB | 3.68 dB | -18.4 dBm | -18.0 dBm | -0.4 dB |
-| ss_085C_1v71 | 20.43 dB | 20.65 dB | 5.24 dB | 5.25 dB | -17.9 dBm | -17.4 dBm | -0.4 dB |
-| ss_n40C_1v71 | 21.11 dB | 20.98 dB | 3.59 dB | 3.63 dB | -20.5 dBm | -19.9 dBm | -0.5 dB |
-| ff_n40C_1v89 | 23.13 dB | 22.97 dB | 2.22 dB | 2.25 dB | -19.4 dBm | -19.3 dBm | -0.1 dB |
-| ff_085C_1v71 | 20.90 dB | 21.08 dB | 3.82 dB | 3.81 dB | -16.6 dBm | -16.5 dBm | -0.1 dB |
+| tt_027C_1v80 | 19.20 dB | 19.21 dB | 3.54 dB | 3.56 dB | -16.2 dBm | -17.0 dBm | +0.7 dB |
+| ss_085C_1v71 | 18.15 dB | 18.32 dB | 5.04 dB | 5.04 dB | -14.1 dBm | -14.8 dBm | +0.7 dB |
+| ss_n40C_1v71 | 19.09 dB | 18.99 dB | 3.34 dB | 3.38 dB | -17.4 dBm | -17.9 dBm | +0.5 dB |
+| ff_n40C_1v89 | 20.23 dB | 20.12 dB | 2.24 dB | 2.26 dB | -18.8 dBm | -19.2 dBm | +0.4 dB |
+| ff_085C_1v71 | 18.46 dB | 18.60 dB | 3.82 dB | 3.80 dB | -15.2 dBm | -15.7 dBm | +0.5 dB |
 <!-- end model_fault -->
 
 <!-- begin overload_recovery -->
