@@ -195,7 +195,7 @@ tests/faults/{FAULT}.patch applied, from the run
 {fault_line}
 ```
 
-The second IB1 mirror unit of the bias block is written w=1.7 in place of w=17. The model is
+The second IB1 mirror unit of the bias block is written w=13.6 in place of w=136. The model is
 fitted again from the faulted circuit at each corner and run against its transistors.
 
 {agreement_table(fault, names, intercept=False)}

@@ -316,10 +316,10 @@ Rqa and Rqb in four series pieces each, which LVS merges and passes, while the e
 heads make Rq 2.4 times its value. Stage 2 then has about 5 dB more gain, and the sink_ratio
 row catches it at 0.79 at ss_n40C_1v71 (1.03 at ss_085C_1v71), while the input P1dB moves by
 0.1 dB. `ib1_mirror_width_slip` writes the second IB1 mirror unit of the bias block w=13.6 in
-place of w=136, which takes M1's current from 1.24 to 0.79 mA at tt_027C_1v80. The nf row catches it
-(5.26 dB at ss_085C_1v71), and the model follows it, since its parameters come from the
-circuit: its gain falls from 22.98 to 20.43 dB and its NF rises from 4.00 to 5.24 dB there,
-beside the transistors' 23.22 to 20.65 dB and 3.99 to 5.25 dB (`make sweep-model`, which
+place of w=136, which cuts IB1, and with it M1's current, by about 40%. The nf row catches it
+(5.04 dB at ss_085C_1v71), and the model follows it, since its parameters come from the
+circuit: its gain falls from 20.31 to 18.15 dB and its NF rises from 3.97 to 5.04 dB there,
+beside the transistors' 20.49 to 18.32 dB and 3.97 to 5.04 dB at commit fed10a0 (`make sweep-model`, which
 plants the fault in a temporary copy of the tree, section The model under a planted fault).
 
 The model bench's fitting code is tested on an extracted-style amplifier with ESD diodes at the

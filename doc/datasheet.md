@@ -247,29 +247,31 @@ the whole transistor amplifier, with the extracted core, in the same testbench, 
 gain_err_db at 2.44 GHz for the row model_gain, with the model's NF and input P1dB beside the
 transistors', the fit of each transfer and each device's current.
 
-The fits hold to 0.4 to 0.8% rms of the bias current at the five corners, and to 2.6% at worst.
-The fitted alpha is 1.15 to 1.46, and x lies within a knee width of the operating point (-0.60
-to 0.31), as devices near moderate inversion have it.
+The fits hold to 0.2 to 0.8% rms of the bias current at the five corners, and to 2.6% at worst.
+The fitted alpha is 1.11 to 1.46, and x lies within a knee width of the operating point (-0.59
+to 0.59), as devices near moderate inversion have it.
 Sweeps of each device alone with its drain 0.3 V and its body 0.2 V either side of the
-operating point move the transfer by 5 to 49% more or less than (gds vds + gmb vbs)/gm over
+operating point move the transfer by 1 to 52% more or less than (gds vds + gmb vbs)/gm over
 currents of 0.1 to 3 times the bias, the most with the drain 0.3 V low at ff_n40C_1v89.
 
 | figure, model against transistors | five corners | under ib1_mirror_width_slip |
 |---|---|---|
-| gain at 2.44 GHz | within 0.02 to 0.24 dB | within 0.01 to 0.22 dB |
+| gain at 2.44 GHz | within 0.02 to 0.18 dB | within 0.01 to 0.17 dB |
 | noise figure at 2.44 GHz | within 0.04 dB | within 0.04 dB |
-| input P1dB | 0.3 dB below to 0.1 dB above | 0.1 to 0.5 dB below |
+| input P1dB | 0.3 to 0.5 dB above | 0.4 to 0.7 dB above |
 
 These come from `make sweep-model` (sections The model against the transistors and The model
-under a planted fault of the sweep record), with the extracted core. Under the fault the model
-is fitted again from the faulted circuit, and at ss_085C_1v71 its gain falls from 22.98 to
-20.43 dB and its NF rises from 4.00 to 5.24 dB, beside the transistors' 23.22 to 20.65 dB and
-3.99 to 5.25 dB. The model's input IP3 is in the first of those sections.
+under a planted fault of the sweep record), at commit fed10a0 with the extracted core. Under the
+fault the model is fitted again from the faulted circuit, and at ss_085C_1v71 its gain falls
+from 20.31 to 18.15 dB and its NF rises from 3.97 to 5.04 dB, beside the transistors' 20.49 to
+18.32 dB and 3.97 to 5.04 dB. The model's P1dB lies above the transistors', so it is the
+optimistic figure of the two by up to 0.7 dB. The model's input IP3 is in the first of those sections.
 
 The section Model terms left out of the sweep record shows what the row sees: leaving out Cn1
-or the extracted wiring fails it at every corner, with errors of 1.78 to 2.05 dB and 1.09 to
-1.90 dB. Leaving out Cn2 gives errors of 0.21 to 1.02 dB and fails it at ss_085C_1v71 only,
-since Cn2 moves the forward gain at 2.44 GHz by about the limit.
+fails it at every corner, with errors of 2.03 to 2.43 dB, and leaving out the extracted wiring
+fails it at four corners of five, with 0.82 to 1.79 dB. Leaving out Cn2 gives errors of 0.11
+to 0.60 dB, which the row passes, since Cn2 moves the forward gain at 2.44 GHz by less than the
+limit.
 
 ## From the mm-wave form
 

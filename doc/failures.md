@@ -230,7 +230,8 @@ the five corners the error without Cn2 is 0.2 to 0.8 dB against 1 dB (`make swee
 section Model terms left out of the sweep record), since Cn2 moves the forward gain at 2.44 GHz
 by less than 1 dB. A run without Cn1 or without the extracted wiring fails it at every corner.
 With the model in the package and each device's compression from its own transfer, the error
-without Cn2 is 0.21 to 1.02 dB, and the row fails at ss_085C_1v71 only.
+without Cn2 is 0.21 to 1.02 dB, and the row fails at ss_085C_1v71 only. With the ESD diodes and
+the stage-2 load of 9 nH it is 0.11 to 0.60 dB at commit fed10a0, and the row passes.
 
 ## Model without the chip's supply in the package
 

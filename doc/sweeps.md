@@ -342,7 +342,7 @@ tests/faults/ib1_mirror_width_slip.patch applied, from the run
 signoff sim sweeps/model.toml model --corner tt_027C_1v80,ss_085C_1v71,ss_n40C_1v71,ff_n40C_1v89,ff_085C_1v71 -j 4 --out build/sweeps/model_fault
 ```
 
-The second IB1 mirror unit of the bias block is written w=1.7 in place of w=17. The model is
+The second IB1 mirror unit of the bias block is written w=13.6 in place of w=136. The model is
 fitted again from the faulted circuit at each corner and run against its transistors.
 
 | corner | gain, model | gain, transistors | NF, model | NF, transistors | input P1dB, model | input P1dB, transistors | P1dB, model less transistors |
