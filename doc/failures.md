@@ -329,6 +329,16 @@ schematic as its 4 um finger with m and mult equal to the finger count gives the
 current to five digits at every corner and passes LVS. The model reads the extracted netlist
 in any case.
 
+## Common-mode K in the package
+
+With 1 nH in each of the VDD and VSS bond wires, the 4.5 pF of core decoupling resonated with
+the supply loop near 1.6 to 2 GHz, and stage 1, which has no tail, saw that loop as its
+common-mode degeneration. The common-mode K fell to 0.32 at ss_085C_1v71 and to -0.50 at
+ff_n40C_1v89. The decoupling MIMs now carry 32 ohm in series (four 129 ohm strips), and Ls
+returns to a ground pin of its own, VSS1. With those two the least common-mode K over the
+corners was 1.35, and with the 2 pF MIM from VSS1 to VSS of the next entry it is 1.98
+(ff_n40C_1v89, commit fed10a0).
+
 ## Compression in the package
 
 Once the amplifier ran through its package, input P1dB at ss_n40C_1v71 fell to -21.4 dBm
@@ -380,6 +390,11 @@ ac` at ss_085C_1v71 and tran at tt_027C_1v80 on the extracted core:
 
 None reaches the aim alone. Added, the three gains come to 0.44 dB, which would still leave
 3.78 dB, and the first breaks the power row; they were not built.
+
+With the ESD diodes in place of the 150 fF estimate (141 fF a side at ss_085C_1v71 with the
+pad and the DC block's bottom plate), Lg retuned to 10.2 nH and Rq at 298 ohm, the NF at
+ss_085C_1v71 is 3.97 dB (`signoff run signoff/pelvane.toml` at commit fed10a0), 0.27 dB above
+the aim and 0.53 dB inside the row. The aim stays open in the noise ledger.
 
 ## HBM transient with the plain kit diodes
 
