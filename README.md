@@ -185,7 +185,7 @@ the amplifier from a 100-ohm differential source. The post-processing is `pelvan
 | noise | .noise at 2.44 GHz | nf_db, and F - 1 of each group of devices |
 | sp | .sp with four 50-ohm ports through bias tees | s11_max_db, s12_max_db, k_min_dm, delta_max_dm, k_min_cm, delta_max_cm |
 | tran | -40 dBm tone, 18 ns | gain_db, pdc_mw |
-| p1db | tone stepped from -40 to -8 dBm | ip1db_dbm, and at -22 dBm the least Vds - Vdsat of the stage-2 tails and the least current of the followers, with their values at rest |
+| p1db | tone stepped from -40 to -8 dBm | ip1db_dbm, and at -22 dBm the least Vds - Vdsat of the stage-2 tails, the least current of the followers with their values at rest, and sink_ratio, the sinks' current over the followers' dip |
 | overload | a -10 dBm and a 0 dBm tone, 100 ns each | overload_v and overload_0dbm_v, the largest terminal voltage of any transistor, and the device and terminals that set it |
 | iip3 | tones of equal power at 2.44 and 2.45 GHz, -40 and -34 dBm each | iip3_dbm, the slopes of the fundamental and the products, gain |
 | p1db_curve | tone stepped from -40 to -6 dBm in 1 dB steps (`sweeps/linearity.toml`) | ip1db_dbm, and the curve for the sweep |
