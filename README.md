@@ -314,8 +314,8 @@ Three planted faults run in `signoff run signoff/pelvane.toml`. `startup_kick_on
 bias loop's start-up kick by PD, and the startup row catches it. `rq_in_series_pieces` draws
 Rqa and Rqb in four series pieces each, which LVS merges and passes, while the extra contact
 heads make Rq 2.4 times its value. Stage 2 then has about 5 dB more gain, and the sink_ratio
-row catches it at 0.79 at ss_n40C_1v71 (1.03 at ss_085C_1v71), while the input P1dB moves by
-0.1 dB. `ib1_mirror_width_slip` writes the second IB1 mirror unit of the bias block w=13.6 in
+row catches it at 0.77 at ss_n40C_1v71 (1.00 at ss_085C_1v71), while the input P1dB stays
+above the row's -22 dBm (-20.38 dBm at ss_n40C_1v71), at commit fed10a0. `ib1_mirror_width_slip` writes the second IB1 mirror unit of the bias block w=13.6 in
 place of w=136, which cuts IB1, and with it M1's current, by about 40%. The nf row catches it
 (5.04 dB at ss_085C_1v71), and the model follows it, since its parameters come from the
 circuit: its gain falls from 20.31 to 18.15 dB and its NF rises from 3.97 to 5.04 dB there,

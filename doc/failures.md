@@ -188,8 +188,8 @@ Metal couplings here are a few fF against pair capacitances of tens of fF, so no
 short of a large plate reaches the row. The planted layout fault is therefore Rq drawn in series pieces: LVS
 merges series pieces by their total length, but each piece brings its own contact heads, and the
 extracted Rq was 2.2 times the schematic's. The ip1db row caught it. With the 9 nH load and
-Rq of 298 ohm the pieces give 2.4 times, P1dB moves by only 0.1 dB, and the sink_ratio row
-catches it instead (0.79 at ss_n40C_1v71).
+Rq of 298 ohm the pieces give 2.4 times, P1dB stays above its row (-20.38 dBm at ss_n40C_1v71),
+and the sink_ratio row catches it instead (0.77 there, commit fed10a0).
 
 ## Model current that did not match the device alone
 
