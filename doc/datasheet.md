@@ -104,7 +104,8 @@ signoff/pelvane.toml` and `signoff run signoff/pelvane_core.toml`. In every run 
 drawn and extracted (capacitance only), and the match, coils, buffer and bias blocks are
 schematics with junction areas and wire estimates. The sign-off labels these rows "schematic"
 for that reason. Power, the stretch NF and IIP3 are rows at tt_027C_1v80 only, and the
-mismatch S12 row runs at typical with 20 samples.
+mismatch S12 row runs at typical with 20 samples. The table as committed comes from the runs
+at commit fed10a0.
 
 <!-- begin results -->
 | figure | limit | tt_027C_1v80 | ss_085C_1v71 | ss_n40C_1v71 | ff_n40C_1v89 | ff_085C_1v71 |
