@@ -61,19 +61,20 @@ gm times Rbm of 0.89 to 0.93, and at most 0.024 uA with PD high at these corners
 
 ## The model at the crossings
 
-The model bench was run once at the four crossings, at commit d0e2f73 before the package's
-repairs and the ESD diodes, with `signoff sim crossings/pelvane.toml
-model --corner ss_n40C_1v71_rclow,ff_n40C_1v89_rchigh,ss_085C_1v71_rclow,ff_085C_1v71_rchigh`,
-the model fitted at each crossing against the transistors with the extracted core.
+The model bench was run once at the four crossings, at commit 01d9ae1 (the circuit of
+fed10a0), with `signoff sim crossings/pelvane.toml model --corner
+ss_n40C_1v71_rclow,ff_n40C_1v89_rchigh,ss_085C_1v71_rclow,ff_085C_1v71_rchigh`, the model
+fitted at each crossing against the transistors with the extracted core.
 
 | corner | gain error | NF, model | NF, transistors | input P1dB, model | input P1dB, transistors |
 |---|---|---|---|---|---|
-| ss_n40C_1v71_rclow | 0.37 dB | 2.40 dB | 2.48 dB | -17.7 dBm | -18.0 dBm |
-| ff_n40C_1v89_rchigh | 0.11 dB | 1.97 dB | 1.98 dB | -20.7 dBm | -21.2 dBm |
-| ss_085C_1v71_rclow | 0.05 dB | 3.49 dB | 3.54 dB | -15.6 dBm | -17.2 dBm |
-| ff_085C_1v71_rchigh | 0.19 dB | 3.42 dB | 3.42 dB | -17.6 dBm | -18.1 dBm |
+| ss_n40C_1v71_rclow | 0.12 dB | 2.41 dB | 2.44 dB | -19.3 dBm | -19.6 dBm |
+| ff_n40C_1v89_rchigh | 0.08 dB | 2.00 dB | 2.02 dB | -21.7 dBm | -22.3 dBm |
+| ss_085C_1v71_rclow | 0.15 dB | 3.62 dB | 3.60 dB | -16.8 dBm | -17.2 dBm |
+| ff_085C_1v71_rchigh | 0.17 dB | 3.45 dB | 3.45 dB | -18.2 dBm | -18.9 dBm |
 
-The row model_gain holds at every crossing, the worst being 0.37 dB at ss_n40C_1v71_rclow.
+The row model_gain holds at every crossing, the worst being 0.17 dB at ff_085C_1v71_rchigh.
+The model's P1dB lies 0.3 to 0.7 dB above the transistors', as at the locked corners.
 
 ## Fixed at the crossings
 
