@@ -162,7 +162,8 @@ ss_n40C_1v71, the tail gate B2 lies up to 15 mV below rest over the first 10 ns,
 bias net ends the microsecond within 0.7 mV of rest. The P1dB of the last
 cycles is 0.14 to 0.19 dB above that of the first 10 ns, where the p1db bench measures, so
 the row's figure errs on the safe side (section Compression over a microsecond of the sweep
-record).
+record). That record is from commit 8bb32a3, before the package, the ESD diodes and the
+headroom repairs, and has not been repeated on the present circuit.
 
 ## Power-down and start-up
 
