@@ -4,20 +4,20 @@ Pelvane pad capacitance
 * supply and ground as AC ground
 VDD VDD 0 {vdd}
 
-* each pad at its operating level of 0 V, its gate side driven alike
-* GP and GN carry the pad's own signal, so that no current flows in Cb and the pad's
-* source feeds only the pad, its diodes and Cb's bottom plate.
+* each pad at 0 V and each gate at its bias, both plates of Cb driven alike
+* With no signal across Cb, the two sources together feed every shunt capacitance on
+* either plate: the pad, its diodes, Cb's bottom plate and the gate clamp.
 VPADP PADP 0 dc 0 ac 1
 VPADN PADN 0 dc 0 ac 1
-VGP GP 0 dc 0 ac 1
-VGN GN 0 dc 0 ac 1
+VGP GP 0 dc 0.7 ac 1
+VGN GN 0 dc 0.7 ac 1
 Xmatch PADP PADN GP GN VDD 0 0 pelvane_match
 
 .control
 set num_threads=1
 ac lin 1 2.44e9 2.44e9
-let cpad_p = -imag(i(VPADP))/(2*pi*2.44e9)*1e15
-let cpad_n = -imag(i(VPADN))/(2*pi*2.44e9)*1e15
+let cpad_p = -imag(i(VPADP) + i(VGP))/(2*pi*2.44e9)*1e15
+let cpad_n = -imag(i(VPADN) + i(VGN))/(2*pi*2.44e9)*1e15
 let cpad = cpad_p
 if cpad_n > cpad_p
   let cpad = cpad_n

@@ -1,10 +1,10 @@
 * Pelvane off-core coils
 .subckt pelvane_coils RFINP RFINN PADP PADN S1P S1N D2P D2N VDD VSS1
 .param w0={6.283185307*2.44e9} q_gate=20 q_coil=12
-.param lg=10.2n ls=1.6n ld=9n
+.param lg=11n ls=1.6n ld=9n
 
 * gate coils, bond wire and trace
-Lga RFINP LGXP {lg} $ tunes the gate loop and the pad with its ESD diodes to 2.44 GHz; NF is flat from 9.8 to 10.2 nH
+Lga RFINP LGXP {lg} $ tunes the gate loop, the pad with its ESD diodes and the 2 pF DC block to 2.44 GHz; NF is flat from 10.5 to 11.1 nH
 Rlga LGXP PADP {w0*lg/q_gate}
 Lgb RFINN LGXN {lg}
 Rlgb LGXN PADN {w0*lg/q_gate}
