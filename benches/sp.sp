@@ -2,8 +2,10 @@ Pelvane mixed-mode S-parameters
 .include cells/pelvane.spice
 
 * supply on the board, through the package; power-down off
+* A row's at sets wire, all three bond wires together.
+.param wire=1n
 VDD VDDB 0 {vdd}
-Xpackage VDDB 0 VDD VSS VSS1 pelvane_package
+Xpackage VDDB 0 VDD VSS VSS1 pelvane_package l_vdd={wire} l_vss={wire} l_vss1={wire}
 VPD PD VSS 0
 
 * amplifier and mixer-input model, on the chip's ground
@@ -33,5 +35,9 @@ sp lin 21 2.400e9 2.4835e9
 wrdata sp_band.txt S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
 sp dec 40 0.1e9 10e9
 wrdata sp_wide.txt S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
+* Sweep above 10 GHz on its own, in steps of 0.5 GHz: a decade sweep on to 20 GHz
+* would move its points off 10 GHz or stop short of 20 GHz.
+sp lin 21 10e9 20e9
+wrdata sp_high.txt S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
 .endc
 .end

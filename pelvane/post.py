@@ -15,7 +15,9 @@ from pelvane.measure import MeasurementError
 
 F0 = 2.44e9
 BAND = (2.400e9, 2.4835e9)
-WIDE = (0.1e9, 10e9)
+
+# stability windows by figure suffix: the locked rows read 0.1 to 10 GHz
+STABILITY = {"": (0.1e9, 10e9), "_20g": (0.1e9, 20e9)}
 CYCLES = 20
 
 # two tones, their third-order products and the beat period that holds all four whole
@@ -82,6 +84,11 @@ def run_folder(folder):
 
 
 def in_range(freq, span):
+    """Points of a sweep within a span, which the sweep must reach at both ends."""
+    if len(freq) < 2 or freq[0] > span[0] * (1 + 1e-9) or freq[-1] < span[1] * (1 - 1e-9):
+        reach = f"{freq[0] / 1e9:g} to {freq[-1] / 1e9:g} GHz" if len(freq) else "no points"
+        raise MeasurementError(
+            f"the sweep ({reach}) does not cover {span[0] / 1e9:g} to {span[1] / 1e9:g} GHz")
     mask = (freq >= span[0] * (1 - 1e-9)) & (freq <= span[1] * (1 + 1e-9))
     if mask.sum() < 2:
         raise MeasurementError(
@@ -192,8 +199,24 @@ def post_ac(folder, out):
 
 # S-parameters
 
+def joined_sweeps(first, second):
+    """One sweep from two that meet, the second carrying on where the first ends."""
+    (freq, s), (freq_on, s_on) = first, second
+    if len(freq) < 2 or len(freq_on) < 2:
+        raise MeasurementError("a sweep of fewer than two points")
+    if freq_on[0] > freq[-1] * (1 + 1e-9):
+        raise MeasurementError(f"the sweeps leave a gap from {freq[-1] / 1e9:g} to "
+                               f"{freq_on[0] / 1e9:g} GHz")
+    beyond = freq_on > freq[-1] * (1 + 1e-9)
+    freq, s = np.concatenate([freq, freq_on[beyond]]), np.concatenate([s, s_on[beyond]])
+    if np.any(np.diff(freq) <= 0):
+        raise MeasurementError("frequencies not strictly increasing")
+    return freq, s
+
+
 def post_sp(folder, out):
-    """Mixed-mode S11, S12 and S21 in the band; K and |delta| in both modes over 0.1 to 10 GHz."""
+    """Mixed-mode S11, S12 and S21 in the band; K and |delta| in both modes over 0.1 to 10 GHz,
+    from the decade sweep alone, and over 0.1 to 20 GHz with the sweep above 10 GHz added."""
     freq, s = measure.s_from_wrdata(measure.read_wrdata(folder / "sp_band.txt"))
     sdd, _ = measure.mixed_mode(s)
     band = in_range(freq, BAND)
@@ -202,15 +225,22 @@ def post_sp(folder, out):
     emit("s21_min_db", 20 * np.log10(np.abs(sdd[band, 1, 0]).min()), out)
     emit("s22_max_db", 20 * np.log10(np.abs(sdd[band, 1, 1]).max()), out)
 
-    freq, s = measure.s_from_wrdata(measure.read_wrdata(folder / "sp_wide.txt"))
-    wide = in_range(freq, WIDE)
-    sdd, scc = measure.mixed_mode(s[wide])
-    for mode, two_port in (("dm", sdd), ("cm", scc)):
-        k, delta = measure.rollett(two_port)
-        worst = int(np.argmin(k))
-        emit(f"k_min_{mode}", k[worst], out)
-        emit(f"k_min_{mode}_ghz", freq[wide][worst] / 1e9, out)
-        emit(f"delta_max_{mode}", delta.max(), out)
+    wide = measure.s_from_wrdata(measure.read_wrdata(folder / "sp_wide.txt"))
+    high = measure.s_from_wrdata(measure.read_wrdata(folder / "sp_high.txt"))
+    sweeps = {"": wide, "_20g": joined_sweeps(wide, high)}
+
+    # least K and greatest |delta| of each mode in each window
+    for suffix, span in STABILITY.items():
+        freq, s = sweeps[suffix]
+        inside = in_range(freq, span)
+        sdd, scc = measure.mixed_mode(s[inside])
+        for mode, two_port in (("dm", sdd), ("cm", scc)):
+            k, delta = measure.rollett(two_port)
+            least, greatest = int(np.argmin(k)), int(np.argmax(delta))
+            emit(f"k_min_{mode}{suffix}", k[least], out)
+            emit(f"k_min_{mode}{suffix}_ghz", freq[inside][least] / 1e9, out)
+            emit(f"delta_max_{mode}{suffix}", delta[greatest], out)
+            emit(f"delta_max_{mode}{suffix}_ghz", freq[inside][greatest] / 1e9, out)
 
 
 # noise

@@ -113,9 +113,27 @@ def schematic(name):
 
 # runs
 
-def prepare(folder, bench, cells, header):
+def package_instance(lines, deck, wires):
+    """Deck lines with the bond wires set on the package instance."""
+    found = [index for index, line in enumerate(lines)
+             if line.split() and line.split()[0].lower() == "xpackage"]
+    if len(found) != 1:
+        raise MeasurementError(f"{deck}: {len(found)} package instances, not one")
+    line = lines[found[0]]
+    for name, value in wires.items():
+        if name not in PACKAGE_WIRES:
+            raise MeasurementError(f"pelvane_package has no bond wire {name}")
+        setting = f"{name}={value:g}"
+        line, count = re.subn(rf"\b{name}=\S+", setting, line)
+        if count == 0:
+            line += f" {setting}"
+    return lines[:found[0]] + [line] + lines[found[0] + 1:]
+
+
+def prepare(folder, bench, cells, header, wires=None):
     """Run folder of a bench from benches/ on the given cell texts: cells.spice with the
-    top level and the cells, and run.sp with the corner's header, as signoff lays them."""
+    top level and the cells, and run.sp with the corner's header, as signoff lays them.
+    Bond wires given are set on the deck's package instance as well."""
     deck = ROOT / "benches" / f"{bench}.sp"
     if not deck.is_file():
         raise MeasurementError(f"{deck}: no such bench")
@@ -124,6 +142,11 @@ def prepare(folder, bench, cells, header):
     if len(includes) != 1:
         raise MeasurementError(f"{deck}: includes {TOP} {len(includes)} times, not once")
     lines[includes[0]] = ".include cells.spice"
+
+    # The sp bench passes its wire parameter to the package instance, which outranks the
+    # cell's own values, so a package variant's wires are written on the instance too.
+    if wires:
+        lines = package_instance(lines, deck, wires)
 
     if not any(line.split() == ["set", "num_threads=1"] for line in lines):
         raise MeasurementError(f"{deck}: no set num_threads=1 in its .control")
@@ -145,14 +168,14 @@ def simulate(folder):
     return log
 
 
-def run_variant(folder, benches, cells, header):
+def run_variant(folder, benches, cells, header, wires=None):
     """Figures of each bench on one variant, from the bench's post."""
     found = {}
     for bench in benches:
         if bench not in post.POSTS:
             raise MeasurementError(f"bench {bench} has no post")
         where = folder / bench
-        prepare(where, bench, cells, header)
+        prepare(where, bench, cells, header, wires)
         print(f"simulating {where}", flush=True)
         simulate(where)
         for name, value in post.post_figures(post.POSTS[bench], where).items():
@@ -209,20 +232,21 @@ def coil_variants(core, others):
     coils = others.pop("pelvane_coils")
     return COIL_BENCHES, [
         (condition.name, [core, coils_variant(coils, condition.q_gate, condition.q_coil,
-                                              condition.c_coil), *others.values()])
+                                              condition.c_coil), *others.values()], {})
         for condition in coil_conditions(coils)]
 
 
 def neutralization_variants(core, others):
     without, _ = corecn.take_out_cn(core, drains=False)
-    return NEUTRALIZATION_BENCHES, [(name, [text, *others.values()])
+    return NEUTRALIZATION_BENCHES, [(name, [text, *others.values()], {})
                                     for name, text in (("cn_in_place", core), ("cn_removed", without))]
 
 
 def package_variants(core, others):
     package = others.pop("pelvane_package")
     return PACKAGE_BENCHES, [
-        (condition.name, [core, *others.values(), package_variant(package, condition.inductances)])
+        (condition.name, [core, *others.values(), package_variant(package, condition.inductances)],
+         condition.inductances)
         for condition in package_conditions(package)]
 
 
@@ -239,9 +263,9 @@ def sweep(kind, folder, header, core):
     benches, variants = SWEEPS[kind](core, others)
 
     results = {}
-    for name, cells in variants:
+    for name, cells, wires in variants:
         try:
-            results[name] = {"figures": run_variant(folder / name, benches, cells, header)}
+            results[name] = {"figures": run_variant(folder / name, benches, cells, header, wires)}
         except MeasurementError as error:
             print(f"{name}: error: {error}", file=sys.stderr, flush=True)
             results[name] = {"error": str(error)}

@@ -64,6 +64,7 @@ def test_sp_figures_of_known_modes(tmp_path):
     wide = np.geomspace(0.1e9, 10e9, 21)
     write_wrdata(tmp_path / "sp_band.txt", sp_columns(band, np.repeat(s[None], len(band), 0)))
     write_wrdata(tmp_path / "sp_wide.txt", sp_columns(wide, np.repeat(s[None], len(wide), 0)))
+    write_wrdata(tmp_path / "sp_high.txt", sp_columns(HIGH, np.repeat(s[None], len(HIGH), 0)))
     result = run_post(post.post_sp, tmp_path)
     assert result["s11_max_db"] == pytest.approx(-20.0, abs=1e-4)
     assert result["s12_max_db"] == pytest.approx(-40.0, abs=1e-4)
@@ -73,6 +74,9 @@ def test_sp_figures_of_known_modes(tmp_path):
     assert result["delta_max_dm"] == pytest.approx(0.03, rel=1e-5)
     # delta = 0.09 - 0.001, K = (1 - 0.09 - 0.09 + 0.089**2) / (2 * 0.001)
     assert result["k_min_cm"] == pytest.approx((0.82 + 0.089 ** 2) / 0.002, rel=1e-5)
+    for mode in ("dm", "cm"):
+        for figure in ("k_min", "delta_max"):
+            assert result[f"{figure}_{mode}_20g"] == pytest.approx(result[f"{figure}_{mode}"], rel=1e-9)
 
 
 def test_sp_worst_point_is_taken(tmp_path):
@@ -84,6 +88,7 @@ def test_sp_worst_point_is_taken(tmp_path):
         s[worst] = single_ended(amplifier + np.diag([0.4, 0.0]), np.diag([0.1, 0.1]))
         write_wrdata(tmp_path / "sp_band.txt", sp_columns(band, s))
         write_wrdata(tmp_path / "sp_wide.txt", sp_columns(np.geomspace(0.1e9, 10e9, 5), s[:5]))
+        write_wrdata(tmp_path / "sp_high.txt", sp_columns(HIGH[::5], s[:5]))
         result = run_post(post.post_sp, tmp_path)
         assert result["s11_max_db"] == pytest.approx(20 * math.log10(0.5), abs=1e-4)
 
@@ -97,12 +102,109 @@ def test_sp_worst_common_mode_point_is_taken(tmp_path, worst):
     s[worst] = single_ended(amplifier, np.array([[0.1, 0.1], [5.0, 0.2]]))
     write_wrdata(tmp_path / "sp_band.txt", sp_columns(np.linspace(2.39e9, 2.4935e9, 5), s))
     write_wrdata(tmp_path / "sp_wide.txt", sp_columns(wide, s))
+    write_wrdata(tmp_path / "sp_high.txt", sp_columns(HIGH[::5], np.repeat(s[:1], 5, 0)))
     result = run_post(post.post_sp, tmp_path)
     assert result["k_min_dm"] == pytest.approx(9.509, rel=1e-4)
     assert result["k_min_cm"] == pytest.approx(1.1804, rel=1e-4)
     assert result["k_min_cm_ghz"] == pytest.approx(wide[worst] / 1e9, rel=1e-4)
     assert result["delta_max_dm"] == pytest.approx(0.03, rel=1e-4)
     assert result["delta_max_cm"] == pytest.approx(0.48, rel=1e-4)
+    assert result["delta_max_cm_ghz"] == pytest.approx(wide[worst] / 1e9, rel=1e-4)
+    assert result["k_min_cm_20g"] == pytest.approx(1.1804, rel=1e-4)
+    assert result["k_min_cm_20g_ghz"] == pytest.approx(wide[worst] / 1e9, rel=1e-4)
+
+
+# the sweep above 10 GHz, with a common-mode dip placed at some point of it
+HIGH = np.linspace(10e9, 20e9, 21)
+AMPLIFIER = np.array([[0.1, 0.01], [5.0, 0.2]])
+DIP = np.array([[0.1, 0.1], [5.0, 0.2]])
+
+
+def write_stability(folder, wide_dip=None, high_dip=None, high=HIGH):
+    """Band, decade and high sweeps of a steady amplifier, with the common-mode dip at the
+    given point of the decade or of the high sweep."""
+    wide = np.geomspace(0.1e9, 10e9, 81)
+    steady = single_ended(AMPLIFIER, AMPLIFIER)
+    sweeps = {"sp_band.txt": np.linspace(2.39e9, 2.4935e9, 5), "sp_wide.txt": wide,
+              "sp_high.txt": high}
+    for name, freq in sweeps.items():
+        s = np.repeat(steady[None], len(freq), 0)
+        dip = {"sp_wide.txt": wide_dip, "sp_high.txt": high_dip}.get(name)
+        if dip is not None:
+            s[dip] = single_ended(AMPLIFIER, DIP)
+        write_wrdata(folder / name, sp_columns(freq, s))
+    return wide
+
+
+@pytest.mark.parametrize("dip", [7, 20])
+def test_k_above_10ghz_only_in_the_20ghz_figures(tmp_path, dip):
+    print(f"common-mode K dips at {HIGH[dip] / 1e9:g} GHz: the 10 GHz figures do not see it")
+    write_stability(tmp_path, high_dip=dip)
+    result = run_post(post.post_sp, tmp_path)
+    assert result["k_min_cm"] == pytest.approx(9.509, rel=1e-4)
+    assert result["delta_max_cm"] == pytest.approx(0.03, rel=1e-4)
+    assert result["k_min_cm_20g"] == pytest.approx(1.1804, rel=1e-4)
+    assert result["k_min_cm_20g_ghz"] == pytest.approx(HIGH[dip] / 1e9, rel=1e-9)
+    assert result["delta_max_cm_20g"] == pytest.approx(0.48, rel=1e-4)
+    assert result["delta_max_cm_20g_ghz"] == pytest.approx(HIGH[dip] / 1e9, rel=1e-9)
+    assert result["k_min_dm_20g"] == pytest.approx(9.509, rel=1e-4)
+
+
+@pytest.mark.parametrize("dip", [0, 80])
+def test_k_below_10ghz_in_both_figures(tmp_path, dip):
+    print("common-mode K dips at an end of the decade sweep: both windows see it")
+    wide = write_stability(tmp_path, wide_dip=dip)
+    result = run_post(post.post_sp, tmp_path)
+    for suffix in ("", "_20g"):
+        assert result[f"k_min_cm{suffix}"] == pytest.approx(1.1804, rel=1e-4)
+        assert result[f"k_min_cm{suffix}_ghz"] == pytest.approx(wide[dip] / 1e9, rel=1e-9)
+
+
+def test_high_sweep_point_at_10ghz_is_the_decade_sweeps(tmp_path):
+    print("the high sweep's first point repeats 10 GHz, and the decade sweep's value holds")
+    write_stability(tmp_path, high_dip=0)
+    result = run_post(post.post_sp, tmp_path)
+    assert result["k_min_cm_20g"] == pytest.approx(9.509, rel=1e-4)
+
+
+@pytest.mark.parametrize("high, message", [
+    (np.linspace(10e9, 19.5e9, 20), "does not cover 0.1 to 20 GHz"),
+    (np.linspace(10.5e9, 20e9, 20), "gap from 10 to 10.5 GHz"),
+    (HIGH[:1], "fewer than two points"),
+    (HIGH[[0, 1, 3, 2, *range(4, 21)]], "not strictly increasing"),
+])
+def test_high_sweep_short_or_apart_fails(tmp_path, high, message):
+    print(f"a high sweep of {high[0] / 1e9:g} to {high[-1] / 1e9:g} GHz")
+    write_stability(tmp_path, high=high)
+    with pytest.raises(MeasurementError, match=message):
+        post.post_sp(tmp_path, io.StringIO())
+
+
+def test_decade_sweep_short_of_10ghz_fails(tmp_path):
+    print("a decade sweep that stops at 9 GHz")
+    write_stability(tmp_path)
+    data = (tmp_path / "sp_wide.txt").read_text().splitlines()
+    (tmp_path / "sp_wide.txt").write_text("\n".join(data[:-2]) + "\n")
+    with pytest.raises(MeasurementError, match="gap from 8.91251 to 10 GHz"):
+        post.post_sp(tmp_path, io.StringIO())
+
+
+@pytest.mark.parametrize("garble", ["missing", "text", "truncated", "no_column"])
+def test_garbled_or_missing_high_sweep_fails(tmp_path, garble):
+    print(f"high sweep {garble}")
+    write_stability(tmp_path)
+    path = tmp_path / "sp_high.txt"
+    lines = path.read_text().splitlines()
+    if garble == "missing":
+        path.unlink()
+    elif garble == "text":
+        path.write_text("\n".join(lines[:3] + [lines[3].replace("e", "x", 1)] + lines[4:]) + "\n")
+    elif garble == "truncated":
+        path.write_text("\n".join(lines[:-1] + [lines[-1][:40]]) + "\n")
+    else:
+        path.write_text("\n".join(line.rsplit(" ", 2)[0] for line in lines) + "\n")
+    with pytest.raises(MeasurementError):
+        post.post_sp(tmp_path, io.StringIO())
 
 
 def test_sp_missing_file_fails(tmp_path):

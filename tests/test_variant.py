@@ -193,7 +193,56 @@ def test_package_variants_replace_the_cell():
     others = {name: variant.schematic(name) for name in variant.SCHEMATICS}
     benches, variants = variant.package_variants("* core\n", others)
     assert benches == variant.PACKAGE_BENCHES
-    cells = dict(variants)["l_vdd_500p"]
+    table = {name: (cells, wires) for name, cells, wires in variants}
+    cells, wires = table["l_vdd_500p"]
     packages = [text for text in cells if ".subckt pelvane_package" in text]
     assert len(packages) == 1 and "l_vdd=5e-10 l_vss=1e-09 l_vss1=1e-09 r_wire=0.1" in packages[0]
     assert cells[0] == "* core\n"
+    assert wires == {"l_vdd": pytest.approx(5e-10), "l_vss": pytest.approx(1e-9),
+                     "l_vss1": pytest.approx(1e-9)}
+
+
+def package_line(deck):
+    return next(line for line in deck.read_text().splitlines() if line.startswith("Xpackage"))
+
+
+@pytest.mark.parametrize("bench", variant.PACKAGE_BENCHES)
+def test_package_wires_reach_every_bench_of_the_sweep(tmp_path, bench):
+    print(f"{bench}: the variant's wires on the package instance, whatever the deck passes")
+    wires = {"l_vdd": 1e-9, "l_vss": 2e-9, "l_vss1": 0.0}
+    line = package_line(variant.prepare(tmp_path, bench, [], "header.spice", wires))
+    for name, value in (("l_vdd", "1e-09"), ("l_vss", "2e-09"), ("l_vss1", "0")):
+        assert re.findall(rf"\b{name}=\S+", line) == [f"{name}={value}"]
+    assert "{wire}" not in line
+
+
+def test_sp_bench_passes_its_wire_parameter():
+    print("the sp bench sets all three wires from its wire parameter")
+    text = (variant.ROOT / "benches" / "sp.sp").read_text()
+    assert ".param wire=1n" in text.splitlines()
+    line = next(line for line in text.splitlines() if line.startswith("Xpackage"))
+    assert line.endswith("pelvane_package l_vdd={wire} l_vss={wire} l_vss1={wire}")
+
+
+def test_variant_without_wires_keeps_the_deck(tmp_path):
+    print("a coil variant leaves the sp bench's package instance as written")
+    line = package_line(variant.prepare(tmp_path, "sp", [], "header.spice"))
+    assert line.endswith("l_vdd={wire} l_vss={wire} l_vss1={wire}")
+
+
+@pytest.mark.parametrize("deck, wires, message", [
+    ("Loose\n.include cells/pelvane.spice\n.control\nset num_threads=1\n.endc\n", {"l_vss": 2e-9},
+     "0 package instances"),
+    ("Twice\n.include cells/pelvane.spice\nXpackage A 0 B C D pelvane_package\n"
+     "Xpackage E 0 F G H pelvane_package\n.control\nset num_threads=1\n.endc\n", {"l_vss": 2e-9},
+     "2 package instances"),
+    ("Odd\n.include cells/pelvane.spice\nXpackage A 0 B C D pelvane_package\n"
+     ".control\nset num_threads=1\n.endc\n", {"r_wire": 1.0}, "no bond wire r_wire"),
+])
+def test_package_instance_missing_or_twice_fails(monkeypatch, tmp_path, deck, wires, message):
+    benches = tmp_path / "benches"
+    benches.mkdir()
+    (benches / "odd.sp").write_text(deck)
+    monkeypatch.setattr(variant, "ROOT", tmp_path)
+    with pytest.raises(MeasurementError, match=message):
+        variant.prepare(tmp_path / "run", "odd", [], "header.spice", wires)
