@@ -8,7 +8,7 @@ import subprocess
 import sys
 import tempfile
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -576,16 +576,17 @@ def neutralization():
 
 PACKAGE_CORNERS = [TYPICAL, "ff_n40C_1v89"]
 
-# row, column, digits (None for three significant)
+# row, suffix of its figure, column, digits (None for three significant)
 PACKAGE_ROWS = [
-    ("k_dm", "K, differential", None),
-    ("delta_dm", "abs(delta), differential", 3),
-    ("k_cm", "K, common mode", None),
-    ("delta_cm", "abs(delta), common mode", 3),
-    ("s11", "S11 (dB)", 2),
-    ("gain", "gain (dB)", 2),
-    ("nf", "NF (dB)", 2),
+    ("k_dm", "_20g", "K, differential", None),
+    ("delta_dm", "_20g", "abs(delta), differential", 3),
+    ("k_cm", "_20g", "K, common mode", None),
+    ("delta_cm", "_20g", "abs(delta), common mode", 3),
+    ("s11", "", "S11 (dB)", 2),
+    ("gain", "", "gain (dB)", 2),
+    ("nf", "", "NF (dB)", 2),
 ]
+PACKAGE_K_CM_GHZ = "k_min_cm_20g_ghz"
 WIRE_PINS = {"l_vdd": "VDD", "l_vss": "VSS", "l_vss1": "VSS1"}
 
 
@@ -614,7 +615,10 @@ def package_condition_label(condition):
 
 
 def package():
-    rows = binding_rows([key for key, _, _ in PACKAGE_ROWS])
+    # K and abs(delta) to 20 GHz, against the bounds of the 10 GHz rows
+    rows = binding_rows([key for key, _, _, _ in PACKAGE_ROWS])
+    for key, suffix, _, _ in PACKAGE_ROWS:
+        rows[key] = replace(rows[key], figure=rows[key].figure + suffix)
     run = simulate("package", ["package"], PACKAGE_CORNERS)
     conditions = variant.package_conditions(variant.schematic("pelvane_package"))
 
@@ -628,10 +632,11 @@ def package():
             figures, misses, verdict = judged(results[corner], condition.name, rows)
             wire, inductance = package_condition_label(condition)
             line = [wire, inductance]
-            for key, _, digits in PACKAGE_ROWS:
+            for key, _, _, digits in PACKAGE_ROWS:
                 value = figures[key]
                 cell = significant(value) if digits is None else fixed(value, digits)
                 line.append(f"**{cell} misses**" if key in misses else cell)
+            line.append(fixed(figure(results[corner], condition.name, PACKAGE_K_CM_GHZ), 1))
             line.append({True: "yes", False: "no", None: "failed"}[verdict])
             lines.append(line)
             for key in misses:
@@ -639,8 +644,8 @@ def package():
                 missed.append(f"{corner}, {place}: {key} {figures[key]:.4g} "
                               f"(row: {rows[key].describe()})")
         tables += [f"### {corner}", "",
-                   table(["wire swept", "L (nH)"] + [label for _, label, _ in PACKAGE_ROWS]
-                         + ["rows hold"], lines), ""]
+                   table(["wire swept", "L (nH)"] + [label for _, _, label, _ in PACKAGE_ROWS]
+                         + ["common-mode K least at (GHz)", "rows hold"], lines), ""]
 
     bounds = ", ".join(f"{key} {row.describe()}" for key, row in rows.items())
     summary = (["Rows missed:", ""] + [f"- {line}" for line in missed] if missed else
@@ -653,10 +658,11 @@ def package():
             "value, and every wire keeps its series resistance. The 0 nH points are simulated "
             "as written, since ngspice takes an inductor of 0 H. The nominal row has every "
             "wire at the cell's value and stands for that point of each wire's sweep. K and "
-            "abs(delta) are the least and greatest from 0.1 to 10 GHz and S11 the greatest over "
-            "2.400 to 2.4835 GHz, from the sp bench. Gain is the least over the band from the "
-            "ac_wide bench, and NF is at 2.44 GHz from the noise bench. A figure that misses "
-            f"its row is marked in bold. The rows are those of the locked limits: {bounds}.", "",
+            "abs(delta) are the least and greatest from 0.1 to 20 GHz, the span of the package "
+            "rows, and S11 the greatest over 2.400 to 2.4835 GHz, from the sp bench. Gain is "
+            "the least over the band from the ac_wide bench, and NF is at 2.44 GHz from the "
+            "noise bench. A figure that misses its row is marked in bold. The bounds are those "
+            f"of the locked limits, with K and abs(delta) taken to 20 GHz: {bounds}.", "",
             *tables, *summary]
     return finish("package", text, failures, run)
 

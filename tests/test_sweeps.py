@@ -213,8 +213,12 @@ def test_neutralization_table(monkeypatch, tmp_path, captured):
 
 
 def package_figures(k_cm=1.37, gain=21.5):
-    return {"k_min_dm": 3034.2, "delta_max_dm": 0.384, "k_min_cm": k_cm, "k_min_cm_ghz": 10.0,
-            "delta_max_cm": 0.247, "s11_max_db": -11.24, "gain_min_db": gain, "nf_db": 2.98}
+    """Figures of one variant. The 10 GHz stability figures differ from those to 20 GHz,
+    which the sweep judges."""
+    return {"k_min_dm": 4100.0, "delta_max_dm": 0.312, "k_min_cm": 2.24, "k_min_cm_ghz": 10.0,
+            "delta_max_cm": 0.161, "k_min_dm_20g": 3034.2, "delta_max_dm_20g": 0.384,
+            "k_min_cm_20g": k_cm, "k_min_cm_20g_ghz": 20.0, "delta_max_cm_20g": 0.247,
+            "s11_max_db": -11.24, "gain_min_db": gain, "nf_db": 2.98}
 
 
 def write_package(run, corner):
@@ -237,11 +241,15 @@ def test_package_marks_misses_and_a_failed_variant(monkeypatch, tmp_path, captur
     assert sweeps.package() == 1
     text = captured["package"]
     typical, fast = text.split("### ff_n40C_1v89")
-    assert "| none | 1 each | 3034 | 0.384 | 1.37 | 0.247 | -11.24 | 21.50 | 2.98 | yes |" in typical
-    assert "| VSS1 | 0 | 3034 | 0.384 | 1.37 | 0.247 | -11.24 | **15.20 misses** | 2.98 | no |" in typical
-    assert "| VSS | 2 | 3034 | 0.384 | **0.874 misses** | 0.247 | -11.24 | 21.50 | 2.98 | no |" in fast
+    assert "| none | 1 each | 3034 | 0.384 | 1.37 | 0.247 | -11.24 | 21.50 | 2.98 | 20.0 | yes |" in typical
+    assert ("| VSS1 | 0 | 3034 | 0.384 | 1.37 | 0.247 | -11.24 | **15.20 misses** | 2.98 | 20.0 "
+            "| no |") in typical
+    assert ("| VSS | 2 | 3034 | 0.384 | **0.874 misses** | 0.247 | -11.24 | 21.50 | 2.98 | 20.0 "
+            "| no |") in fast
     assert "| VSS | 2 | 3034 | 0.384 | 1.37 |" in typical
-    assert "| VDD | 0 | failed | failed | failed | failed | failed | failed | failed | failed |" in fast
+    assert ("| VDD | 0 | failed | failed | failed | failed | failed | failed | failed | failed "
+            "| failed |") in fast
+    assert "4100" not in text and "2.24" not in text and "from 0.1 to 20 GHz" in text
     assert "- tt_027C_1v80, VSS1 at 0 nH: gain 15.2 (row: at least 16 dB)" in text
     assert "- ff_n40C_1v89, VSS at 2 nH: k_cm 0.874 (row: at least 1)" in text
     assert "- ff_n40C_1v89, l_vdd_0p: ngspice failed" in text.split("### Failures")[1]

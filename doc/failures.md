@@ -445,3 +445,13 @@ at ff_n40C_1v89 (the other two corners were not run). The diodes add only about 
 in the kit's model, so a larger diode within the pad budget would barely move the level. That
 was not run. The stated level is 1 kV, and the run at ff_085C_1v71 with 2 kV and a 2 ns edge did
 not finish within 30 minutes.
+
+## Stability sweep to 20 GHz
+
+The sp bench's decade sweep of 0.1 to 10 GHz was first carried on to 20 GHz in one decade
+sweep. ngspice then spaced the points so that 20 GHz was the last of them, 10 GHz was no longer
+a point (the nearest were 9.46 and 10.02 GHz), and the 0.1 to 10 GHz figures would have been
+read 0.5 GHz short of the window's edge, where common-mode K is still falling. A second decade
+sweep from 10 to 20 GHz stopped at 19.95 GHz. The decade sweep now ends at 10 GHz as before, and
+a linear sweep of 10 to 20 GHz in steps of 0.5 GHz runs beside it. The post fails when a sweep
+does not reach both ends of its window or the two leave a gap.
