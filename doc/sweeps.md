@@ -422,7 +422,7 @@ Every quantity came back within the record.
 <!-- begin package -->
 ## Package
 
-Made by `make sweep-package` on commit fed10a0, from the run
+Made by `make sweep-package` on commit 40d26b5, from the run
 
 ```
 signoff sim sweeps/pelvane.toml package --corner tt_027C_1v80,ff_n40C_1v89 --samples 0 -j 2 --out build/sweeps/package
@@ -430,43 +430,43 @@ signoff sim sweeps/pelvane.toml package --corner tt_027C_1v80,ff_n40C_1v89 --sam
 
 with its folders in `build/sweeps/package`. The core is drawn and extracted (capacitance only), the other four blocks are schematics with their wire estimates, and the amplifier sits in its package.
 
-Each condition is a variant of pelvane_package made at run time in the run folder, with one bond wire (VDD, VSS or VSS1, stage 1's own ground) at 0, 0.5, 1, 1.5 or 2 nH and the other two at the cell's own value, and every wire keeps its series resistance. The 0 nH points are simulated as written, since ngspice takes an inductor of 0 H. The nominal row has every wire at the cell's value and stands for that point of each wire's sweep. K and abs(delta) are the least and greatest from 0.1 to 10 GHz and S11 the greatest over 2.400 to 2.4835 GHz, from the sp bench. Gain is the least over the band from the ac_wide bench, and NF is at 2.44 GHz from the noise bench. A figure that misses its row is marked in bold. The rows are those of the locked limits: k_dm at least 1, delta_dm at most 1, k_cm at least 1, delta_cm at most 1, s11 at most -7 dB, gain at least 16 dB, nf at most 4.5 dB.
+Each condition is a variant of pelvane_package made at run time in the run folder, with one bond wire (VDD, VSS or VSS1, stage 1's own ground) at 0, 0.5, 1, 1.5 or 2 nH and the other two at the cell's own value, and every wire keeps its series resistance. The 0 nH points are simulated as written, since ngspice takes an inductor of 0 H. The nominal row has every wire at the cell's value and stands for that point of each wire's sweep. K and abs(delta) are the least and greatest from 0.1 to 20 GHz, the span of the package rows, and S11 the greatest over 2.400 to 2.4835 GHz, from the sp bench. Gain is the least over the band from the ac_wide bench, and NF is at 2.44 GHz from the noise bench. A figure that misses its row is marked in bold. The bounds are those of the locked limits, with K and abs(delta) taken to 20 GHz: k_dm at least 1, delta_dm at most 1, k_cm at least 1, delta_cm at most 1, s11 at most -7 dB, gain at least 16 dB, nf at most 4.5 dB.
 
 ### tt_027C_1v80
 
-| wire swept | L (nH) | K, differential | abs(delta), differential | K, common mode | abs(delta), common mode | S11 (dB) | gain (dB) | NF (dB) | rows hold |
-|---|---|---|---|---|---|---|---|---|---|
-| none | 1 each | 3306 | 0.312 | 2.24 | 0.160 | -13.25 | 20.82 | 2.91 | yes |
-| VDD | 0 | 3305 | 0.312 | 6.53 | 0.251 | -13.25 | 20.82 | 2.91 | yes |
-| VDD | 0.5 | 3306 | 0.312 | 3.02 | 0.112 | -13.25 | 20.82 | 2.91 | yes |
-| VDD | 1.5 | 3306 | 0.312 | 2.02 | 0.182 | -13.25 | 20.82 | 2.91 | yes |
-| VDD | 2 | 3306 | 0.312 | 1.91 | 0.216 | -13.25 | 20.82 | 2.91 | yes |
-| VSS | 0 | 3308 | 0.312 | 8.91 | 0.323 | -13.25 | 20.82 | 2.91 | yes |
-| VSS | 0.5 | 3308 | 0.312 | 2.43 | 0.159 | -13.25 | 20.82 | 2.91 | yes |
-| VSS | 1.5 | 3306 | 0.312 | 2.05 | 0.159 | -13.25 | 20.82 | 2.91 | yes |
-| VSS | 2 | 3306 | 0.312 | 1.95 | 0.158 | -13.25 | 20.82 | 2.91 | yes |
-| VSS1 | 0 | 3306 | 0.312 | 2.93 | 0.503 | -13.25 | 20.82 | 2.91 | yes |
-| VSS1 | 0.5 | 3306 | 0.312 | 3.06 | 0.225 | -13.25 | 20.82 | 2.91 | yes |
-| VSS1 | 1.5 | 3307 | 0.312 | 1.89 | 0.161 | -13.25 | 20.82 | 2.91 | yes |
-| VSS1 | 2 | 3308 | 0.312 | 1.75 | 0.179 | -13.25 | 20.82 | 2.91 | yes |
+| wire swept | L (nH) | K, differential | abs(delta), differential | K, common mode | abs(delta), common mode | S11 (dB) | gain (dB) | NF (dB) | common-mode K least at (GHz) | rows hold |
+|---|---|---|---|---|---|---|---|---|---|---|
+| none | 1 each | 3306 | 0.542 | 1.06 | 0.628 | -13.25 | 20.82 | 2.91 | 20.0 | yes |
+| VDD | 0 | 3305 | 0.542 | 4.75 | 0.414 | -13.25 | 20.82 | 2.91 | 20.0 | yes |
+| VDD | 0.5 | 3306 | 0.542 | 1.14 | 0.470 | -13.25 | 20.82 | 2.91 | 20.0 | yes |
+| VDD | 1.5 | 3306 | 0.542 | 1.05 | 0.688 | -13.25 | 20.82 | 2.91 | 20.0 | yes |
+| VDD | 2 | 3306 | 0.542 | 1.04 | 0.718 | -13.25 | 20.82 | 2.91 | 20.0 | yes |
+| VSS | 0 | 3308 | 0.542 | 8.91 | 0.548 | -13.25 | 20.82 | 2.91 | 3.8 | yes |
+| VSS | 0.5 | 3308 | 0.542 | 1.1 | 0.519 | -13.25 | 20.82 | 2.91 | 20.0 | yes |
+| VSS | 1.5 | 3306 | 0.542 | 1.05 | 0.673 | -13.25 | 20.82 | 2.91 | 20.0 | yes |
+| VSS | 2 | 3306 | 0.542 | 1.05 | 0.697 | -13.25 | 20.82 | 2.91 | 20.0 | yes |
+| VSS1 | 0 | 3306 | 0.542 | 2.78 | 0.607 | -13.25 | 20.82 | 2.91 | 12.0 | yes |
+| VSS1 | 0.5 | 3306 | 0.542 | 1.11 | 0.510 | -13.25 | 20.82 | 2.91 | 20.0 | yes |
+| VSS1 | 1.5 | 3307 | 0.542 | 1.05 | 0.676 | -13.25 | 20.82 | 2.91 | 20.0 | yes |
+| VSS1 | 2 | 3308 | 0.542 | 1.05 | 0.701 | -13.25 | 20.82 | 2.91 | 20.0 | yes |
 
 ### ff_n40C_1v89
 
-| wire swept | L (nH) | K, differential | abs(delta), differential | K, common mode | abs(delta), common mode | S11 (dB) | gain (dB) | NF (dB) | rows hold |
-|---|---|---|---|---|---|---|---|---|---|
-| none | 1 each | 880 | 0.258 | 1.98 | 0.197 | -14.26 | 21.25 | 1.94 | yes |
-| VDD | 0 | 880 | 0.258 | 6.81 | 0.169 | -14.26 | 21.25 | 1.94 | yes |
-| VDD | 0.5 | 880 | 0.258 | 2.84 | 0.118 | -14.26 | 21.25 | 1.94 | yes |
-| VDD | 1.5 | 880 | 0.258 | 1.68 | 0.234 | -14.26 | 21.25 | 1.94 | yes |
-| VDD | 2 | 880 | 0.258 | 1.55 | 0.255 | -14.26 | 21.25 | 1.94 | yes |
-| VSS | 0 | 880 | 0.258 | 7.12 | 0.264 | -14.26 | 21.25 | 1.94 | yes |
-| VSS | 0.5 | 880 | 0.258 | 1.9 | 0.123 | -14.26 | 21.25 | 1.94 | yes |
-| VSS | 1.5 | 880 | 0.258 | 2 | 0.234 | -14.26 | 21.25 | 1.94 | yes |
-| VSS | 2 | 880 | 0.258 | 1.91 | 0.255 | -14.26 | 21.25 | 1.94 | yes |
-| VSS1 | 0 | 880 | 0.258 | 2.39 | 0.488 | -14.26 | 21.25 | 1.94 | yes |
-| VSS1 | 0.5 | 880 | 0.258 | 2.36 | 0.138 | -14.26 | 21.25 | 1.94 | yes |
-| VSS1 | 1.5 | 880 | 0.258 | 1.74 | 0.247 | -14.26 | 21.25 | 1.94 | yes |
-| VSS1 | 2 | 880 | 0.258 | 1.57 | 0.275 | -14.26 | 21.25 | 1.94 | yes |
+| wire swept | L (nH) | K, differential | abs(delta), differential | K, common mode | abs(delta), common mode | S11 (dB) | gain (dB) | NF (dB) | common-mode K least at (GHz) | rows hold |
+|---|---|---|---|---|---|---|---|---|---|---|
+| none | 1 each | 880 | 0.483 | 1.07 | 0.627 | -14.26 | 21.25 | 1.94 | 20.0 | yes |
+| VDD | 0 | 880 | 0.483 | 4.84 | 0.346 | -14.26 | 21.25 | 1.94 | 20.0 | yes |
+| VDD | 0.5 | 880 | 0.483 | 1.16 | 0.471 | -14.26 | 21.25 | 1.94 | 20.0 | yes |
+| VDD | 1.5 | 880 | 0.483 | 1.05 | 0.685 | -14.26 | 21.25 | 1.94 | 20.0 | yes |
+| VDD | 2 | 880 | 0.483 | 1.04 | 0.715 | -14.26 | 21.25 | 1.94 | 20.0 | yes |
+| VSS | 0 | 880 | 0.483 | 7.12 | 0.485 | -14.26 | 21.25 | 1.94 | 4.2 | yes |
+| VSS | 0.5 | 880 | 0.483 | 1.12 | 0.515 | -14.26 | 21.25 | 1.94 | 20.0 | yes |
+| VSS | 1.5 | 880 | 0.483 | 1.06 | 0.672 | -14.26 | 21.25 | 1.94 | 20.0 | yes |
+| VSS | 2 | 880 | 0.483 | 1.05 | 0.695 | -14.26 | 21.25 | 1.94 | 20.0 | yes |
+| VSS1 | 0 | 880 | 0.483 | 2.39 | 0.557 | -14.26 | 21.25 | 1.94 | 5.0 | yes |
+| VSS1 | 0.5 | 880 | 0.483 | 1.12 | 0.504 | -14.26 | 21.25 | 1.94 | 20.0 | yes |
+| VSS1 | 1.5 | 880 | 0.483 | 1.06 | 0.675 | -14.26 | 21.25 | 1.94 | 20.0 | yes |
+| VSS1 | 2 | 880 | 0.483 | 1.05 | 0.700 | -14.26 | 21.25 | 1.94 | 20.0 | yes |
 
 Every row holds in every condition that was measured.
 <!-- end package -->
