@@ -2,16 +2,14 @@
 
 import argparse
 import csv
-import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
 
 from pelvane import measure, post
 from pelvane.measure import MeasurementError
-from pelvane.record import NETLISTS, commit, record
+from pelvane.record import NETLISTS, bench_folder, record, simulate
 
 CONFIG = "sweeps/linearity.toml"
 TYPICAL = "tt_027C_1v80"
@@ -22,27 +20,6 @@ LOAD = 4000.0
 
 # the bias holds where every bias net ends the microsecond this close to rest
 HOLD_BIAS_MV = 1.0
-
-
-def simulate(benches, corners, out, config=CONFIG):
-    """Run benches of a sweep configuration, two simulations at a time; the command line,
-    the commit it ran at, its exit status and the minutes it took."""
-    command = ["signoff", "sim", config, *benches, "--corner", ",".join(corners), "-j", "2",
-               "--out", str(out)]
-    print("running " + " ".join(command), flush=True)
-    revision = commit()
-    start = time.monotonic()
-    result = subprocess.run(command, capture_output=True, text=True)
-    minutes = (time.monotonic() - start) / 60
-    print(result.stdout, result.stderr, flush=True)
-    return " ".join(command), revision, result.returncode, minutes
-
-
-def bench_folder(out, bench, corner):
-    folder = Path(out) / "spec" / bench / corner
-    if not folder.is_dir():
-        raise MeasurementError(f"{folder}: no run folder; the {bench} bench did not run at {corner}")
-    return folder
 
 
 # compression curve
@@ -123,7 +100,7 @@ def plot_curve(curve_path, png_path):
 
 def transistors(out, curve_path, png_path):
     """Input P1dB and IIP3 of the amplifier at the typical corner; the record's text."""
-    command, revision, status, minutes = simulate(["p1db_curve", "iip3"], [TYPICAL], out)
+    command, revision, status, minutes = simulate(["p1db_curve", "iip3"], [TYPICAL], out, CONFIG)
     lines = ["## Linearity on the transistors", "",
              f"Made by `make sweep-linearity` with `{command}` at commit {revision}, in "
              f"{minutes:.1f} minutes. {NETLISTS} The input power is the available power from "
@@ -254,7 +231,7 @@ def corner_sentences(corner, verdict):
 
 def long_sweep(out):
     """P1dB with each power held 1 us at the typical and compression corners; the record's text."""
-    command, revision, status, minutes = simulate(["p1db_long"], list(LONG_CORNERS), out)
+    command, revision, status, minutes = simulate(["p1db_long"], list(LONG_CORNERS), out, CONFIG)
     lines = ["## Compression over a microsecond", "",
              f"Made by `make sweep-p1db-long` with `{command}` at commit {revision}, in "
              f"{minutes:.1f} minutes. {NETLISTS}", "",

@@ -648,11 +648,130 @@ def post_headroom(folder, out):
           file=out)
 
 
-def post_overload_recovery(folder, out):
-    """Recovery of the supply current and the bias nets after each tone of the recovery bench."""
-    # The sweep's module imports this one, so it is imported here, once the call comes.
-    from pelvane import overload
-    overload.post_recovery(folder, out)
+# recovery after a strong tone
+
+# the tone ends after 1 us, and the record runs a microsecond more
+RECOVERY_TONE = 1e-6
+RECOVERY_AFTER = 1e-6
+RECOVERY_POWERS = (-10.0, 0.0)
+RECOVERY_NETS = ("gp", "gn", "ib1", "ib2", "g1r", "b2")
+
+# recovered: the supply current within 1% of rest, each bias net within 1 mV
+SUPPLY_BAND = 0.01
+NET_BAND = 1e-3
+
+# what is left of the tone once it is taken away, as a share of its peak
+TONE_LEFT = 1e-6
+
+
+def settling_time(t, v, rest, band, start):
+    """Time after start from which v stays within band of rest, with the crossing
+    interpolated; 0 where it is within band from start on, None where it is outside at the
+    end of the record."""
+    t, v = measure.checked_record(t, v)
+    if not band > 0:
+        raise MeasurementError(f"band must be positive, got {band}")
+    after = t >= start
+    if after.sum() < 2:
+        raise MeasurementError(f"fewer than two points after {start * 1e9:g} ns")
+    distance = np.abs(v - rest)
+    outside = after & (distance > band)
+    if outside[-1]:
+        return None
+    if not outside.any():
+        return 0.0
+    last = np.nonzero(outside)[0][-1]
+
+    # the band's edge between the last point outside and the first inside for good
+    fraction = (distance[last] - band) / (distance[last] - distance[last + 1])
+    return float(t[last] + fraction * (t[last + 1] - t[last]) - start)
+
+
+def recovery(path):
+    """Figures of one recovery record: the tone's available power, and for the supply current
+    and each bias net its value at rest, its mean over the last cycles of the tone, its value
+    at the end of the record and the time after the tone from which it stays within its band
+    of rest (None where it does not by the end)."""
+    data = measure.read_wrdata(path)
+    for vector in ("time", "vsrc", "idd") + RECOVERY_NETS:
+        if vector not in data:
+            raise MeasurementError(f"{path}: no vector {vector!r}")
+    t = np.real(data["time"])
+    if t[0] != 0 or t[-1] < RECOVERY_TONE + RECOVERY_AFTER * (1 - 1e-9):
+        raise MeasurementError(f"{path}: record of {t[0] * 1e9:g} to {t[-1] * 1e9:.1f} ns, "
+                               f"not a tone of {RECOVERY_TONE * 1e9:g} ns from rest and "
+                               f"{RECOVERY_AFTER * 1e9:g} ns after it")
+
+    # the tone, and that it is gone afterwards
+    vsrc = np.real(data["vsrc"])
+    tone = t <= RECOVERY_TONE * (1 + 1e-9)
+    peak = abs(measure.fundamental(t[tone], vsrc[tone], F0, RECORD_CYCLES))
+    if np.abs(vsrc[t > RECOVERY_TONE * (1 + 1e-6)]).max() > TONE_LEFT * peak:
+        raise MeasurementError(f"{path}: the tone goes on after {RECOVERY_TONE * 1e9:g} ns")
+    figures = {"power": float(measure.available_power_dbm(peak)),
+               "end": float(t[-1] - RECOVERY_TONE)}
+
+    # each quantity against its own rest
+    for name in ("idd",) + RECOVERY_NETS:
+        v = np.real(data[name])
+        rest = float(v[0])
+        band = SUPPLY_BAND * abs(rest) if name == "idd" else NET_BAND
+        figures[name] = {
+            "rest": rest,
+            "tone": float(measure.window_means(
+                t, v, [RECOVERY_TONE - RECORD_CYCLES / F0, RECOVERY_TONE])[0]),
+            "end": float(v[-1]),
+            "settle": settling_time(t, v, rest, band, RECOVERY_TONE),
+        }
+    return figures
+
+
+def slowest(figures):
+    """The bias net that comes back last, and its time; a net that does not come back is the
+    slowest."""
+    def key(net):
+        settle = figures[net]["settle"]
+        return (settle is None, settle or 0.0)
+    net = max(RECOVERY_NETS, key=key)
+    return net, figures[net]["settle"]
+
+
+def corner_records(folder):
+    """Recovery figures of each tone power at one corner."""
+    paths = sorted(Path(folder).glob("recovery_*.txt"))
+    records = [recovery(path) for path in paths]
+    found = {}
+    for power in RECOVERY_POWERS:
+        matches = [figures for figures in records
+                   if abs(figures["power"] - power) <= POWER_TOLERANCE_DB]
+        if len(matches) != 1:
+            raise MeasurementError(
+                f"{folder}: {len(matches)} recovery records of a {power:g} dBm tone, expected one")
+        found[power] = matches[0]
+    return found
+
+
+def post_recovery(folder, out):
+    """Time after each tone at which the supply current and the slowest bias net are back
+    within their bands of rest, where they are, and their departures from rest at the end of
+    the record."""
+    for power, figures in corner_records(folder).items():
+        label = f"m{-power:g}dbm" if power < 0 else f"{power:g}dbm"
+        idd = figures["idd"]
+        net, settle = slowest(figures)
+        farthest = max(RECOVERY_NETS,
+                       key=lambda name: abs(figures[name]["end"] - figures[name]["rest"]))
+        print(f"supply_end_{label}_pct = {100 * (idd['end'] / idd['rest'] - 1):.6g}", file=out)
+        print(f"bias_end_{label}_mv = "
+              f"{1e3 * (figures[farthest]['end'] - figures[farthest]['rest']):.6g}", file=out)
+        for quantity, value in (("supply", idd["settle"]), ("bias", settle)):
+            if value is None:
+                print(f"{quantity}_recovered_{label}: not within its band by the end of the record",
+                      file=out)
+            else:
+                print(f"{quantity}_recovered_{label}_ns = {value * 1e9:.6g}", file=out)
+        print(f"bias_recovered_{label}: slowest net {net.upper()}, farthest at the end "
+              f"{farthest.upper()}", file=out)
 
 
 def post_p1db_bench(folder, out):
@@ -669,7 +788,7 @@ POSTS = {
     "p1db": post_p1db_bench,
     "p1db_curve": post_p1db,
     "overload": post_overload,
-    "overload_recovery": post_overload_recovery,
+    "overload_recovery": post_recovery,
     "ac_wide": post_ac_wide,
     "noise_wide": post_noise_wide,
     "sp_wide": post_sp_wide,

@@ -3,6 +3,7 @@
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 from pelvane.measure import MeasurementError
@@ -26,6 +27,27 @@ def commit():
     head = git("rev-parse", "--short", "HEAD") or "unknown"
     changed = git("status", "--porcelain", "--untracked-files=no", "--", ".", ":(exclude)doc")
     return head + (" with uncommitted changes" if changed else "")
+
+
+def simulate(benches, corners, out, config):
+    """Run benches of a sweep configuration, two simulations at a time; the command line,
+    the commit it ran at, its exit status and the minutes it took."""
+    command = ["signoff", "sim", config, *benches, "--corner", ",".join(corners), "-j", "2",
+               "--out", str(out)]
+    print("running " + " ".join(command), flush=True)
+    revision = commit()
+    start = time.monotonic()
+    result = subprocess.run(command, capture_output=True, text=True)
+    minutes = (time.monotonic() - start) / 60
+    print(result.stdout, result.stderr, flush=True)
+    return " ".join(command), revision, result.returncode, minutes
+
+
+def bench_folder(out, bench, corner):
+    folder = Path(out) / "spec" / bench / corner
+    if not folder.is_dir():
+        raise MeasurementError(f"{folder}: no run folder; the {bench} bench did not run at {corner}")
+    return folder
 
 
 def section_pattern(name):

@@ -10,7 +10,7 @@ from pelvane import measure, overload, post
 from pelvane.measure import MeasurementError
 
 F0 = post.F0
-TONE = overload.TONE
+TONE = post.RECOVERY_TONE
 REST = {"idd": 7e-3, "gp": 0.71, "gn": 0.71, "ib1": 1.335, "ib2": 1.19, "g1r": 0.71, "b2": 1.19}
 
 
@@ -20,7 +20,7 @@ def record_time():
     fine_start = TONE - 12 / F0
     coarse = np.arange(0, fine_start, 1e-9)
     fine = fine_start + np.arange(12 * 40) / (40 * F0)
-    after = TONE + np.arange(0, overload.AFTER + 0.5e-9, 1e-9)
+    after = TONE + np.arange(0, post.RECOVERY_AFTER + 0.5e-9, 1e-9)
     return np.concatenate((coarse, fine, after))
 
 
@@ -52,23 +52,23 @@ def test_settling_time_of_a_decay():
     print("an exponential return of 5 mV with 100 ns, judged at 1 mV")
     t = np.linspace(0, 2e-6, 2001)
     v = 1.2 + np.where(t >= 1e-6, 5e-3 * np.exp(-(t - 1e-6) / 100e-9), 5e-3)
-    settle = overload.settling_time(t, v, 1.2, 1e-3, 1e-6)
+    settle = post.settling_time(t, v, 1.2, 1e-3, 1e-6)
     assert settle == pytest.approx(100e-9 * math.log(5), abs=1e-12)
     print("the same return downwards")
-    settle = overload.settling_time(t, 2.4 - v, 1.2, 1e-3, 1e-6)
+    settle = post.settling_time(t, 2.4 - v, 1.2, 1e-3, 1e-6)
     assert settle == pytest.approx(100e-9 * math.log(5), abs=1e-12)
 
 
 def test_settling_time_edges():
     print("a quantity that never leaves its band, and one that never comes back")
     t = np.linspace(0, 2e-6, 2001)
-    assert overload.settling_time(t, np.full_like(t, 1.0), 1.0, 1e-3, 1e-6) == 0.0
+    assert post.settling_time(t, np.full_like(t, 1.0), 1.0, 1e-3, 1e-6) == 0.0
     slow = 1.0 + 5e-3 * np.exp(-t / 2e-6)
-    assert overload.settling_time(t, slow, 1.0, 1e-3, 1e-6) is None
+    assert post.settling_time(t, slow, 1.0, 1e-3, 1e-6) is None
     with pytest.raises(MeasurementError, match="fewer than two points"):
-        overload.settling_time(t, slow, 1.0, 1e-3, 3e-6)
+        post.settling_time(t, slow, 1.0, 1e-3, 3e-6)
     with pytest.raises(MeasurementError, match="band must be positive"):
-        overload.settling_time(t, slow, 1.0, 0.0, 1e-6)
+        post.settling_time(t, slow, 1.0, 0.0, 1e-6)
 
 
 def test_recovery_of_known_decays(tmp_path):
@@ -76,7 +76,7 @@ def test_recovery_of_known_decays(tmp_path):
     path = tmp_path / "recovery_0.txt"
     write_record(path, -10, {"idd": (0.05, 200e-9), "ib1": (5e-3, 100e-9),
                              "b2": (-3e-3, 150e-9)})
-    figures = overload.recovery(path)
+    figures = post.recovery(path)
     assert figures["power"] == pytest.approx(-10, abs=1e-3)
     assert figures["idd"]["rest"] == pytest.approx(7e-3)
     assert figures["idd"]["settle"] == pytest.approx(200e-9 * math.log(5), abs=1e-11)
@@ -84,7 +84,7 @@ def test_recovery_of_known_decays(tmp_path):
     assert figures["b2"]["settle"] == pytest.approx(150e-9 * math.log(3), abs=1e-11)
     assert figures["gp"]["settle"] == 0.0
     assert figures["ib1"]["tone"] == pytest.approx(1.340)
-    assert overload.slowest(figures) == ("b2", pytest.approx(150e-9 * math.log(3), abs=1e-11))
+    assert post.slowest(figures) == ("b2", pytest.approx(150e-9 * math.log(3), abs=1e-11))
 
 
 @pytest.mark.parametrize("order", ["gp slower", "g1r slower"])
@@ -94,7 +94,7 @@ def test_slowest_net_in_both_orders(tmp_path, order):
     decays = {"gp": slow, "g1r": fast} if order == "gp slower" else {"gp": fast, "g1r": slow}
     path = tmp_path / "recovery_0.txt"
     write_record(path, -10, decays)
-    net, settle = overload.slowest(overload.recovery(path))
+    net, settle = post.slowest(post.recovery(path))
     assert net == order.split()[0]
     assert settle == pytest.approx(300e-9 * math.log(2), abs=1e-11)
 
@@ -103,12 +103,12 @@ def test_a_net_that_stays_away_is_the_slowest(tmp_path):
     print("IB2 still 3 mV away at the end, beside a slow supply current")
     path = tmp_path / "recovery_0.txt"
     write_record(path, 0, {"ib2": (5e-3, 2e-6), "idd": (0.05, 300e-9), "gn": (4e-3, 400e-9)})
-    figures = overload.recovery(path)
-    assert overload.slowest(figures) == ("ib2", None)
+    figures = post.recovery(path)
+    assert post.slowest(figures) == ("ib2", None)
     out = io.StringIO()
     (path.parent / "recovery_1.txt").write_text(path.read_text())
     write_record(path, -10, {"idd": (0.05, 300e-9)})
-    overload.post_recovery(tmp_path, out)
+    post.post_recovery(tmp_path, out)
     found = post.figures(out.getvalue())
     assert found["supply_recovered_0dbm_ns"] == pytest.approx(300 * math.log(5), abs=1e-2)
     assert "bias_recovered_0dbm_ns" not in found
@@ -122,17 +122,17 @@ def test_recovery_faults(tmp_path):
     path = tmp_path / "recovery_0.txt"
     write_record(path, -10, {}, tone_goes_on=True)
     with pytest.raises(MeasurementError, match="tone goes on"):
-        overload.recovery(path)
+        post.recovery(path)
     write_record(path, -10, {})
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines[:-600]) + "\n")
     with pytest.raises(MeasurementError, match="not a tone of 1000 ns"):
-        overload.recovery(path)
+        post.recovery(path)
     write_record(path, -10, {})
     text = path.read_text()
     path.write_text(text.replace(" g1r ", " g1x ", 1))
     with pytest.raises(MeasurementError, match="no vector 'g1r'"):
-        overload.recovery(path)
+        post.recovery(path)
 
 
 def test_corner_needs_both_powers(tmp_path):
@@ -140,7 +140,7 @@ def test_corner_needs_both_powers(tmp_path):
     write_record(tmp_path / "recovery_0.txt", -10, {})
     write_record(tmp_path / "recovery_1.txt", -10, {})
     with pytest.raises(MeasurementError, match="2 recovery records of a -10 dBm tone"):
-        overload.corner_records(tmp_path)
+        post.corner_records(tmp_path)
 
 
 def test_sweep_records_a_failed_corner_and_a_slow_net(tmp_path, monkeypatch):

@@ -301,8 +301,9 @@ measurement, the netlist lookup on extracted-style netlists (renumbered, reverse
 devices), the device fit against a linear device with a negative gm, the Cn MIMs taken out
 of an extracted-style core by their nets, the two-tone DFT and the IIP3 of a cubic stage
 against its closed form, the drift of gain and bias nets over a long tone, the terminal
-voltages of nfets and pfets in either listing with a forward junction left out, and the
-replay of square-law tails and followers against their closed form. The sweep code
+voltages of nfets and pfets in either listing with a forward junction left out, the
+replay of square-law tails and followers against their closed form, and the imports of the
+modules in `pelvane/`, which must hold no circle, even through an import inside a function. The sweep code
 is tested on the wide-band figures (spot values, band edges and the gain's peak between grid
 points), on the coil variants and their run folders, and on each sweep target with made-up
 runs in which a corner or a variant fails, and the recovery after a tone on exponential returns
