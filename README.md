@@ -88,7 +88,7 @@ scikit-rf, matplotlib, pytest), draw the core and do the rest.
 
 | command | what it does |
 |---|---|
-| `make` | draws the core, then runs the ac, noise, sp and tran benches on the whole amplifier at tt_027C_1v80 and prints gain, NF, S11, S12, K and power |
+| `make` | draws the core, then runs the ac, noise, sp and tran benches on the whole amplifier at tt_027C_1v80 and prints gain, NF, S11, S12, K and power, each with the netlist that its run simulated (core extracted, or schematic), read from the run folder's cells |
 | `make test` | draws the core, runs the pytest tests, then `signoff run` on every configuration in `signoff/` |
 
 Further targets:
@@ -303,7 +303,9 @@ of an extracted-style core by their nets, the two-tone DFT and the IIP3 of a cub
 against its closed form, the drift of gain and bias nets over a long tone, the terminal
 voltages of nfets and pfets in either listing with a forward junction left out, the
 replay of square-law tails and followers against their closed form, and the imports of the
-modules in `pelvane/`, which must hold no circle, even through an import inside a function. The sweep code
+modules in `pelvane/`, which must hold no circle, even through an import inside a function,
+and the netlist column of the `make` summary for an extracted core, a schematic run and a run
+folder without its cells, which must fail. The sweep code
 is tested on the wide-band figures (spot values, band edges and the gain's peak between grid
 points), on the coil variants and their run folders, and on each sweep target with made-up
 runs in which a corner or a variant fails, and the recovery after a tone on exponential returns
