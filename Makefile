@@ -90,7 +90,8 @@ sweep-model: deps layout
 sweep-linearity: deps layout
 	$(PYTHON) -m pelvane.linearity transistors --curve doc/p1db_transistors.csv --plot doc/p1db.png
 
-# P1dB with 1 us at each power, and the bias nets, at tt and the compression corner: section p1db_long
+# P1dB with each of six powers held 600 ns, and the bias nets, at tt and the compression corner,
+# within 30 minutes: section p1db_long
 sweep-p1db-long: deps layout
 	$(PYTHON) -m pelvane.linearity long
 

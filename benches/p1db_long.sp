@@ -1,4 +1,4 @@
-Pelvane compression over a microsecond, with the bias nets
+Pelvane compression under a held tone, with the bias nets
 .include cells/pelvane.spice
 .param pin_dbm=-40
 .param vpeak={sqrt(8*100*1e-3*pow(10, pin_dbm/10))}
@@ -27,12 +27,14 @@ set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(sp) v(sn) i(VDD) v(xdut.ib1) v(xdut.ib2) v(xdut.xcore.g1r) v(xdut.xcore.b2)
 
-* step the available power as the p1db bench does, 1 us at each
+* Hold each power 600 ns, from the small signal through the compression point to -10 dBm,
+* where the bias nets move most. Powers and hold are cut so that both corners, one ngspice
+* thread each, run at once within 30 minutes.
 let index = 0
-foreach pin -40 -26 -24 -22 -20 -18 -16 -14 -12 -10
+foreach pin -40 -24 -22 -20 -18 -10
   alterparam pin_dbm = $pin
   reset
-  tran 2p 1u 0 5p
+  tran 2p 600n 0 5p
   let vout = v(outp) - v(outn)
   let vsrc = v(sp) - v(sn)
   let idd = -i(VDD)

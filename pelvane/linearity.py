@@ -18,8 +18,11 @@ LONG_CORNERS = ("tt_027C_1v80", "ss_n40C_1v71")
 # differential resistance of the mixer-input model, 2 kohm a side
 LOAD = 4000.0
 
-# the bias holds where every bias net ends the microsecond this close to rest
+# the bias holds where every bias net ends the tone this close to rest
 HOLD_BIAS_MV = 1.0
+
+# the tones of a corner are held alike, within this share
+HOLD_SPREAD = 1e-3
 
 
 # compression curve
@@ -159,8 +162,13 @@ def long_corner(folder):
     files = sorted(Path(folder).glob("long_*.txt"))
     if len(files) < 3:
         raise MeasurementError(f"{folder}: {len(files)} long-tone files, expected at least 3")
-    return sorted((post.long_tone(Path(folder), path.name) for path in files),
-                  key=lambda tone: tone["pin"])
+    tones = sorted((post.long_tone(Path(folder), path.name) for path in files),
+                   key=lambda tone: tone["pin"])
+    holds = [tone["hold"] for tone in tones]
+    if max(holds) - min(holds) > HOLD_SPREAD * max(holds):
+        raise MeasurementError(f"{folder}: tones held for {min(holds) * 1e9:.1f} to "
+                               f"{max(holds) * 1e9:.1f} ns, not all alike")
+    return tones
 
 
 def bias_verdict(tones):
@@ -229,25 +237,18 @@ def corner_sentences(corner, verdict):
     return text
 
 
+def powers_text(powers):
+    values = [f"{power:.0f}" for power in powers]
+    return ", ".join(values[:-1]) + f" and {values[-1]} dBm"
+
+
 def long_sweep(out):
-    """P1dB with each power held 1 us at the typical and compression corners; the record's text."""
+    """P1dB with each power held at the typical and compression corners; the record's text."""
     command, revision, status, minutes = simulate(["p1db_long"], list(LONG_CORNERS), out, CONFIG)
-    lines = ["## Compression over a microsecond", "",
-             f"Made by `make sweep-p1db-long` with `{command}` at commit {revision}, in "
-             f"{minutes:.1f} minutes. {NETLISTS}", "",
-             "Each input power is held for 1 us from the operating point at rest. The first "
-             "cycles are the 10 that end at 10 ns, where the p1db bench measures, and the last "
-             "cycles are the 10 that end at 1 us. Gain, supply current and the mean of each bias "
-             "net are taken over both. IB1 and IB2 are the bias block's outputs to the core, G1R "
-             "is the stage-1 gate bias behind Rb, and B2 is the stage-2 tail gate. The tables "
-             "give each bias net's departure from rest over the first and over the last cycles.",
-             "",
-             f"The bias is taken to hold where every bias net ends the microsecond within "
-             f"{HOLD_BIAS_MV:g} mV of rest at every power.", ""]
     summary = ["| corner | input P1dB, first cycles | input P1dB, last cycles | largest gain "
                "change up to P1dB | farthest bias net from rest, last cycles | bias |",
                "|---|---|---|---|---|---|"]
-    sentences, details, failures = [], [], []
+    sentences, details, failures, held = [], [], [], {}
     for corner in LONG_CORNERS:
         try:
             tones = long_corner(bench_folder(out, "p1db_long", corner))
@@ -256,6 +257,7 @@ def long_sweep(out):
             failures.append(f"At {corner} the long sweep gave no figures: {error}.")
             summary.append(f"| {corner} | failed | failed | | | |")
             continue
+        held[corner] = (tones[0]["hold"], [tone["pin"] for tone in tones])
         net, pin, departure = verdict["departure_last"]
         summary.append(f"| {corner} | {verdict['first']:.2f} dBm | {verdict['last']:.2f} dBm | "
                        f"{verdict['gain_change']:.3f} dB | {net.upper()}, {departure:+.2f} mV at "
@@ -266,6 +268,28 @@ def long_sweep(out):
         details += ["", f"### {corner}", ""] + long_table(tones)
     if status != 0:
         failures.append(f"The simulation command exited with status {status}.")
+
+    # what ran, from the records
+    if held:
+        hold, powers = next(iter(held.values()))
+        ran = (f"Each input power ({powers_text(powers)}) is held for {hold * 1e9:.0f} ns from "
+               f"the operating point at rest, at {' and '.join(held)}. Each corner runs as one "
+               "ngspice process of one thread, and the two corners run at once.")
+        end = f"{hold * 1e9:.0f} ns"
+    else:
+        ran = "No corner left records of its tones."
+        end = "the end of the hold"
+    lines = ["## Compression under a held tone", "",
+             f"Made by `make sweep-p1db-long` with `{command}` at commit {revision}, in "
+             f"{minutes:.1f} minutes. {NETLISTS}", "",
+             f"{ran} The first cycles are the 10 that end at 10 ns, where the p1db bench "
+             f"measures, and the last cycles are the 10 that end at {end}. Gain, supply current "
+             "and the mean of each bias net are taken over both. IB1 and IB2 are the bias "
+             "block's outputs to the core, G1R is the stage-1 gate bias behind Rb, and B2 is the "
+             "stage-2 tail gate. The tables give each bias net's departure from rest over the "
+             "first and over the last cycles.", "",
+             f"The bias is taken to hold where every bias net ends the tone within "
+             f"{HOLD_BIAS_MV:g} mV of rest at every power.", ""]
     lines += summary + [""]
     for sentence in sentences:
         lines += [sentence, ""]
@@ -281,7 +305,7 @@ def main(argv=None):
     sweep.add_argument("--curve", default="doc/p1db_transistors.csv")
     sweep.add_argument("--plot", default="doc/p1db.png")
     sweep.add_argument("--out", default="build/linearity")
-    sweep = commands.add_parser("long", help="P1dB with 1 us at each power, and the bias nets")
+    sweep = commands.add_parser("long", help="P1dB with each power held, and the bias nets")
     sweep.add_argument("--out", default="build/p1db_long")
     sweep = commands.add_parser("plot", help="redraw the plot from a kept curve")
     sweep.add_argument("curve")

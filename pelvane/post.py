@@ -452,10 +452,10 @@ def post_iip3(folder, out):
 
 
 def long_tone(folder, name):
-    """Figures of one long tone: its available power, the supply current and bias nets at rest
-    (the operating point that the transient starts from), over the first and the last whole
-    cycles the gain, the supply current and the mean of each bias net, and the mean of each
-    over the cycles that end 200 ns before the last."""
+    """Figures of one long tone: its available power and how long it is held, the supply
+    current and bias nets at rest (the operating point that the transient starts from), over
+    the first and the last whole cycles the gain, the supply current and the mean of each bias
+    net, and the mean of each over the cycles that end 200 ns before the last."""
     data = measure.read_wrdata(folder / name)
     for vector in ("time", "vout", "vsrc", "idd") + BIAS_NETS:
         if vector not in data:
@@ -468,7 +468,8 @@ def long_tone(folder, name):
             f"not a long tone from rest")
     first = t <= FIRST_END * (1 + 1e-9)
     figures = {"pin": float(measure.available_power_dbm(
-        abs(measure.fundamental(t[first], np.real(data["vsrc"])[first], F0, LONG_CYCLES))))}
+        abs(measure.fundamental(t[first], np.real(data["vsrc"])[first], F0, LONG_CYCLES)))),
+        "hold": float(t[-1])}
     for vector in ("idd",) + BIAS_NETS:
         figures[f"{vector}_rest"] = float(np.real(data[vector][0]))
 

@@ -115,3 +115,15 @@ def test_long_sweep_records_a_drift(tmp_path, monkeypatch):
     assert f"At {held} the bias holds" in text
     assert f"At {drifted} the bias drifts: IB1 ends +3.00 mV from rest" in text
     assert "B2 lies -2.00 mV from rest" in text
+
+
+def test_tones_held_unalike_fail(tmp_path):
+    print("one tone of a corner stopped short of the others")
+    for index, p_dbm in enumerate((-40.0, -20.0, -12.0)):
+        long_record(tmp_path / f"long_{index}.txt", p_dbm, stop=300e-9 if index else 260e-9)
+    with pytest.raises(MeasurementError, match="held for 260.0 to 300.0 ns"):
+        linearity.long_corner(tmp_path)
+    long_record(tmp_path / "long_0.txt", -40.0, stop=300e-9)
+    tones = linearity.long_corner(tmp_path)
+    assert [tone["pin"] for tone in tones] == pytest.approx([-40.0, -20.0, -12.0], abs=0.01)
+    assert tones[0]["hold"] == pytest.approx(300e-9)

@@ -105,7 +105,7 @@ Further targets:
 | `make sweep-neutralization` | gain, S12, K and NF with the Cn MIMs taken out of the extracted core, against Cn in place, at tt_027C_1v80 and both slow corners |
 | `make sweep-package` | K and abs(delta) in both modes, S11, gain and NF with each bond wire of VDD, VSS and VSS1 at 0 to 2 nH and the other two at 1 nH, at tt_027C_1v80 and ff_n40C_1v89, misses of the rows marked (section package) |
 | `make sweep-linearity` | input P1dB and IIP3 on the transistors at tt_027C_1v80, with the compression curve in `doc/p1db_transistors.csv` and `doc/p1db.png` (section linearity_transistors of `doc/sweeps.md`) |
-| `make sweep-p1db-long` | P1dB with each power held for 1 us at tt_027C_1v80 and ss_n40C_1v71, with the gain and supply current of the last cycles against the first and the bias nets against rest (section p1db_long) |
+| `make sweep-p1db-long` | P1dB with each of six powers (-40, -24, -22, -20, -18 and -10 dBm) held for 600 ns at tt_027C_1v80 and ss_n40C_1v71, with the gain and supply current of the last cycles against the first and the bias nets against rest (section p1db_long) |
 | `make sweep-overload` | a tone of -10 dBm and one of 0 dBm held for 1 us at tt_027C_1v80 and ff_n40C_1v89, then the time that the supply current and the bias nets take to come back to rest (section overload_recovery) |
 | `make sweep-model` | the model bench at every corner with the model's IIP3, the model with Cn1, Cn2 or the extracted wiring left out, and the model bench under the fault ib1_mirror_width_slip on a temporary copy of the tree (sections model_terms, linearity_model and model_fault) |
 | `make model` | compiles `model/pelvane.va` with OpenVAF into `build/model/pelvane.osdi` |
@@ -189,7 +189,7 @@ the amplifier from a 100-ohm differential source. The post-processing is `pelvan
 | overload | a -10 dBm and a 0 dBm tone, 100 ns each | overload_v and overload_0dbm_v, the largest terminal voltage of any transistor, and the device and terminals that set it |
 | iip3 | tones of equal power at 2.44 and 2.45 GHz, -40 and -34 dBm each | iip3_dbm, the slopes of the fundamental and the products, gain |
 | p1db_curve | tone stepped from -40 to -6 dBm in 1 dB steps (`sweeps/linearity.toml`) | ip1db_dbm, and the curve for the sweep |
-| p1db_long | tone held 1 us at each of ten powers (`sweeps/linearity.toml`) | P1dB of the first and last cycles, changes of gain and supply current between them, departures of the bias nets from rest |
+| p1db_long | tone held 600 ns at each of six powers from -40 to -10 dBm (`sweeps/linearity.toml`) | P1dB of the first and last cycles, changes of gain and supply current between them, departures of the bias nets from rest |
 | overload_recovery | a -10 dBm and a 0 dBm tone, each held 1 us and followed by 1 us without it (`sweeps/overload.toml`) | time after the tone for the supply current to stay within 1% of rest and the slowest bias net within 1 mV |
 | startup | VDD ramp from 0 V in 10 us from all-zero nodes | idd_ma |
 | pd | PD raised on a running amplifier | idd_pd_ua |
