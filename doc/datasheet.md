@@ -157,13 +157,13 @@ and 2.45 GHz give an input IP3 of -8.36 dBm at tt_027C_1v80, 9.6 dB above the in
 with the third-order products rising 3.02 dB a dB between -40 and -34 dBm a tone (section
 Linearity on the transistors of the sweep record).
 
-The bias holds under a large tone. With each power held for 1 us at tt_027C_1v80 and
-ss_n40C_1v71, the tail gate B2 lies up to 15 mV below rest over the first 10 ns, and every
-bias net ends the microsecond within 0.7 mV of rest. The P1dB of the last
-cycles is 0.14 to 0.19 dB above that of the first 10 ns, where the p1db bench measures, so
-the row's figure errs on the safe side (section Compression over a microsecond of the sweep
-record). That record is from commit 8bb32a3, before the package, the ESD diodes and the
-headroom repairs, and has not been repeated on the present circuit.
+With each of six powers from -40 to -10 dBm held for 600 ns at tt_027C_1v80 and
+ss_n40C_1v71, the tail gate B2 lies up to 8.9 mV below rest over the first 10 ns. By the end of the tone every bias net is within 0.8 mV of rest at
+tt_027C_1v80. At ss_n40C_1v71 every bias net is within 0.07 mV of rest up to -18 dBm, but at
+-10 dBm IB2 and B2 end 1.22 and 1.18 mV below rest, beyond the 1 mV to which the record holds
+the bias. The P1dB of the last cycles is 0.16 to 0.23 dB above that of the first 10 ns, where
+the p1db bench measures, so the row's figure errs on the safe side. These figures are from the
+extracted core at commit 1bfdb94 (section Compression under a held tone of the sweep record).
 
 ## Power-down and start-up
 
