@@ -33,6 +33,20 @@ save @m.xbias.xmn1.msky130_fd_pr__nfet_01v8[gm]
 save @m.xbias.xmsi.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmsw.msky130_fd_pr__pfet_01v8[id]
 save v(VDD) v(IB1) @m.xbias.xmo1a.msky130_fd_pr__pfet_01v8[vdsat] @m.xbias.xmo1b.msky130_fd_pr__pfet_01v8[vdsat]
 
+* Vds and Vdsat of the beta multiplier's devices, by model
+set core_nfet = ( xmn1 xmn2a xmn2b xmn2c xmn2d )
+set core_lvt = ( xmc1 xmc2 )
+set core_pfet = ( xmp1 xmp2 )
+foreach device $core_nfet
+  save @m.xbias.{$device}.msky130_fd_pr__nfet_01v8[vds] @m.xbias.{$device}.msky130_fd_pr__nfet_01v8[vdsat]
+end
+foreach device $core_lvt
+  save @m.xbias.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xbias.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+end
+foreach device $core_pfet
+  save @m.xbias.{$device}.msky130_fd_pr__pfet_01v8[vds] @m.xbias.{$device}.msky130_fd_pr__pfet_01v8[vdsat]
+end
+
 * ramp from the zero state with PD low
 echo "ramp, PD low"
 tran 10n 20u uic
@@ -45,6 +59,37 @@ let vsd = v(VDD)[last] - ib1_drain_v
 let vdsat_a = @m.xbias.xmo1a.msky130_fd_pr__pfet_01v8[vdsat]
 let vdsat_b = @m.xbias.xmo1b.msky130_fd_pr__pfet_01v8[vdsat]
 let ib1_mirror_margin_mv = (vsd - max(vdsat_a[last], vdsat_b[last]))*1e3
+
+* least |Vds| - |Vdsat| of the beta multiplier, and the device that sets it
+let bias_core_margin_mv = 1e6
+set bias_core_device = none
+foreach device $core_nfet
+  let vds = @m.xbias.{$device}.msky130_fd_pr__nfet_01v8[vds]
+  let vdsat = @m.xbias.{$device}.msky130_fd_pr__nfet_01v8[vdsat]
+  let margin = (abs(vds[last]) - abs(vdsat[last]))*1e3
+  if margin < bias_core_margin_mv
+    let bias_core_margin_mv = margin
+    set bias_core_device = $device
+  end
+end
+foreach device $core_lvt
+  let vds = @m.xbias.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds]
+  let vdsat = @m.xbias.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let margin = (abs(vds[last]) - abs(vdsat[last]))*1e3
+  if margin < bias_core_margin_mv
+    let bias_core_margin_mv = margin
+    set bias_core_device = $device
+  end
+end
+foreach device $core_pfet
+  let vds = @m.xbias.{$device}.msky130_fd_pr__pfet_01v8[vds]
+  let vdsat = @m.xbias.{$device}.msky130_fd_pr__pfet_01v8[vdsat]
+  let margin = (abs(vds[last]) - abs(vdsat[last]))*1e3
+  if margin < bias_core_margin_mv
+    let bias_core_margin_mv = margin
+    set bias_core_device = $device
+  end
+end
 
 let ib1 = i(Vm1)
 let ib2 = i(Vm2)
@@ -86,6 +131,8 @@ echo "idd_own_ua = $&idd_own_ua"
 echo "ib1_ripple_ua = $&ib1_ripple_ua"
 echo "ib1_drain_v = $&ib1_drain_v"
 echo "ib1_mirror_margin_mv = $&ib1_mirror_margin_mv"
+echo "bias_core_margin_mv = $&bias_core_margin_mv"
+echo "bias core margin set by $bias_core_device"
 echo "istart_ua = $&istart_ua"
 echo "rbm_kohm = $&rbm_kohm"
 echo "gm_rbm = $&gm_rbm"

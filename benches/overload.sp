@@ -37,7 +37,7 @@ set nodes = ( $nodes v(xdut.xcore.t2p) v(xdut.xcore.t2n) v(xdut.xcore.t2r) )
 set nodes = ( $nodes v(xdut.xbuffer.vddf) v(xdut.xbuffer.b3) )
 set nodes = ( $nodes v(xdut.xbias.nbias) v(xdut.xbias.pbias) v(xdut.xbias.drain1) )
 set nodes = ( $nodes v(xdut.xbias.drain2) v(xdut.xbias.rtop) v(xdut.xbias.start) )
-set nodes = ( $nodes v(xdut.xbias.pullup) v(xdut.xbias.pdb) )
+set nodes = ( $nodes v(xdut.xbias.pullup) v(xdut.xbias.pdb) v(xdut.xbias.ncas) )
 save v(sp) v(sn) $nodes
 
 * hold each tone 100 ns from rest

@@ -11,7 +11,7 @@ VPADP PADP 0 dc 0 ac 1
 VPADN PADN 0 dc 0 ac 1
 VGP GP 0 dc 0 ac 1
 VGN GN 0 dc 0 ac 1
-Xmatch PADP PADN GP GN VDD 0 0 pelvane_match
+Xmatch PADP PADN GP GN 0 VDD 0 0 pelvane_match
 
 .control
 set num_threads=1

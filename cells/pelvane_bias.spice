@@ -7,13 +7,16 @@ XMN2A drain2 nbias rtop VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1
 XMN2B drain2 nbias rtop VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN2C drain2 nbias rtop VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN2D drain2 nbias rtop VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRBM rtop VSS VSS sky130_fd_pr__res_high_po w=1.41 l=9.0 $ Rbm, 2.35 kohm at tt, sets 25 uA
+XRBM rtop VSS VSS sky130_fd_pr__res_high_po w=1.41 l=9.3 $ Rbm, 2.42 kohm at tt, sets 26 uA
 
-* Hold both drains near 0.23 V with self-biased cascodes. Without them the drain of MN2
-* follows VDD, and at L = 0.15 um its DIBL moves the current 9% per 100 mV of supply.
-XMC1 nbias nbias drain1 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ low Vgs, leaves MN1 saturated
-XMC2 pbias nbias drain2 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches XMC1
-XMP1 nbias pbias VDD VDD sky130_fd_pr__pfet_01v8 w=128 l=0.8 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9 $ 0.2 uA/um, so that the IB1 output keeps 150 mV over Vdsat at ss cold
+* Hold both drains at 0.24 to 0.29 V with cascodes. Without them the drain of MN2 follows
+* VDD, and at L = 0.15 um its DIBL moves the current 9% per 100 mV of supply. Rc lifts the
+* cascode gates above nbias. With the cascodes' gates on nbias, the drains sat at 0.15 to
+* 0.16 V and MN2 only 15 to 63 mV over Vdsat.
+XRC ncas nbias VSS sky130_fd_pr__res_high_po w=1.41 l=22.5 $ 5.5 kohm, 0.11 to 0.17 V; drops I times 2.3 Rbm, so it tracks Vdsat
+XMC1 nbias ncas drain1 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ low Vgs; less Rc's drop, still 300 mV over Vdsat
+XMC2 pbias ncas drain2 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches XMC1
+XMP1 ncas pbias VDD VDD sky130_fd_pr__pfet_01v8 w=128 l=0.8 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9 $ 0.2 uA/um, so that the IB1 output keeps 150 mV over Vdsat at ss cold
 XMP2 pbias pbias VDD VDD sky130_fd_pr__pfet_01v8 w=128 l=0.8 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9
 XCC pbias VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, holds pbias to VDD through supply steps
 Cbp_cc VDD VSS 15f $ bottom plate of XCC
@@ -39,9 +42,14 @@ XMPU pbias pdb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 XMND nbias PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMSD start PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* output holds under PD
 * The stage-1 replica drain is a high-impedance node, so leakage of the off mirror would
-* lift it and turn M1 on through the follower. Hold it at VSS under PD.
+* lift it and turn M1 on through the follower. IB2 and IB3 are left to diodes in
+* subthreshold, which held the tails' and sinks' gates 0.16 to 0.41 V up 100 us after PD.
+* Hold all three at VSS.
 XMIB1 IB1 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMIB2 IB2 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMIB3 IB3 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * wire load estimates
 Cw_pd PD VSS 5f
@@ -50,6 +58,7 @@ Cw_ib2 IB2 VSS 10f
 Cw_ib3 IB3 VSS 10f
 Cw_vdd VDD VSS 20f
 Cw_nbias nbias VSS 5f
+Cw_ncas ncas VSS 3f
 Cw_pbias pbias VSS 15f
 Cw_rtop rtop VSS 3f
 Cw_drain1 drain1 VSS 2f

@@ -1,5 +1,5 @@
 * Pelvane input match
-.subckt pelvane_match PADP PADN GP GN VDD VSS VSS1
+.subckt pelvane_match PADP PADN GP GN PD VDD VSS VSS1
 
 * pads
 Cpada PADP VSS 32f $ 60 by 60 um met5 pad over substrate
@@ -45,7 +45,14 @@ XCg VSS1 VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, bottom plate on VSS
 Rga GXP GP 3 $ estimate, 44 fingers of 4 um contacted at both ends, poly 48 ohm/sq
 Rgb GXN GN 3
 
+* gate hold under PD
+* The DC blocks leave each gate on 5 pF that only the follower load M1s discharges, through
+* Rb and in subthreshold, so M1 drew 2.5 uA 100 us after PD rose. Hold both gates at VSS.
+XMGa GP PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.3 fF on the gate; clears 5 pF in 0.1 us
+XMGb GN PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * wire estimates
 Cw_gxp GXP VSS 5f
 Cw_gxn GXN VSS 5f
+Cw_pd PD VSS 5f
 .ends pelvane_match
