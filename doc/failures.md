@@ -445,3 +445,59 @@ at ff_n40C_1v89 (the other two corners were not run). The diodes add only about 
 in the kit's model, so a larger diode within the pad budget would barely move the level. That
 was not run. The stated level is 1 kV, and the run at ff_085C_1v71 with 2 kV and a 2 ns edge did
 not finish within 30 minutes.
+
+## Beta multiplier without headroom
+
+The cascodes of the beta multiplier had their gates on nbias, so each drain sat one cascode
+Vgs below MN1's gate, at 0.15 to 0.16 V, and MN2's source is Rbm's 0.05 to 0.07 V above VSS.
+The bias bench gave MN2 only 15 to 63 mV of Vds - Vdsat, and 15 mV at ff_085C_1v71 with a
+gm/gds of 3.5. Rc, a res_high_po of 5.5 kohm, now carries MN1's branch current from XMP1 to
+the cascode XMC1, and both cascode gates sit on its top, which lifts both drains by 0.11 to
+0.17 V. The least Vds - Vdsat of the beta multiplier is 144 mV (MN2 at ff_085C_1v71) and
+MN1 keeps at least 181 mV. A first try put Rc between the cascode diode and the gates of
+MN1 and MN2, where it carries no current and moved nothing.
+
+With MN2 out of the triode edge, the loop's current rose 3.3% at tt_027C_1v80 and 6.2% at
+ff_085C_1v71, and Rbm went from 9.0 to 9.3 um to bring IB1 back to 53.07 uA at tt_027C_1v80
+(53.19 uA before). The spread over the corners is slightly wider than before, because MN2 in
+triode had cut the current most at the hot corners. The figures below are from the bias bench
+of commit e2644d9 on the schematic of the bias block, the columns before on the circuit of
+commit bce84c9.
+
+| corner | IB1 before | IB1 after | MN2's margin before | least margin after |
+|---|---|---|---|---|
+| tt_027C_1v80 | 53.19 uA | 53.07 uA | 39 mV | 151 mV |
+| ss_085C_1v71 | 50.19 uA | 50.26 uA | 24 mV | 149 mV |
+| ss_n40C_1v71 | 38.54 uA | 37.84 uA | 63 mV | 154 mV |
+| ff_n40C_1v89 | 55.23 uA | 55.05 uA | 51 mV | 145 mV |
+| ff_085C_1v71 | 70.30 uA | 72.07 uA | 15 mV | 144 mV |
+
+None of these attempts at the old spread worked. They were run on the bias bench's circuit
+at each corner and not committed, and each ratio is to the same circuit at tt_027C_1v80:
+
+| attempt | IB1 at ss_n40C_1v71 over typical | IB1 at ff_085C_1v71 over typical |
+|---|---|---|
+| before the repair | 0.725 | 1.322 |
+| Rc of 22.5 um, K = 4 (built) | 0.713 | 1.358 |
+| Rc of 18 um (MN2 122 mV over Vdsat) | 0.714 | 1.355 |
+| K = 3 | 0.709 | 1.363 |
+| K = 6 | 0.716 | 1.354 |
+| K = 8 | 0.717 | 1.349 |
+
+The current density of the loop's unit sets how the current moves with the corners, and K
+barely changes it. Rbm at 1.41 um already varies less over the corners than R1 at 5.73 um, so a
+narrower Rbm would narrow the spread only by breaking the tracking of gm1 R1. That was not
+tried.
+
+## Supply current after PD held up by M1's gates
+
+At ff_085C_1v71 the supply current was 2.59 uA 100 us after PD rose and 0.44 uA at 1 ms,
+and 2.49 uA of the first figure came back through VSS1, so M1 drew it. Under PD the bias
+block holds IB1 at VSS, which turns the follower M1f off. M1's gates, each on its 5 pF DC
+block, then discharge only through Rb into the follower load M1s, a diode in subthreshold
+whose current falls tenfold for each 100 mV or so, so they stood at 0.23 to 0.49 V 100 us
+after PD and at 0.14 to 0.42 V after 1 ms. IB2 and IB3 decay the same way through the
+diodes M2r and M4r. An nfet of 0.42/0.15 um in pelvane_match now holds each gate at VSS
+under PD, and two more in the bias block hold IB2 and IB3, as XMIB1 holds IB1. The current
+100 us after PD is then 0.0006 to 0.056 uA, the same as at 1 ms (pd bench at commit e2644d9,
+extracted core).
