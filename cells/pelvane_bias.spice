@@ -24,10 +24,10 @@ Cbp_cc VDD VSS 15f $ bottom plate of XCC
 * output mirrors, two units each; IB1 is 6% up for M1's current
 XMO1A IB1 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=136 l=0.8 nf=8 ad=19.72 as=24.65 pd=138.32 ps=172.9
 XMO1B IB1 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=136 l=0.8 nf=8 ad=19.72 as=24.65 pd=138.32 ps=172.9
-XMO2A IB2 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=0.8 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9 $ 38 uA, 0.75 of a unit pair: tails at 1.14 mA leave the sinks' current within the power row
-XMO2B IB2 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=0.8 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
-XMO3A IB3 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=272 l=0.8 nf=8 ad=39.44 as=49.3 pd=274.32 ps=342.9 $ 106 uA, sinks at 1.3 times the load's peak current at -22 dBm, ss cold
-XMO3B IB3 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=272 l=0.8 nf=8 ad=39.44 as=49.3 pd=274.32 ps=342.9
+XMO2A IB2 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=104 l=0.8 nf=8 ad=15.08 as=18.85 pd=106.32 ps=132.90 $ 43 uA: tails at 1.23 mA give stage 2 the linear range for the input P1dB row on the schematic core at ss cold
+XMO2B IB2 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=104 l=0.8 nf=8 ad=15.08 as=18.85 pd=106.32 ps=132.90
+XMO3A IB3 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=250 l=0.8 nf=8 ad=36.25 as=45.31 pd=252.32 ps=315.40 $ 98 uA, sinks at 1.37 times the load's peak current at -22 dBm, ss cold
+XMO3B IB3 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=250 l=0.8 nf=8 ad=36.25 as=45.31 pd=252.32 ps=315.40
 
 * start-up
 XMSU pullup PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ opens the pull-up under PD

@@ -746,7 +746,7 @@ set s2(tail_nf) 30
 set s2(mirror_w) 4
 set s2(mirror_l) 0.5
 set s2(rdeg_w) 5.73
-set s2(rdeg_l) 1.6
+set s2(rdeg_l) 2.3
 set s2(rts_w) 5.73
 set s2(rts_l) 1.72
 set s2(rtr_w) 1.41
