@@ -391,7 +391,9 @@ ac` at ss_085C_1v71 and tran at tt_027C_1v80 on the extracted core:
 | Rdeg 127 ohm in place of 162 (drawn strip 1.25 um) | 4.07 dB | -7.99 dB | 13.74 mW | 0.37 dB short; stage 2 gains 0.2 dB, which the sinks do not carry |
 
 None reaches the aim alone. Added, the three gains come to 0.44 dB, which would still leave
-3.78 dB, and the first breaks the power row; they were not built.
+3.78 dB, and the first breaks the power row; they were not built. These runs were made on the
+circuit of commit 8f003ef, which had the package and the sinks but not yet the ESD diodes, and
+were not repeated on a later circuit.
 
 With the ESD diodes in place of the 150 fF estimate (141 fF a side at ss_085C_1v71 with the
 pad and the DC block's bottom plate), Lg retuned to 10.2 nH and Rq at 298 ohm, the NF at
@@ -511,3 +513,63 @@ diodes M2r and M4r. An nfet of 0.42/0.15 um in pelvane_match now holds each gate
 under PD, and two more in the bias block hold IB2 and IB3, as XMIB1 holds IB1. The current
 100 us after PD is then 0.0006 to 0.056 uA, the same as at 1 ms (pd bench at commit e2644d9,
 extracted core).
+
+## M1's gate under HBM without a gate clamp
+
+With the rail clamp stated as 2.0 V from the first picosecond (the esd bench's ideal clamp), the
+2 pF DC block and the diodes of 104.5 um each way, a positive zap into RFINP with 2 nH in every
+bond wire took M1's gate 3.67 V above its source at ss_n40C_1v71 (3.46 V at tt_027C_1v80). The
+pad sits a diode drop of about 1.2 V at 0.65 A above VDD, VDD sits 2.0 V above VSS, and VSS
+bounces 0.9 V above M1's sources on VSS1. The earlier RC-triggered nfet clamp of the bench
+peaked at 1.77 V alone and 1.85 V in place, only briefly, and so hid the case: with it, 2 nH
+gave 3.68 V with the 5 pF DC block. With the ideal clamp at 1.6 V the gate still reached 3.61 V.
+The anti-parallel diodes between VSS and VSS1 took the negative zap from 3.47 to 2.31 V but the
+positive one only from 3.68 to 3.64 V. A string of diodes from each gate to VSS1 was therefore
+added, the next step that the plan names (runs on scratch copies of commit bce84c9 with these
+changes, `signoff sim signoff/pelvane.toml esd` at ss_n40C_1v71).
+
+## Gate clamp of two diodes
+
+Two pd2nw diodes of one 0.45 by 10 um finger from each gate to VSS1 held M1's gate at 2.5 V
+under every zap, but each conducted 94 nA at the gate's bias of 0.71 V at ss_085C_1v71, and
+the string loaded the gate with about 18 uS and 10 fF at 2.44 GHz. That is a shunt of 55 kohm
+on a node of about 1.3 kohm, and the NF at ss_085C_1v71 rose from 4.00 to 4.14 dB (Lg 10.8 nH,
+extracted core). With three diodes the string conducts nanoamps less by three decades, NF is
+4.02 dB and the gate peaks at 3.49 V at ss_n40C_1v71. Two fingers a stage gave 3.45 V for
+4.04 dB, and a string to S1P in place of VSS1 (which needs two more ports on the match) gave
+4.16 dB with two diodes, so the loss was the conduction, not where the string returns. Three
+diodes of one finger are built.
+
+## The pad budget with 102 um of diode perimeter
+
+Five fingers each way in place of four, with the 5 pF DC block and the 60 um pad, gave 158 fF
+at the pad alone at ss_085C_1v71, and 168 fF once the padcap bench counted the gate side of the
+DC block too (the gate clamp and the wire there). The DC block went from 5 to 2 pF (its bottom
+plate from 40 to 18 fF) and the pad from 60 to 50 um a side (32 to 23 fF), which leaves 137 fF
+at ss_085C_1v71 and 13 fF for the gain step's switch. The 2 pF block adds 20 ohm of reactance
+to the gate loop, which Lg takes up at 11 nH: NF at ss_085C_1v71 was 4.03, 4.02 and 4.03 dB at
+Lg 10.5, 10.8 and 11.1 nH, with S11 at -8.8, -9.5 and -10.2 dB. With the 5 pF block and the
+diodes, NF was 4.17 dB, and with a 3 pF block 4.13 dB.
+
+## Input P1dB on the core's schematic
+
+On the core's schematic, with the diodes, clamps and 2 pF DC block in place, input P1dB was
+-23.34 dBm at ss_n40C_1v71 (sink ratio 1.17) and -21.33 dBm at tt_027C_1v80. Fundamentals of
+each node showed where: at -22 dBm D1 had lost 0.27 dB and D2 1.32 dB, so stage 2 clips. The
+pair's input swing of 0.34 V peak across Rdeg and its two 1/gm drives more current than a tail
+carries at the cold corner. Each attempt below was run on a scratch copy of the circuit of the
+time (commits dc2dfbf and 1f19492), with the schematic's P1dB at ss_n40C_1v71, the extracted
+core's NF at ss_085C_1v71 and power at tt_027C_1v80.
+
+| attempt | P1dB, schematic | NF, extracted | power | outcome |
+|---|---|---|---|---|
+| Rq 269 ohm in place of 298 (strips 1.1 um) | -23.38 dBm | - | 13.74 mW | stage 2's input clips, not its output |
+| R1 164 ohm in place of 200 (strips 4.5 um) | -22.26 dBm | +0.26 dB (schematic) | 13.74 mW | misses the row |
+| Rdeg 209 ohm in place of 163 (2.4 um) | -21.91 dBm | 4.36 dB | 13.71 mW | 0.09 dB to spare for 0.34 dB of NF |
+| Rdeg 186 ohm, Rq 259 ohm, tails 17% up, sinks 12% down | -21.71 dBm | 4.22 dB | 13.99 mW | no room in the power row |
+| Rdeg 203 ohm, tails 6% up, sinks 6% down | -21.76 dBm | 4.29 dB | 13.76 mW | |
+| Rdeg 203 ohm, tails 8% up, sinks 8% down (built) | -21.67 dBm | 4.28 dB | 13.78 mW | sink ratio 1.37 extracted |
+
+The sinks have room because a larger Rdeg lowers the gain after stage 1, and so the followers'
+swing. The tails buy linearity at no NF, but each 1% of their current costs 0.04 mW, and the
+power row has 0.26 mW to spare. The repair costs 0.26 dB of NF at ss_085C_1v71 and 0.04 mW.
