@@ -20,7 +20,7 @@ match, buffer and bias blocks stay schematics with wire estimates.
             pad, ESD            M1a ==Cn1 x== M1b   M2a ==Cn2 x== M2b     M3a/b followers --> OUTP/OUTN
  RFINN --[Lg]--+--[Cb]--[Rg]-- GN    |R1 loads|     Rdeg, split tails    M4a/b sinks, PD switch
          pelvane_match          [Ls] to VSS1         degenerated          mixer model 2k || 100f on VSS
-         (VSS1 to VSS: 2 pF)
+         (VSS1 to VSS: 2 pF and anti-parallel diodes; gate clamps to VSS1)
  PD --> pelvane_bias: beta multiplier, start-up, PD --> IB1 IB2 IB3 (PMOS current outputs)
 ```
 
@@ -125,28 +125,31 @@ CI runs `.ci/run`, which calls `make test` and prints `signoff/pending`.
 
 | cell | ports | contents |
 |---|---|---|
-| pelvane_coils | RFINP RFINN PADP PADN S1P S1N D2P D2N VDD VSS1 | Lg 10.2 nH (Q 20), Ls 1.6 nH to stage 1's own ground pin and Ld 9 nH (Q 12), each with its series loss |
-| pelvane_match | PADP PADN GP GN VDD VSS VSS1 | pad, the kit's ESD diodes to VSS and VDD, 5 pF DC block, gate-resistance estimate, 2 pF from VSS1 to VSS |
+| pelvane_coils | RFINP RFINN PADP PADN S1P S1N D2P D2N VDD VSS1 | Lg 11 nH (Q 20), Ls 1.6 nH to stage 1's own ground pin and Ld 9 nH (Q 12), each with its series loss |
+| pelvane_match | PADP PADN GP GN PD VDD VSS VSS1 | pad, the kit's ESD diodes to VSS and VDD, 2 pF DC block, a three-diode clamp from each gate to VSS1, the gates held at VSS under PD, gate-resistance estimate, 2 pF and anti-parallel diodes from VSS1 to VSS |
 | pelvane_core | GP GN S1P S1N D2P D2N IB1 IB2 VDD VSS | both pairs, Cn1 and Cn2, loads, gate bias, tails, Q spoiling, decoupling |
 | pelvane_buffer | D2P D2N OUTP OUTN IB3 PD VDD VSS | source followers, sinks and their supply switch |
 | pelvane_bias | PD IB1 IB2 IB3 VDD VSS | beta multiplier, start-up, PD inverter and output mirrors |
 | pelvane | RFINP RFINN OUTP OUTN PD VDD VSS VSS1 | wiring of the five cells |
 | pelvane_package | VDDB VSSB VDD VSS VSS1 | bond wires of VDD, VSS and VSS1 (l_vdd, l_vss, l_vss1, 1 nH each, and r_wire, 0.1 ohm), off-chip; every bench drives the amplifier through it |
 
-Each RF pad carries four fingers of 0.45 by 10 um of the kit's pw2nd ESD diode to VSS and as
-many of its pd2nw diode to VDD, 122 to 141 fF a side with the pad and the DC block's bottom
-plate, within the pad budget of 150 fF. They hold M1's gate at most 3.6 V under a 1 kV HBM
-discharge with a 2 ns edge, with the chip's rail clamp (modelled in the esd bench) in place.
-2 kV held only with a 5 ns edge, at the three corners where it was run. The esd bench puts the
-amplifier in the same package as the other benches, with the ground pins on the board and VDD
-open.
+Each RF pad carries five fingers of 0.45 by 10 um of the kit's pw2nd ESD diode to VSS and as
+many of its pd2nw diode to VDD, 104.5 um of perimeter each way, at least the 102 um of the kit's
+minimum-ESD analog pad. With the pad, both plates of the 2 pF DC block and the gate clamp, each
+RF node carries 112 to 137 fF to AC ground, within the pad budget of 150 fF and leaving 13 fF for
+a gain-step switch. The datasheet states the chip's rail clamp as a requirement: VDD - VSS at
+most 2.0 V from the start of a 1 kV HBM discharge. With such a clamp, a string of three diodes
+from each gate to VSS1 holds M1's gate within 3.6 V of its source under 1 kV HBM of either
+polarity into either RF pin, or from one to the other, with the package's wires at 1 or 2 nH.
 
 The buffer has a PD port of its own, because the followers conduct through Ld whether or not
 the bias runs. A high-Vt PMOS switch in their drain supply turns them off under PD.
 
 The bias loop's unit is one 4 um finger of M1 at M1's current density. The stage-1 replica M1r
 is two such fingers, and an lvt source follower lifts its drain to 1.2 to 1.5 V, near M1's
-drain, so that DIBL no longer sets the mirror ratio. Under PD the bias block holds IB1 at VSS.
+drain, so that DIBL no longer sets the mirror ratio. A resistor in MN1's branch lifts the
+beta multiplier's cascodes, so that each of its transistors keeps at least 100 mV over Vdsat.
+Under PD the bias block holds IB1, IB2 and IB3 at VSS, and the match holds M1's gates there.
 
 ## Layout of the core
 
@@ -193,10 +196,10 @@ the amplifier from a 100-ohm differential source. The post-processing is `pelvan
 | p1db_long | tone held 600 ns at each of six powers from -40 to -10 dBm (`sweeps/linearity.toml`) | P1dB of the first and last cycles, changes of gain and supply current between them, departures of the bias nets from rest |
 | overload_recovery | a -10 dBm and a 0 dBm tone, each held 1 us and followed by 1 us without it (`sweeps/overload.toml`) | time after the tone for the supply current to stay within 1% of rest and the slowest bias net within 1 mV |
 | startup | VDD ramp from 0 V in 10 us from all-zero nodes | idd_ma |
-| pd | PD raised on a running amplifier | idd_pd_ua |
-| padcap | pelvane_match alone, AC at 2.44 GHz with each pad at 0 V and its gate side driven alike | pad_cap, the larger of pad_cap_p and pad_cap_n, in fF |
-| esd | HBM discharge of 1 kV with a 2 ns edge into RFINP of the unpowered amplifier in its package, against the ground pins, with a rail clamp from kit devices | esd_gate_v, the peak of M1a's abs(Vgs) and abs(Vgd), and the pad, rail and current peaks |
-| bias | the bias block alone, IB1 into a copy of the core's replica and follower, IB2 and IB3 on diode loads | output currents, gm times Rbm, PD current, Vsd - Vdsat of the IB1 mirror |
+| pd | PD raised on a running amplifier | idd_pd_ua over the last 50 us of a millisecond, idd_pd_100us_ua 95 to 105 us after PD rises |
+| padcap | pelvane_match alone, AC at 2.44 GHz with each pad at 0 V and its gate at 0.7 V, both plates of the DC block driven alike | pad_cap, the larger side's shunt capacitance on both plates together, in fF |
+| esd | HBM discharge of 1 kV with a 2 ns edge into the unpowered amplifier in its package: pin 1 RFINP and pin 2 RFINN against the ground pins, pin 3 RFINP against RFINN with the grounds open, hbm_v of either sign, wire the three bond wires; the rail clamp is ideal at the stated 2.0 V | esd_gate_v, the peak of either M1's abs(Vgs) and abs(Vgd); esd_clamp_v, the clamp alone under the discharge; the rail, pad, ground bounce and current peaks |
+| bias | the bias block alone, IB1 into a copy of the core's replica and follower, IB2 and IB3 on diode loads | output currents, gm times Rbm, PD current, Vsd - Vdsat of the IB1 mirror, bias_core_margin_mv (the least Vds - Vdsat of the beta multiplier, with the device named) |
 | corecn | command bench on the extracted core (`signoff/pelvane_core.toml`) | Cn, Cgd, Cn/Cgd, K and Gmax of both pairs |
 | model | command bench on the five cells and the package: fits the Verilog-A model at the corner, then runs it and the transistors | gain_err_db, gain, NF and input P1dB of the model and of the transistors, each device's current and the fit of its transfer |
 | ac_wide, noise_wide, sp_wide | AC, .noise and .sp from 1 to 4 GHz in steps of 0.5 MHz | gain, NF and S11 at spot frequencies, the gain's peak, greatest S12, least K |
@@ -318,10 +321,9 @@ Three planted faults run in `signoff run signoff/pelvane.toml`. `startup_kick_on
 bias loop's start-up kick by PD, and the startup row catches it. `rq_in_series_pieces` draws
 Rqa and Rqb in four series pieces each, which LVS merges and passes, while the extra contact
 heads make Rq 2.4 times its value. Stage 2 then has about 5 dB more gain, and the sink_ratio
-row catches it at 0.77 at ss_n40C_1v71 (1.00 at ss_085C_1v71), while the input P1dB stays
-above the row's -22 dBm (-20.38 dBm at ss_n40C_1v71), at commit fed10a0. `ib1_mirror_width_slip` writes the second IB1 mirror unit of the bias block w=13.6 in
+row catches it at 0.76 at ss_n40C_1v71 (`signoff run` at commit ebf3816). `ib1_mirror_width_slip` writes the second IB1 mirror unit of the bias block w=13.6 in
 place of w=136, which cuts IB1, and with it M1's current, by about 40%. The nf row catches it
-(5.04 dB at ss_085C_1v71), and the model follows it, since its parameters come from the
+(5.43 dB at ss_085C_1v71 at commit ebf3816), and the model follows it, since its parameters come from the
 circuit: its gain falls from 20.31 to 18.15 dB and its NF rises from 3.97 to 5.04 dB there,
 beside the transistors' 20.49 to 18.32 dB and 3.97 to 5.04 dB at commit fed10a0 (`make sweep-model`, which
 plants the fault in a temporary copy of the tree, section The model under a planted fault).
