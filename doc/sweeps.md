@@ -6,7 +6,7 @@ name. Each target rewrites its own section and leaves the others as they are.
 <!-- begin frequency -->
 ## Frequency
 
-Made by `make sweep-frequency` on commit fed10a0, from the run
+Made by `make sweep-frequency` on commit dbb7f75, from the run
 
 ```
 signoff sim sweeps/pelvane.toml ac_wide noise_wide sp_wide --corner tt_027C_1v80,ss_085C_1v71,ss_n40C_1v71,ff_n40C_1v89,ff_085C_1v71 --samples 0 -j 2 --out build/sweeps/frequency
@@ -20,41 +20,41 @@ Gain is the differential voltage at the mixer input over half the source voltage
 
 | corner | 1 | 2 | 2.4 | 2.44 | 2.4835 | 3 | 4 | least in band | peak (GHz) | peak |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_027C_1v80 | 7.99 | 18.63 | 20.84 | 20.85 | 20.82 | 16.78 | 3.93 | 20.82 | 2.432 | 20.86 |
-| ss_085C_1v71 | 5.94 | 17.85 | 20.51 | 20.46 | 20.33 | 14.19 | -0.36 | 20.33 | 2.394 | 20.51 |
-| ss_n40C_1v71 | 6.62 | 18.36 | 20.94 | 20.90 | 20.78 | 14.92 | 0.58 | 20.78 | 2.397 | 20.94 |
-| ff_n40C_1v89 | 10.77 | 19.70 | 21.25 | 21.27 | 21.26 | 18.78 | 8.13 | 21.25 | 2.455 | 21.27 |
-| ff_085C_1v71 | 8.38 | 18.14 | 19.91 | 19.93 | 19.91 | 17.02 | 6.03 | 19.91 | 2.444 | 19.93 |
+| tt_027C_1v80 | 6.23 | 17.33 | 19.87 | 19.91 | 19.89 | 15.75 | 2.65 | 19.87 | 2.447 | 19.91 |
+| ss_085C_1v71 | 4.31 | 16.68 | 19.60 | 19.56 | 19.43 | 13.02 | -1.67 | 19.43 | 2.398 | 19.60 |
+| ss_n40C_1v71 | 4.85 | 17.03 | 19.92 | 19.89 | 19.78 | 13.70 | -0.82 | 19.78 | 2.405 | 19.92 |
+| ff_n40C_1v89 | 8.87 | 18.33 | 20.22 | 20.27 | 20.29 | 17.89 | 7.00 | 20.22 | 2.489 | 20.29 |
+| ff_085C_1v71 | 6.66 | 16.90 | 19.03 | 19.08 | 19.09 | 16.22 | 4.97 | 19.03 | 2.472 | 19.09 |
 
 ### Noise figure (dB)
 
 | corner | 1 | 2 | 2.4 | 2.44 | 2.4835 | 3 | 4 |
 |---|---|---|---|---|---|---|---|
-| tt_027C_1v80 | 6.63 | 3.23 | 2.88 | 2.91 | 2.97 | 5.03 | 12.56 |
-| ss_085C_1v71 | 8.83 | 4.33 | 3.90 | 3.97 | 4.08 | 7.27 | 16.42 |
-| ss_n40C_1v71 | 6.66 | 2.94 | 2.62 | 2.67 | 2.74 | 5.23 | 13.59 |
-| ff_n40C_1v89 | 4.29 | 2.17 | 1.93 | 1.94 | 1.96 | 3.02 | 8.48 |
-| ff_085C_1v71 | 6.86 | 3.59 | 3.21 | 3.23 | 3.27 | 5.02 | 11.86 |
+| tt_027C_1v80 | 7.65 | 3.64 | 3.15 | 3.18 | 3.23 | 5.52 | 13.57 |
+| ss_085C_1v71 | 9.96 | 4.78 | 4.21 | 4.28 | 4.40 | 7.94 | 17.53 |
+| ss_n40C_1v71 | 7.74 | 3.33 | 2.89 | 2.94 | 3.02 | 5.86 | 14.78 |
+| ff_n40C_1v89 | 5.09 | 2.50 | 2.15 | 2.15 | 2.17 | 3.29 | 9.21 |
+| ff_085C_1v71 | 7.87 | 4.05 | 3.49 | 3.50 | 3.53 | 5.35 | 12.60 |
 
 ### S11 (dB)
 
 | corner | 1 | 2 | 2.4 | 2.44 | 2.4835 | 3 | 4 |
 |---|---|---|---|---|---|---|---|
-| tt_027C_1v80 | -0.37 | -4.12 | -13.25 | -14.68 | -15.77 | -5.03 | -1.08 |
-| ss_085C_1v71 | -0.25 | -3.24 | -9.64 | -10.04 | -10.11 | -3.49 | -0.82 |
-| ss_n40C_1v71 | -0.26 | -3.27 | -9.98 | -10.53 | -10.74 | -3.75 | -0.86 |
-| ff_n40C_1v89 | -0.55 | -4.96 | -14.26 | -16.47 | -19.79 | -7.57 | -1.49 |
-| ff_085C_1v71 | -0.45 | -4.75 | -15.57 | -18.27 | -21.95 | -6.20 | -1.31 |
+| tt_027C_1v80 | -0.32 | -3.72 | -13.04 | -14.77 | -16.32 | -4.77 | -0.98 |
+| ss_085C_1v71 | -0.22 | -3.09 | -9.99 | -10.39 | -10.35 | -3.17 | -0.72 |
+| ss_n40C_1v71 | -0.23 | -3.05 | -10.23 | -10.87 | -11.09 | -3.46 | -0.77 |
+| ff_n40C_1v89 | -0.45 | -4.28 | -12.51 | -14.35 | -16.98 | -7.55 | -1.40 |
+| ff_085C_1v71 | -0.38 | -4.15 | -14.06 | -16.60 | -20.47 | -6.11 | -1.22 |
 
 ### S12 and K from 1 to 4 GHz
 
 | corner | greatest S12 (dB) | least K | at (GHz) |
 |---|---|---|---|
-| tt_027C_1v80 | -90.4 | 3302 | 2.69 |
-| ss_085C_1v71 | -101.0 | 11621 | 2.55 |
-| ss_n40C_1v71 | -102.0 | 12141 | 2.55 |
-| ff_n40C_1v89 | -79.8 | 879 | 2.94 |
-| ff_085C_1v71 | -79.2 | 1e+03 | 2.89 |
+| tt_027C_1v80 | -89.4 | 3291 | 2.69 |
+| ss_085C_1v71 | -101.8 | 14206 | 2.55 |
+| ss_n40C_1v71 | -102.7 | 15118 | 2.56 |
+| ff_n40C_1v89 | -79.1 | 911 | 2.94 |
+| ff_085C_1v71 | -78.5 | 1020 | 2.90 |
 
 ![Gain and noise figure](gain_nf.png)
 
@@ -66,7 +66,7 @@ Gain is the differential voltage at the mixer input over half the source voltage
 <!-- begin mismatch -->
 ## Mismatch
 
-Made by `make sweep-mismatch` on commit fed10a0, from the run
+Made by `make sweep-mismatch` on commit dbb7f75, from the run
 
 ```
 signoff sim sweeps/pelvane.toml ac noise sp --corner tt_027C_1v80 --samples 20 -j 2 --out build/sweeps/mismatch
@@ -78,30 +78,30 @@ Each of the 20 samples is one fixed-seed draw of the kit's mismatch models at tt
 
 | run | seed | gain (dB) | NF (dB) | S11 (dB) | M1 current (mA) | M2 current (mA) |
 |---|---|---|---|---|---|---|
-| nominal | mismatch off | 20.82 | 2.91 | -13.25 | 1.250 | 1.143 |
-| sample 1 | 1 | 21.43 | 2.71 | -14.12 | 1.461 | 1.271 |
-| sample 2 | 2 | 20.38 | 3.06 | -12.69 | 1.118 | 1.108 |
-| sample 3 | 3 | 22.08 | 2.59 | -14.41 | 1.584 | 1.406 |
-| sample 4 | 4 | 21.23 | 2.80 | -13.77 | 1.386 | 1.140 |
-| sample 5 | 5 | 20.99 | 2.90 | -13.27 | 1.256 | 1.149 |
-| sample 6 | 6 | 21.72 | 2.68 | -14.18 | 1.509 | 1.256 |
-| sample 7 | 7 | 21.25 | 2.79 | -13.69 | 1.351 | 1.215 |
-| sample 8 | 8 | 20.13 | 3.10 | -12.65 | 1.143 | 1.012 |
-| sample 9 | 9 | 20.35 | 3.04 | -12.87 | 1.169 | 1.053 |
-| sample 10 | 10 | 18.75 | 3.59 | -11.24 | 0.891 | 0.850 |
-| sample 11 | 11 | 21.45 | 2.74 | -13.85 | 1.388 | 1.302 |
-| sample 12 | 12 | 20.29 | 3.08 | -12.56 | 1.111 | 1.122 |
-| sample 13 | 13 | 20.10 | 3.17 | -12.28 | 1.074 | 1.022 |
-| sample 14 | 14 | 20.29 | 3.05 | -12.86 | 1.169 | 1.073 |
-| sample 15 | 15 | 21.23 | 2.77 | -13.87 | 1.405 | 1.158 |
-| sample 16 | 16 | 20.17 | 3.11 | -12.61 | 1.119 | 1.051 |
-| sample 17 | 17 | 20.86 | 2.88 | -13.38 | 1.270 | 1.202 |
-| sample 18 | 18 | 21.29 | 2.77 | -13.66 | 1.375 | 1.198 |
-| sample 19 | 19 | 21.25 | 2.84 | -13.38 | 1.278 | 1.261 |
-| sample 20 | 20 | 21.25 | 2.77 | -13.85 | 1.417 | 1.200 |
-| mean |  | 20.82 | 2.92 | -13.26 | 1.274 | 1.152 |
-| sigma |  | 0.761 | 0.230 | 0.780 | 0.1729 | 0.1238 |
-| worst |  | 18.75 (sample 10) | 3.59 (sample 10) | -11.24 (sample 10) |  |  |
+| nominal | mismatch off | 19.87 | 3.18 | -13.04 | 1.247 | 1.226 |
+| sample 1 | 1 | 19.36 | 3.35 | -12.53 | 1.144 | 1.123 |
+| sample 2 | 2 | 20.81 | 2.92 | -13.71 | 1.415 | 1.514 |
+| sample 3 | 3 | 20.04 | 3.13 | -13.18 | 1.292 | 1.269 |
+| sample 4 | 4 | 20.32 | 3.06 | -13.17 | 1.262 | 1.424 |
+| sample 5 | 5 | 20.31 | 3.05 | -13.40 | 1.366 | 1.294 |
+| sample 6 | 6 | 19.95 | 3.14 | -13.15 | 1.272 | 1.332 |
+| sample 7 | 7 | 19.85 | 3.18 | -13.09 | 1.242 | 1.239 |
+| sample 8 | 8 | 19.70 | 3.24 | -12.89 | 1.217 | 1.148 |
+| sample 9 | 9 | 19.63 | 3.25 | -12.83 | 1.191 | 1.162 |
+| sample 10 | 10 | 19.54 | 3.27 | -12.76 | 1.195 | 1.151 |
+| sample 11 | 11 | 18.91 | 3.47 | -12.31 | 1.090 | 0.996 |
+| sample 12 | 12 | 20.38 | 3.02 | -13.53 | 1.394 | 1.294 |
+| sample 13 | 13 | 19.38 | 3.36 | -12.42 | 1.128 | 1.150 |
+| sample 14 | 14 | 19.33 | 3.36 | -12.68 | 1.180 | 0.992 |
+| sample 15 | 15 | 19.79 | 3.20 | -12.99 | 1.251 | 1.190 |
+| sample 16 | 16 | 20.11 | 3.11 | -13.21 | 1.306 | 1.288 |
+| sample 17 | 17 | 19.81 | 3.15 | -13.27 | 1.306 | 1.172 |
+| sample 18 | 18 | 20.35 | 3.05 | -13.27 | 1.324 | 1.393 |
+| sample 19 | 19 | 19.73 | 3.26 | -12.73 | 1.164 | 1.270 |
+| sample 20 | 20 | 19.33 | 3.40 | -12.35 | 1.073 | 1.210 |
+| mean |  | 19.83 | 3.20 | -12.97 | 1.241 | 1.230 |
+| sigma |  | 0.463 | 0.145 | 0.394 | 0.0964 | 0.1303 |
+| worst |  | 18.91 (sample 11) | 3.47 (sample 11) | -12.31 (sample 11) |  |  |
 
 Against the binding rows:
 
@@ -113,7 +113,7 @@ Against the binding rows:
 <!-- begin coils -->
 ## Coils
 
-Made by `make sweep-coils` on commit fed10a0, from the run
+Made by `make sweep-coils` on commit dbb7f75, from the run
 
 ```
 signoff sim sweeps/pelvane.toml coils --corner tt_027C_1v80,ss_085C_1v71 --samples 0 -j 2 --out build/sweeps/coils
@@ -127,37 +127,37 @@ Each condition is a variant of pelvane_coils made at run time in the run folder,
 
 | condition | Q of Lg | Q of Ls and Ld | C across each Ld (fF) | gain (dB) | NF (dB) | peak (GHz) | rows hold |
 |---|---|---|---|---|---|---|---|
-| nominal | 20 | 12 | 0 | 20.82 | 2.91 | 2.432 | yes |
-| q gate low | 14 | 12 | 0 | 20.49 | 3.20 | 2.428 | yes |
-| q gate high | 26 | 12 | 0 | 21.00 | 2.75 | 2.434 | yes |
-| q coil low | 20 | 8.4 | 0 | 20.24 | 2.99 | 2.433 | yes |
-| q coil high | 20 | 15.6 | 0 | 21.14 | 2.87 | 2.431 | yes |
-| c coil 40f | 20 | 12 | 40 | 20.95 | 2.91 | 2.390 | yes |
-| c coil 80f | 20 | 12 | 80 | 20.89 | 2.92 | 2.344 | yes |
-| c coil 120f | 20 | 12 | 120 | 20.67 | 2.93 | 2.297 | yes |
-| all low | 14 | 8.4 | 120 | 19.73 | 3.30 | 2.298 | yes |
+| nominal | 20 | 12 | 0 | 19.87 | 3.18 | 2.447 | yes |
+| q gate low | 14 | 12 | 0 | 19.53 | 3.49 | 2.443 | yes |
+| q gate high | 26 | 12 | 0 | 20.06 | 3.00 | 2.450 | yes |
+| q coil low | 20 | 8.4 | 0 | 19.29 | 3.27 | 2.449 | yes |
+| q coil high | 20 | 15.6 | 0 | 20.21 | 3.13 | 2.447 | yes |
+| c coil 40f | 20 | 12 | 40 | 20.03 | 3.18 | 2.407 | yes |
+| c coil 80f | 20 | 12 | 80 | 19.97 | 3.18 | 2.362 | yes |
+| c coil 120f | 20 | 12 | 120 | 19.74 | 3.20 | 2.316 | yes |
+| all low | 14 | 8.4 | 120 | 18.77 | 3.61 | 2.317 | yes |
 
 ### ss_085C_1v71
 
 | condition | Q of Lg | Q of Ls and Ld | C across each Ld (fF) | gain (dB) | NF (dB) | peak (GHz) | rows hold |
 |---|---|---|---|---|---|---|---|
-| nominal | 20 | 12 | 0 | 20.33 | 3.97 | 2.394 | yes |
-| q gate low | 14 | 12 | 0 | 19.96 | 4.31 | 2.390 | yes |
-| q gate high | 26 | 12 | 0 | 20.54 | 3.78 | 2.396 | yes |
-| q coil low | 20 | 8.4 | 0 | 19.64 | 4.08 | 2.394 | yes |
-| q coil high | 20 | 15.6 | 0 | 20.73 | 3.91 | 2.394 | yes |
-| c coil 40f | 20 | 12 | 40 | 20.27 | 3.98 | 2.349 | yes |
-| c coil 80f | 20 | 12 | 80 | 19.96 | 4.00 | 2.302 | yes |
-| c coil 120f | 20 | 12 | 120 | 19.45 | 4.03 | 2.253 | yes |
-| all low | 14 | 8.4 | 120 | 18.43 | 4.49 | 2.254 | yes |
+| nominal | 20 | 12 | 0 | 19.43 | 4.28 | 2.398 | yes |
+| q gate low | 14 | 12 | 0 | 19.03 | 4.65 | 2.394 | no |
+| q gate high | 26 | 12 | 0 | 19.65 | 4.08 | 2.400 | yes |
+| q coil low | 20 | 8.4 | 0 | 18.73 | 4.40 | 2.397 | yes |
+| q coil high | 20 | 15.6 | 0 | 19.82 | 4.22 | 2.398 | yes |
+| c coil 40f | 20 | 12 | 40 | 19.36 | 4.30 | 2.355 | yes |
+| c coil 80f | 20 | 12 | 80 | 19.05 | 4.32 | 2.310 | yes |
+| c coil 120f | 20 | 12 | 120 | 18.53 | 4.35 | 2.263 | yes |
+| all low | 14 | 8.4 | 120 | 17.48 | 4.84 | 2.264 | no |
 
-The rows hold at every coil capacitance swept, up to 120 fF across each Ld, so the largest allowed lies beyond the sweep. The rows hold at every Q of Lg swept, down to 14, so the lowest allowed lies beyond the sweep. The rows hold at every Q of Ls and Ld swept, down to 8.4, so the lowest allowed lies beyond the sweep. With both Q values 30% low and the largest capacitance across each Ld at once (all low), the rows still hold. The least margin is 0.01 dB of NF, at ss_085C_1v71 in the condition all low.
+The rows hold at every coil capacitance swept, up to 120 fF across each Ld, so the largest allowed lies beyond the sweep. The lowest Q of Lg at which the rows still hold at both corners is 20. The rows hold at every Q of Ls and Ld swept, down to 8.4, so the lowest allowed lies beyond the sweep. With both Q values 30% low and the largest capacitance across each Ld at once (all low), the rows do not all hold. The least margin is -0.34 dB of NF, at ss_085C_1v71 in the condition all low.
 <!-- end coils -->
 
 <!-- begin neutralization -->
 ## Neutralization
 
-Made by `make sweep-neutralization` on commit fed10a0, from the run
+Made by `make sweep-neutralization` on commit dbb7f75, from the run
 
 ```
 signoff sim sweeps/pelvane.toml neutralization --corner tt_027C_1v80,ss_085C_1v71,ss_n40C_1v71 --samples 0 -j 2 --out build/sweeps/neutralization
@@ -169,20 +169,20 @@ The four Cn MIMs are taken out of the extracted core by their nets (top plate on
 
 | corner | Cn | gain, least in band (dB) | S11, greatest in band (dB) | S12, greatest in band (dB) | K, least over 0.1 to 10 GHz | at (GHz) | NF at 2.44 GHz (dB) |
 |---|---|---|---|---|---|---|---|
-| tt_027C_1v80 | in place | 20.82 | -13.25 | -91.8 | 3306 | 2.66 | 2.91 |
-| tt_027C_1v80 | removed | 18.25 | -15.45 | -61.3 | 121 | 2.82 | 3.43 |
-| ss_085C_1v71 | in place | 20.33 | -9.64 | -101.7 | 11654 | 2.51 | 3.97 |
-| ss_085C_1v71 | removed | 17.74 | -19.91 | -58.9 | 118 | 2.66 | 4.58 |
-| ss_n40C_1v71 | in place | 20.78 | -9.98 | -102.7 | 12186 | 2.51 | 2.67 |
-| ss_n40C_1v71 | removed | 18.08 | -18.66 | -59.5 | 116 | 2.66 | 3.15 |
+| tt_027C_1v80 | in place | 19.87 | -13.04 | -90.7 | 3296 | 2.66 | 3.18 |
+| tt_027C_1v80 | removed | 17.33 | -15.04 | -60.9 | 128 | 2.82 | 3.79 |
+| ss_085C_1v71 | in place | 19.43 | -9.99 | -102.4 | 14257 | 2.51 | 4.28 |
+| ss_085C_1v71 | removed | 16.87 | -18.35 | -58.5 | 126 | 2.66 | 5.00 |
+| ss_n40C_1v71 | in place | 19.78 | -10.23 | -103.4 | 15184 | 2.51 | 2.94 |
+| ss_n40C_1v71 | removed | 17.11 | -17.79 | -59.0 | 125 | 2.66 | 3.52 |
 
-Over the three corners, taking Cn out changes the least gain by -2.70 to -2.57 dB, the NF by +0.48 to +0.61 dB and the greatest S12 by +30.5 to +43.2 dB.
+Over the three corners, taking Cn out changes the least gain by -2.66 to -2.54 dB, the NF by +0.58 to +0.72 dB and the greatest S12 by +29.8 to +44.4 dB.
 <!-- end neutralization -->
 
 <!-- begin model_terms -->
 ## Model terms left out
 
-Made by `make sweep-model` on commit fed10a0, from the run
+Made by `make sweep-model` on commit dbb7f75, from the run
 
 ```
 signoff sim sweeps/model.toml model_linearity model_no_cn2 model_no_cn2_wiring model_no_cn1 model_no_wiring --corner tt_027C_1v80,ss_085C_1v71,ss_n40C_1v71,ff_n40C_1v89,ff_085C_1v71 -j 4 --out build/sweeps/model
@@ -195,17 +195,17 @@ the row model_gain's, |model gain - transistor gain| at 2.44 GHz in dB, with a l
 
 | corner | in place | without Cn2 | without Cn2 and its wiring across | without Cn1 | without the extracted wiring |
 |---|---|---|---|---|---|
-| tt_027C_1v80 | 0.02 | 0.33 | 0.36 | 2.26 (fails) | 1.26 (fails) |
-| ss_085C_1v71 | 0.18 | 0.60 | 0.63 | 2.43 (fails) | 1.51 (fails) |
-| ss_n40C_1v71 | 0.09 | 0.35 | 0.38 | 2.30 (fails) | 1.79 (fails) |
-| ff_n40C_1v89 | 0.10 | 0.11 | 0.13 | 2.12 (fails) | 1.06 (fails) |
-| ff_085C_1v71 | 0.15 | 0.35 | 0.37 | 2.03 (fails) | 0.82 |
+| tt_027C_1v80 | 0.02 | 0.26 | 0.29 | 2.24 (fails) | 1.22 (fails) |
+| ss_085C_1v71 | 0.10 | 0.47 | 0.49 | 2.40 (fails) | 1.52 (fails) |
+| ss_n40C_1v71 | 0.13 | 0.25 | 0.27 | 2.28 (fails) | 1.76 (fails) |
+| ff_n40C_1v89 | 0.09 | 0.10 | 0.11 | 2.09 (fails) | 0.96 |
+| ff_085C_1v71 | 0.12 | 0.30 | 0.32 | 1.98 (fails) | 0.75 |
 <!-- end model_terms -->
 
 <!-- begin linearity_model -->
 ## The model against the transistors
 
-Made by `make sweep-model` on commit fed10a0, from the run
+Made by `make sweep-model` on commit dbb7f75, from the run
 
 ```
 signoff sim sweeps/model.toml model_linearity model_no_cn2 model_no_cn2_wiring model_no_cn1 model_no_wiring --corner tt_027C_1v80,ss_085C_1v71,ss_n40C_1v71,ff_n40C_1v89,ff_085C_1v71 -j 4 --out build/sweeps/model
@@ -219,11 +219,11 @@ transistors.
 
 | corner | gain, model | gain, transistors | NF, model | NF, transistors | input P1dB, model | input P1dB, transistors | P1dB, model less transistors | IIP3, model |
 |---|---|---|---|---|---|---|---|---|
-| tt_027C_1v80 | 20.84 dB | 20.86 dB | 2.90 dB | 2.91 dB | -18.8 dBm | -19.3 dBm | +0.5 dB | -8.7 dBm |
-| ss_085C_1v71 | 20.31 dB | 20.49 dB | 3.97 dB | 3.97 dB | -17.6 dBm | -18.0 dBm | +0.3 dB | -7.2 dBm |
-| ss_n40C_1v71 | 20.99 dB | 20.90 dB | 2.63 dB | 2.67 dB | -20.4 dBm | -20.9 dBm | +0.5 dB | -10.2 dBm |
-| ff_n40C_1v89 | 21.37 dB | 21.27 dB | 1.92 dB | 1.94 dB | -20.2 dBm | -20.6 dBm | +0.4 dB | -10.1 dBm |
-| ff_085C_1v71 | 19.78 dB | 19.93 dB | 3.24 dB | 3.23 dB | -17.1 dBm | -17.6 dBm | +0.4 dB | -7.0 dBm |
+| tt_027C_1v80 | 19.93 dB | 19.91 dB | 3.15 dB | 3.18 dB | -17.3 dBm | -17.7 dBm | +0.4 dB | -7.2 dBm |
+| ss_085C_1v71 | 19.51 dB | 19.60 dB | 4.24 dB | 4.28 dB | -16.2 dBm | -16.6 dBm | +0.4 dB | -5.6 dBm |
+| ss_n40C_1v71 | 20.03 dB | 19.89 dB | 2.88 dB | 2.94 dB | -19.0 dBm | -19.4 dBm | +0.4 dB | -8.6 dBm |
+| ff_n40C_1v89 | 20.36 dB | 20.27 dB | 2.13 dB | 2.15 dB | -18.7 dBm | -19.0 dBm | +0.4 dB | -8.4 dBm |
+| ff_085C_1v71 | 18.95 dB | 19.07 dB | 3.51 dB | 3.50 dB | -15.4 dBm | -15.9 dBm | +0.4 dB | -5.3 dBm |
 
 The transfer of each compressed device, fitted from its own sweep at the same run: the power
 alpha and the operating point x in knee widths, the misfit over the sweep as a share of the
@@ -234,41 +234,41 @@ the bias.
 | corner | device | alpha | x | rms misfit | worst misfit | drain -0.3 V, +0.3 V | body -0.2 V, +0.2 V |
 |---|---|---|---|---|---|---|---|
 | tt_027C_1v80 | M1 | 1.296 | -0.29 | 0.65% | 2.03% | 26%, 17% | 12%, 33% |
-| tt_027C_1v80 | M2 | 1.224 | -0.07 | 0.21% | 0.76% | 5%, 1% | 11%, 11% |
-| tt_027C_1v80 | M3 | 1.198 | 0.57 | 0.59% | 1.22% | 31%, 21% | 9%, 13% |
-| ss_085C_1v71 | M1 | 1.228 | -0.59 | 0.62% | 1.75% | 8%, 5% | 11%, 22% |
-| ss_085C_1v71 | M2 | 1.186 | -0.24 | 0.23% | 0.83% | 5%, 2% | 10%, 12% |
-| ss_085C_1v71 | M3 | 1.156 | 0.41 | 0.40% | 0.79% | 32%, 10% | 8%, 12% |
-| ss_n40C_1v71 | M1 | 1.463 | -0.08 | 0.65% | 1.94% | 19%, 19% | 11%, 17% |
-| ss_n40C_1v71 | M2 | 1.293 | -0.05 | 0.22% | 0.72% | 3%, 1% | 10%, 12% |
-| ss_n40C_1v71 | M3 | 1.273 | 0.56 | 0.61% | 1.26% | 20%, 19% | 8%, 10% |
-| ff_n40C_1v89 | M1 | 1.261 | -0.35 | 0.70% | 2.36% | 44%, 21% | 12%, 20% |
-| ff_n40C_1v89 | M2 | 1.273 | 0.11 | 0.24% | 0.87% | 4%, 1% | 14%, 12% |
-| ff_n40C_1v89 | M3 | 1.185 | 0.59 | 0.80% | 1.63% | 52%, 35% | 12%, 16% |
-| ff_085C_1v71 | M1 | 1.197 | -0.44 | 0.77% | 2.56% | 37%, 18% | 13%, 26% |
-| ff_085C_1v71 | M2 | 1.181 | -0.04 | 0.26% | 0.92% | 7%, 2% | 12%, 11% |
-| ff_085C_1v71 | M3 | 1.112 | 0.40 | 0.70% | 1.42% | 44%, 28% | 12%, 19% |
+| tt_027C_1v80 | M2 | 1.219 | -0.00 | 0.21% | 0.77% | 5%, 1% | 11%, 11% |
+| tt_027C_1v80 | M3 | 1.204 | 0.52 | 0.59% | 1.21% | 30%, 21% | 9%, 13% |
+| ss_085C_1v71 | M1 | 1.229 | -0.59 | 0.62% | 1.75% | 8%, 5% | 11%, 22% |
+| ss_085C_1v71 | M2 | 1.181 | -0.17 | 0.23% | 0.82% | 6%, 2% | 10%, 12% |
+| ss_085C_1v71 | M3 | 1.160 | 0.36 | 0.41% | 0.79% | 30%, 9% | 8%, 12% |
+| ss_n40C_1v71 | M1 | 1.467 | -0.09 | 0.65% | 1.96% | 19%, 18% | 11%, 17% |
+| ss_n40C_1v71 | M2 | 1.289 | -0.00 | 0.22% | 0.73% | 3%, 1% | 10%, 12% |
+| ss_n40C_1v71 | M3 | 1.280 | 0.50 | 0.62% | 1.26% | 19%, 19% | 8%, 10% |
+| ff_n40C_1v89 | M1 | 1.262 | -0.35 | 0.70% | 2.36% | 44%, 21% | 12%, 20% |
+| ff_n40C_1v89 | M2 | 1.267 | 0.17 | 0.26% | 0.89% | 4%, 1% | 14%, 13% |
+| ff_n40C_1v89 | M3 | 1.193 | 0.55 | 0.80% | 1.60% | 52%, 34% | 12%, 16% |
+| ff_085C_1v71 | M1 | 1.193 | -0.43 | 0.77% | 2.55% | 37%, 19% | 13%, 26% |
+| ff_085C_1v71 | M2 | 1.173 | 0.05 | 0.27% | 0.91% | 8%, 2% | 12%, 12% |
+| ff_085C_1v71 | M3 | 1.116 | 0.36 | 0.70% | 1.40% | 44%, 28% | 12%, 19% |
 <!-- end linearity_model -->
 
 <!-- begin linearity_transistors -->
 ## Linearity on the transistors
 
-Made by `make sweep-linearity` with `signoff sim sweeps/linearity.toml p1db_curve iip3 --corner tt_027C_1v80 -j 2 --out build/linearity` at commit fed10a0, in 9.6 minutes. The core is drawn and extracted (capacitance only), the other four blocks are schematics with their wire estimates, and the amplifier sits in its package. The input power is the available power from the 100-ohm source, of one tone in the two-tone run.
+Made by `make sweep-linearity` with `signoff sim sweeps/linearity.toml p1db_curve iip3 --corner tt_027C_1v80 -j 2 --out build/linearity` at commit dbb7f75, in 2.3 minutes. The core is drawn and extracted (capacitance only), the other four blocks are schematics with their wire estimates, and the amplifier sits in its package. The input power is the available power from the 100-ohm source, of one tone in the two-tone run.
 
 Figures at tt_027C_1v80:
 
 | figure | value |
 |---|---|
-| small-signal gain, -40 dBm | 20.85 dB |
-| input P1dB | -19.22 dBm |
-| output power at P1dB, into 4 kohm | -15.39 dBm |
-| IIP3, worse side | -9.14 dBm |
-| IIP3 from the product at 2.43 GHz | -9.11 dBm |
-| IIP3 from the product at 2.46 GHz | -9.14 dBm |
-| slope of the products, dB a dB | 3.026 and 3.026 |
-| slope of the fundamental, dB a dB | 0.990 |
-| third-order products at -40 and -34 dBm a tone | -61.9 and -49.7 dBc |
-| IIP3 less input P1dB | 10.08 dB |
+| small-signal gain, -40 dBm | 19.90 dB |
+| input P1dB | -17.68 dBm |
+| output power at P1dB, into 4 kohm | -14.79 dBm |
+| IIP3, worse side | -7.49 dBm |
+| IIP3 from the product at 2.43 GHz | -7.43 dBm |
+| IIP3 from the product at 2.46 GHz | -7.49 dBm |
+| slope of the products, dB a dB | 3.016 and 3.016 |
+| slope of the fundamental, dB a dB | 0.993 |
+| third-order products at -40 and -34 dBm a tone | -65.2 and -53.0 dBc |
+| IIP3 less input P1dB | 10.19 dB |
 
 The compression curve, 1 dB steps from -40 to -6 dBm with a 10 ns record at each, is kept in `doc/p1db_transistors.csv` and drawn in `doc/p1db.png`. The output power is the power of the differential fundamental in the mixer model's 4 kohm.
 
@@ -327,7 +327,7 @@ At rest: supply current 5.539 mA, IB1 1.4970 V, IB2 1.0218 V, G1R 0.7650 V, B2 1
 <!-- begin model_fault -->
 ## The model under a planted fault
 
-Made by `make sweep-model` on commit fed10a0, on a temporary copy of the tree with
+Made by `make sweep-model` on commit dbb7f75, on a temporary copy of the tree with
 tests/faults/ib1_mirror_width_slip.patch applied, from the run
 
 ```
@@ -339,11 +339,11 @@ fitted again from the faulted circuit at each corner and run against its transis
 
 | corner | gain, model | gain, transistors | NF, model | NF, transistors | input P1dB, model | input P1dB, transistors | P1dB, model less transistors |
 |---|---|---|---|---|---|---|---|
-| tt_027C_1v80 | 19.20 dB | 19.21 dB | 3.54 dB | 3.56 dB | -16.2 dBm | -17.0 dBm | +0.7 dB |
-| ss_085C_1v71 | 18.15 dB | 18.32 dB | 5.04 dB | 5.04 dB | -14.1 dBm | -14.8 dBm | +0.7 dB |
-| ss_n40C_1v71 | 19.09 dB | 18.99 dB | 3.34 dB | 3.38 dB | -17.4 dBm | -17.9 dBm | +0.5 dB |
-| ff_n40C_1v89 | 20.23 dB | 20.12 dB | 2.24 dB | 2.26 dB | -18.8 dBm | -19.2 dBm | +0.4 dB |
-| ff_085C_1v71 | 18.46 dB | 18.60 dB | 3.82 dB | 3.80 dB | -15.2 dBm | -15.7 dBm | +0.5 dB |
+| tt_027C_1v80 | 18.29 dB | 18.26 dB | 3.84 dB | 3.88 dB | -14.7 dBm | -15.4 dBm | +0.7 dB |
+| ss_085C_1v71 | 17.35 dB | 17.43 dB | 5.37 dB | 5.43 dB | -12.7 dBm | -13.3 dBm | +0.6 dB |
+| ss_n40C_1v71 | 18.12 dB | 17.97 dB | 3.66 dB | 3.73 dB | -15.8 dBm | -16.5 dBm | +0.7 dB |
+| ff_n40C_1v89 | 19.23 dB | 19.12 dB | 2.48 dB | 2.51 dB | -17.1 dBm | -17.6 dBm | +0.4 dB |
+| ff_085C_1v71 | 17.65 dB | 17.76 dB | 4.11 dB | 4.11 dB | -13.4 dBm | -14.0 dBm | +0.6 dB |
 <!-- end model_fault -->
 
 <!-- begin overload_recovery -->
@@ -414,7 +414,7 @@ Every quantity came back within the record.
 <!-- begin package -->
 ## Package
 
-Made by `make sweep-package` on commit 40d26b5, from the run
+Made by `make sweep-package` on commit dbb7f75, from the run
 
 ```
 signoff sim sweeps/pelvane.toml package --corner tt_027C_1v80,ff_n40C_1v89 --samples 0 -j 2 --out build/sweeps/package
@@ -428,37 +428,37 @@ Each condition is a variant of pelvane_package made at run time in the run folde
 
 | wire swept | L (nH) | K, differential | abs(delta), differential | K, common mode | abs(delta), common mode | S11 (dB) | gain (dB) | NF (dB) | common-mode K least at (GHz) | rows hold |
 |---|---|---|---|---|---|---|---|---|---|---|
-| none | 1 each | 3306 | 0.542 | 1.06 | 0.628 | -13.25 | 20.82 | 2.91 | 20.0 | yes |
-| VDD | 0 | 3305 | 0.542 | 4.75 | 0.414 | -13.25 | 20.82 | 2.91 | 20.0 | yes |
-| VDD | 0.5 | 3306 | 0.542 | 1.14 | 0.470 | -13.25 | 20.82 | 2.91 | 20.0 | yes |
-| VDD | 1.5 | 3306 | 0.542 | 1.05 | 0.688 | -13.25 | 20.82 | 2.91 | 20.0 | yes |
-| VDD | 2 | 3306 | 0.542 | 1.04 | 0.718 | -13.25 | 20.82 | 2.91 | 20.0 | yes |
-| VSS | 0 | 3308 | 0.542 | 8.91 | 0.548 | -13.25 | 20.82 | 2.91 | 3.8 | yes |
-| VSS | 0.5 | 3308 | 0.542 | 1.1 | 0.519 | -13.25 | 20.82 | 2.91 | 20.0 | yes |
-| VSS | 1.5 | 3306 | 0.542 | 1.05 | 0.673 | -13.25 | 20.82 | 2.91 | 20.0 | yes |
-| VSS | 2 | 3306 | 0.542 | 1.05 | 0.697 | -13.25 | 20.82 | 2.91 | 20.0 | yes |
-| VSS1 | 0 | 3306 | 0.542 | 2.78 | 0.607 | -13.25 | 20.82 | 2.91 | 12.0 | yes |
-| VSS1 | 0.5 | 3306 | 0.542 | 1.11 | 0.510 | -13.25 | 20.82 | 2.91 | 20.0 | yes |
-| VSS1 | 1.5 | 3307 | 0.542 | 1.05 | 0.676 | -13.25 | 20.82 | 2.91 | 20.0 | yes |
-| VSS1 | 2 | 3308 | 0.542 | 1.05 | 0.701 | -13.25 | 20.82 | 2.91 | 20.0 | yes |
+| none | 1 each | 3296 | 0.549 | 1.07 | 0.630 | -13.04 | 19.87 | 3.18 | 20.0 | yes |
+| VDD | 0 | 3295 | 0.549 | 4.98 | 0.424 | -13.04 | 19.87 | 3.18 | 20.0 | yes |
+| VDD | 0.5 | 3296 | 0.549 | 1.14 | 0.471 | -13.04 | 19.87 | 3.18 | 20.0 | yes |
+| VDD | 1.5 | 3296 | 0.549 | 1.05 | 0.690 | -13.04 | 19.87 | 3.18 | 20.0 | yes |
+| VDD | 2 | 3296 | 0.549 | 1.04 | 0.721 | -13.04 | 19.87 | 3.18 | 20.0 | yes |
+| VSS | 0 | 3297 | 0.549 | 6.78 | 0.556 | -13.04 | 19.87 | 3.18 | 3.5 | yes |
+| VSS | 0.5 | 3297 | 0.549 | 1.11 | 0.520 | -13.04 | 19.87 | 3.18 | 20.0 | yes |
+| VSS | 1.5 | 3296 | 0.549 | 1.05 | 0.676 | -13.04 | 19.87 | 3.18 | 20.0 | yes |
+| VSS | 2 | 3296 | 0.549 | 1.05 | 0.700 | -13.04 | 19.87 | 3.18 | 20.0 | yes |
+| VSS1 | 0 | 3295 | 0.549 | 3.21 | 0.607 | -13.04 | 19.87 | 3.18 | 4.2 | yes |
+| VSS1 | 0.5 | 3295 | 0.549 | 1.11 | 0.512 | -13.04 | 19.87 | 3.18 | 20.0 | yes |
+| VSS1 | 1.5 | 3297 | 0.549 | 1.05 | 0.678 | -13.04 | 19.87 | 3.18 | 20.0 | yes |
+| VSS1 | 2 | 3297 | 0.549 | 1.05 | 0.703 | -13.04 | 19.87 | 3.18 | 20.0 | yes |
 
 ### ff_n40C_1v89
 
 | wire swept | L (nH) | K, differential | abs(delta), differential | K, common mode | abs(delta), common mode | S11 (dB) | gain (dB) | NF (dB) | common-mode K least at (GHz) | rows hold |
 |---|---|---|---|---|---|---|---|---|---|---|
-| none | 1 each | 880 | 0.483 | 1.07 | 0.627 | -14.26 | 21.25 | 1.94 | 20.0 | yes |
-| VDD | 0 | 880 | 0.483 | 4.84 | 0.346 | -14.26 | 21.25 | 1.94 | 20.0 | yes |
-| VDD | 0.5 | 880 | 0.483 | 1.16 | 0.471 | -14.26 | 21.25 | 1.94 | 20.0 | yes |
-| VDD | 1.5 | 880 | 0.483 | 1.05 | 0.685 | -14.26 | 21.25 | 1.94 | 20.0 | yes |
-| VDD | 2 | 880 | 0.483 | 1.04 | 0.715 | -14.26 | 21.25 | 1.94 | 20.0 | yes |
-| VSS | 0 | 880 | 0.483 | 7.12 | 0.485 | -14.26 | 21.25 | 1.94 | 4.2 | yes |
-| VSS | 0.5 | 880 | 0.483 | 1.12 | 0.515 | -14.26 | 21.25 | 1.94 | 20.0 | yes |
-| VSS | 1.5 | 880 | 0.483 | 1.06 | 0.672 | -14.26 | 21.25 | 1.94 | 20.0 | yes |
-| VSS | 2 | 880 | 0.483 | 1.05 | 0.695 | -14.26 | 21.25 | 1.94 | 20.0 | yes |
-| VSS1 | 0 | 880 | 0.483 | 2.39 | 0.557 | -14.26 | 21.25 | 1.94 | 5.0 | yes |
-| VSS1 | 0.5 | 880 | 0.483 | 1.12 | 0.504 | -14.26 | 21.25 | 1.94 | 20.0 | yes |
-| VSS1 | 1.5 | 880 | 0.483 | 1.06 | 0.675 | -14.26 | 21.25 | 1.94 | 20.0 | yes |
-| VSS1 | 2 | 880 | 0.483 | 1.05 | 0.700 | -14.26 | 21.25 | 1.94 | 20.0 | yes |
+| none | 1 each | 912 | 0.488 | 1.07 | 0.626 | -12.51 | 20.22 | 2.15 | 20.0 | yes |
+| VDD | 0 | 912 | 0.488 | 5.09 | 0.355 | -12.51 | 20.22 | 2.15 | 20.0 | yes |
+| VDD | 0.5 | 912 | 0.488 | 1.16 | 0.468 | -12.51 | 20.22 | 2.15 | 20.0 | yes |
+| VDD | 1.5 | 912 | 0.488 | 1.05 | 0.685 | -12.51 | 20.22 | 2.15 | 20.0 | yes |
+| VDD | 2 | 912 | 0.488 | 1.05 | 0.715 | -12.51 | 20.22 | 2.15 | 20.0 | yes |
+| VSS | 0 | 913 | 0.488 | 4.5 | 0.491 | -12.51 | 20.22 | 2.15 | 4.0 | yes |
+| VSS | 0.5 | 913 | 0.488 | 1.12 | 0.513 | -12.51 | 20.22 | 2.15 | 20.0 | yes |
+| VSS | 1.5 | 912 | 0.488 | 1.06 | 0.672 | -12.51 | 20.22 | 2.15 | 20.0 | yes |
+| VSS | 2 | 912 | 0.488 | 1.06 | 0.696 | -12.51 | 20.22 | 2.15 | 20.0 | yes |
+| VSS1 | 0 | 912 | 0.488 | 2.58 | 0.554 | -12.51 | 20.22 | 2.15 | 4.7 | yes |
+| VSS1 | 0.5 | 912 | 0.488 | 1.13 | 0.503 | -12.51 | 20.22 | 2.15 | 20.0 | yes |
+| VSS1 | 1.5 | 913 | 0.488 | 1.06 | 0.675 | -12.51 | 20.22 | 2.15 | 20.0 | yes |
+| VSS1 | 2 | 913 | 0.488 | 1.05 | 0.700 | -12.51 | 20.22 | 2.15 | 20.0 | yes |
 
 Every row holds in every condition that was measured.
 <!-- end package -->
