@@ -52,7 +52,7 @@ power-down feeds the whole amplifier.
 | source | 100 ohm differential, 2.400 to 2.4835 GHz |
 | load | 2 kohm in parallel with 100 fF from each output to VSS |
 | PD | VSS for operation, VDD for power-down (the benches use these two levels only) |
-| Lg, each side | 11 nH with a Q of at least 14 at 2.44 GHz (20 nominal) |
+| Lg, each side | 11 nH with a Q of at least 20 at 2.44 GHz |
 | Ls, each side | 1.6 nH with a Q of at least 8.4 (12 nominal) |
 | Ld, each side | 9 nH with a Q of at least 8.4 (12 nominal) and at most 120 fF of its own capacitance, a self-resonance of 4.8 GHz or more |
 | rail clamp on the chip | VDD - VSS at most 2.0 V under a 1 kV HBM discharge from VDD to VSS, from its start (Rail clamp requirement) |
@@ -60,12 +60,15 @@ power-down feeds the whole amplifier.
 The coils are lumped and lie outside the drawn core. Their conditions are the range over which
 `make sweep-coils` found every binding row that it measures held at tt_027C_1v80 and
 ss_085C_1v71, the noise corner, with the rows still holding at the ends of that range. The
-limits that a coil may reach lie beyond it, and are not known. Capacitance across Ld moves the
-gain's peak down, from 2.43 to 2.30 GHz at tt_027C_1v80 with 120 fF, and costs 0.15 dB of gain
-there. With every coil at its low Q and 120 fF across each Ld at once, the NF at ss_085C_1v71
-is 4.49 dB, which leaves 0.01 dB to the limit of 4.5 dB. Keep the coils within all three
-conditions together. These figures are from the coil record at commit fed10a0, with the ESD
-diodes in place and the core extracted.
+limits that a coil may reach lie beyond it, and are not known. The gate coil has no margin
+below the specification's Q of 20: at a Q of 14 the NF at ss_085C_1v71 is 4.65 dB, over the
+limit of 4.5 dB, and Q values between 14 and 20 were not swept. Capacitance across Ld moves the
+gain's peak down, from 2.45 to 2.32 GHz at tt_027C_1v80 with 120 fF, and costs 0.9 dB of the
+least in-band gain at ss_085C_1v71. With Ls and Ld at their low Q, or 120 fF across each Ld,
+each alone, the NF at ss_085C_1v71 stays at most 4.40 dB. With every coil at its low Q and
+120 fF at once, it is 4.84 dB, so keep the coils within all three conditions together with the
+gate coil at its nominal Q. These figures are from the coil record at commit dbb7f75, with the
+ESD diodes and gate clamps in place and the core extracted.
 
 ## Rail clamp requirement
 
@@ -244,11 +247,11 @@ drawn pair at 2.44 GHz against Cn, with the design Cn marked, from `make cn`.
 ![Stage 2 pair against Cn](cn_stage2.png)
 
 `make sweep-neutralization` runs the whole amplifier with the Cn MIMs taken out of the
-extracted core against Cn in place. At tt_027C_1v80 and both slow corners, Cn buys 2.3 to
-2.5 dB of gain, 0.29 to 0.34 dB of NF, and 29 to 46 dB of reverse isolation (S12 of -55 to
--58 dB without Cn, -86 to -102 dB with it). The amplifier is stable without Cn too, with a
-least K of 64 to 70. Without Cn, S11 in the band is -21 to -24 dB, since the input match is
-tuned with Cn1 in place.
+extracted core against Cn in place. At tt_027C_1v80 and both slow corners, Cn buys 2.5 to
+2.7 dB of gain, 0.58 to 0.72 dB of NF, and 30 to 44 dB of reverse isolation (S12 of -59 to
+-61 dB without Cn, -91 to -103 dB with it). The amplifier is stable without Cn too, with a
+least K of 125 to 128. Without Cn, S11 in the band is -15 to -18 dB, since the input match is
+tuned with Cn1 in place (section Neutralization of the sweep record, commit dbb7f75).
 
 ## Model
 
@@ -310,21 +313,21 @@ currents of 0.1 to 3 times the bias, the most with the drain 0.3 V low at ff_n40
 
 | figure, model against transistors | five corners | under ib1_mirror_width_slip |
 |---|---|---|
-| gain at 2.44 GHz | within 0.02 to 0.18 dB | within 0.01 to 0.17 dB |
-| noise figure at 2.44 GHz | within 0.04 dB | within 0.04 dB |
+| gain at 2.44 GHz | within 0.02 to 0.14 dB | within 0.03 to 0.15 dB |
+| noise figure at 2.44 GHz | within 0.06 dB | within 0.07 dB |
 | input P1dB | 0.3 to 0.5 dB above | 0.4 to 0.7 dB above |
 
 These come from `make sweep-model` (sections The model against the transistors and The model
-under a planted fault of the sweep record), at commit fed10a0 with the extracted core. Under the
+under a planted fault of the sweep record), at commit dbb7f75 with the extracted core. Under the
 fault the model is fitted again from the faulted circuit, and at ss_085C_1v71 its gain falls
-from 20.31 to 18.15 dB and its NF rises from 3.97 to 5.04 dB, beside the transistors' 20.49 to
-18.32 dB and 3.97 to 5.04 dB. The model's P1dB lies above the transistors', so it is the
+from 19.51 to 17.35 dB and its NF rises from 4.24 to 5.37 dB, beside the transistors' 19.60 to
+17.43 dB and 4.28 to 5.43 dB. The model's P1dB lies above the transistors', so it is the
 optimistic figure of the two by up to 0.7 dB. The model's input IP3 is in the first of those sections.
 
 The section Model terms left out of the sweep record shows what the row sees: leaving out Cn1
-fails it at every corner, with errors of 2.03 to 2.43 dB, and leaving out the extracted wiring
-fails it at four corners of five, with 0.82 to 1.79 dB. Leaving out Cn2 gives errors of 0.11
-to 0.60 dB, which the row passes, since Cn2 moves the forward gain at 2.44 GHz by less than the
+fails it at every corner, with errors of 1.98 to 2.40 dB, and leaving out the extracted wiring
+fails it at three corners of five, with 0.75 to 1.76 dB. Leaving out Cn2 gives errors of 0.10
+to 0.47 dB, which the row passes, since Cn2 moves the forward gain at 2.44 GHz by less than the
 limit.
 
 ## From the mm-wave form
@@ -343,6 +346,6 @@ an LNA's input stage. Pelvane carries this down to 2.44 GHz with these changes:
 | mm-wave form | Pelvane | why |
 |---|---|---|
 | Cn set to the device's Cgd | Cn sized from the Y-matrix of the drawn pair with its wiring, the MIM's bottom plate counted on the drain side | the wiring adds about a fifth to stage 1's Cgd (7.8 fF on 43 fF at tt), and the bottom plate loads the node it sits on |
-| neutralization for stability | for gain, noise and isolation | at 2.44 GHz K stays above 64 with no Cn at all, while Cn buys 2.3 to 2.5 dB of gain, 0.3 dB of NF and 29 to 46 dB of S12 |
+| neutralization for stability | for gain, noise and isolation | at 2.44 GHz K stays above 125 with no Cn at all, while Cn buys 2.5 to 2.7 dB of gain, 0.6 to 0.7 dB of NF and 30 to 44 dB of S12 |
 | input stage under-neutralized, later stages over-neutralized for gain | both stages sized under full neutralization at tt, stage 1 at 0.64 to 0.96 of Cgd and stage 2 at 0.74 to 1.09 over the corners | MIM capacitance rises against Cgd at the slow corners, and an over-neutralized pair's K falls to 1 near 1.5 Cgd; the gain needed is met without aiming stage 2 past full neutralization |
 | transmission-line matching | lumped coils off the core, the input inductively degenerated | a quarter wave at 2.44 GHz is about 15 mm on chip |
