@@ -283,17 +283,17 @@ python3 -m pelvane.neutralize tt=pair_tt.s4p ss=pair_ss.s4p --cn 37.8f --cap-fac
 | stage 1 | tt_027C_1v80 | 47.9 fF | 37.8 fF | 0.79 |
 | stage 1 | ss_085C_1v71 | 45.7 fF | 44.0 fF | 0.96 |
 | stage 1 | ff_n40C_1v89 | 50.1 fF | 32.2 fF | 0.64 |
-| stage 2 | tt_027C_1v80 | 38.2 fF | 34.5 fF | 0.90 |
-| stage 2 | ss_085C_1v71 | 37.0 fF | 40.2 fF | 1.09 |
-| stage 2 | ff_n40C_1v89 | 39.4 fF | 29.3 fF | 0.74 |
+| stage 2 | tt_027C_1v80 | 38.6 fF | 34.5 fF | 0.89 |
+| stage 2 | ss_085C_1v71 | 37.3 fF | 40.2 fF | 1.08 |
+| stage 2 | ff_n40C_1v89 | 39.9 fF | 29.3 fF | 0.73 |
 
 Stage 2 is over-neutralized at the slow corners, as the MIM plates spread up while Cgd falls.
 The plots show K and Gmax of each extracted pair against Cn, with the drawn Cn marked (`make cn`).
 
-With the four Cn MIMs taken out of the extracted core, the whole amplifier loses 2.3 to 2.5 dB
-of gain and gains 0.29 to 0.34 dB of NF at tt_027C_1v80 and both slow corners, and its S12
-rises from -86 to -102 dB to -55 to -58 dB. K stays above 64, and S11 in the band moves from
--8 to -11 dB to -21 to -24 dB (`make sweep-neutralization`).
+With the four Cn MIMs taken out of the extracted core, the whole amplifier loses 2.5 to 2.7 dB
+of gain and gains 0.58 to 0.72 dB of NF at tt_027C_1v80 and both slow corners, and its S12
+rises from -91 to -103 dB to -59 to -61 dB. K stays above 125, and S11 in the band moves from
+-10 to -13 dB to -15 to -18 dB (`make sweep-neutralization` at commit dbb7f75).
 
 ![Cn of stage 1](doc/cn_stage1.png)
 
