@@ -349,16 +349,16 @@ fitted again from the faulted circuit at each corner and run against its transis
 <!-- begin overload_recovery -->
 ## Recovery after a strong tone
 
-Made by `make sweep-overload` with `signoff sim sweeps/overload.toml overload_recovery --corner tt_027C_1v80,ff_n40C_1v89 -j 2 --out build/overload` at commit 8f3cf3c, in 30.6 minutes. The core is drawn and extracted, and the other four blocks are schematics.
+Made by `make sweep-overload` with `signoff sim sweeps/overload.toml overload_recovery --corner tt_027C_1v80,ff_n40C_1v89 -j 2 --out build/overload` at commit dbb7f75, in 14.7 minutes. The core is drawn and extracted, and the other four blocks are schematics.
 
 A tone at 2.44 GHz is held for 1 us from rest, at each power in turn, and the amplifier then runs 1 us without it. The supply current is taken as recovered once it stays within 1% of rest, and GP, GN, IB1, IB2, G1R and B2 once each stays within 1 mV of rest. Times are counted from the end of the tone. The amplifier has no gain step yet, so both tones meet the high-gain mode.
 
 | corner | tone | supply current at rest | in the last cycles of the tone | supply current recovered after | slowest bias net | recovered after |
 |---|---|---|---|---|---|---|
-| tt_027C_1v80 | -10 dBm | 7.628 mA | 11.054 mA | 260.2 ns | GP | 457.7 ns |
-| tt_027C_1v80 | 0 dBm | 7.628 mA | 15.351 mA | 628.2 ns | GP | 829.5 ns |
-| ff_n40C_1v89 | -10 dBm | 8.249 mA | 12.141 mA | 258.9 ns | GP | 361.9 ns |
-| ff_n40C_1v89 | 0 dBm | 8.249 mA | 17.996 mA | 487.9 ns | GN | 601.1 ns |
+| tt_027C_1v80 | -10 dBm | 7.653 mA | 11.266 mA | 211.4 ns | GP | 305.2 ns |
+| tt_027C_1v80 | 0 dBm | 7.653 mA | 14.879 mA | 286.1 ns | GP | 383.6 ns |
+| ff_n40C_1v89 | -10 dBm | 8.265 mA | 12.260 mA | 187.3 ns | GP | 236.2 ns |
+| ff_n40C_1v89 | 0 dBm | 8.265 mA | 17.847 mA | 282.7 ns | GP | 333.1 ns |
 
 Every quantity came back within the record.
 
@@ -366,49 +366,49 @@ Every quantity came back within the record.
 
 | quantity | rest | last cycles of the tone, from rest | end of the record, from rest | within its band after the tone |
 |---|---|---|---|---|
-| supply current | 7.628 mA | +44.91% | +0.046% | 260.2 ns |
-| GP | 0.7106 V | +0.79 mV | +0.11 mV | 457.7 ns |
-| GN | 0.7106 V | +0.80 mV | +0.10 mV | 456.0 ns |
-| IB1 | 1.3364 V | -0.43 mV | -0.01 mV | 1.4 ns |
-| IB2 | 1.0476 V | -0.65 mV | +0.00 mV | 25.9 ns |
-| G1R | 0.7106 V | -0.16 mV | +0.00 mV | 1.1 ns |
-| B2 | 1.0476 V | -0.56 mV | +0.00 mV | 49.3 ns |
+| supply current | 7.653 mA | +47.22% | +0.001% | 211.4 ns |
+| GP | 0.7105 V | +1.43 mV | +0.00 mV | 305.2 ns |
+| GN | 0.7105 V | +1.15 mV | +0.00 mV | 303.0 ns |
+| IB1 | 1.3361 V | -0.30 mV | -0.00 mV | 64.7 ns |
+| IB2 | 1.0721 V | +0.02 mV | -0.00 mV | 40.5 ns |
+| G1R | 0.7105 V | -0.07 mV | -0.00 mV | 1.1 ns |
+| B2 | 1.0721 V | +0.27 mV | -0.00 mV | 68.6 ns |
 
 ### tt_027C_1v80, 0 dBm
 
 | quantity | rest | last cycles of the tone, from rest | end of the record, from rest | within its band after the tone |
 |---|---|---|---|---|
-| supply current | 7.628 mA | +101.24% | +0.212% | 628.2 ns |
-| GP | 0.7106 V | +15.21 mV | +0.49 mV | 829.5 ns |
-| GN | 0.7106 V | +14.02 mV | +0.47 mV | 820.5 ns |
-| IB1 | 1.3364 V | -7.13 mV | -0.06 mV | 312.9 ns |
-| IB2 | 1.0476 V | -3.21 mV | +0.00 mV | 20.6 ns |
-| G1R | 0.7106 V | -2.03 mV | +0.00 mV | 5.5 ns |
-| B2 | 1.0476 V | -0.42 mV | +0.01 mV | 53.0 ns |
+| supply current | 7.653 mA | +94.43% | +0.002% | 286.1 ns |
+| GP | 0.7105 V | +9.02 mV | +0.00 mV | 383.6 ns |
+| GN | 0.7105 V | +5.76 mV | +0.00 mV | 373.8 ns |
+| IB1 | 1.3361 V | -3.34 mV | -0.00 mV | 139.5 ns |
+| IB2 | 1.0721 V | -0.59 mV | -0.00 mV | 59.0 ns |
+| G1R | 0.7105 V | -0.90 mV | -0.00 mV | 1.3 ns |
+| B2 | 1.0721 V | -0.16 mV | +0.00 mV | 95.2 ns |
 
 ### ff_n40C_1v89, -10 dBm
 
 | quantity | rest | last cycles of the tone, from rest | end of the record, from rest | within its band after the tone |
 |---|---|---|---|---|
-| supply current | 8.249 mA | +47.18% | +0.019% | 258.9 ns |
-| GP | 0.6949 V | +0.96 mV | +0.03 mV | 361.9 ns |
-| GN | 0.6949 V | +0.86 mV | +0.03 mV | 357.6 ns |
-| IB1 | 1.2861 V | -0.85 mV | -0.00 mV | 22.4 ns |
-| IB2 | 1.0238 V | -1.68 mV | +0.00 mV | 0.9 ns |
-| G1R | 0.6949 V | -0.33 mV | -0.00 mV | 1.0 ns |
-| B2 | 1.0238 V | -1.67 mV | +0.00 mV | 20.9 ns |
+| supply current | 8.265 mA | +48.34% | +0.000% | 187.3 ns |
+| GP | 0.6947 V | +0.85 mV | +0.00 mV | 236.2 ns |
+| GN | 0.6947 V | +0.79 mV | +0.00 mV | 235.1 ns |
+| IB1 | 1.2858 V | -0.41 mV | -0.00 mV | 49.3 ns |
+| IB2 | 1.0442 V | -0.41 mV | -0.00 mV | 19.4 ns |
+| G1R | 0.6947 V | -0.14 mV | -0.00 mV | 1.0 ns |
+| B2 | 1.0442 V | -0.40 mV | -0.00 mV | 45.1 ns |
 
 ### ff_n40C_1v89, 0 dBm
 
 | quantity | rest | last cycles of the tone, from rest | end of the record, from rest | within its band after the tone |
 |---|---|---|---|---|
-| supply current | 8.249 mA | +118.15% | +0.065% | 487.9 ns |
-| GP | 0.6949 V | +3.17 mV | +0.10 mV | 576.2 ns |
-| GN | 0.6949 V | +7.17 mV | +0.12 mV | 601.1 ns |
-| IB1 | 1.2861 V | -7.99 mV | -0.01 mV | 196.6 ns |
-| IB2 | 1.0238 V | -6.88 mV | +0.00 mV | 48.1 ns |
-| G1R | 0.6949 V | -2.85 mV | +0.00 mV | 8.7 ns |
-| B2 | 1.0238 V | -5.96 mV | +0.00 mV | 46.0 ns |
+| supply current | 8.265 mA | +115.94% | +0.000% | 282.7 ns |
+| GP | 0.6947 V | +11.35 mV | +0.00 mV | 333.1 ns |
+| GN | 0.6947 V | +8.80 mV | +0.00 mV | 328.9 ns |
+| IB1 | 1.2858 V | -5.53 mV | -0.00 mV | 143.5 ns |
+| IB2 | 1.0442 V | -1.44 mV | -0.00 mV | 31.0 ns |
+| G1R | 0.6947 V | -1.57 mV | -0.00 mV | 1.0 ns |
+| B2 | 1.0442 V | -1.25 mV | -0.00 mV | 91.9 ns |
 <!-- end overload_recovery -->
 
 <!-- begin package -->
