@@ -210,6 +210,10 @@ maximum input with GS high, 0 dBm, waits for the gain step, and signoff/pending 
 | GS low (high gain, the only mode built) | -10 dBm |
 | GS high (low gain) | 0 dBm, once the gain step exists |
 
+After a tone of -10 or 0 dBm held for 1 us, the supply current comes back within 1% of rest
+within 290 ns and every bias net within 1 mV within 390 ns, at tt_027C_1v80 and ff_n40C_1v89
+(section Recovery after a strong tone of the sweep record, commit dbb7f75, extracted core).
+
 With each of six powers from -40 to -10 dBm held for 600 ns at tt_027C_1v80 and
 ss_n40C_1v71, the tail gate B2 lies up to 8.9 mV below rest over the first 10 ns. By the end of the tone every bias net is within 0.8 mV of rest at
 tt_027C_1v80. At ss_n40C_1v71 every bias net is within 0.07 mV of rest up to -18 dBm, but at
