@@ -12,7 +12,8 @@ from pelvane.record import record
 ROOT = Path(__file__).resolve().parent.parent
 DATASHEET = ROOT / "doc" / "datasheet.md"
 RUNS = {"pelvane": ROOT / "build" / "signoff" / "pelvane" / "spec" / "values.csv",
-        "pelvane_core": ROOT / "build" / "signoff" / "pelvane_core" / "spec" / "values.csv"}
+        "pelvane_core": ROOT / "build" / "signoff" / "pelvane_core" / "spec" / "values.csv",
+        "pelvane_schematic": ROOT / "build" / "signoff" / "pelvane_schematic" / "spec" / "values.csv"}
 
 # rows of the table: configuration, row, label, digits
 ROWS = [
@@ -26,18 +27,26 @@ ROWS = [
     ("pelvane", "k_cm", "K, common mode, least", 2),
     ("pelvane", "delta_cm", "abs(delta), common mode, greatest", 3),
     ("pelvane", "ip1db", "Input P1dB at 2.44 GHz", 2),
+    ("pelvane_schematic", "ip1db_schematic", "Input P1dB at 2.44 GHz, core's schematic", 2),
     ("pelvane", "iip3", "Input IP3, two tones at 2.44 and 2.45 GHz", 2),
     ("pelvane", "power", "Supply power", 2),
     ("pelvane", "function", "Gain of a -40 dBm tone in transient", 2),
     ("pelvane", "startup", "Supply current after a 0 to VDD ramp", 2),
     ("pelvane", "pd_current", "Supply current with PD high", 2),
+    ("pelvane", "pd_settled", "Supply current 100 us after PD rises", 2),
     ("pelvane", "model_gain", "Model gain against the transistors", 2),
     ("pelvane", "overload_v", "Largest terminal voltage of any transistor at -10 dBm", 3),
     ("pelvane", "tail_margin", "Stage-2 tails' least Vds - Vdsat at -22 dBm", 0),
     ("pelvane", "sink_ratio", "Sink current over the load's peak current at -22 dBm", 2),
     ("pelvane", "ib1_mirror_margin", "IB1 mirror's Vsd - Vdsat", 0),
+    ("pelvane", "bias_core_margin", "Beta multiplier's least Vds - Vdsat", 0),
     ("pelvane", "pad_cap", "Capacitance of each RF pad at 2.44 GHz", 1),
-    ("pelvane", "esd_gate_v", "M1's peak gate voltage, 1 kV HBM into RFINP", 2),
+    ("pelvane", "esd_gate_v", "M1's peak gate voltage, 1 kV HBM, worst of 12 cases", 2),
+    ("pelvane", "esd_clamp", "Bench rail clamp alone under 1 kV HBM", 3),
+    ("pelvane", "k_dm_package", "K, differential, to 20 GHz, 2 nH wires", 0),
+    ("pelvane", "delta_dm_package", "abs(delta), differential, to 20 GHz, 2 nH wires", 3),
+    ("pelvane", "k_cm_package", "K, common mode, to 20 GHz, 2 nH wires", 3),
+    ("pelvane", "delta_cm_package", "abs(delta), common mode, to 20 GHz, 2 nH wires", 3),
     ("pelvane_core", "cn_ratio", "Stage 1's Cn over its Cgd", 2),
     ("pelvane_core", "cn2_ratio", "Stage 2's Cn over its Cgd", 2),
 ]
@@ -45,7 +54,8 @@ ROWS = [
 
 def read_values(path):
     """Row -> corner -> list of (value, unit) from a sign-off values.csv, mismatch samples of a
-    corner ("tt_027C_1v80 sample 3") under their corner."""
+    corner ("tt_027C_1v80 sample 3") and a row's conditions ("tt_027C_1v80 wire=2n") under
+    their corner."""
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: no figures; run signoff run on its configuration first")
@@ -59,7 +69,7 @@ def read_values(path):
                 value = float(line["value"])
             except (TypeError, ValueError):
                 raise MeasurementError(f"{path}: row {line['row']} has no number: {line['value']!r}")
-            corner = line["where"].split(" sample ")[0]
+            corner = line["where"].split()[0] if line["where"] else ""
             values.setdefault(line["row"], {}).setdefault(corner, []).append((value, line["unit"]))
     if not values:
         raise MeasurementError(f"{path}: no rows")
@@ -70,7 +80,8 @@ def limits():
     """Row -> limit text and the sense of its worst value, from the locked limits and the
     configuration."""
     found = {}
-    for path in ("signoff/pelvane.limits.toml", "signoff/pelvane.toml", "signoff/pelvane_core.toml"):
+    for path in ("signoff/pelvane.limits.toml", "signoff/pelvane.toml", "signoff/pelvane_core.toml",
+                 "signoff/pelvane_schematic.toml"):
         with open(ROOT / path, "rb") as handle:
             for spec in tomllib.load(handle).get("spec", []):
                 bounds = []

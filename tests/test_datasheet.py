@@ -72,3 +72,23 @@ def test_worst_sample_by_the_limit_in_both_orders(monkeypatch, tmp_path, first, 
     assert lines[3] == "| K | at least 1 | -86.4 |"
     with pytest.raises(MeasurementError):
         datasheet.table(runs, {"s12_mismatch": ("-25 to 0 dB", None)}, ["tt_027C_1v80"])
+
+
+CONDITIONS = """row,where,value,unit,netlist
+esd_gate_v,ss_n40C_1v71 hbm_v=1000 pin=1 wire=1n,{first},V,schematic
+esd_gate_v,ss_n40C_1v71 hbm_v=-1000 pin=3 wire=2n,{second},V,schematic
+esd_gate_v,tt_027C_1v80 hbm_v=1000 pin=1 wire=1n,2.5,V,schematic
+"""
+
+
+@pytest.mark.parametrize("first, second", [(3.48, 3.09), (3.09, 3.48)])
+def test_conditions_of_a_row_fall_under_their_corner(monkeypatch, tmp_path, first, second):
+    print(f"cases at {first} and {second} V: the greater is the corner's worst")
+    path = tmp_path / "values.csv"
+    path.write_text(CONDITIONS.format(first=first, second=second))
+    runs = {"pelvane": datasheet.read_values(path)}
+    assert sorted(runs["pelvane"]["esd_gate_v"]) == ["ss_n40C_1v71", "tt_027C_1v80"]
+    monkeypatch.setattr(datasheet, "ROWS", [("pelvane", "esd_gate_v", "Gate", 2)])
+    lines = datasheet.table(runs, {"esd_gate_v": ("at most 3.6 V", "max")},
+                            ["tt_027C_1v80", "ss_n40C_1v71"]).splitlines()
+    assert lines[2] == "| Gate (V) | at most 3.6 V | 2.50 | 3.48 |"
