@@ -280,7 +280,7 @@ The Verilog-A model's P1dB and IIP3 at every corner are in the section The model
 <!-- begin p1db_long -->
 ## Compression under a held tone
 
-Made by `make sweep-p1db-long` with `signoff sim sweeps/linearity.toml p1db_long --corner tt_027C_1v80,ss_n40C_1v71 -j 2 --out build/p1db_long` at commit 1bfdb94, in 23.6 minutes. The core is drawn and extracted (capacitance only), the other four blocks are schematics with their wire estimates, and the amplifier sits in its package.
+Made by `make sweep-p1db-long` with `signoff sim sweeps/linearity.toml p1db_long --corner tt_027C_1v80,ss_n40C_1v71 -j 2 --out build/p1db_long` at commit dbb7f75, in 24.1 minutes. The core is drawn and extracted (capacitance only), the other four blocks are schematics with their wire estimates, and the amplifier sits in its package.
 
 Each input power (-40, -24, -22, -20, -18 and -10 dBm) is held for 600 ns from the operating point at rest, at tt_027C_1v80 and ss_n40C_1v71. Each corner runs as one ngspice process of one thread, and the two corners run at once. The first cycles are the 10 that end at 10 ns, where the p1db bench measures, and the last cycles are the 10 that end at 600 ns. Gain, supply current and the mean of each bias net are taken over both. IB1 and IB2 are the bias block's outputs to the core, G1R is the stage-1 gate bias behind Rb, and B2 is the stage-2 tail gate. The tables give each bias net's departure from rest over the first and over the last cycles.
 
@@ -288,40 +288,40 @@ The bias is taken to hold where every bias net ends the tone within 1 mV of rest
 
 | corner | input P1dB, first cycles | input P1dB, last cycles | largest gain change up to P1dB | farthest bias net from rest, last cycles | bias |
 |---|---|---|---|---|---|
-| tt_027C_1v80 | -19.32 dBm | -19.17 dBm | 0.038 dB | IB2, -0.80 mV at -10 dBm | holds |
-| ss_n40C_1v71 | -20.87 dBm | -20.64 dBm | 0.049 dB | IB2, -1.22 mV at -10 dBm | drifts |
+| tt_027C_1v80 | -17.85 dBm | -17.68 dBm | 0.097 dB | IB1, -0.15 mV at -10 dBm | holds |
+| ss_n40C_1v71 | -19.41 dBm | -18.96 dBm | 0.131 dB | IB1, -0.23 mV at -10 dBm | holds |
 
-At tt_027C_1v80 the bias holds: every bias net ends within 1 mV of rest, the farthest being IB2 at -0.80 mV (-10 dBm). Over the first cycles B2 lies -6.97 mV from rest (-10 dBm), and over the last 200 ns the largest change of a bias net is -0.078 mV (IB1, -10 dBm). The P1dB of the last cycles is +0.16 dB from that of the first, and the gain up to the P1dB changes by at most 0.038 dB between them. The p1db bench, which measures over the first cycles, reads the P1dB 0.16 dB low here, on the safe side.
+At tt_027C_1v80 the bias holds: every bias net ends within 1 mV of rest, the farthest being IB1 at -0.15 mV (-10 dBm). Over the first cycles B2 lies -7.62 mV from rest (-10 dBm), and over the last 200 ns the largest change of a bias net is -0.037 mV (IB1, -10 dBm). The P1dB of the last cycles is +0.17 dB from that of the first, and the gain up to the P1dB changes by at most 0.097 dB between them. The p1db bench, which measures over the first cycles, reads the P1dB 0.17 dB low here, on the safe side.
 
-At ss_n40C_1v71 the bias drifts: IB2 ends -1.22 mV from rest at -10 dBm, beyond 1 mV. Over the first cycles B2 lies -8.89 mV from rest (-10 dBm), and over the last 200 ns the largest change of a bias net is -0.126 mV (IB1, -10 dBm). The P1dB of the last cycles is +0.23 dB from that of the first, and the gain up to the P1dB changes by at most 0.049 dB between them. The p1db bench, which measures over the first cycles, reads the P1dB 0.23 dB low here, on the safe side.
+At ss_n40C_1v71 the bias holds: every bias net ends within 1 mV of rest, the farthest being IB1 at -0.23 mV (-10 dBm). Over the first cycles B2 lies -9.52 mV from rest (-10 dBm), and over the last 200 ns the largest change of a bias net is -0.088 mV (IB1, -10 dBm). The P1dB of the last cycles is +0.45 dB from that of the first, and the gain up to the P1dB changes by at most 0.131 dB between them. The p1db bench, which measures over the first cycles, reads the P1dB 0.45 dB low here, on the safe side.
 
-The bias drifts at ss_n40C_1v71.
+The bias holds at both corners.
 
 ### tt_027C_1v80
 
-At rest: supply current 7.628 mA, IB1 1.3364 V, IB2 1.0476 V, G1R 0.7106 V, B2 1.0476 V.
+At rest: supply current 7.653 mA, IB1 1.3361 V, IB2 1.0721 V, G1R 0.7105 V, B2 1.0721 V.
 
 | input power | gain, first | gain, last | supply current, first and last | IB1 | IB2 | G1R | B2 |
 |---|---|---|---|---|---|---|---|
-| -40.0 dBm | 20.847 dB | 20.847 dB | 7.632 and 7.633 mA | +0.00 and -0.00 mV | -0.01 and +0.00 mV | -0.00 and -0.00 mV | -0.01 and +0.00 mV |
-| -24.0 dBm | 20.557 dB | 20.574 dB | 7.803 and 7.815 mA | +0.03 and +0.00 mV | -0.24 and -0.00 mV | -0.01 and -0.00 mV | -0.55 and -0.00 mV |
-| -22.0 dBm | 20.366 dB | 20.391 dB | 7.905 and 7.924 mA | +0.04 and +0.00 mV | -0.38 and -0.01 mV | -0.01 and -0.00 mV | -0.85 and -0.01 mV |
-| -20.0 dBm | 20.039 dB | 20.077 dB | 8.065 and 8.095 mA | +0.07 and -0.00 mV | -0.58 and -0.01 mV | -0.01 and -0.00 mV | -1.30 and -0.01 mV |
-| -18.0 dBm | 19.471 dB | 19.526 dB | 8.314 and 8.359 mA | +0.11 and -0.00 mV | -0.87 and -0.03 mV | -0.02 and -0.01 mV | -1.95 and -0.03 mV |
-| -10.0 dBm | 13.991 dB | 14.138 dB | 11.106 and 11.286 mA | +0.47 and -0.33 mV | -3.21 and -0.80 mV | -0.15 and -0.19 mV | -6.97 and -0.78 mV |
+| -40.0 dBm | 19.905 dB | 19.906 dB | 7.657 and 7.658 mA | +0.00 and -0.00 mV | -0.01 and +0.00 mV | -0.00 and +0.00 mV | -0.01 and +0.00 mV |
+| -24.0 dBm | 19.705 dB | 19.735 dB | 7.814 and 7.838 mA | +0.06 and -0.00 mV | -0.24 and +0.00 mV | -0.01 and -0.00 mV | -0.55 and +0.01 mV |
+| -22.0 dBm | 19.577 dB | 19.624 dB | 7.908 and 7.945 mA | +0.09 and -0.00 mV | -0.38 and -0.00 mV | -0.02 and -0.00 mV | -0.87 and -0.00 mV |
+| -20.0 dBm | 19.365 dB | 19.434 dB | 8.056 and 8.112 mA | +0.14 and -0.00 mV | -0.60 and -0.00 mV | -0.03 and -0.00 mV | -1.35 and -0.00 mV |
+| -18.0 dBm | 18.995 dB | 19.092 dB | 8.285 and 8.370 mA | +0.23 and -0.01 mV | -0.91 and -0.01 mV | -0.04 and -0.01 mV | -2.07 and -0.01 mV |
+| -10.0 dBm | 14.192 dB | 14.385 dB | 10.873 and 11.234 mA | +1.11 and -0.15 mV | -3.40 and -0.15 mV | -0.23 and -0.08 mV | -7.62 and -0.10 mV |
 
 ### ss_n40C_1v71
 
-At rest: supply current 5.539 mA, IB1 1.4970 V, IB2 1.0218 V, G1R 0.7650 V, B2 1.0218 V.
+At rest: supply current 5.484 mA, IB1 1.4953 V, IB2 1.0365 V, G1R 0.7641 V, B2 1.0365 V.
 
 | input power | gain, first | gain, last | supply current, first and last | IB1 | IB2 | G1R | B2 |
 |---|---|---|---|---|---|---|---|
-| -40.0 dBm | 20.885 dB | 20.887 dB | 5.545 and 5.546 mA | +0.00 and -0.00 mV | -0.01 and +0.00 mV | -0.00 and +0.00 mV | -0.02 and +0.00 mV |
-| -24.0 dBm | 20.469 dB | 20.502 dB | 5.782 and 5.798 mA | +0.04 and +0.00 mV | -0.37 and -0.01 mV | -0.01 and -0.00 mV | -0.82 and -0.01 mV |
-| -22.0 dBm | 20.178 dB | 20.227 dB | 5.921 and 5.944 mA | +0.06 and +0.00 mV | -0.56 and -0.01 mV | -0.02 and -0.00 mV | -1.26 and -0.01 mV |
-| -20.0 dBm | 19.657 dB | 19.727 dB | 6.134 and 6.170 mA | +0.10 and +0.00 mV | -0.84 and -0.03 mV | -0.03 and -0.01 mV | -1.88 and -0.03 mV |
-| -18.0 dBm | 18.771 dB | 18.864 dB | 6.458 and 6.511 mA | +0.15 and -0.01 mV | -1.22 and -0.06 mV | -0.04 and -0.02 mV | -2.72 and -0.07 mV |
-| -10.0 dBm | 12.421 dB | 12.630 dB | 9.750 and 9.954 mA | +0.55 and -0.51 mV | -4.13 and -1.22 mV | -0.25 and -0.31 mV | -8.89 and -1.18 mV |
+| -40.0 dBm | 19.880 dB | 19.884 dB | 5.490 and 5.492 mA | +0.00 and -0.00 mV | -0.01 and +0.00 mV | -0.00 and +0.00 mV | -0.02 and +0.00 mV |
+| -24.0 dBm | 19.597 dB | 19.662 dB | 5.713 and 5.742 mA | +0.08 and -0.00 mV | -0.37 and +0.00 mV | -0.02 and -0.00 mV | -0.83 and +0.01 mV |
+| -22.0 dBm | 19.406 dB | 19.502 dB | 5.842 and 5.888 mA | +0.13 and -0.00 mV | -0.57 and -0.00 mV | -0.03 and -0.00 mV | -1.28 and -0.00 mV |
+| -20.0 dBm | 19.065 dB | 19.196 dB | 6.042 and 6.111 mA | +0.21 and -0.01 mV | -0.86 and -0.01 mV | -0.05 and -0.01 mV | -1.95 and -0.01 mV |
+| -18.0 dBm | 18.435 dB | 18.597 dB | 6.343 and 6.447 mA | +0.32 and -0.01 mV | -1.27 and -0.02 mV | -0.08 and -0.01 mV | -2.85 and -0.02 mV |
+| -10.0 dBm | 12.495 dB | 12.758 dB | 9.432 and 9.864 mA | +1.38 and -0.23 mV | -4.29 and -0.15 mV | -0.42 and -0.12 mV | -9.52 and -0.02 mV |
 <!-- end p1db_long -->
 
 <!-- begin model_fault -->
