@@ -28,53 +28,57 @@ match, buffer and bias blocks stay schematics with wire estimates.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/pelvane.toml` at commit fed10a0, with the
-amplifier in its package (1 nH and 0.1 ohm in each of the VDD, VSS and VSS1 bond wires) and
-pelvane_core drawn and
-extracted (capacitance only) and the other four blocks as schematics with junction areas and
-wire estimates. Worst means worst over the five corners of the run (the four locked corners and
-ff_085C_1v71). The sign-off command labels these rows "met on the schematic", since four of the
-five blocks are not drawn; the core in every run is the extracted one.
+Every figure below comes from `signoff run` at commit 9058656, with the amplifier in its package
+(1 nH and 0.1 ohm in each of the VDD, VSS and VSS1 bond wires). In `signoff/pelvane.toml`
+pelvane_core is drawn and extracted (capacitance only), and the other four blocks are
+schematics with junction areas and wire estimates. `signoff/pelvane_schematic.toml` simulates
+the core's committed schematic instead, for input P1dB where the specification puts it. Worst
+means worst over the corners of the run (the four locked corners and ff_085C_1v71, or the
+typical and slow corners of the schematic configuration). The sign-off command labels these
+rows "met on the schematic", since four of the five blocks are not drawn.
 
 | row | limit | worst | corner | core |
 |---|---|---|---|---|
-| gain, 2.400 to 2.4835 GHz | at least 16 dB | 19.91 dB | ff_085C_1v71 | extracted |
-| noise figure, 2.44 GHz | at most 4.5 dB | 3.97 dB | ss_085C_1v71 | extracted |
-| noise figure at typical (stretch) | at most 3.5 dB | 2.91 dB | tt_027C_1v80 | extracted |
-| S11 in the band | at most -7 dB | -9.64 dB | ss_085C_1v71 | extracted |
-| S12 in the band | at most -30 dB | -81.49 dB | ff_085C_1v71 | extracted |
-| S12, 20 mismatch samples | at most -25 dB | -91.47 dB | tt_027C_1v80, sample 19 | extracted |
-| Rollett K, differential, 0.1 to 10 GHz | above 1 | 880 | ff_n40C_1v89 | extracted |
-| abs(delta), differential | below 1 | 0.360 | ss_085C_1v71 | extracted |
-| Rollett K, common mode | above 1 | 1.98 | ff_n40C_1v89 | extracted |
-| abs(delta), common mode | below 1 | 0.197 | ff_n40C_1v89 | extracted |
-| input P1dB, 2.44 GHz | at least -22 dBm | -20.87 dBm | ss_n40C_1v71 | extracted |
-| supply power | at most 14 mW | 13.74 mW | tt_027C_1v80 | extracted |
-| gain of a -40 dBm tone in transient | at least 16 dB | 19.93 dB | ff_085C_1v71 | extracted |
-| start-up current from the zero state | at least 1 mA | 4.78 mA | ss_n40C_1v71 | extracted |
-| supply current with PD high | at most 1 uA | 0.44 uA | ff_085C_1v71 | extracted |
-| largest terminal voltage, -10 dBm tone | at most 1.95 V | 1.915 V | ff_n40C_1v89 | extracted |
-| stage-2 tails' Vds - Vdsat at -22 dBm | at least 100 mV | 219 mV | ss_085C_1v71 | extracted |
-| sinks over the load's peak current at -22 dBm | at least 1.3 | 1.35 | ss_n40C_1v71 | extracted |
-| IB1 mirror's Vsd - Vdsat | at least 150 mV | 156 mV | ss_n40C_1v71 | schematic (bias block) |
-| RF pad capacitance | at most 150 fF | 141.2 fF | ss_085C_1v71 | schematic (match) |
-| M1's gate under 1 kV HBM | at most 3.6 V | 3.55 V | ss_n40C_1v71 | extracted |
+| gain, 2.400 to 2.4835 GHz | at least 16 dB | 19.03 dB | ff_085C_1v71 | extracted |
+| noise figure, 2.44 GHz | at most 4.5 dB | 4.28 dB | ss_085C_1v71 | extracted |
+| noise figure at typical (stretch) | at most 3.5 dB | 3.18 dB | tt_027C_1v80 | extracted |
+| S11 in the band | at most -7 dB | -9.99 dB | ss_085C_1v71 | extracted |
+| S12 in the band | at most -30 dB | -80.8 dB | ff_085C_1v71 | extracted |
+| S12, 20 mismatch samples | at most -25 dB | -90.4 dB | tt_027C_1v80, sample 20 | extracted |
+| Rollett K, differential, 0.1 to 10 GHz | above 1 | 912 | ff_n40C_1v89 | extracted |
+| abs(delta), differential | below 1 | 0.370 | ss_085C_1v71 | extracted |
+| Rollett K, common mode | above 1 | 2.04 | ff_n40C_1v89 | extracted |
+| abs(delta), common mode | below 1 | 0.186 | ff_n40C_1v89 | extracted |
+| K and abs(delta), both modes, 0.1 to 20 GHz, all three wires at 2 nH | above 1, below 1 | K_cm 1.014, abs(delta) 0.882 | ss_085C_1v71 | extracted |
+| input P1dB, 2.44 GHz | at least -22 dBm | -21.67 dBm | ss_n40C_1v71 | schematic |
+| input P1dB, 2.44 GHz | at least -22 dBm | -19.41 dBm | ss_n40C_1v71 | extracted |
+| supply power | at most 14 mW | 13.78 mW | tt_027C_1v80 | extracted |
+| gain of a -40 dBm tone in transient | at least 16 dB | 19.07 dB | ff_085C_1v71 | extracted |
+| start-up current from the zero state | at least 1 mA | 4.72 mA | ss_n40C_1v71 | extracted |
+| supply current with PD high, last 50 us of 1 ms | at most 1 uA | 0.056 uA | ff_085C_1v71 | extracted |
+| supply current 100 us after PD rises | at most 1 uA | 0.056 uA | ff_085C_1v71 | extracted |
+| largest terminal voltage, -10 dBm tone | at most 1.95 V | 1.916 V | ff_n40C_1v89 | extracted |
+| stage-2 tails' Vds - Vdsat at -22 dBm | at least 100 mV | 183 mV | ss_085C_1v71 | extracted |
+| sinks over the load's peak current at -22 dBm | at least 1.3 | 1.37 | ss_n40C_1v71 | extracted |
+| IB1 mirror's Vsd - Vdsat | at least 150 mV | 158 mV | ss_n40C_1v71 | schematic (bias block) |
+| beta multiplier's least Vds - Vdsat | at least 100 mV | 144 mV | ff_085C_1v71 | schematic (bias block) |
+| RF pad capacitance, both plates of the DC block | at most 150 fF | 137.0 fF | ss_085C_1v71 | schematic (match) |
+| M1's gate under 1 kV HBM, 12 cases | at most 3.6 V | 3.48 V | ss_n40C_1v71, +1 kV into RFINP, 1 nH | extracted |
+| bench rail clamp alone under 1 kV HBM | 1.9 to 2.0 V | 1.995 V | every corner | - |
 | stage 1's Cn over Cgd (pelvane_core.toml) | 0.5 to 1.2 | 0.64 to 0.96 | ff_n40C_1v89, ss_085C_1v71 | extracted |
-| stage 2's Cn over Cgd (pelvane_core.toml) | 0.5 to 1.2 | 0.74 to 1.09 | ff_n40C_1v89, ss_085C_1v71 | extracted |
-| IIP3 (stretch) | at least -12 dBm | -9.14 dBm | tt_027C_1v80 | extracted |
-| Verilog-A model against the transistors | within 1 dB | 0.18 dB | ss_085C_1v71 | extracted, against the model |
+| stage 2's Cn over Cgd (pelvane_core.toml) | 0.5 to 1.2 | 0.73 to 1.08 | ff_n40C_1v89, ss_085C_1v71 | extracted |
+| IIP3 (stretch) | at least -12 dBm | -7.49 dBm | tt_027C_1v80 | extracted |
+| Verilog-A model against the transistors | within 1 dB | 0.13 dB | ss_n40C_1v71 | extracted, against the model |
 
 With the core's schematic in place of the extracted core (`signoff sim ... iip3 --schematic` at
-commit fed10a0), the IIP3 bench gives -11.19 dBm at tt_027C_1v80. The schematic has 1.18 dB
-more gain, and its intercept referred to the output (IIP3 plus gain) is 0.87 dB lower. The
-results by corner, the model's agreement and the coil conditions are in the
-[datasheet](doc/datasheet.md).
+commit 9058656), the IIP3 bench gives -9.39 dBm at tt_027C_1v80. The results by corner, the
+model's agreement and the coil conditions are in the [datasheet](doc/datasheet.md).
 
-Against the core's own schematic at ss_085C_1v71, the extraction costs 0.65 dB of NF (3.33 to
-3.97 dB) and 1.70 dB of the least in-band gain (22.03 to 20.33 dB), and moves S11 from -7.00 to
--9.64 dB. Lg and Ls are tuned to the extracted gate capacitance, so the bare schematic sits at
-the S11 limit there. These figures are from `signoff sim ... --schematic` at commit fed10a0
-and the run above.
+Against the core's own schematic at ss_085C_1v71, the extraction costs 0.72 dB of NF (3.56 to
+4.28 dB) and 1.69 dB of the least in-band gain (21.12 to 19.43 dB), and moves S11 from -7.28 to
+-9.99 dB. Lg and Ls are tuned to the extracted gate capacitance, so the bare schematic sits
+near the S11 limit there. These figures are from `signoff sim ... --schematic` at commit
+9058656 and the run above.
 
 ## Getting started
 
@@ -103,13 +107,13 @@ Further targets:
 | `make sweep-mismatch` | gain, NF and S11 of 20 mismatch samples at tt_027C_1v80, with mean, sigma and worst |
 | `make sweep-coils` | gain and NF with the Q of the coils 30% low and high and 0 to 120 fF across each Ld, at tt_027C_1v80 and ss_085C_1v71 |
 | `make sweep-neutralization` | gain, S12, K and NF with the Cn MIMs taken out of the extracted core, against Cn in place, at tt_027C_1v80 and both slow corners |
-| `make sweep-package` | K and abs(delta) in both modes, S11, gain and NF with each bond wire of VDD, VSS and VSS1 at 0 to 2 nH and the other two at 1 nH, at tt_027C_1v80 and ff_n40C_1v89, misses of the rows marked (section package) |
+| `make sweep-package` | K and abs(delta) in both modes from 0.1 to 20 GHz, S11, gain and NF with each bond wire of VDD, VSS and VSS1 at 0 to 2 nH and the other two at 1 nH, at tt_027C_1v80 and ff_n40C_1v89, misses of the rows marked (section package) |
 | `make sweep-linearity` | input P1dB and IIP3 on the transistors at tt_027C_1v80, with the compression curve in `doc/p1db_transistors.csv` and `doc/p1db.png` (section linearity_transistors of `doc/sweeps.md`) |
 | `make sweep-p1db-long` | P1dB with each of six powers (-40, -24, -22, -20, -18 and -10 dBm) held for 600 ns at tt_027C_1v80 and ss_n40C_1v71, with the gain and supply current of the last cycles against the first and the bias nets against rest (section p1db_long) |
 | `make sweep-overload` | a tone of -10 dBm and one of 0 dBm held for 1 us at tt_027C_1v80 and ff_n40C_1v89, then the time that the supply current and the bias nets take to come back to rest (section overload_recovery) |
 | `make sweep-model` | the model bench at every corner with the model's IIP3, the model with Cn1, Cn2 or the extracted wiring left out, and the model bench under the fault ib1_mirror_width_slip on a temporary copy of the tree (sections model_terms, linearity_model and model_fault) |
 | `make model` | compiles `model/pelvane.va` with OpenVAF into `build/model/pelvane.osdi` |
-| `make datasheet` | rewrites the results table of `doc/datasheet.md` from the last `signoff run` of both configurations |
+| `make datasheet` | rewrites the results table of `doc/datasheet.md` from the last `signoff run` of the three configurations |
 | `make CORNER=ss_085C_1v71` | the main job at another corner |
 
 The sweep targets run outside CI from `sweeps/pelvane.toml`, `sweeps/linearity.toml`,
@@ -187,7 +191,7 @@ the amplifier from a 100-ohm differential source. The post-processing is `pelvan
 |---|---|---|
 | ac | AC, 2.30 to 2.60 GHz, and steps of the operating point | gain_min_db, gain_db, stage gains, gm and current of M1 and M2, current of M3 |
 | noise | .noise at 2.44 GHz | nf_db, and F - 1 of each group of devices |
-| sp | .sp with four 50-ohm ports through bias tees | s11_max_db, s12_max_db, k_min_dm, delta_max_dm, k_min_cm, delta_max_cm |
+| sp | .sp with four 50-ohm ports through bias tees, 0.1 to 10 GHz by decade and 10 to 20 GHz in 0.5 GHz steps; the deck parameter wire sets all three bond wires | s11_max_db, s12_max_db, and K and abs(delta) of both modes over 0.1 to 10 GHz (k_min_dm, delta_max_dm, k_min_cm, delta_max_cm) and over 0.1 to 20 GHz (the same names ending _20g), each with its frequency (_ghz) |
 | tran | -40 dBm tone, 18 ns | gain_db, pdc_mw |
 | p1db | tone stepped from -40 to -8 dBm | ip1db_dbm, and at -22 dBm the least Vds - Vdsat of the stage-2 tails, the least current of the followers with their values at rest, and sink_ratio, the sinks' current over the followers' dip |
 | overload | a -10 dBm and a 0 dBm tone, 100 ns each | overload_v and overload_0dbm_v, the largest terminal voltage of any transistor, and the device and terminals that set it |
@@ -321,11 +325,11 @@ Three planted faults run in `signoff run signoff/pelvane.toml`. `startup_kick_on
 bias loop's start-up kick by PD, and the startup row catches it. `rq_in_series_pieces` draws
 Rqa and Rqb in four series pieces each, which LVS merges and passes, while the extra contact
 heads make Rq 2.4 times its value. Stage 2 then has about 5 dB more gain, and the sink_ratio
-row catches it at 0.76 at ss_n40C_1v71 (`signoff run` at commit ebf3816). `ib1_mirror_width_slip` writes the second IB1 mirror unit of the bias block w=13.6 in
+row catches it at 0.76 at ss_n40C_1v71 (`signoff run` at commit 9058656). `ib1_mirror_width_slip` writes the second IB1 mirror unit of the bias block w=13.6 in
 place of w=136, which cuts IB1, and with it M1's current, by about 40%. The nf row catches it
-(5.43 dB at ss_085C_1v71 at commit ebf3816), and the model follows it, since its parameters come from the
-circuit: its gain falls from 20.31 to 18.15 dB and its NF rises from 3.97 to 5.04 dB there,
-beside the transistors' 20.49 to 18.32 dB and 3.97 to 5.04 dB at commit fed10a0 (`make sweep-model`, which
+(5.43 dB at ss_085C_1v71 at commit 9058656), and the model follows it, since its parameters come from the
+circuit: its gain falls from 19.51 to 17.35 dB and its NF rises from 4.24 to 5.37 dB there,
+beside the transistors' 19.60 to 17.43 dB and 4.28 to 5.43 dB at commit dbb7f75 (`make sweep-model`, which
 plants the fault in a temporary copy of the tree, section The model under a planted fault).
 
 The model bench's fitting code is tested on an extracted-style amplifier with ESD diodes at the
