@@ -17,64 +17,66 @@ supply is ff_085C_1v71, which is a corner of `signoff/pelvane.toml` and so runs 
 
 ## Results
 
-Worst of the four crossing corners, from `make crossings` at commit 18c4297, with the amplifier
-in its package, the ESD diodes in place and the core extracted.
+Worst of the four crossing corners, from `make crossings` at commit 290156c, whose circuit is
+that of commit dbb7f75, with the amplifier in its package, the ESD diodes and gate clamps in
+place and the core extracted.
 
 | row | limit | worst | corner |
 |---|---|---|---|
-| gain | at least 16 dB | 19.68 dB | ss_085C_1v71_rclow |
-| noise figure | at most 4.5 dB | 3.60 dB | ss_085C_1v71_rclow |
-| S11 | at most -7 dB | -10.89 dB | ff_085C_1v71_rchigh |
-| S12 | at most -30 dB | -84.77 dB | ss_085C_1v71_rclow |
-| S12, 20 mismatch samples each | at most -25 dB | -84.33 dB | ss_085C_1v71_rclow |
-| K, differential | above 1 | 1518 | ss_n40C_1v71_rclow |
-| abs(delta), differential | below 1 | 0.329 | ff_085C_1v71_rchigh |
-| K, common mode | above 1 | 2.11 | ss_n40C_1v71_rclow |
-| abs(delta), common mode | below 1 | 0.182 | ff_085C_1v71_rchigh |
-| input P1dB | at least -22 dBm | -22.26 dBm | ff_n40C_1v89_rchigh |
-| gain of a -40 dBm tone | at least 16 dB | 19.71 dB | ss_085C_1v71_rclow |
+| gain | at least 16 dB | 18.74 dB | ss_085C_1v71_rclow |
+| noise figure | at most 4.5 dB | 3.91 dB | ss_085C_1v71_rclow |
+| S11 | at most -7 dB | -10.96 dB | ff_n40C_1v89_rchigh |
+| S12 | at most -30 dB | -84.20 dB | ss_085C_1v71_rclow |
+| S12, 20 mismatch samples each | at most -25 dB | -83.88 dB | ss_085C_1v71_rclow |
+| K, differential | above 1 | 1623 | ss_n40C_1v71_rclow |
+| abs(delta), differential | below 1 | 0.336 | ff_085C_1v71_rchigh |
+| K, common mode | above 1 | 2.07 | ss_085C_1v71_rclow |
+| abs(delta), common mode | below 1 | 0.184 | ff_085C_1v71_rchigh |
+| K and abs(delta), both modes, to 20 GHz, wires at 2 nH | above 1, below 1 | K_cm 1.015, abs(delta) 0.879 | ss_085C_1v71_rclow |
+| input P1dB | at least -22 dBm | -20.86 dBm | ff_n40C_1v89_rchigh |
+| gain of a -40 dBm tone | at least 16 dB | 18.76 dB | ss_085C_1v71_rclow |
 | start-up current | at least 1 mA | 5.26 mA | ff_n40C_1v89_rchigh |
-| supply current with PD high | at most 1 uA | 0.51 uA | ff_085C_1v71_rchigh |
-| stage-2 tails' Vds - Vdsat at -22 dBm | at least 100 mV | 170 mV | ss_085C_1v71_rclow |
-| sinks over the load's peak current at -22 dBm | at least 1.3 | 1.17 | ff_n40C_1v89_rchigh |
-| IB1 mirror's Vsd - Vdsat | at least 150 mV | 115 mV | ss_n40C_1v71_rclow |
-| RF pad capacitance | at most 150 fF | 141.1 fF | ss_085C_1v71_rclow |
-| M1's gate under 1 kV HBM | at most 3.6 V | 3.51 V | ss_n40C_1v71_rclow |
+| supply current with PD high, and 100 us after PD | at most 1 uA | 0.056 uA | ff_085C_1v71_rchigh |
+| stage-2 tails' Vds - Vdsat at -22 dBm | at least 100 mV | 132 mV | ss_085C_1v71_rclow |
+| sinks over the load's peak current at -22 dBm | at least 1.3 | 1.20 | ff_n40C_1v89_rchigh |
+| IB1 mirror's Vsd - Vdsat | at least 150 mV | 117 mV | ss_n40C_1v71_rclow |
+| beta multiplier's least Vds - Vdsat | at least 100 mV | 145 mV | ff_n40C_1v89_rchigh |
+| RF pad capacitance, both plates | at most 150 fF | 137.0 fF | ss_085C_1v71_rclow |
+| M1's gate under 1 kV HBM, 12 cases | at most 3.6 V | 3.48 V | ff_n40C_1v89_rchigh, +1 kV into RFINP, 2 nH |
 
-Four figures miss at the crossings, and each is listed here rather than mended:
+Three figures miss at the crossings, and each is listed here rather than mended:
 
-- Input P1dB at ff_n40C_1v89_rchigh is -22.26 dBm. The row binds at the typical and slow
-  corners only. Fast devices with high-value resistors give the most gain (22.5 dB), so the
-  amplifier compresses at the lowest input. It was -21.20 dBm before the package.
-- The sink ratio at ff_n40C_1v89_rchigh is 1.17, for the same reason: the most gain gives the
-  largest output swing against sinks set by the bias current. The ratio is 1.35 at
-  ss_n40C_1v71, where the plan asks 1.3, and at least 1.79 at the other locked corners.
-- The IB1 mirror keeps 115 mV of Vsd - Vdsat at ss_n40C_1v71_rclow, where low resistors raise the
-  bias current and with it the mirror's Vdsat. It is 156 mV at ss_n40C_1v71.
-- Supply power is 15.92 mW at ss_085C_1v71_rclow. The power row binds at typical only.
+- The sink ratio at ff_n40C_1v89_rchigh is 1.20. Fast devices with high-value resistors give
+  the most gain, so the output swings most against sinks set by the bias current. The ratio is
+  1.37 at ss_n40C_1v71, where the plan asks 1.3, and at least 1.85 at the other locked corners.
+- The IB1 mirror keeps 117 mV of Vsd - Vdsat at ss_n40C_1v71_rclow, where low resistors raise the
+  bias current and with it the mirror's Vdsat. It is 158 mV at ss_n40C_1v71.
+- Supply power is 16.02 mW at ss_085C_1v71_rclow. The power row binds at typical only.
+
+Input P1dB at ff_n40C_1v89_rchigh, which missed at -22.26 dBm before the larger Rdeg, is now
+-20.86 dBm.
 
 The make target ends with an error because `signoff sim` holds every row at every corner it is
 given, so these and the typical-only stretch NF row show as missed here.
 
-The bias block on its own gave IB1 of 39 to 70 uA, IB2 of 29 to 52 uA and IB3 of 78 to 142 uA,
-gm times Rbm of 0.89 to 0.93, and at most 0.024 uA with PD high at these corners.
+The bias block on its own gave IB1 of 39 to 70 uA, IB2 of 31 to 57 uA and IB3 of 71 to 131 uA,
+gm times Rbm of 0.93 to 0.97, and at most 0.023 uA with PD high at these corners.
 
 ## The model at the crossings
 
-The model bench was run once at the four crossings, at commit 01d9ae1 (the circuit of
-fed10a0), with `signoff sim crossings/pelvane.toml model --corner
+The model bench was run once at the four crossings, at commit 290156c (the circuit of
+dbb7f75), with `signoff sim crossings/pelvane.toml model --corner
 ss_n40C_1v71_rclow,ff_n40C_1v89_rchigh,ss_085C_1v71_rclow,ff_085C_1v71_rchigh`, the model
 fitted at each crossing against the transistors with the extracted core.
 
 | corner | gain error | NF, model | NF, transistors | input P1dB, model | input P1dB, transistors |
 |---|---|---|---|---|---|
-| ss_n40C_1v71_rclow | 0.12 dB | 2.41 dB | 2.44 dB | -19.3 dBm | -19.6 dBm |
-| ff_n40C_1v89_rchigh | 0.08 dB | 2.00 dB | 2.02 dB | -21.7 dBm | -22.3 dBm |
-| ss_085C_1v71_rclow | 0.15 dB | 3.62 dB | 3.60 dB | -16.8 dBm | -17.2 dBm |
-| ff_085C_1v71_rchigh | 0.17 dB | 3.45 dB | 3.45 dB | -18.2 dBm | -18.9 dBm |
+| ss_n40C_1v71_rclow | 0.14 dB | 2.66 dB | 2.71 dB | -17.7 dBm | -18.0 dBm |
+| ff_n40C_1v89_rchigh | 0.09 dB | 2.19 dB | 2.22 dB | -20.3 dBm | -20.9 dBm |
+| ss_085C_1v71_rclow | 0.10 dB | 3.90 dB | 3.91 dB | -15.3 dBm | -15.6 dBm |
+| ff_085C_1v71_rchigh | 0.12 dB | 3.68 dB | 3.70 dB | -16.8 dBm | -17.4 dBm |
 
-The row model_gain holds at every crossing, the worst being 0.17 dB at ff_085C_1v71_rchigh.
-The model's P1dB lies 0.3 to 0.7 dB above the transistors', as at the locked corners.
+The row model_gain holds at every crossing, the worst being 0.14 dB at ss_n40C_1v71_rclow.
 
 ## Fixed at the crossings
 
