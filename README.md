@@ -120,7 +120,7 @@ The sweep targets run outside CI from `sweeps/pelvane.toml`, `sweeps/linearity.t
 `sweeps/model.toml` and `sweeps/overload.toml`, which include the sign-off configuration, and
 each rewrites its own section of `doc/sweeps.md`, failures included. Most take a quarter of a
 minute to a minute and a half. `make sweep-p1db-long` runs within 30 minutes, its two corners at
-once with one ngspice thread each (23.9 minutes at commit 1bfdb94 on a shared machine), and
+once with one ngspice thread each (24.1 minutes at commit dbb7f75 on a shared machine), and
 `make sweep-overload` for about 15 minutes on two cores (14.7 minutes at commit dbb7f75).
 
 CI runs `.ci/run`, which calls `make test` and prints `signoff/pending`.
