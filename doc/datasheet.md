@@ -311,6 +311,11 @@ threshold shift at a corner scales with each device's width, which is the whole 
 schematic and one finger's in the extraction (Design failures, M1's current in the schematic
 and the extracted core).
 
+The model leaves out the gate clamps, the gate holds of power-down and the diodes between VSS1
+and VSS. At the operating point the clamps add about 5 fF across each gate loop and the ground
+diodes about 0.3 pF beside the 2 pF ground MIM, and the model's gain still lies within 0.14 dB
+of the transistors' at every corner.
+
 Every figure of the model is predicted: no parameter is the chain's gain or a stage's gain in
 place, and none is adjusted against the transistor amplifier. The only fitted parameters are
 alpha and x of each compressed device, fitted to that device alone. The bench runs the model and
