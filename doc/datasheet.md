@@ -313,7 +313,8 @@ and the extracted core).
 
 The model leaves out the gate clamps, the gate holds of power-down and the diodes between VSS1
 and VSS. At the operating point the clamps add about 5 fF across each gate loop and the ground
-diodes about 0.3 pF beside the 2 pF ground MIM, and the model's gain still lies within 0.14 dB
+diodes, by their area at zero bias (an estimate, not simulated), about 0.3 pF beside the 2 pF
+ground MIM. The model's gain still lies within 0.14 dB
 of the transistors' at every corner.
 
 Every figure of the model is predicted: no parameter is the chain's gain or a stage's gain in
