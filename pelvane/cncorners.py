@@ -13,6 +13,12 @@ CONFIG = "signoff/pelvane_core.toml"
 BENCH = "corecn"
 OUT = Path("build/cn")
 
+# the bench's Cn figure and pair file, the plate coupling left in the wiring or counted in Cn
+VIEWS = {
+    "plate coupling in the wiring": ("", ""),
+    "plate coupling counted in Cn": ("_with_plate", "_without_plate"),
+}
+
 
 def corners(config=CONFIG):
     """Corner names of a configuration and the files it includes, typical first."""
@@ -27,18 +33,20 @@ def corners(config=CONFIG):
 
 
 def simulate(names):
-    """Run the core's Cn bench at every corner; the Cn of each pair by corner."""
+    """Run the core's Cn bench at every corner; the Cn figures of each pair by corner."""
     print(f"simulating {BENCH} at {', '.join(names)}", flush=True)
     result = subprocess.run(["signoff", "sim", CONFIG, BENCH, "--corner", ",".join(names),
                              "--out", str(OUT)], capture_output=True, text=True)
     print(result.stdout, result.stderr, flush=True)
+    wanted = [f"cn{pair}{figure}_ff" for pair in ("1", "2") for figure, _ in VIEWS.values()]
     plates = {}
     for corner in names:
         line = re.search(rf"^{BENCH} {re.escape(corner)}: (.*)$", result.stdout, re.M)
         found = dict(re.findall(r"(\w+)=([-\d.e+]+)", line.group(1))) if line else {}
-        if result.returncode != 0 or "cn1_ff" not in found or "cn2_ff" not in found:
-            sys.exit(f"cncorners: {BENCH} gave no Cn at {corner}")
-        plates[corner] = {pair: float(found[f"cn{pair}_ff"]) for pair in ("1", "2")}
+        missing = [name for name in wanted if name not in found]
+        if result.returncode != 0 or missing:
+            sys.exit(f"cncorners: {BENCH} gave no {', '.join(missing) or 'Cn'} at {corner}")
+        plates[corner] = {name: float(found[name]) for name in wanted}
     return plates
 
 
@@ -53,16 +61,23 @@ def main(argv=None):
     plates = simulate(names)
     status = 0
     for pair, png in zip(("1", "2"), args.plot):
+        for view, (figure, suffix) in VIEWS.items():
 
-        # the drawn plate at tt, spread at each corner as the kit's MIM model gives it
-        typical = plates[names[0]][pair]
-        command = [f"{corner}={OUT / 'spec' / BENCH / corner / f'pair{pair}.s4p'}" for corner in names]
-        command += ["--cn", f"{typical}f", "--plot", png, "--bottom-fraction", "0",
-                    "--bottom-side", "drain"]
-        for corner in names:
-            command += ["--cap-factor", f"{corner}={plates[corner][pair] / typical:.5f}"]
-        print(f"stage {pair}: python3 -m pelvane.neutralize " + " ".join(command), flush=True)
-        status |= neutralize.run(command)
+            # the drawn plate at tt, spread at each corner as the kit's MIM model gives it
+            cn = {corner: plates[corner][f"cn{pair}{figure}_ff"] for corner in names}
+            typical = cn[names[0]]
+            command = [f"{corner}={OUT / 'spec' / BENCH / corner / f'pair{pair}{suffix}.s4p'}"
+                       for corner in names]
+            command += ["--cn", f"{typical}f", "--bottom-fraction", "0", "--bottom-side", "drain"]
+            for corner in names:
+                command += ["--cap-factor", f"{corner}={cn[corner] / typical:.5f}"]
+
+            # plot the first view only, since moving the coupling shifts the curves but not K
+            if not figure:
+                command += ["--plot", png]
+            print(f"stage {pair}, {view}: python3 -m pelvane.neutralize " + " ".join(command),
+                  flush=True)
+            status |= neutralize.run(command)
     return status
 
 

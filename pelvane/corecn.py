@@ -57,7 +57,7 @@ set wr_vecnames
 op
 {echo}
 sp lin 61 2.14e9 2.74e9
-wrdata core_sp.txt {vectors}
+wrdata {stem}_sp.txt {vectors}
 .endc
 .end
 """
@@ -125,7 +125,54 @@ def take_out_cn(text, cell=CORE, drains=True):
     return "\n".join(kept) + "\n", found
 
 
-def write_deck(folder, header, core, found, vdd):
+def take_out_plates(text, cell=CORE):
+    """The netlist without the extracted coupling between the two plate nets of each Cn,
+    and that coupling by Cn."""
+    lines, numbers = mim_lines(text)
+    physical = text.splitlines()
+    couplings = {name: [] for name in PLATES}
+    drop = set()
+    inside = seen = False
+    for index, line in enumerate(lines):
+        fields = line.split("$")[0].split()
+        if not fields:
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt" and len(fields) > 1 and fields[1].lower() == cell:
+            inside = seen = True
+            continue
+        if keyword == ".ends":
+            inside = False
+            continue
+        if not inside or not keyword.startswith("c"):
+            continue
+        element = netlist.instance(fields)
+        for name, plates in PLATES.items():
+            if sorted(element.nets) != sorted(plates):
+                continue
+            if len(fields) < 4 or "=" in fields[3]:
+                raise MeasurementError(
+                    f"coupling between the plates of {name} without a value: {line}")
+            couplings[name].append(neutralize.parse_value(fields[3]))
+            drop.update(numbers[index])
+    if not seen:
+        raise MeasurementError(f"no subcircuit {cell} in the netlist")
+
+    # fail on a Cn with no coupling, since Magic always extracts one across the plates
+    missing = [f"{name} ({', '.join(PLATES[name])})" for name, values in couplings.items()
+               if not values]
+    if missing:
+        raise MeasurementError(f"no coupling between the plate nets of {'; '.join(missing)}")
+    totals = {name: sum(values) for name, values in couplings.items()}
+    for name, total in totals.items():
+        if total <= 0:
+            raise MeasurementError(f"coupling between the plates of {name} is {total:g} F")
+
+    kept = [line for number, line in enumerate(physical) if number not in drop]
+    return "\n".join(kept) + "\n", totals
+
+
+def write_deck(folder, header, core, found, vdd, stem="core"):
     plates, echo = [], []
     for name, sizes in found.items():
         for index, (width, length) in enumerate(sizes):
@@ -140,8 +187,8 @@ def write_deck(folder, header, core, found, vdd):
         ports.append(f"CT{index} P{index} {net.upper()} 1n")
     vectors = " ".join(f"S_{i}_{j}" for i in range(1, 7) for j in range(1, 7))
     deck = DECK.format(header=header, core=core, root=ROOT, cell=CORE, plates="\n".join(plates),
-                       ports="\n".join(ports), echo="\n".join(echo), vectors=vectors)
-    path = folder / "core.sp"
+                       ports="\n".join(ports), echo="\n".join(echo), stem=stem, vectors=vectors)
+    path = folder / f"{stem}.sp"
     path.write_text(deck.replace("{vdd}", f"{vdd:g}"))
     return path
 
@@ -149,7 +196,7 @@ def write_deck(folder, header, core, found, vdd):
 def simulate(folder, deck):
     print(f"simulating {deck.name}", flush=True)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    (folder / "core.log").write_text(result.stdout + result.stderr)
+    (folder / deck.with_suffix(".log").name).write_text(result.stdout + result.stderr)
     errors = [line for line in (result.stdout + result.stderr).splitlines()
               if re.match(r"^\s*error", line, re.I)]
     if result.returncode != 0 or errors:
@@ -170,18 +217,20 @@ def plate_values(log, found):
     return values
 
 
-def pair_files(folder):
+def pair_files(folder, stem="core", suffix=""):
     """4-port Touchstone files of both pairs, from the Y-matrix of the 6-port."""
-    freq, s = measure.s_from_wrdata(measure.read_wrdata(folder / "core_sp.txt"), ports=6)
+    freq, s = measure.s_from_wrdata(measure.read_wrdata(folder / f"{stem}_sp.txt"), ports=6)
     y = measure.s_to_y(s)
     files = {}
     for pair, ports in PAIRS.items():
         block = y[:, ports][:, :, ports]
-        files[pair] = measure.write_touchstone(folder / f"pair{pair}.s4p", freq, measure.y_to_s(block))
+        files[pair] = measure.write_touchstone(folder / f"pair{pair}{suffix}.s4p", freq, measure.y_to_s(block))
     return files
 
 
-def report(plates, files, out):
+def report(plates, couplings, files, bare_files, out):
+    """Figures of both pairs: Cn/Cgd with the plate coupling left in the wiring, and
+    with it counted in Cn and taken out of the pair."""
     for pair in PAIRS:
         side_a, side_b = plates[f"cn{pair}a"], plates[f"cn{pair}b"]
         if abs(side_a - side_b) > PLATE_MISMATCH * max(side_a, side_b):
@@ -197,23 +246,43 @@ def report(plates, files, out):
         print(f"k{pair} = {corner.k:.4g}", file=out)
         print(f"gmax{pair}_db = {corner.gmax_db:.4g}", file=out)
 
+        # count the mean coupling of both sides, which is what the differential mode sees
+        coupling_a, coupling_b = couplings[f"cn{pair}a"], couplings[f"cn{pair}b"]
+        plate = (coupling_a + coupling_b) / 2
+        bare = neutralize.analyze_corner(f"pair{pair}_without_plate", bare_files[pair], F0,
+                                         cn + plate, 1.0, bottom_fraction=0.0, bottom_side="drain")
+        print(f"cn{pair}a_plate_ff = {coupling_a * 1e15:.4g}", file=out)
+        print(f"cn{pair}b_plate_ff = {coupling_b * 1e15:.4g}", file=out)
+        print(f"cn{pair}_with_plate_ff = {bare.cn * 1e15:.4g}", file=out)
+        print(f"cgd{pair}_without_plate_ff = {bare.cgd * 1e15:.4g}", file=out)
+        print(f"cn{pair}_with_plate_over_cgd = {bare.ratio:.4g}", file=out)
+
 
 def main(argv=None, out=None):
     out = out or sys.stdout
     parser = argparse.ArgumentParser(
         prog="python3 -m pelvane.corecn",
-        description="Cn over Cgd of both pairs of the drawn core, Cn taken out by its nets.")
+        description="Cn over Cgd of both pairs of the drawn core, Cn taken out by its nets, "
+                    "without and with the coupling between its plate nets counted in Cn.")
     parser.parse_args(argv)
     try:
         folder, header, source, vdd = netlist.command_run(supply=True)
 
-        # take out the Cn MIMs and simulate the pairs
+        # take out the Cn MIMs, then the coupling between their plate nets too
         text, found = take_out_cn(source.read_text())
+        bare_text, couplings = take_out_plates(text)
         core = folder / "core_without_cn.spice"
         core.write_text(text)
-        deck = write_deck(folder, header, core, found, vdd)
-        log = simulate(folder, deck)
-        report(plate_values(log, found), pair_files(folder), out)
+        bare_core = folder / "core_without_plate.spice"
+        bare_core.write_text(bare_text)
+
+        # simulate the pairs with the coupling and without it
+        log = simulate(folder, write_deck(folder, header, core, found, vdd))
+        simulate(folder, write_deck(folder, header, bare_core, found, vdd,
+                                    stem="core_without_plate"))
+
+        report(plate_values(log, found), couplings, pair_files(folder),
+               pair_files(folder, "core_without_plate", "_without_plate"), out)
     except MeasurementError as error:
         print(f"corecn: error: {error}", file=sys.stderr)
         return 1
