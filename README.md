@@ -204,7 +204,7 @@ the amplifier from a 100-ohm differential source. The post-processing is `pelvan
 | padcap | pelvane_match alone, AC at 2.44 GHz with each pad at 0 V and its gate at 0.7 V, both plates of the DC block driven alike | pad_cap, the larger side's shunt capacitance on both plates together, in fF |
 | esd | HBM discharge of 1 kV with a 2 ns edge into the unpowered amplifier in its package: pin 1 RFINP and pin 2 RFINN against the ground pins, pin 3 RFINP against RFINN with the grounds open, hbm_v of either sign, wire the three bond wires; the rail clamp is ideal at the stated 2.0 V | esd_gate_v, the peak of either M1's abs(Vgs) and abs(Vgd); esd_clamp_v, the clamp alone under the discharge; the rail, pad, ground bounce and current peaks |
 | bias | the bias block alone, IB1 into a copy of the core's replica and follower, IB2 and IB3 on diode loads | output currents, gm times Rbm, PD current, Vsd - Vdsat of the IB1 mirror, bias_core_margin_mv (the least Vds - Vdsat of the beta multiplier, with the device named) |
-| corecn | command bench on the extracted core (`signoff/pelvane_core.toml`) | Cn, Cgd, Cn/Cgd, K and Gmax of both pairs |
+| corecn | command bench on the extracted core (`signoff/pelvane_core.toml`) | Cn, Cgd, Cn/Cgd, K and Gmax of both pairs, and Cn/Cgd with the coupling between each Cn's plate nets counted in Cn |
 | model | command bench on the five cells and the package: fits the Verilog-A model at the corner, then runs it and the transistors | gain_err_db, gain, NF and input P1dB of the model and of the transistors, each device's current and the fit of its transfer |
 | ac_wide, noise_wide, sp_wide | AC, .noise and .sp from 1 to 4 GHz in steps of 0.5 MHz | gain, NF and S11 at spot frequencies, the gain's peak, greatest S12, least K |
 | coils, neutralization | command benches (`sweeps/pelvane.toml`) that run the benches above on variant circuits | the figures of each variant |
@@ -275,24 +275,52 @@ plate on one gate, bottom plate on the opposite drain) while keeping their wirin
 D1P and D1N out as ports. It simulates the core with its bias and coils as a 6-port (both gates,
 both stage-1 drains, both stage-2 drains) and hands the Y-matrix block of each pair to the Cn
 tool with the drawn plate's value at that corner as the design Cn. The extracted bottom plate
-is a shunt on the drain and drops out of Y12. The Cn tool can also be run on any pair's 4-port
-Touchstone file (ports gate P, gate N, drain P, drain N, without Cn):
+is a shunt on the drain and drops out of Y12.
+
+Magic also extracts a capacitance between the plates of each MIM beside the kit's device (the
+metal4 over the bottom plate), and merges it with any wiring between the same two nets into one
+coupling capacitor. Left in the netlist, that capacitor joins a gate to the opposite drain and
+lowers the pair's measured Cgd. The bench therefore states Cn/Cgd both ways. The figures
+cn1_over_cgd and cn2_over_cgd, which the rows hold, leave the coupling in the wiring. The
+figures cn1_with_plate_over_cgd and cn2_with_plate_over_cgd count it in Cn. For these the
+bench takes the coupling between exactly the two plate nets of each Cn out of the netlist and
+simulates the pairs again, which gives Cgd without it (cgd1_without_plate_ff). The mean
+coupling of the two sides, which is what the differential mode sees, is added to Cn
+(cn1_with_plate_ff). Each side's coupling is printed as well:
+
+| figure | nets |
+|---|---|
+| cn1a_plate_ff | GN to D1P |
+| cn1b_plate_ff | GP to D1N |
+| cn2a_plate_ff | D1N to D2P |
+| cn2b_plate_ff | D1P to D2N |
+
+A Cn without a coupling between its plate nets fails the bench. The Cn tool can also be run on
+any pair's 4-port Touchstone file (ports gate P, gate N, drain P, drain N, without Cn):
 
 ```
 python3 -m pelvane.neutralize tt=pair_tt.s4p ss=pair_ss.s4p --cn 37.8f --cap-factor ss=1.167 --plot cn.png
 ```
 
-| pair | corner | Cgd | Cn | Cn/Cgd |
-|---|---|---|---|---|
-| stage 1 | tt_027C_1v80 | 47.9 fF | 37.8 fF | 0.79 |
-| stage 1 | ss_085C_1v71 | 45.7 fF | 44.0 fF | 0.96 |
-| stage 1 | ff_n40C_1v89 | 50.1 fF | 32.2 fF | 0.64 |
-| stage 2 | tt_027C_1v80 | 38.6 fF | 34.5 fF | 0.89 |
-| stage 2 | ss_085C_1v71 | 37.3 fF | 40.2 fF | 1.08 |
-| stage 2 | ff_n40C_1v89 | 39.9 fF | 29.3 fF | 0.73 |
+The table gives the corecn bench on the extracted core at commit 3017d9f. The couplings are
+3.04 and 2.93 fF for stage 1 and 3.26 and 2.20 fF for stage 2 at every corner.
+
+| pair | corner | Cgd | Cn | Cn/Cgd | Cgd, coupling out | Cn, coupling in | Cn/Cgd, coupling in Cn |
+|---|---|---|---|---|---|---|---|
+| stage 1 | tt_027C_1v80 | 47.9 fF | 37.8 fF | 0.79 | 50.9 fF | 40.8 fF | 0.80 |
+| stage 1 | ss_085C_1v71 | 45.7 fF | 44.0 fF | 0.96 | 48.7 fF | 47.0 fF | 0.96 |
+| stage 1 | ss_n40C_1v71 | 45.8 fF | 44.0 fF | 0.96 | 48.8 fF | 47.0 fF | 0.96 |
+| stage 1 | ff_n40C_1v89 | 50.1 fF | 32.2 fF | 0.64 | 53.1 fF | 35.1 fF | 0.66 |
+| stage 2 | tt_027C_1v80 | 38.6 fF | 34.5 fF | 0.89 | 41.3 fF | 37.2 fF | 0.90 |
+| stage 2 | ss_085C_1v71 | 37.3 fF | 40.2 fF | 1.08 | 40.1 fF | 42.9 fF | 1.07 |
+| stage 2 | ss_n40C_1v71 | 37.5 fF | 40.2 fF | 1.07 | 40.3 fF | 42.9 fF | 1.07 |
+| stage 2 | ff_n40C_1v89 | 39.9 fF | 29.3 fF | 0.73 | 42.7 fF | 32.0 fF | 0.75 |
 
 Stage 2 is over-neutralized at the slow corners, as the MIM plates spread up while Cgd falls.
+Counting the coupling in Cn moves each ratio a little towards 1 and changes neither K nor Gmax.
 The plots show K and Gmax of each extracted pair against Cn, with the drawn Cn marked (`make cn`).
+`make cn` prints the table of each stage both ways and plots the first, since moving the coupling
+only shifts the curves along Cn by the mean coupling.
 
 With the four Cn MIMs taken out of the extracted core, the whole amplifier loses 2.5 to 2.7 dB
 of gain and gains 0.58 to 0.72 dB of NF at tt_027C_1v80 and both slow corners, and its S12
@@ -307,7 +335,8 @@ rises from -91 to -103 dB to -59 to -61 dB. K stays above 125, and S11 in the ba
 worst-case picker in both orders, broken and missing input files, known answers for every
 measurement, the netlist lookup on extracted-style netlists (renumbered, reversed and split
 devices), the device fit against a linear device with a negative gm, the Cn MIMs taken out
-of an extracted-style core by their nets, the two-tone DFT and the IIP3 of a cubic stage
+of an extracted-style core by their nets and the coupling between their plate nets with
+unequal sides in either order, the two-tone DFT and the IIP3 of a cubic stage
 against its closed form, the drift of gain and bias nets over a long tone, the terminal
 voltages of nfets and pfets in either listing with a forward junction left out, the
 replay of square-law tails and followers against their closed form, and the imports of the
