@@ -10,7 +10,7 @@ export PYTHONDONTWRITEBYTECODE := 1
 
 .PHONY: all typical test deps layout model unit signoff cn crossings clean \
 	sweep-frequency sweep-mismatch sweep-coils sweep-neutralization sweep-package sweep-model \
-	sweep-linearity sweep-p1db-long sweep-overload datasheet
+	sweep-linearity sweep-p1db-long sweep-overload datasheet resistance
 
 all: typical
 
@@ -50,6 +50,14 @@ signoff:
 # Cn of both drawn pairs over the corners; rewrites the committed plots
 cn: deps layout
 	$(PYTHON) -m pelvane.cncorners --plot doc/cn_stage1.png doc/cn_stage2.png
+
+# series resistance of the core's paths and capacitance of its twin nets; rewrites the tables
+# of doc/layout.md
+resistance: layout
+	$(MAGIC) layout/resistance.tcl > build/resistance.log 2>&1 || { cat build/resistance.log; exit 1; }
+	grep "^resistance:" build/resistance.log
+	signoff extract signoff/pelvane_core.toml
+	$(PYTHON) layout/notes.py
 
 # picture of the drawn core; rewrites the committed plot
 picture: layout

@@ -1,11 +1,17 @@
 # Pelvane netlist lookup
 
+import math
 import os
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy as np
+from scipy import sparse
+from scipy.sparse.linalg import spsolve
+
 from pelvane.measure import MeasurementError
+from pelvane.neutralize import parse_value
 
 TOP = ""
 
@@ -337,3 +343,285 @@ def is_mos(element):
 
 def is_resistor(element):
     return element.model == "r" or "__res_" in element.model
+
+
+# resistance-extracted wiring
+
+# least resistance kept as a resistor; Magic writes shorts as a few milliohms at most
+SHORT_OHMS = 1e-6
+
+
+def net_of(node):
+    """Net of a node of a resistance-extracted netlist: GP.t42 and GP.n3 lie on GP."""
+    return node.split(".")[0].lower()
+
+
+@dataclass
+class Wiring:
+    """Wiring resistors, devices and ports of one resistance-extracted cell."""
+    ports: list
+    resistors: list
+    devices: list
+
+    def port(self, net):
+        """Node at which a port's network is rooted."""
+        net = net.lower()
+        if net not in self.ports:
+            raise MeasurementError(f"no port {net} in the extracted cell")
+        if not any(net in (node_a.lower(), node_b.lower()) for node_a, node_b, _ in self.resistors):
+            raise MeasurementError(f"no resistor reaches port {net}")
+        return net
+
+    def terminals(self, net, kind, gated_by=None, not_gated_by=None):
+        """Nodes of the MOS terminals on a net: kind gate or channel, of the devices whose gate
+        lies on gated_by, or off not_gated_by, when given."""
+        net = net.lower()
+        slots = {"gate": [1], "channel": [0, 2]}[kind]
+        found = []
+        for element in self.devices:
+            if not is_mos(element):
+                continue
+            gate = net_of(element.nets[1])
+            if gated_by is not None and gate != gated_by.lower():
+                continue
+            if not_gated_by is not None and gate == not_gated_by.lower():
+                continue
+            found += [element.nets[slot] for slot in slots if net_of(element.nets[slot]) == net]
+        if not found:
+            chosen = (f" gated by {gated_by.lower()}" if gated_by
+                      else f" not gated by {not_gated_by.lower()}" if not_gated_by else "")
+            raise MeasurementError(f"no MOS {kind} terminal on {net}{chosen}")
+        return found
+
+    def feeds(self, nodes):
+        """The node behind each terminal node, across the one resistor that reaches it: the
+        end of the wiring before a finger's own poly."""
+        found = []
+        for node in nodes:
+            node = node.lower()
+            across = [{node_a.lower(), node_b.lower()} - {node} for node_a, node_b, _ in self.resistors
+                      if node in (node_a.lower(), node_b.lower())]
+            if len(across) != 1 or len(across[0]) != 1:
+                raise MeasurementError(f"{len(across)} resistors reach {node}, expected one")
+            found += across[0]
+        return found
+
+    def network(self, net):
+        """Resistors of one net's network; a resistor that leaves the net is an error."""
+        net = net.lower()
+        found = []
+        for node_a, node_b, ohms in self.resistors:
+            inside = [net_of(node) == net for node in (node_a, node_b)]
+            if all(inside):
+                found.append((node_a.lower(), node_b.lower(), ohms))
+            elif any(inside):
+                raise MeasurementError(f"resistor from {node_a} to {node_b} leaves net {net}")
+        if not found:
+            raise MeasurementError(f"no resistor on {net}")
+        return found
+
+    def resistance(self, net, sources, sinks):
+        """Energy-equivalent resistance of a net between two groups of its nodes."""
+        return spread_resistance(self.network(net), [node.lower() for node in sources],
+                                 [node.lower() for node in sinks])
+
+
+def read_wiring(path):
+    """Resistors, devices and ports of the one subcircuit of a Magic netlist written with
+    extresist on."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such netlist")
+    cells = 0
+    wiring = Wiring([], [], [])
+    for line in logical_lines(path.read_text(errors="replace")):
+        fields = line.split()
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            cells += 1
+            wiring.ports = [word.lower() for word in fields[2:] if "=" not in word]
+        elif keyword.startswith("."):
+            continue
+        elif keyword[0] == "r":
+            if len(fields) < 4:
+                raise MeasurementError(f"{path}: resistor without two nodes and a value: {line}")
+            try:
+                ohms = parse_value(fields[3])
+            except MeasurementError:
+                raise MeasurementError(f"{path}: resistor value is no number: {line}") from None
+            if not ohms >= 0:
+                raise MeasurementError(f"{path}: negative resistor: {line}")
+            wiring.resistors.append((fields[1], fields[2], ohms))
+        elif keyword[0] in "xm":
+            wiring.devices.append(instance(fields))
+        elif keyword[0] != "c":
+            raise MeasurementError(f"{path}: unexpected line: {line}")
+    if cells != 1:
+        raise MeasurementError(f"{path}: {cells} subcircuits, expected one")
+    if not wiring.resistors:
+        raise MeasurementError(f"{path}: no resistors; was it written with extresist on?")
+    return wiring
+
+
+def spread_resistance(resistors, sources, sinks):
+    """Resistance between two groups of nodes of a network of (node, node, ohms), each source
+    node giving and each sink node taking an equal share of 1 A. It is the energy-equivalent
+    R = sum(v * i), the figure whose i^2 R the distributed network dissipates."""
+    if not sources or not sinks:
+        raise MeasurementError("a resistance needs nodes at both ends")
+
+    # merge the nodes of shorts
+    parent = {}
+
+    def root(node):
+        parent.setdefault(node, node)
+        while parent[node] != node:
+            parent[node] = parent[parent[node]]
+            node = parent[node]
+        return node
+
+    kept = []
+    for node_a, node_b, ohms in resistors:
+        if not (math.isfinite(ohms) and ohms >= 0):
+            raise MeasurementError(f"resistor of {ohms} ohm between {node_a} and {node_b}")
+        if ohms < SHORT_OHMS:
+            parent[root(node_a)] = root(node_b)
+        else:
+            kept.append((node_a, node_b, ohms))
+    nodes = sorted({root(node) for node_a, node_b, _ in resistors for node in (node_a, node_b)})
+    for node in sources + sinks:
+        if node not in parent:
+            raise MeasurementError(f"no resistor reaches {node}")
+
+    # keep the part that the first sink reaches
+    neighbours = {node: set() for node in nodes}
+    for node_a, node_b, _ in kept:
+        neighbours[root(node_a)].add(root(node_b))
+        neighbours[root(node_b)].add(root(node_a))
+    reference = root(sinks[0])
+    reached, pending = {reference}, [reference]
+    while pending:
+        for other in neighbours[pending.pop()] - reached:
+            reached.add(other)
+            pending.append(other)
+    for node in sources + sinks:
+        if root(node) not in reached:
+            raise MeasurementError(f"{node} is not connected to {sinks[0]}")
+
+    # equal shares out of the sources and into the sinks
+    index = {node: number for number, node in enumerate(sorted(reached))}
+    current = np.zeros(len(index))
+    for group, sign in ((sources, 1.0), (sinks, -1.0)):
+        for node in group:
+            current[index[root(node)]] += sign / len(group)
+    if len(index) == 1:
+        return 0.0
+    rows, columns, values = [], [], []
+    for node_a, node_b, ohms in kept:
+        a, b = index.get(root(node_a)), index.get(root(node_b))
+        if a is None or a == b:
+            continue
+        rows += [a, b, a, b]
+        columns += [a, b, b, a]
+        values += [1 / ohms, 1 / ohms, -1 / ohms, -1 / ohms]
+    conductance = sparse.csc_matrix((values, (rows, columns)), shape=(len(index), len(index)))
+
+    # solve with the first sink grounded
+    free = [number for number in range(len(index)) if number != index[reference]]
+    voltages = np.zeros(len(index))
+    voltages[free] = spsolve(conductance[free][:, free], current[free])
+    if not np.all(np.isfinite(voltages)):
+        raise MeasurementError(f"the network between {sources[0]} and {sinks[0]} cannot be solved")
+    return float(voltages @ current)
+
+
+# wiring capacitance of the P and N halves
+
+def capacitances(path, cell):
+    """Plain capacitors of a cell summed by the pair of nets, names in lower case, and the
+    pairs of nets of its MIM devices."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such netlist")
+    couplings, mims, inside, found = {}, set(), False, False
+    for line in logical_lines(path.read_text(errors="replace")):
+        fields = line.split()
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            inside = len(fields) > 1 and fields[1].lower() == cell.lower()
+            found = found or inside
+        elif keyword == ".ends":
+            inside = False
+        elif not inside or keyword.startswith("."):
+            continue
+        elif keyword[0] == "c":
+            if len(fields) < 4:
+                raise MeasurementError(f"{path}: capacitor without two nets and a value: {line}")
+            try:
+                farads = parse_value(fields[3])
+            except MeasurementError:
+                raise MeasurementError(f"{path}: capacitor value is no number: {line}") from None
+            if not farads >= 0:
+                raise MeasurementError(f"{path}: negative capacitor: {line}")
+            nets = frozenset(net.lower() for net in fields[1:3])
+            if len(nets) == 2:
+                couplings[nets] = couplings.get(nets, 0.0) + farads
+        else:
+            element = instance(fields)
+            if element is not None and "cap_mim" in element.model:
+                mims.add(frozenset(element.nets[:2]))
+    if not found:
+        raise MeasurementError(f"{path}: no subcircuit {cell}")
+    if not couplings:
+        raise MeasurementError(f"{path}: no capacitors in {cell}")
+    return couplings, mims
+
+
+def net_capacitances(couplings, net, rails, own_half, other_half, twin):
+    """Capacitance of a net to each rail, to its twin, to the other half's other nets, to its
+    own half's other nets and in all, from couplings summed by the pair of nets."""
+    net = net.lower()
+    touching = {next(iter(pair - {net})): farads for pair, farads in couplings.items() if net in pair}
+    if not touching:
+        raise MeasurementError(f"no capacitor on {net}")
+    for other in [*rails, twin, *own_half, *other_half]:
+        if not any(other.lower() in pair for pair in couplings):
+            raise MeasurementError(f"no capacitor on {other.lower()}")
+    values = {rail.lower(): touching.get(rail.lower(), 0.0) for rail in rails}
+    values["twin"] = touching.get(twin.lower(), 0.0)
+    values["across"] = sum(touching.get(other.lower(), 0.0) for other in other_half
+                           if other.lower() != twin.lower())
+    values["half"] = sum(touching.get(other.lower(), 0.0) for other in own_half
+                         if other.lower() != net)
+    values["total"] = sum(touching.values())
+    return values
+
+
+def twin_capacitances(couplings, twins, rails=("vss", "vdd")):
+    """Net capacitances of each P net and its N twin, as ((P, N), P values, N values)."""
+    halves = [[pair[side] for pair in twins] for side in (0, 1)]
+    rows = []
+    for p, n in twins:
+        values = [net_capacitances(couplings, net, rails, halves[side], halves[1 - side], twin)
+                  for side, (net, twin) in enumerate(((p, n), (n, p)))]
+        rows.append(((p, n), *values))
+    return rows
+
+
+def plate_capacitance(couplings, mims, net_a, net_b):
+    """Plain capacitance between the nets of a MIM device, beside the device itself."""
+    pair = frozenset((net_a.lower(), net_b.lower()))
+    if pair not in mims:
+        raise MeasurementError(f"no MIM between {net_a} and {net_b}")
+    if pair not in couplings:
+        raise MeasurementError(f"no capacitance between the plates {net_a} and {net_b}")
+    return couplings[pair]
+
+
+def relative_difference(p, n):
+    """N less P over the mean of the two; nothing on either side is no difference."""
+    if not (p >= 0 and n >= 0):
+        raise MeasurementError(f"no relative difference between {p} and {n}")
+    if p == n:
+        return 0.0
+    return (n - p) / ((p + n) / 2)

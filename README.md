@@ -102,6 +102,7 @@ Further targets:
 | `make layout` | draws pelvane_core from `layout/pelvane_core.tcl` into `build/layout/` (.mag and GDS) |
 | `make cn` | runs the Cn bench on the extracted core at every corner and rewrites `doc/cn_stage1.png` and `doc/cn_stage2.png` |
 | `make picture` | rewrites `doc/layout.png` from the GDS |
+| `make resistance` | runs Magic's resistance extraction of the drawn core and the sign-off's extraction, and rewrites the series-resistance and twin-capacitance tables of the [layout notes](doc/layout.md) |
 | `make crossings` | runs the short benches at the crossings of the ranges (results in `doc/crossings.md`) |
 | `make sweep-frequency` | gain, NF, S11, S12 and K from 1 to 4 GHz at every corner, with the plots `doc/gain_nf.png`, `doc/s11.png` and `doc/k.png` |
 | `make sweep-mismatch` | gain, NF and S11 of 20 mismatch samples at tt_027C_1v80, with mean, sigma and worst |

@@ -573,3 +573,12 @@ core's NF at ss_085C_1v71 and power at tt_027C_1v80.
 The sinks have room because a larger Rdeg lowers the gain after stage 1, and so the followers'
 swing. The tails buy linearity at no NF, but each 1% of their current costs 0.04 mW, and the
 power row has 0.26 mW to spare. The repair costs 0.26 dB of NF at ss_085C_1v71 and 0.04 mW.
+
+## Resistance extraction of the hierarchical core
+
+Magic's resistance extraction of the core as drawn gave networks for the ports only, and no
+device terminal on them. The generated devices are subcells, so their gates, sources and drains
+stayed on the bare net name and every path came out as 0 ohm. D1P, D1N, S2P and S2N got no
+network at all, because the extraction roots a network only at a port. The resistance script
+now flattens the core before it extracts, and makes D1P and D1N ports at their labels and S2P
+and S2N ports at a node of an M2 source, in its flattened copy only.
