@@ -73,7 +73,8 @@ def twin_cell(p, n, key):
     The twin's coupling is one capacitor, the same from both sides."""
     if key == "twin" or max(p, n) < DIFFERENCE_FLOOR:
         return f"{n * 1e15:.2f}"
-    return f"{n * 1e15:.2f} ({netlist.relative_difference(p, n):+.1%})"
+    difference = round(netlist.relative_difference(p, n), 3) + 0.0
+    return f"{n * 1e15:.2f} ({difference:+.1%})"
 
 
 def capacitance_table(path):
