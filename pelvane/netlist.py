@@ -347,7 +347,7 @@ def is_resistor(element):
 
 # resistance-extracted wiring
 
-# least resistance kept as a resistor; Magic writes shorts as a few milliohms at most
+# least resistance kept as a resistor; a smaller one joins its two nodes
 SHORT_OHMS = 1e-6
 
 
