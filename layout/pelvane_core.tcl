@@ -2,13 +2,13 @@
 
 # wiring, in um
 array set p {
-    bar 0.5 bus 1.0 bus_gap 0.3 frame 0.4 frame_gap 0.15 track 0.8 track_gap 0.4
-    gap 5.0 stub 0.6 column 1.2 column_gap 0.6 ring 0.6 ring_clear 0.6 rail 1.0 strap 3.0
+    bar 0.5 bus 1.0 bus_gap 0.3 frame 0.4 frame_gap 0.15 track 1.2 track_gap 0.4
+    gap 5.0 stub 0.6 column 2.0 column_gap 0.6 ring 0.6 ring_clear 0.6 rail 1.0 strap 3.0 join 1.2
 }
 
 # stubs in the axis gap, from the axis out, and track heights by kind and net
 array set stub {drain_high 0.8 gate_high 1.8 drain_low 2.8 gate_low 3.8 cn 4.35}
-array set track {gate_P 0 gate_N 1 drain_P 2 drain_N 3 source_P 0 source_N 1}
+array set track {drain_N 0 gate_P 1 gate_N 2 drain_P 3 source_P 0 source_N 1}
 
 # Round to the manufacturing grid
 proc g {value} {
@@ -99,6 +99,13 @@ proc mos {name model w nf l u y down} {
     foreach {a b c d} [list $f0 $bar0 $f1 [expr {$bar0 + $p(bar)}] $f0 $bar1 $f1 [expr {$bar1 + $p(bar)}] \
             $f0 $bar0 [expr {$f0 + $p(frame)}] [expr {$bar1 + $p(bar)}] [expr {$f1 - $p(frame)}] $bar0 $f1 [expr {$bar1 + $p(bar)}]] {
         hrect metal1 $a $b $c $d
+    }
+
+    # poly bars across both ends of the fingers, so that each finger is fed from both ends
+    set yc [expr {$yd + $height / 2.0}]
+    foreach sign {1 -1} {
+        hrect poly [expr {$u + 0.26}] [expr {$yc + $sign * ($w / 2.0 + 0.10)}] \
+            [expr {$u + $width - 0.26}] [expr {$yc + $sign * ($w / 2.0 + 0.44)}]
     }
 
     # stripes to the buses, each via on the half of the stripe nearer its bus
@@ -227,7 +234,7 @@ proc source_strap {q y join} {
     hrect metal2 [expr {$c - $p(strap) / 2}] $y [expr {$c + $p(strap) / 2}] [expr {[dict get $low bottom] + $p(bus)}]
     set us [dict get $q us]
     hrect metal2 $us $join [expr {$us + $p(column)}] [lindex [dict get $q source_track] 1]
-    hrect metal2 $c $join [expr {$us + $p(column)}] [expr {$join + $p(column)}]
+    hrect metal2 $c $join [expr {$us + $p(column)}] [expr {$join + $p(join)}]
     return $c
 }
 
@@ -291,7 +298,7 @@ proc half {} {
     set level(join1) 2.4
 
     puts "core: side [expr {$::side < 0 ? "P" : "N"}], stage 1"
-    set q1 [quad m1 sky130_fd_pr__nfet_01v8 2 44 0.15 4.0 {m1r sky130_fd_pr__nfet_01v8 2 4 0.15}]
+    set q1 [quad m1 sky130_fd_pr__nfet_01v8 4 22 0.15 4.0 {m1r sky130_fd_pr__nfet_01v8 4 2 0.15}]
     source_strap $q1 $level(vss) $level(join1)
     column $q1 gate $level(vss)
     neutralization $q1 cn1 4 4.4 [expr {[dict get $q1 top] + 1.6}]
@@ -337,15 +344,15 @@ proc half {} {
     puts "core: stage 2 pair"
     set level(s2) [expr {[dict get $qt top] + 0.8}]
     set level(rdeg) [expr {$level(s2) + 0.6}]
-    set q2 [quad m2 sky130_fd_pr__nfet_01v8_lvt 2 36 0.15 [expr {$level(s2) + 4.1}] ""]
+    set q2 [quad m2 sky130_fd_pr__nfet_01v8_lvt 4 18 0.15 [expr {$level(s2) + 4.1}] ""]
     source_strap $q2 $level(s2) $level(s2)
-    column $qt drain [expr {$level(s2) + $p(column)}]
-    hrect metal2 1.5 $level(s2) [expr {[dict get $qt ud] + $p(column)}] [expr {$level(s2) + $p(column)}]
-    hvia metal1 metal2 1.6 [expr {$level(s2) + 0.1}] 2.7 [expr {$level(s2) + $p(column) - 0.1}]
+    column $qt drain [expr {$level(s2) + $p(join)}]
+    hrect metal2 1.5 $level(s2) [expr {[dict get $qt ud] + $p(column)}] [expr {$level(s2) + $p(join)}]
+    hvia metal1 metal2 1.6 [expr {$level(s2) + 0.1}] 2.7 [expr {$level(s2) + $p(join) - 0.1}]
 
     # stage 1 drain in metal 4 over the tails to the stage 2 gate column
     set ug [dict get $q2 ug]
-    set y [expr {$level(s2) + $p(column) + 0.8}]
+    set y [expr {$level(s2) + $p(join) + 0.8}]
     column $q2 gate $y
     hvia metal2 metal4 $ud1 [expr {$level(r1) + 0.2}] [expr {$ud1 + $p(column)}] [expr {$bars - 0.2}]
     hrect metal4 $ud1 [expr {$level(r1) + 0.2}] [expr {$ud1 + $p(column)}] [expr {$y + 1.2}]
@@ -362,12 +369,14 @@ proc half {} {
 }
 
 # Label a net on metal in the top cell, as a port
-proc pin {name layer x1 y1 x2 y2} {
-    puts [format "core: port %-4s %s x %.3f to %.3f, y %.3f to %.3f" $name $layer $x1 $x2 $y1 $y2]
+proc pin {name layer x1 y1 x2 y2 {kind port}} {
+    puts [format "core: %-5s %-4s %s x %.3f to %.3f, y %.3f to %.3f" $kind $name $layer $x1 $x2 $y1 $y2]
     rect $layer $x1 $y1 $x2 $y2
     label $name FreeSans 0.4 0 0 0 c $layer
-    rect $layer $x1 $y1 $x2 $y2
-    port make
+    if {$kind eq "port"} {
+        rect $layer $x1 $y1 $x2 $y2
+        port make
+    }
 }
 
 # Draw the replicas' wiring and the bias parts, left of the core from its edge e
@@ -540,6 +549,10 @@ proc core {} {
     pin IB2 metal3 $left [lindex $ib2 0] [expr {$left + 0.5}] [lindex $ib2 1]
     pin VDD metal1 [expr {-$vdd_u - 2.0}] [expr {$top - 1.5}] [expr {$vdd_u + 2.0}] $top
     pin VSS metal1 $vss_left 0 $right $p(rail)
+    foreach net {D1P D1N} s {-1 1} {
+        set u [dict get $h($s) q1 ud]
+        pin $net metal2 [expr {$s * $u}] [expr {$level(r1) - 1.0}] [expr {$s * ($u + $p(column))}] $level(r1) label
+    }
     return [list $vss_left 0 $right $top]
 }
 

@@ -394,16 +394,17 @@ class Wiring:
         return found
 
     def feeds(self, nodes):
-        """The node behind each terminal node, across the one resistor that reaches it: the
-        end of the wiring before a finger's own poly."""
+        """The nodes behind each terminal node, across the resistors that reach it: the ends of
+        the wiring before a finger's own poly, one for a finger fed from one end and two for a
+        finger fed from both."""
         found = []
         for node in nodes:
             node = node.lower()
             across = [{node_a.lower(), node_b.lower()} - {node} for node_a, node_b, _ in self.resistors
                       if node in (node_a.lower(), node_b.lower())]
-            if len(across) != 1 or len(across[0]) != 1:
-                raise MeasurementError(f"{len(across)} resistors reach {node}, expected one")
-            found += across[0]
+            if len(across) not in (1, 2) or any(len(ends) != 1 for ends in across):
+                raise MeasurementError(f"{len(across)} resistors reach {node}, expected one or two")
+            found += [end for ends in across for end in ends]
         return found
 
     def network(self, net):

@@ -130,8 +130,21 @@ def test_series_chain_takes_equal_currents_out_of_each_gate():
     # half an ampere through the last piece: 0.5 * 30 + 0.5 * 45
     assert wiring.resistance("GP", gates, [wiring.port("GP")]) == pytest.approx(37.5)
     assert wiring.resistance("gp", ["GP.t3"], [wiring.port("gp")]) == pytest.approx(60.0)
-    with pytest.raises(MeasurementError, match="2 resistors reach"):
-        wiring.feeds(gates)
+    assert wiring.feeds(["GP.t3"]) == ["gp.n2"]
+
+
+def test_finger_fed_from_both_ends():
+    print("port, 10 ohm, two 4 ohm bar pieces, a finger of two 100 ohm halves between them")
+    wiring = netlist.read_wiring(CASES / "wiring_both_ends.spice")
+    gates = wiring.terminals("GP", "gate")
+    port = wiring.port("GP")
+    assert sorted(wiring.feeds(gates)) == ["gp.n2", "gp.n3"]
+
+    # half an ampere through each half of the finger and each bar piece
+    assert wiring.resistance("GP", gates, [port]) == pytest.approx(62.0)
+    assert wiring.resistance("GP", wiring.feeds(gates), [port]) == pytest.approx(12.0)
+    with pytest.raises(MeasurementError, match="3 resistors reach"):
+        wiring.feeds(["GP.n1"])
 
 
 def test_uniform_ladder_of_fingers():
