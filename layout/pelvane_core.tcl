@@ -386,65 +386,64 @@ proc bias {m1r m2r e} {
     set far [expr {$e + 53.0}]
 
     # M1r: source to the ring, gate down to the G1R line, drain out along the IB1 line
-    set c [expr {([dict get $m1r u0] + [dict get $m1r u1]) / 2.0}]
-    hrect metal2 [expr {$c - 0.3}] 4.0 [expr {$c + 0.3}] [expr {[dict get $m1r bottom] + $p(bus)}]
-    hvia metal1 metal2 [expr {$c - 0.3}] 4.1 [expr {$c + 0.3}] [expr {4.0 + $p(ring) - 0.1}]
-    set f [dict get $m1r f1]
-    set bar [dict get $m1r bar0]
-    hvia metal1 metal3 [expr {$f - 0.33}] $bar [expr {$f - 0.07}] [expr {$bar + $p(bar)}]
-    hrect metal3 [expr {$f - 0.35}] $level(g1r) [expr {$f + 0.05}] [expr {$bar + $p(bar)}]
-    set ib1 [list [expr {[dict get $m1r top] - 0.9}] [expr {[dict get $m1r top] - 0.1}]]
-    hvia metal2 metal3 [dict get $m1r u0] {*}[lindex $ib1 0] [dict get $m1r u1] [lindex $ib1 1]
-    hrect metal3 [dict get $m1r u0] [lindex $ib1 0] $far [lindex $ib1 1]
+    dict with m1r {
+        set c [expr {($u0 + $u1) / 2.0}]
+        hrect metal2 [expr {$c - 0.3}] 4.0 [expr {$c + 0.3}] [expr {$bottom + $p(bus)}]
+        hvia metal1 metal2 [expr {$c - 0.3}] 4.1 [expr {$c + 0.3}] [expr {4.0 + $p(ring) - 0.1}]
+        hvia metal1 metal3 [expr {$f1 - 0.33}] $bar0 [expr {$f1 - 0.07}] [expr {$bar0 + $p(bar)}]
+        hrect metal3 [expr {$f1 - 0.35}] $level(g1r) [expr {$f1 + 0.05}] [expr {$bar0 + $p(bar)}]
+        set ib1 [list [expr {$top - 0.9}] [expr {$top - 0.1}]]
+        hvia metal2 metal3 $u0 [lindex $ib1 0] $u1 [lindex $ib1 1]
+        hrect metal3 $u0 [lindex $ib1 0] $far [lindex $ib1 1]
+    }
 
     # M2r: gate and drain out along the IB2 line, source out along the T2R line
-    set f [dict get $m2r f1]
-    set bar [dict get $m2r bar1]
-    set top [dict get $m2r top]
-    set ib2 [list [expr {$top - 0.9}] [expr {$top - 0.1}]]
-    set t2r [list [expr {[dict get $m2r bottom] + 0.1}] [expr {[dict get $m2r bottom] + 0.9}]]
-    hvia metal1 metal3 [expr {$f - 0.33}] $bar [expr {$f - 0.07}] [expr {$bar + $p(bar)}]
-    foreach line [list $ib2 $t2r] end [list $far [expr {$e + 8.0}]] {
-        hvia metal2 metal3 [dict get $m2r u0] {*}[lindex $line 0] [dict get $m2r u1] [lindex $line 1]
-        hrect metal3 [dict get $m2r u0] [lindex $line 0] $end [lindex $line 1]
+    dict with m2r {
+        set ib2 [list [expr {$top - 0.9}] [expr {$top - 0.1}]]
+        set t2r [list [expr {$bottom + 0.1}] [expr {$bottom + 0.9}]]
+        hvia metal1 metal3 [expr {$f1 - 0.33}] $bar1 [expr {$f1 - 0.07}] [expr {$bar1 + $p(bar)}]
+        hrect metal3 $u0 $bar1 $f1 $top
+        foreach line [list $ib2 $t2r] end [list $far [expr {$e + 8.0}]] {
+            hvia metal2 metal3 $u0 [lindex $line 0] $u1 [lindex $line 1]
+            hrect metal3 $u0 [lindex $line 0] $end [lindex $line 1]
+        }
     }
-    hrect metal3 [dict get $m2r u0] $bar $f $top
 
     # follower and its load on the G1R line, in a ring of their own
     set ::side 1
-    set y $level(join1)
-    set sink [mos m1s sky130_fd_pr__nfet_01v8 2 2 0.15 [expr {-$e - 12.0}] $y even]
-    set follower [mos m1f sky130_fd_pr__nfet_01v8_lvt 2 4 0.15 [expr {-$e - 8.5}] $y even]
-    ring [expr {-$e - 13.5}] 1.2 [expr {-$e - 4.6}] [expr {[dict get $sink top] + 0.6}]
-    rect metal1 [expr {-$e - 13.5}] 0 [expr {-$e - 12.9}] 1.8
-    set u0 [dict get $follower u0]
-    hvia metal2 metal3 $u0 [expr {$y + 0.1}] [expr {$u0 + 0.6}] [expr {$y + 0.9}]
-    hrect metal3 $u0 $level(g1r) [expr {$u0 + 0.6}] [expr {$y + 0.9}]
-    set f [dict get $sink f0]
-    hvia metal1 metal3 $f [dict get $sink bar1] [expr {$f + 0.4}] [expr {[dict get $sink bar1] + $p(bar)}]
-    hvia metal2 metal3 [dict get $sink u0] [expr {[dict get $sink top] - 0.9}] [dict get $sink u1] [expr {[dict get $sink top] - 0.1}]
-    hrect metal3 $f [dict get $sink bar1] [dict get $sink u1] [dict get $sink top]
-    hrect metal3 $f $level(g1r) [expr {$f + 0.4}] [dict get $sink top]
-    hrect metal2 [dict get $sink u0] 0 [dict get $sink u1] [expr {$y + $p(bus)}]
-    hvia metal1 metal2 [dict get $sink u0] 0.1 [dict get $sink u1] 0.9
-    set f [dict get $follower f1]
-    hvia metal1 metal3 [expr {$f - 0.13}] [dict get $follower bar1] [expr {$f + 0.13}] [expr {[dict get $follower bar1] + $p(bar)}]
-    hrect metal3 [expr {$f - 0.1}] [dict get $follower bar1] [expr {$f + 0.3}] [lindex $ib1 1]
-    set top [dict get $follower top]
-    hvia metal2 metal4 [dict get $follower u0] [expr {$top - 0.9}] [dict get $follower u1] [expr {$top - 0.1}]
-    rect metal4 [dict get $follower u0] [expr {$top - 0.9}] [dict get $follower u1] $level(vdd1)
-    rect metal4 [dict get $follower u0] $level(vdd0) [expr {-$e + 4.0}] $level(vdd1)
+    set sink [mos m1s sky130_fd_pr__nfet_01v8 2 2 0.15 [expr {-$e - 12.0}] $level(join1) even]
+    set follower [mos m1f sky130_fd_pr__nfet_01v8_lvt 2 4 0.15 [expr {-$e - 8.5}] $level(join1) even]
+    dict with sink {
+        ring [expr {-$e - 13.5}] 1.2 [expr {-$e - 4.6}] [expr {$top + 0.6}]
+        rect metal1 [expr {-$e - 13.5}] 0 [expr {-$e - 12.9}] 1.8
+        hvia metal1 metal3 $f0 $bar1 [expr {$f0 + 0.4}] [expr {$bar1 + $p(bar)}]
+        hvia metal2 metal3 $u0 [expr {$top - 0.9}] $u1 [expr {$top - 0.1}]
+        hrect metal3 $f0 $bar1 $u1 $top
+        hrect metal3 $f0 $level(g1r) [expr {$f0 + 0.4}] $top
+        hrect metal2 $u0 0 $u1 [expr {$bottom + $p(bus)}]
+        hvia metal1 metal2 $u0 0.1 $u1 0.9
+    }
+    dict with follower {
+        hvia metal2 metal3 $u0 [expr {$bottom + 0.1}] [expr {$u0 + 0.6}] [expr {$bottom + 0.9}]
+        hrect metal3 $u0 $level(g1r) [expr {$u0 + 0.6}] [expr {$bottom + 0.9}]
+        hvia metal1 metal3 [expr {$f1 - 0.13}] $bar1 [expr {$f1 + 0.13}] [expr {$bar1 + $p(bar)}]
+        hrect metal3 [expr {$f1 - 0.1}] $bar1 [expr {$f1 + 0.3}] [lindex $ib1 1]
+        hvia metal2 metal4 $u0 [expr {$top - 0.9}] $u1 [expr {$top - 0.1}]
+        rect metal4 $u0 [expr {$top - 0.9}] $u1 $level(vdd1)
+        rect metal4 $u0 $level(vdd0) [expr {-$e + 4.0}] $level(vdd1)
+    }
     rect metal3 [expr {-$e - 18.0}] $level(g1r) [expr {$e - 4.0}] [expr {$level(g1r) + 0.6}]
     rect metal3 [expr {-$e - 29.0}] $level(b2) [expr {$e - 5.0}] [expr {$level(b2) + 0.6}]
 
     # tail mirror's source resistor and gate filter, the filter and loop capacitors
     set ::side -1
-    lassign [resistor rtr 1.41 20.4 [expr {$e + 5.6}] [expr {[lindex $t2r 1] - 24.56 + 1.5}]] c low
+    lassign [resistor rtr 1.41 20.4 [expr {$e + 5.6}] [expr {[lindex $t2r 1] - 23.06}]] c low
     hvia metal1 metal3 [expr {$c - 0.4}] [lindex $t2r 0] [expr {$c + 0.4}] [lindex $t2r 1]
     hrect metal1 [expr {$c - 0.5}] [expr {$low - 0.5}] $e [expr {$low + 0.5}]
-    lassign [resistor rt 0.35 10 [expr {$e + 3.8}] [expr {$level(b2) + 0.3 - 1.08}]] c low
-    hvia metal1 metal3 [expr {$c - 0.13}] [expr {$low - 0.4}] [expr {$c + 0.13}] [expr {$low + 0.4}]
-    hvia metal1 metal3 [expr {$c - 0.13}] [lindex $ib2 0] [expr {$c + 0.13}] [lindex $ib2 1]
+    lassign [resistor rt 0.35 10 [expr {$e + 3.8}] [expr {$level(b2) - 0.78}]] c low
+    foreach y [list [expr {$low - 0.4}] [lindex $ib2 0]] {
+        hvia metal1 metal3 [expr {$c - 0.13}] $y [expr {$c + 0.13}] [expr {$y + 0.8}]
+    }
     set column [expr {$e + 55.0}]
     hrect metal1 $column 0 [expr {$column + 1.0}] 95.0
     hrect metal1 [expr {$column + 1.0}] 0 [expr {$e + 1.0}] $p(rail)
