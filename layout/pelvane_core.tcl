@@ -28,14 +28,11 @@ proc via {from to x1 y1 x2 y2} {
     set cx [expr {($x1 + $x2) / 2.0}]
     set cy [expr {($y1 + $y2) / 2.0}]
     for {set k [expr {[lsearch $levels $from] + 1}]} {$k < [lsearch $levels $to]} {incr k 2} {
-        set cut [lindex $levels $k]
-        set hx [expr {max(abs($x2 - $x1), $minimum($cut)) / 2.0}]
-        set hy [expr {max(abs($y2 - $y1), $minimum($cut)) / 2.0}]
-        foreach metal [list [lindex $levels [expr {$k - 1}]] [lindex $levels [expr {$k + 1}]]] {
-            rect $metal [expr {$cx - $hx - 0.065}] [expr {$cy - $hy - 0.065}] \
-                [expr {$cx + $hx + 0.065}] [expr {$cy + $hy + 0.065}]
+        set hx [expr {max(abs($x2 - $x1), $minimum([lindex $levels $k])) / 2.0}]
+        set hy [expr {max(abs($y2 - $y1), $minimum([lindex $levels $k])) / 2.0}]
+        foreach layer [lrange $levels [expr {$k - 1}] [expr {$k + 1}]] grow {0.065 0 0.065} {
+            rect $layer [expr {$cx - $hx - $grow}] [expr {$cy - $hy - $grow}] [expr {$cx + $hx + $grow}] [expr {$cy + $hy + $grow}]
         }
-        rect $cut [expr {$cx - $hx}] [expr {$cy - $hy}] [expr {$cx + $hx}] [expr {$cy + $hy}]
     }
 }
 
@@ -299,7 +296,7 @@ proc half {} {
 
     puts "core: side [expr {$::side < 0 ? "P" : "N"}], stage 1"
     set q1 [quad m1 sky130_fd_pr__nfet_01v8 4 22 0.15 4.0 {m1r sky130_fd_pr__nfet_01v8 4 2 0.15}]
-    source_strap $q1 $level(vss) $level(join1)
+    set strap [expr {[source_strap $q1 $level(vss) $level(join1)] - 1.0}]
     column $q1 gate $level(vss)
     neutralization $q1 cn1 4 4.4 [expr {[dict get $q1 top] + 1.6}]
 
@@ -365,7 +362,7 @@ proc half {} {
     lassign [loads rq 1.41 1.4 $level(rq) [dict get $q2 ud]] level(rq0) level(rq1)
     set level(top) [expr {$level(rq1) + 2.1}]
     column $q2 drain $level(top)
-    return [dict create q1 $q1 qt $qt q2 $q2 level [array get level]]
+    return [dict create q1 $q1 qt $qt q2 $q2 strap $strap level [array get level]]
 }
 
 # Label a net on metal in the top cell, as a port
@@ -532,41 +529,29 @@ proc core {} {
     set right [decoupling $e $vdd_u]
 
     puts "core: ports"
-    foreach net {GP GN} s {-1 1} {
-        set u [dict get $h($s) q1 ug]
-        pin $net metal2 [expr {$s * $u}] 0 [expr {$s * ($u + $p(column))}] 0.5
+    foreach {net s column y kind} [list GP -1 {q1 ug} 0 port GN 1 {q1 ug} 0 port S1P -1 strap 0 port \
+            S1N 1 strap 0 port D2P -1 {q2 ud} [expr {$top - 0.5}] port D2N 1 {q2 ud} [expr {$top - 0.5}] port \
+            D1P -1 {q1 ud} [expr {$level(r1) - 1.0}] label D1N 1 {q1 ud} [expr {$level(r1) - 1.0}] label] {
+        set u [expr {$column eq "strap" ? [dict get $h($s) strap] : [dict get $h($s) {*}$column]}]
+        set pins($net) [list metal2 [expr {$s * $u}] $y [expr {$s * ($u + $p(column))}] [expr {$y + 0.5}] $kind]
     }
-    foreach net {S1P S1N} s {-1 1} {
-        set c [expr {([dict get $h($s) q1 low u0] + [dict get $h($s) q1 low u1]) / 2.0}]
-        pin $net metal2 [expr {$s * ($c - 1.0)}] 0 [expr {$s * ($c + 1.0)}] 0.5
-    }
-    foreach net {D2P D2N} s {-1 1} {
-        set u [dict get $h($s) q2 ud]
-        pin $net metal2 [expr {$s * $u}] [expr {$top - 0.5}] [expr {$s * ($u + $p(column))}] $top
+    foreach net {GP GN S1P S1N D2P D2N} {
+        pin $net {*}$pins($net)
     }
     pin IB1 metal3 $left [lindex $ib1 0] [expr {$left + 0.5}] [lindex $ib1 1]
     pin IB2 metal3 $left [lindex $ib2 0] [expr {$left + 0.5}] [lindex $ib2 1]
     pin VDD metal1 [expr {-$vdd_u - 2.0}] [expr {$top - 1.5}] [expr {$vdd_u + 2.0}] $top
     pin VSS metal1 $vss_left 0 $right $p(rail)
-    foreach net {D1P D1N} s {-1 1} {
-        set u [dict get $h($s) q1 ud]
-        pin $net metal2 [expr {$s * $u}] [expr {$level(r1) - 1.0}] [expr {$s * ($u + $p(column))}] $level(r1) label
-    }
+    pin D1P {*}$pins(D1P)
+    pin D1N {*}$pins(D1N)
     return [list $vss_left 0 $right $top]
 }
 
-# Draw the core into build/layout
-if {![file exists layout/pelvane_core.tcl]} {
-    puts "core: error: run from the project root"
-    exit 1
-}
-set root [pwd]
+# Draw the core into build/layout, from the project root
 if {[catch {
     file mkdir build/layout
     cd build/layout
-    foreach stale [glob -nocomplain *.mag *.gds] {
-        file delete $stale
-    }
+    file delete {*}[glob -nocomplain *.mag *.gds]
     load pelvane_core -quiet
     cellname delete (UNNAMED)
     units microns
@@ -583,5 +568,4 @@ if {[catch {
     puts $::errorInfo
     exit 1
 }
-cd $root
 quit -noprompt
