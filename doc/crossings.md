@@ -17,44 +17,42 @@ supply is ff_085C_1v71, which is a corner of `signoff/pelvane.toml` and so runs 
 
 ## Results
 
-Worst of the four crossing corners, from `make crossings` at commit 290156c, whose circuit is
-that of commit dbb7f75, with the amplifier in its package, the ESD diodes and gate clamps in
-place and the core extracted.
+Worst of the four crossing corners, from `make crossings` at commit 413de76, with the amplifier
+in its package, the ESD diodes and gate clamps in place and the core extracted.
 
 | row | limit | worst | corner |
 |---|---|---|---|
-| gain | at least 16 dB | 18.74 dB | ss_085C_1v71_rclow |
-| noise figure | at most 4.5 dB | 3.91 dB | ss_085C_1v71_rclow |
-| S11 | at most -7 dB | -10.96 dB | ff_n40C_1v89_rchigh |
-| S12 | at most -30 dB | -84.20 dB | ss_085C_1v71_rclow |
-| S12, 20 mismatch samples each | at most -25 dB | -83.88 dB | ss_085C_1v71_rclow |
-| K, differential | above 1 | 1623 | ss_n40C_1v71_rclow |
+| gain | at least 16 dB | 18.32 dB | ss_085C_1v71_rclow |
+| noise figure | at most 4.5 dB | 4.03 dB | ss_085C_1v71_rclow |
+| S11 | at most -7 dB | -12.17 dB | ff_085C_1v71_rchigh |
+| S12 | at most -30 dB | -79.98 dB | ss_085C_1v71_rclow |
+| S12, 20 mismatch samples each | at most -25 dB | -79.66 dB | ss_085C_1v71_rclow |
+| K, differential | above 1 | 1065 | ss_n40C_1v71_rclow |
 | abs(delta), differential | below 1 | 0.336 | ff_085C_1v71_rchigh |
-| K, common mode | above 1 | 2.07 | ss_085C_1v71_rclow |
-| abs(delta), common mode | below 1 | 0.184 | ff_085C_1v71_rchigh |
+| K, common mode | above 1 | 2.00 | ss_085C_1v71_rclow |
+| abs(delta), common mode | below 1 | 0.181 | ff_085C_1v71_rchigh |
 | K and abs(delta), both modes, to 20 GHz, wires at 2 nH | above 1, below 1 | K_cm 1.015, abs(delta) 0.879 | ss_085C_1v71_rclow |
-| input P1dB | at least -22 dBm | -20.86 dBm | ff_n40C_1v89_rchigh |
-| gain of a -40 dBm tone | at least 16 dB | 18.76 dB | ss_085C_1v71_rclow |
-| start-up current | at least 1 mA | 5.26 mA | ff_n40C_1v89_rchigh |
-| supply current with PD high, and 100 us after PD | at most 1 uA | 0.056 uA | ff_085C_1v71_rchigh |
-| stage-2 tails' Vds - Vdsat at -22 dBm | at least 100 mV | 132 mV | ss_085C_1v71_rclow |
-| sinks over the load's peak current at -22 dBm | at least 1.3 | 1.20 | ff_n40C_1v89_rchigh |
+| input P1dB | at least -22 dBm | -20.43 dBm | ff_n40C_1v89_rchigh |
+| gain of a -40 dBm tone | at least 16 dB | 18.36 dB | ss_085C_1v71_rclow |
+| start-up current | at least 1 mA | 5.28 mA | ff_n40C_1v89_rchigh |
+| supply current with PD high, and 100 us after PD | at most 1 uA | 0.064 uA | ff_085C_1v71_rchigh |
+| stage-2 tails' Vds - Vdsat at -22 dBm | at least 100 mV | 136 mV | ss_085C_1v71_rclow |
+| sinks over the load's peak current at -22 dBm | at least 1.3 | 1.26 | ff_n40C_1v89_rchigh |
 | IB1 mirror's Vsd - Vdsat | at least 150 mV | 117 mV | ss_n40C_1v71_rclow |
 | beta multiplier's least Vds - Vdsat | at least 100 mV | 145 mV | ff_n40C_1v89_rchigh |
 | RF pad capacitance, both plates | at most 150 fF | 137.0 fF | ss_085C_1v71_rclow |
-| M1's gate under 1 kV HBM, 12 cases | at most 3.6 V | 3.48 V | ff_n40C_1v89_rchigh, +1 kV into RFINP, 2 nH |
+| M1's gate under 1 kV HBM, 12 cases | at most 3.6 V | 3.47 V | ff_n40C_1v89_rchigh, +1 kV into RFINP, 2 nH |
 
 Three figures miss at the crossings, and each is listed here rather than mended:
 
-- The sink ratio at ff_n40C_1v89_rchigh is 1.20. Fast devices with high-value resistors give
+- The sink ratio at ff_n40C_1v89_rchigh is 1.26. Fast devices with high-value resistors give
   the most gain, so the output swings most against sinks set by the bias current. The ratio is
-  1.37 at ss_n40C_1v71, where the plan asks 1.3, and at least 1.85 at the other locked corners.
+  1.46 at ss_n40C_1v71, where the plan asks 1.3.
 - The IB1 mirror keeps 117 mV of Vsd - Vdsat at ss_n40C_1v71_rclow, where low resistors raise the
   bias current and with it the mirror's Vdsat. It is 158 mV at ss_n40C_1v71.
-- Supply power is 16.02 mW at ss_085C_1v71_rclow. The power row binds at typical only.
+- Supply power is 15.99 mW at ss_085C_1v71_rclow. The power row binds at typical only.
 
-Input P1dB at ff_n40C_1v89_rchigh, which missed at -22.26 dBm before the larger Rdeg, is now
--20.86 dBm.
+None of these figures holds the series resistance of the drawn core's wiring (layout notes).
 
 The make target ends with an error because `signoff sim` holds every row at every corner it is
 given, so these and the typical-only stretch NF row show as missed here.
@@ -64,17 +62,17 @@ gm times Rbm of 0.93 to 0.97, and at most 0.023 uA with PD high at these corners
 
 ## The model at the crossings
 
-The model bench was run once at the four crossings, at commit 290156c (the circuit of
-dbb7f75), with `signoff sim crossings/pelvane.toml model --corner
+The model bench was run once at the four crossings, at commit 413de76, with `signoff sim
+crossings/pelvane.toml model --corner
 ss_n40C_1v71_rclow,ff_n40C_1v89_rchigh,ss_085C_1v71_rclow,ff_085C_1v71_rchigh`, the model
 fitted at each crossing against the transistors with the extracted core.
 
 | corner | gain error | NF, model | NF, transistors | input P1dB, model | input P1dB, transistors |
 |---|---|---|---|---|---|
-| ss_n40C_1v71_rclow | 0.14 dB | 2.66 dB | 2.71 dB | -17.7 dBm | -18.0 dBm |
-| ff_n40C_1v89_rchigh | 0.09 dB | 2.19 dB | 2.22 dB | -20.3 dBm | -20.9 dBm |
-| ss_085C_1v71_rclow | 0.10 dB | 3.90 dB | 3.91 dB | -15.3 dBm | -15.6 dBm |
-| ff_085C_1v71_rchigh | 0.12 dB | 3.68 dB | 3.70 dB | -16.8 dBm | -17.4 dBm |
+| ss_n40C_1v71_rclow | 0.14 dB | 2.75 dB | 2.80 dB | -17.5 dBm | -17.7 dBm |
+| ff_n40C_1v89_rchigh | 0.09 dB | 2.25 dB | 2.28 dB | -19.9 dBm | -20.4 dBm |
+| ss_085C_1v71_rclow | 0.10 dB | 4.02 dB | 4.03 dB | -14.9 dBm | -15.3 dBm |
+| ff_085C_1v71_rchigh | 0.11 dB | 3.77 dB | 3.80 dB | -16.5 dBm | -17.1 dBm |
 
 The row model_gain holds at every crossing, the worst being 0.14 dB at ss_n40C_1v71_rclow.
 

@@ -141,8 +141,10 @@ labels these rows "schematic" for that reason. The row of the core's schematic c
 third configuration, which simulates the core's committed schematic. Power, the stretch NF and
 IIP3 are rows at tt_027C_1v80 only, and the mismatch S12 row runs at typical with 20 samples.
 A row run under several conditions (the HBM cases, the package's wires at 2 nH) gives its worst
-at each corner. The table as committed comes from the runs at commit 9058656, whose circuit is
-that of commit dbb7f75.
+at each corner. The table as committed comes from the runs at commit 413de76. No figure holds
+the series resistance of the drawn core's wiring, which the capacitance-only extraction leaves
+out: with the resistances of the layout notes at the core's ports, NF at ss_085C_1v71 would be
+5.14 dB, over the limit, and signoff/pending lists it.
 
 <!-- begin results -->
 | figure | limit | tt_027C_1v80 | ss_085C_1v71 | ss_n40C_1v71 | ff_n40C_1v89 | ff_085C_1v71 |
@@ -196,24 +198,24 @@ extracted core.
 
 The specification states input P1dB on the schematic, at the typical and slow corners. The
 configuration `signoff/pelvane_schematic.toml` simulates the core's committed schematic, which
-has no wire capacitance and so 1.6 to 1.8 dB more gain than the extracted core, and holds the row
+has no wire capacitance and so about 2 dB more gain than the extracted core, and holds the row
 ip1db_schematic there. `signoff/pelvane.toml` holds the same limit on the extracted core. Both
 are worst at ss_n40C_1v71, the slow and cold corner at the low supply, where stage 2's tails
 carry least current:
 
 | corner | P1dB, core schematic | P1dB, core extracted |
 |---|---|---|
-| tt_027C_1v80 | -19.64 dBm | -17.72 dBm |
-| ss_085C_1v71 | -19.00 dBm | -16.61 dBm |
-| ss_n40C_1v71 | -21.67 dBm | -19.41 dBm |
+| tt_027C_1v80 | -19.64 dBm | -17.40 dBm |
+| ss_085C_1v71 | -18.98 dBm | -16.02 dBm |
+| ss_n40C_1v71 | -21.64 dBm | -18.95 dBm |
 
-These are from `signoff run` of both configurations at commit ebf3816. Two tones of equal power
-at 2.44 and 2.45 GHz give an input IP3 of -7.49 dBm at tt_027C_1v80 on the extracted core
+These are from `signoff run` of both configurations at commit 413de76. Two tones of equal power
+at 2.44 and 2.45 GHz give an input IP3 of -7.10 dBm at tt_027C_1v80 on the extracted core
 (`signoff run signoff/pelvane.toml`, stretch row iip3).
 
 The largest input that keeps every transistor within the 1.95 V of the kit's 1.8 V models is
--10 dBm with GS low (row overload_v, at most 1.92 V at ff_n40C_1v89). A 0 dBm tone with GS low
-puts 2.47 V from gate to drain across M2b at ff_n40C_1v89 (2.46 V at tt_027C_1v80), so the
+-10 dBm with GS low (row overload_v, at most 1.91 V at ff_n40C_1v89). A 0 dBm tone with GS low
+puts 2.48 V from gate to drain across M2b at ff_n40C_1v89 (2.47 V at tt_027C_1v80), so the
 maximum input with GS high, 0 dBm, waits for the gain step, and signoff/pending lists it.
 
 | mode | maximum input |
@@ -239,7 +241,7 @@ high-Vt switch opens the followers' supply, and an nfet in the match holds each 
 VSS. Without the gate hold, M1's gates discharged only through the replica's follower load in
 subthreshold, and the supply current was still 2.6 uA 100 us after PD rose at ff_085C_1v71. With
 it, the supply current 100 us after PD rises (row pd_settled) is the same as after a millisecond
-(row pd_current), at most 0.056 uA (ff_085C_1v71, pd bench at commit dbb7f75, extracted core).
+(row pd_current), at most 0.064 uA (ff_085C_1v71, pd bench at commit 413de76, extracted core).
 
 The beta multiplier has a zero-current state. A start-up branch kicks it out of that state
 while PD is low, and lets go once the loop runs. From a supply ramped from 0 V over 10 us with
@@ -252,8 +254,13 @@ Cn is sized on the extracted pairs: the core's own configuration takes the four 
 the extracted netlist by their nets, simulates both pairs with their wiring, and compares Cn
 with the pair's effective Cgd from its Y-matrix. The rows cn_ratio and cn2_ratio hold Cn/Cgd of
 stage 1 and stage 2 between 0.5 and 1.2 at every corner. Both stages are under-neutralized at
-tt and at the fast corners. At the slow corners the MIM plates spread up while Cgd falls, and
-stage 2 goes just past full neutralization, to 1.09 at ss_085C_1v71 (0.90 at tt_027C_1v80 and 0.74 at ff_n40C_1v89, from `signoff run signoff/pelvane_core.toml`). The plots show K and Gmax of each
+tt and at the fast corners, and come nearest full neutralization at the slow corners, where the
+MIM plates spread up while Cgd falls: stage 1 at 0.93 and stage 2 at 0.97 at ss_085C_1v71
+(0.76 and 0.80 at tt_027C_1v80, 0.62 and 0.66 at ff_n40C_1v89, from `signoff run
+signoff/pelvane_core.toml` at commit 413de76). Magic also counts a coupling between each Cn's
+two nets beside the kit's device (3.2 and 2.7 fF on the two sides of stage 1, 2.9 and 2.5 fF
+of stage 2), which the rows leave in the pair's wiring; counted as part of Cn instead, it moves
+each ratio by 0.02 at most. The plots show K and Gmax of each
 drawn pair at 2.44 GHz against Cn, with the design Cn marked, from `make cn`.
 
 ![Stage 1 pair against Cn](cn_stage1.png)

@@ -582,3 +582,61 @@ stayed on the bare net name and every path came out as 0 ohm. D1P, D1N, S2P and 
 network at all, because the extraction roots a network only at a port. The resistance script
 now flattens the core before it extracts, and makes D1P and D1N ports at their labels and S2P
 and S2N ports at a node of an M2 source, in its flattened copy only.
+
+## Gate resistance of one-ended fingers
+
+The kit's generator contacts the fingers of a 0.15 um gate at alternate ends, so each finger is
+fed from one end only. The match carried 3 ohm per side for the gates of M1, worked out for
+fingers contacted at both ends. Magic's resistance extraction of the redrawn core with 4 um
+fingers and no poly bars (the drawing of commit 9bf4863 with M1 and M2 back at 4 um fingers,
+not committed) gave 25.6 ohm from GP to M1's gates, of which 5.9 ohm was wiring and the rest each
+finger's contact and poly, which it lumps at the finger's middle (863 ohm a finger). Worked out
+as distributed poly fed from one end, a finger is about 650 ohm and the 44 fingers of a side
+about 15 ohm, five times the estimate.
+
+Two repairs were tried on the extracted core at ss_085C_1v71, with the match's 3 ohm left in
+place so that only the drawing changed:
+- **2 um fingers** (88 a side, M1 and M2 alike). The finger poly falls to about a quarter, but
+  NF rose from 4.39 to 4.73 dB (commit 9bf4863 against the same drawing at 4 um): the drain-to-gate coupling of M1's straps rose
+  from 9.4 to 14.4 fF a side and D1's capacitance to VSS from 31 to 41 fF, and stage 1 lost
+  0.9 dB of gain. Dropped.
+- **Poly bars over both ends of the fingers** (built). A poly strip across each end of a group
+  joins the finger ends, so that every finger is fed from both ends through the generator's
+  contacts. GP to M1's gates fell to 15.9 ohm, 8.2 ohm of it wiring up to the fingers, and NF
+  rose by 0.03 dB (4.39 to 4.42 dB, with the channel's track order changed at the same time). The fingers' own poly is then about 2.4 ohm a side, which is what
+  the match's 3 ohm stands for.
+
+## Series resistance of the redrawn core at the ports
+
+With the resistances of the built core (commit 413de76) carried at its ports, 8.2 ohm more on
+each gate, 2.95 ohm in series with each Ls and 5.5 ohm with each Ld, NF at ss_085C_1v71 is
+5.14 dB against the row's 4.5 dB (4.46 dB without them). The gate adds 0.37 dB, the source
+0.23 dB, since Ls's own loss is only 2.0 ohm, and the drain 0.06 dB. Each attempt below was run
+on the extracted core at ss_085C_1v71 and none reached the row, so the resistances are not
+carried yet (signoff/pending, series_resistance):
+
+| attempt | gate, source, drain wiring | NF, without the estimates | NF, with them | outcome |
+|---|---|---|---|---|
+| as built | 8.2, 2.9, 5.4 ohm | 4.46 dB | 5.14 dB | |
+| columns 2.0 um and tracks 1.2 um in place of 1.2 and 0.8 um (built) | 8.2, 2.9, 5.4 against 9.9, 3.5, 7.4 ohm | 4.46 against 4.42 dB | | the wider wiring is kept: 0.04 dB of capacitance against 0.1 dB of resistance |
+| gate columns, gate tracks and source and drain columns doubled in metal 4, gate bars 0.8 um | 6.9, 2.8, 4.6 ohm | 4.61 dB | | more capacitance than the resistance is worth |
+| a poly contact over every finger end, on a local-interconnect strip | 7.2, 2.9, 5.4 ohm | 4.51 dB | | the strip couples the gate to the drains |
+| Ls 0.6 to 1.3 nH, Lg 9.5 to 12 nH, with the estimates | | | 4.60 dB at best (Ls 0.6 nH, Lg 10.5 nH, S11 -7.35 dB) | S11 runs out first; 0.8 nH gives 4.70 dB |
+| Cn1 9 fF larger, Ls 0.8 nH, with the estimates | | | 4.58 dB | S11 -6.30 dB, misses its row |
+| R1 25% larger, with 10.6 ohm at each gate, 2.9 and 5.4 ohm | | | 4.92 dB against 5.10 dB | more stage-1 gain, which the schematic's P1dB row does not allow |
+
+Layout parasitics set most of the gap. On the schematic core NF at ss_085C_1v71 is 3.57 dB, and
+taking single couplings out of the extracted core shows where the extracted core's 0.9 dB more
+goes: M1's drain-to-own-gate coupling (9.4 fF a side) 0.37 dB, D1 to VSS (31 fF) 0.17 dB, D1 to
+S1 (32 fF, mostly the stripes of M1 itself) 0.10 dB.
+
+## Layout slips found by LVS while drawing
+
+Three shorts turned up while the core was redrawn, each found by LVS before any bench ran:
+- The metal-4 straps that join the decoupling plates to the VDD column started at the left
+  edge of the core instead of at the column, and tied VDD to both gates and both drains of
+  stage 1. They now start at the column.
+- The join of the stage-1 source column to its strap was as tall as the column was wide
+  (2 um) and ran over the replica's VSS stub. Joins are now 1.2 um tall.
+- Metal-4 doubling of a column ran across the gate tracks in the channel between the rows. It
+  was dropped with the attempt above.
