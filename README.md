@@ -308,30 +308,33 @@ any pair's 4-port Touchstone file (ports gate P, gate N, drain P, drain N, witho
 python3 -m pelvane.neutralize tt=pair_tt.s4p ss=pair_ss.s4p --cn 37.8f --cap-factor ss=1.167 --plot cn.png
 ```
 
-The table gives the corecn bench on the extracted core at commit 3017d9f. The couplings are
-3.04 and 2.93 fF for stage 1 and 3.26 and 2.20 fF for stage 2 at every corner.
+The table gives the corecn bench on the extracted core in `signoff run
+signoff/pelvane_core.toml` at commit 413de76. The couplings are 3.16 and 2.67 fF for stage 1
+and 2.87 and 2.48 fF for stage 2 at every corner.
 
 | pair | corner | Cgd | Cn | Cn/Cgd | Cgd, coupling out | Cn, coupling in | Cn/Cgd, coupling in Cn |
 |---|---|---|---|---|---|---|---|
-| stage 1 | tt_027C_1v80 | 47.9 fF | 37.8 fF | 0.79 | 50.9 fF | 40.8 fF | 0.80 |
-| stage 1 | ss_085C_1v71 | 45.7 fF | 44.0 fF | 0.96 | 48.7 fF | 47.0 fF | 0.96 |
-| stage 1 | ss_n40C_1v71 | 45.8 fF | 44.0 fF | 0.96 | 48.8 fF | 47.0 fF | 0.96 |
-| stage 1 | ff_n40C_1v89 | 50.1 fF | 32.2 fF | 0.64 | 53.1 fF | 35.1 fF | 0.66 |
-| stage 2 | tt_027C_1v80 | 38.6 fF | 34.5 fF | 0.89 | 41.3 fF | 37.2 fF | 0.90 |
-| stage 2 | ss_085C_1v71 | 37.3 fF | 40.2 fF | 1.08 | 40.1 fF | 42.9 fF | 1.07 |
-| stage 2 | ss_n40C_1v71 | 37.5 fF | 40.2 fF | 1.07 | 40.3 fF | 42.9 fF | 1.07 |
-| stage 2 | ff_n40C_1v89 | 39.9 fF | 29.3 fF | 0.73 | 42.7 fF | 32.0 fF | 0.75 |
+| stage 1 | tt_027C_1v80 | 49.6 fF | 37.8 fF | 0.76 | 52.5 fF | 40.7 fF | 0.77 |
+| stage 1 | ss_085C_1v71 | 47.5 fF | 44.0 fF | 0.93 | 50.4 fF | 46.9 fF | 0.93 |
+| stage 1 | ss_n40C_1v71 | 47.5 fF | 44.0 fF | 0.93 | 50.4 fF | 46.9 fF | 0.93 |
+| stage 1 | ff_n40C_1v89 | 51.9 fF | 32.2 fF | 0.62 | 54.8 fF | 35.1 fF | 0.64 |
+| stage 2 | tt_027C_1v80 | 42.8 fF | 34.5 fF | 0.80 | 45.5 fF | 37.1 fF | 0.82 |
+| stage 2 | ss_085C_1v71 | 41.5 fF | 40.2 fF | 0.97 | 44.2 fF | 42.9 fF | 0.97 |
+| stage 2 | ss_n40C_1v71 | 41.7 fF | 40.2 fF | 0.96 | 44.4 fF | 42.9 fF | 0.96 |
+| stage 2 | ff_n40C_1v89 | 44.2 fF | 29.3 fF | 0.66 | 46.9 fF | 32.0 fF | 0.68 |
 
-Stage 2 is over-neutralized at the slow corners, as the MIM plates spread up while Cgd falls.
+Both stages come nearest full neutralization at the slow corners, as the MIM plates spread up
+while Cgd falls.
 Counting the coupling in Cn moves each ratio a little towards 1 and changes neither K nor Gmax.
 The plots show K and Gmax of each extracted pair against Cn, with the drawn Cn marked (`make cn`).
 `make cn` prints the table of each stage both ways and plots the first, since moving the coupling
 only shifts the curves along Cn by the mean coupling.
 
-With the four Cn MIMs taken out of the extracted core, the whole amplifier loses 2.5 to 2.7 dB
-of gain and gains 0.58 to 0.72 dB of NF at tt_027C_1v80 and both slow corners, and its S12
-rises from -91 to -103 dB to -59 to -61 dB. K stays above 125, and S11 in the band moves from
--10 to -13 dB to -15 to -18 dB (`make sweep-neutralization` at commit dbb7f75).
+With the four Cn MIMs taken out of the extracted core, the whole amplifier loses 2.4 to 2.5 dB
+of gain and gains 0.57 to 0.69 dB of NF at tt_027C_1v80 and both slow corners, and its S12
+rises from -84 to -104 dB to -58 to -60 dB. K stays above 118, and S11 in the band moves from
+-10 to -14 dB to -15 to -18 dB (`make sweep-neutralization` at commit bac3b63, whose circuit is
+that of commit 413de76).
 
 ![Cn of stage 1](doc/cn_stage1.png)
 
@@ -363,8 +366,8 @@ extra contact heads raise Rdeg from 203 to about 278 ohm. Stage 2 then has less 
 noise, and the nf row catches it at 5.00 dB at ss_085C_1v71 (`signoff run` at commit 413de76). `ib1_mirror_width_slip` writes the second IB1 mirror unit of the bias block w=13.6 in
 place of w=136, which cuts IB1, and with it M1's current, by about 40%. The nf row catches it
 (5.65 dB at ss_085C_1v71 at commit 413de76), and the model follows it, since its parameters come from the
-circuit: its gain falls from 19.51 to 17.35 dB and its NF rises from 4.24 to 5.37 dB there,
-beside the transistors' 19.60 to 17.43 dB and 4.28 to 5.43 dB at commit dbb7f75 (`make sweep-model`, which
+circuit: its gain falls from 19.01 to 16.86 dB and its NF rises from 4.41 to 5.58 dB there,
+beside the transistors' 19.09 to 16.92 dB and 4.46 to 5.65 dB at commit bac3b63 (`make sweep-model`, which
 plants the fault in a temporary copy of the tree, section The model under a planted fault).
 
 The model bench's fitting code is tested on an extracted-style amplifier with ESD diodes at the

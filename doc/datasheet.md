@@ -53,22 +53,19 @@ power-down feeds the whole amplifier.
 | load | 2 kohm in parallel with 100 fF from each output to VSS |
 | PD | VSS for operation, VDD for power-down (the benches use these two levels only) |
 | Lg, each side | 11 nH with a Q of at least 20 at 2.44 GHz |
-| Ls, each side | 1.6 nH with a Q of at least 8.4 (12 nominal) |
-| Ld, each side | 9 nH with a Q of at least 8.4 (12 nominal) and at most 120 fF of its own capacitance, a self-resonance of 4.8 GHz or more |
+| Ls, each side | 1.6 nH with a Q of at least 12 |
+| Ld, each side | 9 nH with a Q of at least 12 and at most 40 fF of its own capacitance, a self-resonance of 8.4 GHz or more |
 | rail clamp on the chip | VDD - VSS at most 2.0 V under a 1 kV HBM discharge from VDD to VSS, from its start (Rail clamp requirement) |
 
 The coils are lumped and lie outside the drawn core. Their conditions are the range over which
 `make sweep-coils` found every binding row that it measures held at tt_027C_1v80 and
-ss_085C_1v71, the noise corner, with the rows still holding at the ends of that range. The
-limits that a coil may reach lie beyond it, and are not known. The gate coil has no margin
-below the specification's Q of 20: at a Q of 14 the NF at ss_085C_1v71 is 4.65 dB, over the
-limit of 4.5 dB, and Q values between 14 and 20 were not swept. Capacitance across Ld moves the
-gain's peak down, from 2.45 to 2.32 GHz at tt_027C_1v80 with 120 fF, and costs 0.9 dB of the
-least in-band gain at ss_085C_1v71. With Ls and Ld at their low Q, or 120 fF across each Ld,
-each alone, the NF at ss_085C_1v71 stays at most 4.40 dB. With every coil at its low Q and
-120 fF at once, it is 4.84 dB, so keep the coils within all three conditions together with the
-gate coil at its nominal Q. These figures are from the coil record at commit dbb7f75, with the
-ESD diodes and gate clamps in place and the core extracted.
+ss_085C_1v71, the noise corner, with the rows still holding at the ends of that range. No coil
+has a margin below the specification's Q: the NF at ss_085C_1v71 has 0.04 dB to spare, and it
+is 4.83 dB with the gate coil at a Q of 14 and 4.59 dB with Ls and Ld at 8.4. Q values between
+those and the specification's were not swept. Capacitance across Ld moves the gain's peak down,
+from 2.43 to 2.39 GHz at tt_027C_1v80 with 40 fF, and at 80 fF the NF at ss_085C_1v71 reaches
+the limit (4.50 dB). These figures are from the coil record at commit bac3b63, whose circuit is
+that of commit 413de76, with the ESD diodes and gate clamps in place and the core extracted.
 
 ## Rail clamp requirement
 
@@ -268,11 +265,12 @@ drawn pair at 2.44 GHz against Cn, with the design Cn marked, from `make cn`.
 ![Stage 2 pair against Cn](cn_stage2.png)
 
 `make sweep-neutralization` runs the whole amplifier with the Cn MIMs taken out of the
-extracted core against Cn in place. At tt_027C_1v80 and both slow corners, Cn buys 2.5 to
-2.7 dB of gain, 0.58 to 0.72 dB of NF, and 30 to 44 dB of reverse isolation (S12 of -59 to
--61 dB without Cn, -91 to -103 dB with it). The amplifier is stable without Cn too, with a
-least K of 125 to 128. Without Cn, S11 in the band is -15 to -18 dB, since the input match is
-tuned with Cn1 in place (section Neutralization of the sweep record, commit dbb7f75).
+extracted core against Cn in place. At tt_027C_1v80 and both slow corners, Cn buys 2.4 to
+2.5 dB of gain, 0.57 to 0.69 dB of NF, and 24 to 46 dB of reverse isolation (S12 of -58 to
+-60 dB without Cn, -84 to -104 dB with it). The amplifier is stable without Cn too, with a
+least K of 118 to 120. Without Cn, S11 in the band is -15 to -18 dB, since the input match is
+tuned with Cn1 in place (section Neutralization of the sweep record, commit bac3b63, whose
+circuit is that of commit 413de76).
 
 ## Model
 
@@ -340,21 +338,21 @@ currents of 0.1 to 3 times the bias, the most with the drain 0.3 V low at ff_n40
 
 | figure, model against transistors | five corners | under ib1_mirror_width_slip |
 |---|---|---|
-| gain at 2.44 GHz | within 0.02 to 0.14 dB | within 0.03 to 0.15 dB |
-| noise figure at 2.44 GHz | within 0.06 dB | within 0.07 dB |
-| input P1dB | 0.3 to 0.5 dB above | 0.4 to 0.7 dB above |
+| gain at 2.44 GHz | within 0.02 to 0.14 dB | within 0.04 to 0.16 dB |
+| noise figure at 2.44 GHz | within 0.07 dB | within 0.09 dB |
+| input P1dB | 0.3 to 0.4 dB above | 0.5 to 0.7 dB above |
 
 These come from `make sweep-model` (sections The model against the transistors and The model
-under a planted fault of the sweep record), at commit dbb7f75 with the extracted core. Under the
-fault the model is fitted again from the faulted circuit, and at ss_085C_1v71 its gain falls
-from 19.51 to 17.35 dB and its NF rises from 4.24 to 5.37 dB, beside the transistors' 19.60 to
-17.43 dB and 4.28 to 5.43 dB. The model's P1dB lies above the transistors', so it is the
+under a planted fault of the sweep record), at commit bac3b63 with the extracted core, whose
+circuit is that of commit 413de76. Under the fault the model is fitted again from the faulted
+circuit, and at ss_085C_1v71 its gain falls from 19.01 to 16.86 dB and its NF rises from 4.41
+to 5.58 dB, beside the transistors' 19.09 to 16.92 dB and 4.46 to 5.65 dB. The model's P1dB lies above the transistors', so it is the
 optimistic figure of the two by up to 0.7 dB. The model's input IP3 is in the first of those sections.
 
 The section Model terms left out of the sweep record shows what the row sees: leaving out Cn1
-fails it at every corner, with errors of 1.98 to 2.40 dB, and leaving out the extracted wiring
-fails it at three corners of five, with 0.75 to 1.76 dB. Leaving out Cn2 gives errors of 0.10
-to 0.47 dB, which the row passes, since Cn2 moves the forward gain at 2.44 GHz by less than the
+fails it at every corner, with errors of 1.94 to 2.25 dB, and leaving out the extracted wiring
+fails it at every corner, with 1.03 to 2.18 dB. Leaving out Cn2 gives errors of 0.10 to 0.45 dB,
+which the row passes, since Cn2 moves the forward gain at 2.44 GHz by less than the
 limit.
 
 ## From the mm-wave form
