@@ -146,38 +146,38 @@ out: with the resistances of the layout notes at the core's ports, NF at ss_085C
 <!-- begin results -->
 | figure | limit | tt_027C_1v80 | ss_085C_1v71 | ss_n40C_1v71 | ff_n40C_1v89 | ff_085C_1v71 |
 |---|---|---|---|---|---|---|
-| Gain, least in 2.400 to 2.4835 GHz (dB) | at least 16 dB | 19.87 | 19.43 | 19.78 | 20.22 | 19.03 |
-| Noise figure at 2.44 GHz (dB) | at most 4.5 dB | 3.18 | 4.28 | 2.94 | 2.15 | 3.50 |
-| S11, greatest in the band (dB) | at most -7 dB | -13.04 | -9.99 | -10.23 | -12.51 | -14.06 |
-| S12, greatest in the band (dB) | at most -30 dB | -90.7 | -102.4 | -103.4 | -82.2 | -80.8 |
-| S12, worst of 20 mismatch samples (dB) | at most -25 dB | -90.4 |  |  |  |  |
-| K, differential, least over 0.1 to 10 GHz | at least 1 | 3296 | 14257 | 15184 | 912 | 1025 |
-| abs(delta), differential, greatest | at most 1 | 0.321 | 0.370 | 0.350 | 0.261 | 0.299 |
-| K, common mode, least | at least 1 | 2.24 | 2.19 | 2.21 | 2.04 | 2.32 |
-| abs(delta), common mode, greatest | at most 1 | 0.165 | 0.176 | 0.164 | 0.186 | 0.148 |
-| Input P1dB at 2.44 GHz (dBm) | at least -22 dBm | -17.72 | -16.61 | -19.41 |  |  |
-| Input P1dB at 2.44 GHz, core's schematic (dBm) | at least -22 dBm | -19.64 | -19.00 | -21.67 |  |  |
-| Input IP3, two tones at 2.44 and 2.45 GHz (dBm) | at least -12 dBm (stretch) | -7.49 |  |  |  |  |
-| Supply power (mW) | at most 14 mW | 13.78 |  |  |  |  |
-| Gain of a -40 dBm tone in transient (dB) | at least 16 dB | 19.90 | 19.55 | 19.88 | 20.27 | 19.07 |
-| Supply current after a 0 to VDD ramp (mA) | at least 1 mA | 6.76 | 6.25 | 4.72 | 7.26 | 9.15 |
-| Supply current with PD high (uA) | at most 1 uA | 0.001 | 0.005 | 0.001 | 0.001 | 0.056 |
-| Supply current 100 us after PD rises (uA) | at most 1 uA | 0.001 | 0.005 | 0.001 | 0.001 | 0.056 |
-| Model gain against the transistors (dB) | at most 1 dB | 0.02 | 0.10 | 0.13 | 0.09 | 0.12 |
-| Largest terminal voltage of any transistor at -10 dBm (V) | at most 1.95 V | 1.820 | 1.752 | 1.732 | 1.916 | 1.729 |
-| Stage-2 tails' least Vds - Vdsat at -22 dBm (mV) | at least 100 mV | 356 | 183 | 343 | 546 | 212 |
-| Sink current over the load's peak current at -22 dBm | at least 1.3 | 1.94 | 1.85 | 1.37 | 1.97 | 2.90 |
+| Gain, least in 2.400 to 2.4835 GHz (dB) | at least 16 dB | 19.47 | 18.88 | 19.23 | 19.96 | 18.79 |
+| Noise figure at 2.44 GHz (dB) | at most 4.5 dB | 3.29 | 4.46 | 3.08 | 2.20 | 3.57 |
+| S11, greatest in the band (dB) | at most -7 dB | -14.31 | -10.44 | -10.92 | -13.67 | -15.64 |
+| S12, greatest in the band (dB) | at most -30 dB | -83.9 | -103.7 | -103.5 | -78.8 | -77.4 |
+| S12, worst of 20 mismatch samples (dB) | at most -25 dB | -83.6 |  |  |  |  |
+| K, differential, least over 0.1 to 10 GHz | at least 1 | 1587 | 17759 | 16480 | 646 | 723 |
+| abs(delta), differential, greatest | at most 1 | 0.321 | 0.370 | 0.350 | 0.261 | 0.298 |
+| K, common mode, least | at least 1 | 2.15 | 2.11 | 2.13 | 2.08 | 2.20 |
+| abs(delta), common mode, greatest | at most 1 | 0.162 | 0.176 | 0.162 | 0.191 | 0.144 |
+| Input P1dB at 2.44 GHz (dBm) | at least -22 dBm | -17.40 | -16.02 | -18.95 |  |  |
+| Input P1dB at 2.44 GHz, core's schematic (dBm) | at least -22 dBm | -19.64 | -18.98 | -21.64 |  |  |
+| Input IP3, two tones at 2.44 and 2.45 GHz (dBm) | at least -12 dBm (stretch) | -7.10 |  |  |  |  |
+| Supply power (mW) | at most 14 mW | 13.77 |  |  |  |  |
+| Gain of a -40 dBm tone in transient (dB) | at least 16 dB | 19.51 | 19.04 | 19.36 | 19.99 | 18.81 |
+| Supply current after a 0 to VDD ramp (mA) | at least 1 mA | 6.76 | 6.24 | 4.71 | 7.28 | 9.20 |
+| Supply current with PD high (uA) | at most 1 uA | 0.001 | 0.005 | 0.001 | 0.001 | 0.064 |
+| Supply current 100 us after PD rises (uA) | at most 1 uA | 0.001 | 0.005 | 0.001 | 0.001 | 0.064 |
+| Model gain against the transistors (dB) | at most 1 dB | 0.02 | 0.08 | 0.14 | 0.09 | 0.11 |
+| Largest terminal voltage of any transistor at -10 dBm (V) | at most 1.95 V | 1.818 | 1.742 | 1.729 | 1.914 | 1.727 |
+| Stage-2 tails' least Vds - Vdsat at -22 dBm (mV) | at least 100 mV | 360 | 189 | 350 | 546 | 210 |
+| Sink current over the load's peak current at -22 dBm | at least 1.3 | 2.04 | 1.97 | 1.46 | 2.04 | 3.00 |
 | IB1 mirror's Vsd - Vdsat (mV) | at least 150 mV | 384 | 246 | 158 | 532 | 419 |
 | Beta multiplier's least Vds - Vdsat (mV) | at least 100 mV | 151 | 149 | 154 | 145 | 144 |
 | Capacitance of each RF pad at 2.44 GHz (fF) | at most 150 fF | 125.0 | 137.0 | 130.0 | 112.3 | 118.1 |
-| M1's peak gate voltage, 1 kV HBM, worst of 12 cases (V) | at most 3.6 V | 3.10 | 2.82 | 3.48 | 3.40 | 2.77 |
+| M1's peak gate voltage, 1 kV HBM, worst of 12 cases (V) | at most 3.6 V | 3.09 | 2.82 | 3.48 | 3.39 | 2.76 |
 | Bench rail clamp alone under 1 kV HBM (V) | at least 1.9 and at most 2 V | 1.995 | 1.995 | 1.995 | 1.995 | 1.995 |
-| K, differential, to 20 GHz, 2 nH wires | at least 1 | 3299 | 14211 | 15126 | 913 | 1026 |
+| K, differential, to 20 GHz, 2 nH wires | at least 1 | 1588 | 17774 | 16502 | 646 | 724 |
 | abs(delta), differential, to 20 GHz, 2 nH wires | at most 1 | 0.549 | 0.591 | 0.576 | 0.488 | 0.529 |
 | K, common mode, to 20 GHz, 2 nH wires | at least 1 | 1.016 | 1.014 | 1.015 | 1.018 | 1.017 |
-| abs(delta), common mode, to 20 GHz, 2 nH wires | at most 1 | 0.873 | 0.882 | 0.881 | 0.868 | 0.869 |
-| Stage 1's Cn over its Cgd | at least 0.5 and at most 1.2 | 0.79 | 0.96 | 0.96 | 0.64 |  |
-| Stage 2's Cn over its Cgd | at least 0.5 and at most 1.2 | 0.89 | 1.08 | 1.07 | 0.73 |  |
+| abs(delta), common mode, to 20 GHz, 2 nH wires | at most 1 | 0.874 | 0.883 | 0.881 | 0.869 | 0.869 |
+| Stage 1's Cn over its Cgd | at least 0.5 and at most 1.2 | 0.76 | 0.93 | 0.93 | 0.62 |  |
+| Stage 2's Cn over its Cgd | at least 0.5 and at most 1.2 | 0.80 | 0.97 | 0.96 | 0.66 |  |
 <!-- end results -->
 
 The curves below come from the sweep record, each named there with its run. They are from the
