@@ -122,8 +122,8 @@ The sweep targets run outside CI from `sweeps/pelvane.toml`, `sweeps/linearity.t
 `sweeps/model.toml` and `sweeps/overload.toml`, which include the sign-off configuration, and
 each rewrites its own section of `doc/sweeps.md`, failures included. Most take a quarter of a
 minute to a minute and a half. `make sweep-p1db-long` runs within 30 minutes, its two corners at
-once with one ngspice thread each (24.1 minutes at commit dbb7f75 on a shared machine), and
-`make sweep-overload` for about 15 minutes on two cores (14.7 minutes at commit dbb7f75).
+once with one ngspice thread each (27.4 minutes at commit 54b4b7b on a shared machine), and
+`make sweep-overload` for about 17 minutes on two cores (16.7 minutes at commit 2194050).
 
 CI runs `.ci/run`, which calls `make test` and prints `signoff/pending`.
 

@@ -221,15 +221,17 @@ maximum input with GS high, 0 dBm, waits for the gain step, and signoff/pending 
 | GS high (low gain) | 0 dBm, once the gain step exists |
 
 After a tone of -10 or 0 dBm held for 1 us, the supply current comes back within 1% of rest
-within 290 ns and every bias net within 1 mV within 390 ns, at tt_027C_1v80 and ff_n40C_1v89
-(section Recovery after a strong tone of the sweep record, commit dbb7f75, extracted core).
+within 300 ns and every bias net within 1 mV within 395 ns, at tt_027C_1v80 and ff_n40C_1v89
+(section Recovery after a strong tone of the sweep record, commit 2194050, whose circuit is that
+of commit 413de76, extracted core).
 
 With each of six powers from -40 to -10 dBm held for 600 ns at tt_027C_1v80 and
-ss_n40C_1v71, the tail gate B2 lies up to 9.5 mV below rest over the first 10 ns. By the end of
-the tone every bias net is within 0.23 mV of rest at both corners. The P1dB of the last cycles
-is 0.17 to 0.45 dB above that of the first 10 ns, where the p1db bench measures, so the row's
-figure errs on the safe side. These figures are from the extracted core at commit dbb7f75
-(section Compression under a held tone of the sweep record).
+ss_n40C_1v71, the tail gate B2 lies up to 10.8 mV below rest over the first 10 ns. By the end
+of the tone every bias net is within 0.18 mV of rest at both corners. The P1dB of the last
+cycles is 0.18 to 0.58 dB above that of the first 10 ns, where the p1db bench measures, so the
+row's figure errs on the safe side. These figures are from the extracted core at commit 54b4b7b,
+whose circuit is that of commit 413de76 (section Compression under a held tone of the sweep
+record).
 
 ## Power-down and start-up
 
