@@ -77,6 +77,24 @@ def mim_lines(text):
     return lines, numbers
 
 
+def cell_elements(lines, cell):
+    """The index of the cell's .subckt line, or None, and the index and fields of each element
+    line inside that subcircuit."""
+    header, elements, inside = None, [], False
+    for index, line in enumerate(lines):
+        fields = line.split("$")[0].split()
+        if not fields:
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt" and len(fields) > 1 and fields[1].lower() == cell:
+            header, inside = index, True
+        elif keyword == ".ends":
+            inside = False
+        elif inside and not keyword.startswith("."):
+            elements.append((index, fields))
+    return header, elements
+
+
 def take_out_cn(text, cell=CORE, drains=True):
     """The netlist without its Cn MIMs, with D1P and D1N as two more ports of the cell
     where drains is set, and the size of each Cn plate found, by its nets."""
@@ -84,21 +102,11 @@ def take_out_cn(text, cell=CORE, drains=True):
     physical = text.splitlines()
     found = {name: [] for name in PLATES}
     drop = set()
-    inside = False
-    header = None
-    for index, line in enumerate(lines):
-        fields = line.split("$")[0].split()
-        if not fields:
+    header, elements = cell_elements(lines, cell)
+    for index, fields in elements:
+        if not fields[0].lower().startswith("x"):
             continue
-        keyword = fields[0].lower()
-        if keyword == ".subckt" and len(fields) > 1 and fields[1].lower() == cell:
-            inside, header = True, index
-            continue
-        if keyword == ".ends":
-            inside = False
-            continue
-        if not inside or not keyword.startswith("x"):
-            continue
+        line = lines[index]
         element = netlist.instance(fields)
         if element is None or "cap_mim" not in element.model:
             continue
@@ -132,20 +140,11 @@ def take_out_plates(text, cell=CORE):
     physical = text.splitlines()
     couplings = {name: [] for name in PLATES}
     drop = set()
-    inside = seen = False
-    for index, line in enumerate(lines):
-        fields = line.split("$")[0].split()
-        if not fields:
+    header, elements = cell_elements(lines, cell)
+    for index, fields in elements:
+        if not fields[0].lower().startswith("c"):
             continue
-        keyword = fields[0].lower()
-        if keyword == ".subckt" and len(fields) > 1 and fields[1].lower() == cell:
-            inside = seen = True
-            continue
-        if keyword == ".ends":
-            inside = False
-            continue
-        if not inside or not keyword.startswith("c"):
-            continue
+        line = lines[index]
         element = netlist.instance(fields)
         for name, plates in PLATES.items():
             if sorted(element.nets) != sorted(plates):
@@ -155,7 +154,7 @@ def take_out_plates(text, cell=CORE):
                     f"coupling between the plates of {name} without a value: {line}")
             couplings[name].append(neutralize.parse_value(fields[3]))
             drop.update(numbers[index])
-    if not seen:
+    if header is None:
         raise MeasurementError(f"no subcircuit {cell} in the netlist")
 
     # fail on a Cn with no coupling, since Magic always extracts one across the plates

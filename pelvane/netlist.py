@@ -427,6 +427,19 @@ class Wiring:
                                  [node.lower() for node in sinks])
 
 
+def element_value(path, line, fields, kind, ends):
+    """The value of a two-terminal element's line, which must be a number of at least 0."""
+    if len(fields) < 4:
+        raise MeasurementError(f"{path}: {kind} without two {ends} and a value: {line}")
+    try:
+        value = parse_value(fields[3])
+    except MeasurementError:
+        raise MeasurementError(f"{path}: {kind} value is no number: {line}") from None
+    if not value >= 0:
+        raise MeasurementError(f"{path}: negative {kind}: {line}")
+    return value
+
+
 def read_wiring(path):
     """Resistors, devices and ports of the one subcircuit of a Magic netlist written with
     extresist on."""
@@ -444,14 +457,7 @@ def read_wiring(path):
         elif keyword.startswith("."):
             continue
         elif keyword[0] == "r":
-            if len(fields) < 4:
-                raise MeasurementError(f"{path}: resistor without two nodes and a value: {line}")
-            try:
-                ohms = parse_value(fields[3])
-            except MeasurementError:
-                raise MeasurementError(f"{path}: resistor value is no number: {line}") from None
-            if not ohms >= 0:
-                raise MeasurementError(f"{path}: negative resistor: {line}")
+            ohms = element_value(path, line, fields, "resistor", "nodes")
             wiring.resistors.append((fields[1], fields[2], ohms))
         elif keyword[0] in "xm":
             wiring.devices.append(instance(fields))
@@ -556,14 +562,7 @@ def capacitances(path, cell):
         elif not inside or keyword.startswith("."):
             continue
         elif keyword[0] == "c":
-            if len(fields) < 4:
-                raise MeasurementError(f"{path}: capacitor without two nets and a value: {line}")
-            try:
-                farads = parse_value(fields[3])
-            except MeasurementError:
-                raise MeasurementError(f"{path}: capacitor value is no number: {line}") from None
-            if not farads >= 0:
-                raise MeasurementError(f"{path}: negative capacitor: {line}")
+            farads = element_value(path, line, fields, "capacitor", "nets")
             nets = frozenset(net.lower() for net in fields[1:3])
             if len(nets) == 2:
                 couplings[nets] = couplings.get(nets, 0.0) + farads
