@@ -31,7 +31,7 @@ ROWS = [
     ("pelvane", "iip3", "Input IP3, two tones at 2.44 and 2.45 GHz", 2),
     ("pelvane", "power", "Supply power", 2),
     ("pelvane", "function", "Gain of a -40 dBm tone in transient", 2),
-    ("pelvane", "startup", "Supply current after a 0 to VDD ramp", 2),
+    ("pelvane", "startup", "Supply current after a 0 to VDD ramp, less the mixer model's current", 2),
     ("pelvane", "pd_current", "Supply current with PD high", 3),
     ("pelvane", "pd_settled", "Supply current 100 us after PD rises", 3),
     ("pelvane", "model_gain", "Model gain against the transistors", 2),

@@ -54,7 +54,7 @@ rows "met on the schematic", since four of the five blocks are not drawn.
 | input P1dB, 2.44 GHz | at least -22 dBm | -18.95 dBm | ss_n40C_1v71 | extracted |
 | supply power | at most 14 mW | 13.77 mW | tt_027C_1v80 | extracted |
 | gain of a -40 dBm tone in transient | at least 16 dB | 18.81 dB | ff_085C_1v71 | extracted |
-| start-up current from the zero state | at least 1 mA | 4.71 mA | ss_n40C_1v71 | extracted |
+| start-up current from the zero state, less the mixer model's current | at least 1 mA | 4.71 mA | ss_n40C_1v71 | extracted |
 | supply current with PD high, last 50 us of 1 ms | at most 1 uA | 0.064 uA | ff_085C_1v71 | extracted |
 | supply current 100 us after PD rises | at most 1 uA | 0.064 uA | ff_085C_1v71 | extracted |
 | largest terminal voltage, -10 dBm tone | at most 1.95 V | 1.914 V | ff_n40C_1v89 | extracted |
@@ -244,8 +244,11 @@ voltages, so they are the run's own. At tt_027C_1v80 a tail finger's copy and th
 copy agreed with probes of the whole amplifier's operating point to nine digits. The start-up
 file matters, since ngspice's compatibility mode changes how the kit's devices take nf.
 
-The noise bench keeps the source resistors noiseless and the post adds their noise at 290 K,
-because ngspice gave a resistor with an instance temperature of 16.85 C the noise of 317 K.
+The 100-ohm source of the noise and noise_wide benches floats, with no common-mode return:
+one side is tied to ground through 1 Gohm for the operating point alone. The other benches'
+100-ohm sources and the S-parameter ports are 50 ohm a side on the board's ground. The noise
+bench keeps the source resistors noiseless and the post adds their noise at 290 K, because
+ngspice gave a resistor with an instance temperature of 16.85 C the noise of 317 K.
 The mixer model's resistors are noiseless too, since their noise belongs to the mixer.
 
 The iip3 bench takes the tones and the third-order products at 2.43 and 2.46 GHz by

@@ -49,7 +49,7 @@ power-down feeds the whole amplifier.
 | supply | 1.71 to 1.89 V, 1.80 V typical |
 | temperature | -40 to 85 C |
 | process | the kit's tt, ss and ff corners, with resistors and capacitors typical, high or low |
-| source | 100 ohm differential, 2.400 to 2.4835 GHz |
+| source | 100 ohm differential and floating, with no common-mode return (as from a balun), 2.400 to 2.4835 GHz. The noise figures hold for this source. |
 | load | 2 kohm in parallel with 100 fF from each output to VSS |
 | PD | VSS for operation, VDD for power-down (the benches use these two levels only) |
 | Lg, each side | 11 nH with a Q of at least 20 at 2.44 GHz |
@@ -78,14 +78,16 @@ chip's rails counts towards the 2.0 V.
 ## Package
 
 The results below are for the amplifier in its package, with 1 nH and 0.1 ohm in each of the
-VDD, VSS and VSS1 bond wires and the sources on the board's ground. The package range is 0 to
-2 nH in each wire. With all three at 2 nH together, K stays above 1 and abs(delta) below 1 in
-both modes from 0.1 to 20 GHz at every corner (rows k_dm_package to delta_cm_package), and the
-HBM row holds there too. The least common-mode K at the range's top is 1.014, at 20 GHz at
-ss_085C_1v71. Above about 5 GHz the amplifier in its package has no gain, so a common-mode K
-near 1 there marks a network of low loss, not a gain peak. With any one wire at 0 to 2 nH and
-the others at 1 nH, `make sweep-package` found every row that it measures held to 20 GHz at
-tt_027C_1v80 and ff_n40C_1v89 (section package of the sweep record).
+VDD, VSS and VSS1 bond wires. The noise bench's 100-ohm source floats, with no common-mode
+return; the other benches' 100-ohm sources and the S-parameter ports are 50 ohm a side on the
+board's ground. The package range is 0 to 2 nH in each wire. With all three at 2 nH together, K
+stays above 1 and abs(delta) below 1 in both modes from 0.1 to 20 GHz at every corner (rows
+k_dm_package to delta_cm_package), and the HBM row holds there too. The least common-mode K at
+the range's top is 1.014, at 20 GHz at ss_085C_1v71. Above about 5 GHz the amplifier in its
+package has no gain, so a common-mode K near 1 there marks a network of low loss, not a gain
+peak. With any one wire at 0 to 2 nH and the others at 1 nH, `make sweep-package` found every
+row that it measures held to 20 GHz at tt_027C_1v80 and ff_n40C_1v89 (section package of the
+sweep record).
 
 VSS1 carries stage 1's sources on a bond wire of its own. On the chip a 2 pF MIM and two
 anti-parallel diodes join it to VSS. The MIM resonates with the two ground wires near 2.5 GHz,
@@ -160,7 +162,7 @@ out: with the resistances of the layout notes at the core's ports, NF at ss_085C
 | Input IP3, two tones at 2.44 and 2.45 GHz (dBm) | at least -12 dBm (stretch) | -7.10 |  |  |  |  |
 | Supply power (mW) | at most 14 mW | 13.77 |  |  |  |  |
 | Gain of a -40 dBm tone in transient (dB) | at least 16 dB | 19.51 | 19.04 | 19.36 | 19.99 | 18.81 |
-| Supply current after a 0 to VDD ramp (mA) | at least 1 mA | 6.76 | 6.24 | 4.71 | 7.28 | 9.20 |
+| Supply current after a 0 to VDD ramp, less the mixer model's current (mA) | at least 1 mA | 6.76 | 6.24 | 4.71 | 7.28 | 9.20 |
 | Supply current with PD high (uA) | at most 1 uA | 0.001 | 0.005 | 0.001 | 0.001 | 0.064 |
 | Supply current 100 us after PD rises (uA) | at most 1 uA | 0.001 | 0.005 | 0.001 | 0.001 | 0.064 |
 | Model gain against the transistors (dB) | at most 1 dB | 0.02 | 0.08 | 0.14 | 0.09 | 0.11 |
@@ -245,7 +247,7 @@ it, the supply current 100 us after PD rises (row pd_settled) is the same as aft
 The beta multiplier has a zero-current state. A start-up branch kicks it out of that state
 while PD is low, and lets go once the loop runs. From a supply ramped from 0 V over 10 us with
 all nodes at zero, the amplifier draws the start-up current in the table, taken from 19 to
-20 us.
+20 us, less the mixer model's current.
 
 ## Neutralization
 
